@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# Makefile    Build, test and sign-off targets of bobsled-pulse
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all deps netlist frame test signoff crossings clean
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Netlists from the leaf schematics
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem in batch needs a .xschem folder in HOME, and undo kept in memory
+# so that runs started in the same second do not collide.
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------------
+# Main job: the 10-bit frame at typical
+# ----------------------------------------------------------------------------
+
+FRAME_RUN := build/signoff/tx.sim.frame/spec/frame/tt
+
+frame: deps netlist
+	signoff sim signoff/tx.toml frame --corner tt
+	$(PYTHON) -m bobsled.plot $(FRAME_RUN)/frame.raw build/frame_tt.png \
+	  --title "frame 0110001011, LSB first, tt, schematic"
+	@echo "plot: build/frame_tt.png"
+
+signoff: netlist
+	signoff run signoff/tx.toml
+
+# ----------------------------------------------------------------------------
+# Block benches at the crossings of the ranges (outside CI)
+# ----------------------------------------------------------------------------
+
+CROSSINGS := ss_hot ff_hot_lowv ff_cold tt_bcs tt_wcs
+BLOCKS    := pulsegen output detect
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@for bench in $(BLOCKS); do for corner in $(CROSSINGS); do \
+	  signoff sim benches/blocks.toml $$bench --corner $$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1; \
+	  tail -n 2 build/crossings/$$bench.$$corner.log | head -n 1; \
+	done; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,152 @@
+* detect bench: window, detector and comparator in test mode
+* ----------------------------------------------------------------------------
+* detect.sp    Test-mode window, detector and comparator
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+.param period  = 20n
+.param edge0   = 5n
+.param strobe  = 12n
+.param ten_on  = 20n
+.param code_m6 = 420n
+.param code_0  = 820n
+.param tstop   = 1220n
+
+* ----------------------------------------------------------------------------
+* Supply through the package
+* ----------------------------------------------------------------------------
+Vsupply  vdd_src  0        {vdd}
+Lvdd     vdd_src  vdd_pkg  0.5n
+Rvdd     vdd_pkg  vdd      0.2
+Vground  vss_src  0        0
+Lvss     vss_src  vss_pkg  0.5n
+Rvss     vss_pkg  vss      0.2
+
+* ----------------------------------------------------------------------------
+* Tester clocks and test enable, 50 ohm and 50 ps edges
+* ----------------------------------------------------------------------------
+Vclk     clk_src  0  PULSE(0 {vdd} {edge0} 50p 50p {period/2-50p} {period})
+Rclk     clk_src  clk  50
+Vcmpclk  cmp_src  0  PULSE(0 {vdd} {edge0+strobe} 50p 50p {period/2-50p} {period})
+Rcmpclk  cmp_src  cmp_clk  50
+Vten     ten_src  0  PWL(0 0 {ten_on} 0 {ten_on+50p} {vdd})
+Rten     ten_src  test_en  50
+
+* ----------------------------------------------------------------------------
+* Bias cell stand-in, 10 uA each, zero while TEST_EN is low
+* ----------------------------------------------------------------------------
+Iwin     vdd  iwin  PWL(0 0 {ten_on} 0 {ten_on+1n} 10u)
+Idet     vdd  idet  PWL(0 0 {ten_on} 0 {ten_on+1n} 10u)
+
+* ----------------------------------------------------------------------------
+* OUTP stand-in: ring of 6.5 GHz on VDD, tau 0.5 ns, from 0.3 ns after
+* each rising CLK edge, first peak 0 / 100 / 200 mV for off / -6 dB / 0 dB
+* ----------------------------------------------------------------------------
+Bring    ring  0  V = v(vdd) + (time < code_m6 ? 0 : (time < code_0 ? 0.1 : 0.2)) / 0.927
++                 * exp(-(time-edge0-0.3n - period*floor((time-edge0-0.3n)/period)) / 0.5n)
++                 * sin(2*pi*6.5g*(time-edge0-0.3n - period*floor((time-edge0-0.3n)/period)))
++                 * (time > edge0+0.3n ? 1 : 0)
+Rring    ring  outp  5
+
+* ----------------------------------------------------------------------------
+* Tester threshold stand-in: VDET averaged over 20 ns, then 2.5 mV above it,
+* 2.5 mV below it for three strobes so that OUT toggles on a small overdrive
+* ----------------------------------------------------------------------------
+Esense   sense  0  vdet  0  1
+Rsense   sense  avg  20k
+Csense   avg    0    1p
+Bvth     vth_src  0  V = v(avg) + ((time > 300n && time < 360n) ? -2.5m : 2.5m)
+Rvth     vth_src  vth  50
+Cvth     vth      0    10p
+
+* ----------------------------------------------------------------------------
+* Blocks under test
+* ----------------------------------------------------------------------------
+x1  clk  test_en  iwin  win  vdd  vss  window
+x2  outp  win  test_en  idet  vdet  vdd  vss  detector
+x3  vdet  vth  cmp_clk  test_en  cmp_out  vdd  vss  comparator
+
+* sequencer input and wire, estimate
+Cout     cmp_out  vss  10f
+
+.options method=gear reltol=1e-4
+.tran 20p {tstop}
+.save v(vdd_src) v(clk) v(win) v(vdet) v(vth) v(cmp_clk) v(cmp_out) v(test_en) i(Vsupply)
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+run
+
+* logic signals as fractions of the supply
+let clk_n     = v(clk)/v(vdd_src)
+let win_n     = v(win)/v(vdd_src)
+let cmp_clk_n = v(cmp_clk)/v(vdd_src)
+let out_n     = v(cmp_out)/v(vdd_src)
+
+* window after the tenth rising CLK edge
+meas tran win_rise  TRIG clk_n VAL=0.5 RISE=10 TARG win_n VAL=0.5 RISE=10
+meas tran win_fall  TRIG clk_n VAL=0.5 RISE=10 TARG win_n VAL=0.5 FALL=10
+
+* hold node 9 ns after the last edge of each code, and 10 pulses earlier
+meas tran vdet_off    FIND v(vdet) AT=416n
+meas tran vdet_off_10 FIND v(vdet) AT=216n
+meas tran vdet_m6     FIND v(vdet) AT=816n
+meas tran vdet_m6_10  FIND v(vdet) AT=616n
+meas tran vdet_0db    FIND v(vdet) AT=1216n
+meas tran vdet_0db_10 FIND v(vdet) AT=1016n
+
+* CMP_CLK to OUT at 2.5 mV overdrive, both directions
+meas tran cmp_rise TRIG cmp_clk_n VAL=0.5 TD=300n RISE=1 TARG out_n VAL=0.5 TD=300n RISE=1
+meas tran cmp_fall TRIG cmp_clk_n VAL=0.5 TD=360n RISE=1 TARG out_n VAL=0.5 TD=360n FALL=1
+
+* kickback over the last strobe of a code, window excluded
+meas tran kp_off_ref FIND v(vdet) AT=416.8n
+meas tran kp_off_max MAX  v(vdet) FROM=417n TO=424.9n
+meas tran kp_off_min MIN  v(vdet) FROM=417n TO=424.9n
+meas tran kp_0db_ref FIND v(vdet) AT=1196.8n
+meas tran kp_0db_max MAX  v(vdet) FROM=1197n TO=1204.9n
+meas tran kp_0db_min MIN  v(vdet) FROM=1197n TO=1204.9n
+meas tran kn_ref     FIND v(vth)  AT=416.8n
+meas tran kn_max     MAX  v(vth)  FROM=417n TO=424.9n
+meas tran kn_min     MIN  v(vth)  FROM=417n TO=424.9n
+
+* supply current, TEST_EN low and quiet, then pulses off
+meas tran idd_off AVG i(Vsupply) FROM=8n TO=14n
+meas tran idd_on  AVG i(Vsupply) FROM=385n TO=405n
+
+let win_ns        = (win_fall-win_rise)*1e9
+let vdet_off_mv   = vdet_off*1e3
+let rise_m6_mv    = (vdet_m6-vdet_off)*1e3
+let rise_0_mv     = (vdet_0db-vdet_m6)*1e3
+let vdet_0db_mv   = vdet_0db*1e3
+let settle_off_mv = abs(vdet_off-vdet_off_10)*1e3
+let settle_m6_mv  = abs(vdet_m6-vdet_m6_10)*1e3
+let settle_0db_mv = abs(vdet_0db-vdet_0db_10)*1e3
+let cmp_delay_ns  = max(cmp_rise, cmp_fall)*1e9
+let kick_off      = max(abs(kp_off_max-kp_off_ref), abs(kp_off_min-kp_off_ref))
+let kick_0db      = max(abs(kp_0db_max-kp_0db_ref), abs(kp_0db_min-kp_0db_ref))
+let kick_inn      = max(abs(kn_max-kn_ref), abs(kn_min-kn_ref))
+let kickback_mv   = max(max(kick_off, kick_0db), kick_inn)*1e3
+let idd_off_ua    = abs(idd_off)*1e6
+let idd_on_ua     = abs(idd_on)*1e6
+
+echo "win_ns = $&win_ns"
+echo "vdet_off_mv = $&vdet_off_mv"
+echo "rise_m6_mv = $&rise_m6_mv"
+echo "rise_0_mv = $&rise_0_mv"
+echo "vdet_0db_mv = $&vdet_0db_mv"
+echo "settle_off_mv = $&settle_off_mv"
+echo "settle_m6_mv = $&settle_m6_mv"
+echo "settle_0db_mv = $&settle_0db_mv"
+echo "cmp_delay_ns = $&cmp_delay_ns"
+echo "kickback_mv = $&kickback_mv"
+echo "idd_off_ua = $&idd_off_ua"
+echo "idd_on_ua = $&idd_on_ua"
+.endc
+
+.end

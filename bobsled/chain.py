@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# chain.py    Figures of whole-chain transients from their raw files
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from bobsled import spectrum
+from bobsled.rawfile import RawFileError, read_raw
+
+# a slot holds a pulse above a third of the 300 mV floor
+PRESENT_V = 0.1
+
+
+def differential(vectors):
+    try:
+        return vectors["time"], vectors["v(xb.outp)"] - vectors["v(xb.outn)"], vectors["v(xb.clk)"]
+    except KeyError as error:
+        raise RawFileError(f"raw file lacks vector {error}") from error
+
+
+def chain_figures(path, bits, vdd):
+    """Pulse errors, and the figures of every pulse that was sent and came out."""
+    time, output, clock = differential(read_raw(path))
+    rising = spectrum.rising_edges(time, clock, vdd / 2)
+    falling = spectrum.falling_edges(time, clock, vdd / 2)
+    errors = spectrum.pulse_errors(time, output, rising, falling, bits, PRESENT_V)
+    pulses = [spectrum.pulse_figures(time, output, edge)
+              for edge, bit in zip(rising, bits)
+              if bit and spectrum.slot_swing(time, output, edge) > PRESENT_V]
+    return errors, pulses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pulse errors and spectrum of a chain run")
+    parser.add_argument("raw")
+    parser.add_argument("--bits", required=True, help="bits on the line, first sent first")
+    arguments = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    bits = [int(bit) for bit in arguments.bits]
+    try:
+        errors, pulses = chain_figures(os.path.join(folder, arguments.raw), bits, vdd)
+    except (RawFileError, spectrum.SpectrumError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"pulse_errors = {errors}")
+    try:
+        worst = spectrum.worst_of(pulses)
+    except spectrum.SpectrumError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print("pulse   peak GHz  f_low GHz  f_high GHz  width MHz  rejection dB  vpp mV")
+    for number, item in enumerate(pulses, 1):
+        print(f"{number:5d}   {item['peak_hz'] / 1e9:8.3f}  {item['f_low_hz'] / 1e9:9.3f}"
+              f"  {item['f_high_hz'] / 1e9:10.3f}  {item['bandwidth_hz'] / 1e6:9.1f}"
+              f"  {item['rejection_db']:12.2f}  {item['vpp'] * 1e3:6.1f}")
+    for name in ("bw_10db_mhz", "f_low_ghz", "f_high_ghz", "rejection_db", "vpp_mv"):
+        print(f"{name} = {worst[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+* ----------------------------------------------------------------------------
+* bobsled_tx.spice    Transmitter output IP, top level
+* ----------------------------------------------------------------------------
+
+.subckt bobsled_tx VDD VSS IBIAS CLK DATA AMP3 AMP2 AMP1 AMP0 TEST_EN VTH CMP_CLK
++ CMP_OUT OUTP OUTN
+
+* ----------------------------------------------------------------------------
+* Bias and timing
+* ----------------------------------------------------------------------------
+
+xbias    IBIAS TEST_EN IDL IWIN ITAIL IDET VDD VSS                  bias
+xdelay   CLK IDL CLKH CLKD VDD VSS                                  delay_line
+xcomb    CLK CLKH CLKD DATA PULSE STEER VDD VSS                     edge_combiner
+
+* ----------------------------------------------------------------------------
+* Tail drive and driver
+* ----------------------------------------------------------------------------
+
+xtail    PULSE STEER AMP3 AMP2 AMP1 AMP0 G3 G2 G1 G0 P3 P2 P1 P0 N3 N2 N1 N0 VDD VSS
++        tail_drive
+xdriver  G3 G2 G1 G0 P3 P2 P1 P0 N3 N2 N1 N0 ITAIL OUTP OUTN VDD VSS
++        driver
+
+* ----------------------------------------------------------------------------
+* Test mode
+* ----------------------------------------------------------------------------
+
+xwindow  CLK TEST_EN IWIN WIN VDD VSS                               window
+xdet     OUTP WIN TEST_EN IDET VDET VDD VSS                         detector
+xcmp     VDET VTH CMP_CLK TEST_EN CMP_OUT VDD VSS                   comparator
+
+* ----------------------------------------------------------------------------
+* Wire estimates between blocks
+* ----------------------------------------------------------------------------
+
+cw_pulse  PULSE  VSS  8f
+cw_steer  STEER  VSS  8f
+cw_clkh   CLKH   VSS  4f
+cw_clkd   CLKD   VSS  4f
+cw_clk    CLK    VSS  15f
+cw_outp   OUTP   VSS  40f
+cw_outn   OUTN   VSS  40f
+cw_vdet   VDET   VSS  3f
+
+* ----------------------------------------------------------------------------
+* Supply decoupling
+* ----------------------------------------------------------------------------
+
+* 151 pF of thin-oxide MOS capacitance (13.7 pF each), split so that the 2 um
+* channel stays fast against the 100 ps pulse.
+xdc0  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc1  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc2  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc3  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc4  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc5  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc6  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc7  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc8  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc9  VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+xdc10 VSS VDD VSS VSS  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
+
+.ends bobsled_tx
