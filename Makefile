@@ -52,11 +52,11 @@ signoff: netlist
 	signoff run signoff/tx.toml
 
 # ----------------------------------------------------------------------------
-# Block benches at the crossings of the ranges (outside CI)
+# Pulse and detector benches at the crossings of the ranges (outside CI)
 # ----------------------------------------------------------------------------
 
 CROSSINGS := ss_hot ff_hot_lowv ff_cold tt_bcs tt_wcs
-BLOCKS    := pulsegen output detect
+BLOCKS    := pulse detect
 
 crossings: netlist
 	@mkdir -p build/crossings

@@ -31,7 +31,7 @@ vten    ten_src   0  0
 vvth    vth_src   0  0
 vcmpclk cmpclk_src 0 0
 
-.tran 1n 19.6u
+.tran 5n 19.6u
 
 .control
 run

@@ -18,7 +18,7 @@ xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* clock rises at 0.5, 2.5, 4.5 and 6.5 us, data 1101 changes 0.5 us after a fall
+* clock rises at 0.5, 2.5, 4.5 and 6.5 us, data 1101 changes 0.5 us after a rise
 vclk    clk_src   0  pulse(0 {vdd} 0.5u 50p 50p 1u 2u)
 vdata   data_src  0  pwl(0 {vdd}  3u {vdd}  3.00005u 0  5u 0  5.00005u {vdd})
 vamp3   amp3_src  0  {vdd}
@@ -33,20 +33,10 @@ vcmpclk cmpclk_src 0 0
 
 .control
 run
-let half = v(vbench)[0]/2
-meas tran w1 trig v(xb.xip.xdriver.xu0.gsw) val=$&half rise=1 targ v(xb.xip.xdriver.xu0.gsw) val=$&half fall=1
-meas tran w2 trig v(xb.xip.xdriver.xu0.gsw) val=$&half rise=2 targ v(xb.xip.xdriver.xu0.gsw) val=$&half fall=2
-meas tran w3 trig v(xb.xip.xdriver.xu0.gsw) val=$&half rise=3 targ v(xb.xip.xdriver.xu0.gsw) val=$&half fall=3
 meas tran vdd_idle find v(xb.vdd) at=0.49u
 meas tran vdd_min min v(xb.vdd) from=0.5u to=0.51u
-let width_1 = w1*1e12
-let width_2 = w2*1e12
-let width_3 = w3*1e12
 let droop = (vdd_idle - vdd_min)*1e3
-echo "width_ps = $&width_1"
-echo "width_ps = $&width_2"
-echo "width_ps = $&width_3"
 echo "droop_mv = $&droop"
-write pulse.raw v(xb.outp) v(xb.outn) v(xb.clk)
+write pulse.raw v(xb.outp) v(xb.outn) v(xb.clk) v(xb.xip.xdriver.xu0.gsa) v(xb.xip.xdriver.xu0.gsb)
 .endc
 .end

@@ -10,7 +10,7 @@ bobsled-pulse ripple bench, 50 mVpp 20 MHz square ripple on VDD, 0 dB
 * Supply with ripple, and board
 * ----------------------------------------------------------------------------
 
-.param ripple=0.05 tclk=100n
+.param ripple=0.05 tclk=50n
 
 * square ripple of 0.5 ns edges; rising edges centred at 0.25 ns + k 50 ns
 vbench  vbench_dc 0  {vdd}
@@ -22,7 +22,7 @@ xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* one clock edge at tclk, after two whole ripple periods
+* one clock edge at tclk, after one whole ripple period
 vclk    clk_src   0  pulse(0 {vdd} {tclk} 50p 50p 10n 1u)
 vdata   data_src  0  {vdd}
 vamp3   amp3_src  0  {vdd}
@@ -40,44 +40,55 @@ set noaskquit
 * Reference pulse without ripple
 * ----------------------------------------------------------------------------
 
+* Each tran makes a new plot, so the loop keeps its state in shell variables.
 alterparam ripple=0
-alterparam tclk=100n
+alterparam tclk=50e-9
 reset
-tran 10p 103.5n 97n
-meas tran reference max v(xb.outp,xb.outn) from=100n to=103.5n
-let worst = 0
-let count = 0
+tran 1n 53.5n 47n 1n
+let vdiff = v(xb.outp) - v(xb.outn)
+meas tran reference max vdiff from=50n to=53.5n
+if reference < 0.05
+  echo "ripple bench: the reference pulse is missing"
+  quit 1
+end
+set reference_v = "$&reference"
+set worst_db = "0"
+set count = "0"
 
 * ----------------------------------------------------------------------------
 * Phases: eight over the period, then 0.25 ns steps after each edge
 * ----------------------------------------------------------------------------
 
-compose phases values 0n 6.25n 12.5n 18.75n 25n 31.25n 37.5n 43.75n
-+ 0.5n 0.75n 1n 1.25n 1.5n 1.75n 2n 2.25n
-+ 25.5n 25.75n 26n 26.25n 26.5n 26.75n 27n 27.25n
-let total = length(phases)
-let index = 0
 alterparam ripple=0.05
-while index < total
-  let start = 100n + phases[index]
-  alterparam tclk=$&start
+foreach phase 0 6.25e-9 12.5e-9 18.75e-9 25e-9 31.25e-9 37.5e-9 43.75e-9 0.5e-9 0.75e-9 1e-9 1.25e-9 1.5e-9 1.75e-9 2e-9 2.25e-9 25.5e-9 25.75e-9 26e-9 26.25e-9 26.5e-9 26.75e-9 27e-9 27.25e-9
+  let start = 50e-9 + $phase
+  let stop = start + 3.5e-9
+  let first = start - 3e-9
+  set start_v = "$&start"
+  set stop_v = "$&stop"
+  set first_v = "$&first"
+  alterparam tclk=$start_v
   reset
-  let stop = start + 3.5n
-  let first = start - 3n
-  tran 10p $&stop $&first
-  meas tran peak max v(xb.outp,xb.outn) from=$&start to=$&stop
-  let shift = 20*log10(peak/reference)
-  echo "phase $&phases[$&index] s: shift $&shift dB"
-  if abs(shift) > abs(worst)
-    let worst = shift
+  tran 1n $stop_v $first_v 1n
+  let vdiff = v(xb.outp) - v(xb.outn)
+  meas tran peak max vdiff from=$start_v to=$stop_v
+  if peak < 0.05
+    echo "ripple bench: the pulse is missing at phase $phase"
+    quit 1
   end
-  let count = count + 1
-  let index = index + 1
+  let shift = 20*log10(peak/$reference_v)
+  let phase_ns = $phase*1e9
+  echo "phase $&phase_ns ns, shift $&shift dB"
+  let worst = $worst_db
+  if abs(shift) > abs(worst)
+    set worst_db = "$&shift"
+  end
+  let counted = $count + 1
+  set count = "$&counted"
 end
 
-let peak_shift_db = abs(worst)
-let phases_run = count
-echo "phases_run = $&phases_run"
+let peak_shift_db = abs($worst_db)
+echo "phases_run = $count"
 echo "peak_shift_db = $&peak_shift_db"
 .endc
 .end

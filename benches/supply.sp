@@ -29,7 +29,7 @@ vten    ten_src   0  0
 vvth    vth_src   0  0
 vcmpclk cmpclk_src 0 0
 
-.tran 1n 4.5u
+.tran 5n 4.5u
 
 .control
 run

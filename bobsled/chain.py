@@ -34,26 +34,61 @@ def chain_figures(path, bits, vdd):
     return errors, pulses
 
 
+def gate_widths(vectors, start, stop, vdd):
+    """Overlap of two series switch gates at half the supply, for every pulse, in seconds.
+
+    The tail conducts from the rise of the `start` gate to the next fall of the
+    `stop` gate. Passing one gate twice gives the width of its own pulses.
+    """
+    try:
+        time, on, off = vectors["time"], vectors[start], vectors[stop]
+    except KeyError as error:
+        raise RawFileError(f"raw file lacks vector {error}") from error
+    rising = spectrum.rising_edges(time, on, vdd / 2)
+    falling = spectrum.falling_edges(time, off, vdd / 2)
+    off_rising = spectrum.rising_edges(time, off, vdd / 2)
+    widths = []
+    for edge in rising:
+        later = falling[falling > edge]
+        rose, fell = off_rising[off_rising <= edge], falling[falling <= edge]
+        if len(rose) or len(fell):
+            stop_high = len(rose) and (not len(fell) or rose[-1] > fell[-1])
+        else:
+            stop_high = off[0] > vdd / 2
+        if len(later) and stop_high:
+            widths.append(later[0] - edge)
+    return widths
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pulse errors and spectrum of a chain run")
     parser.add_argument("raw")
     parser.add_argument("--bits", required=True, help="bits on the line, first sent first")
+    parser.add_argument("--gates", nargs=2, metavar=("START", "STOP"),
+                        help="series switch gates whose overlap is printed as width_ps")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     bits = [int(bit) for bit in arguments.bits]
+    path = os.path.join(folder, arguments.raw)
     try:
-        errors, pulses = chain_figures(os.path.join(folder, arguments.raw), bits, vdd)
+        errors, pulses = chain_figures(path, bits, vdd)
+        widths = gate_widths(read_raw(path), *arguments.gates, vdd) if arguments.gates else []
     except (RawFileError, spectrum.SpectrumError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"pulse_errors = {errors}")
-    try:
-        worst = spectrum.worst_of(pulses)
-    except spectrum.SpectrumError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    for width in widths:
+        print(f"width_ps = {width * 1e12:.2f}")
+    if arguments.gates and not widths:
+        print(f"the switch gates {' and '.join(arguments.gates)} never overlapped")
+
+    # With no pulse out, the spectrum rows stay unmeasured and fail.
+    if not pulses:
+        print("no pulse came out, so no spectrum was computed")
+        return 0
+    worst = spectrum.worst_of(pulses)
 
     print("pulse   peak GHz  f_low GHz  f_high GHz  width MHz  rejection dB  vpp mV")
     for number, item in enumerate(pulses, 1):

@@ -6,5 +6,101 @@
 =================
 
 Each failure below was seen in a simulation of the schematic. The run that
-showed it is named, together with the cause and the fix.
+showed it is named, together with the cause and the fix. Runs named
+"debug deck" are copies of a deck that signoff wrote, cut to the first
+nanoseconds after one clock edge and run with ngspice on one thread.
 
+1.1 Tail pulses lost in the gating chain
+----------------------------------------
+
+Run: pulse bench at tt (``signoff sim signoff/tx.toml pulse --corner tt``)
+on the first whole-chain cut, which followed the architecture: PULSE and
+STEER from the edge combiner, G = PULSE·AMP, P = PULSE·STEER·AMP and
+N = PULSE·not STEER·AMP through the tail drive and two inverters in each
+unit. No output pulse came out, and the gate of the tail switch rose to
+0.6 V only.
+
+Cause: the 93 ps PULSE and its halves (about 45 ps) crossed eight gates
+before they reached the switch and pair gates. An inverter of the kit with
+a fanout of four switches in about 45 ps at tt (a ten-stage inverter chain
+run by hand in ngspice), so a pulse narrower than about two of these delays
+shrinks at every gate and dies.
+
+Fix (first step): no half-width pulse travels any more. STEER rises well
+ahead of PULSE, P = STEER·AMP, and N = not STEER·AMP·(PULSE + PULSEL),
+where PULSEL is PULSE delayed, so only the full pulse is narrow. The chain
+then worked at tt, with PULSE widened to 145 ps at the combiner.
+
+1.2 Tail pulse too wide, and lost at ss_cold and in supply dips
+---------------------------------------------------------------
+
+Runs: pulse bench at tt, ss_cold and ff_hot, and ripple bench at tt, after
+the first step of fix 1.1. The gate pulse was 170 to 180 ps at tt and
+186 ps at ff_hot (the row allows 70 to 100 ps), no pulse came out at
+ss_cold, and the pulse sent 1 to 2 ns after a falling ripple edge lost
+16.8 dB of its peak at tt.
+
+Cause: the same erosion as in 1.1. The combiner's NAND3 and three
+inverters, and the four gates to the switch, pass a pulse cleanly only from
+about 130 to 140 ps at tt, so the pulse had to start wide. At ss_cold, or
+when the supply dips by 50 to 75 mV, the gates slow down and the same pulse
+becomes a runt.
+
+Three attempts to narrow the pulse in that structure, each a debug deck at
+tt:
+
+1. Starving sink of the CLKD stages at 3.8 um instead of 3.5 um (PULSE of
+   108 ps at the combiner): PULSE peaked at 0.96 V and no unit switched.
+2. G gated by PULSE and PULSEL together, to cut the front of a wide
+   PULSE: their overlap of 51 ps did not pass the NAND3.
+3. Sink at 3.65 um, a stronger combiner output stage and a unit inverter
+   skewed to fall faster: the four-unit group reached 85 ps, but the
+   one-unit group peaked at 0.71 V, and a 75 mV lower supply killed the
+   pulse in all groups.
+
+Fix: the tail pulse is no longer carried by any signal. Each unit has two
+series switches, and the tail conducts only while both are on. The START
+switch closes at the rising clock edge (START = CLK·DATA), and the STOP
+switch opens at the end tap (STOP = not CLKD). This is the same
+edge-combining AND, CLK·not CLKD, formed by the switches themselves. Every
+signal on the way is now at least 130 ps wide, the width is set by the
+delay-line tap alone, and the two switches share the 0.1 V that one switch
+had (200 um each). With the sink at 3.55 um the pulse bench gave 92.6 ps at
+tt, 99.2 ps at ff_hot and 91.9 to 94.1 ps at ss_cold, with no pulse error
+at any of the three corners.
+
+1.3 Steering halves overlapping
+-------------------------------
+
+Run: debug deck at tt, first cut of fix 1.2. The pair gate NG rose 108 ps
+before PG fell, so both halves of the pair conducted for the whole tail
+pulse and the output was mostly common-mode.
+
+Cause: NSTEER rose straight from CLKH through a NAND3 and an inverter,
+while PSTEER fell through an extra inverter (CLKHB), and the steering
+gates had been sized for a lighter load, so one stage cost about 75 ps.
+
+Fix: NSTEER takes CLKH through the same extra stage (CLKHD), the steering
+NAND3 gates are larger, and the CLKH tap was set by rejection. Debug decks
+at tt with the CLKH sink at 3.6, 4.0, 4.3 and 4.6 um gave 22.6, 28.8,
+31.8 and 33.1 dB. The sink is 4.5 um.
+
+1.4 Supply droop above its budget
+---------------------------------
+
+Run: pulse bench after fix 1.2, which prints droop_mv = 62 at tt, 76 at
+ff_hot and 45 at ss_cold on the internal VDD, against 40 mV in the
+architecture's budget. The two switches of each unit double the gate charge
+of the tail. No row of the specification judges the droop, and the pulse
+rows hold at the three corners, so the 151 pF of decoupling is left as it
+is. It is the first thing to revisit when the ripple rows are worked on.
+
+1.5 Time step too small at ss_cold
+----------------------------------
+
+Run: pulse bench at ss_cold with ``.tran 5n`` (a maximum step of 5 ns, to
+save time in the idle stretches). ngspice stopped with "Timestep too small"
+at the clock edge at 4.5 us. The pulse bench keeps ``.tran 1n``, with which
+the same run completed. The frame, steps and supply benches, which run at
+tt only, keep ``.tran 5n``; at tt the step figures moved by at most
+0.004 dB against ``.tran 1n``.

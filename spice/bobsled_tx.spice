@@ -11,15 +11,15 @@
 
 xbias    IBIAS TEST_EN IDL IWIN ITAIL IDET VDD VSS                  bias
 xdelay   CLK IDL CLKH CLKD VDD VSS                                  delay_line
-xcomb    CLK CLKH CLKD DATA PULSE STEER VDD VSS                     edge_combiner
+xcomb    CLK CLKH CLKD DATA START STOP PSTEER NSTEER VDD VSS        edge_combiner
 
 * ----------------------------------------------------------------------------
 * Tail drive and driver
 * ----------------------------------------------------------------------------
 
-xtail    PULSE STEER AMP3 AMP2 AMP1 AMP0 G3 G2 G1 G0 P3 P2 P1 P0 N3 N2 N1 N0 VDD VSS
-+        tail_drive
-xdriver  G3 G2 G1 G0 P3 P2 P1 P0 N3 N2 N1 N0 ITAIL OUTP OUTN VDD VSS
+xtail    START STOP PSTEER NSTEER AMP3 AMP2 AMP1 AMP0
++        G3 G2 G1 G0 E3 E2 E1 E0 P3 P2 P1 P0 N3 N2 N1 N0 VDD VSS     tail_drive
+xdriver  G3 G2 G1 G0 E3 E2 E1 E0 P3 P2 P1 P0 N3 N2 N1 N0 ITAIL OUTP OUTN VDD VSS
 +        driver
 
 * ----------------------------------------------------------------------------
@@ -34,8 +34,6 @@ xcmp     VDET VTH CMP_CLK TEST_EN CMP_OUT VDD VSS                   comparator
 * Wire estimates between blocks
 * ----------------------------------------------------------------------------
 
-cw_pulse  PULSE  VSS  8f
-cw_steer  STEER  VSS  8f
 cw_clkh   CLKH   VSS  4f
 cw_clkd   CLKD   VSS  4f
 cw_clk    CLK    VSS  15f

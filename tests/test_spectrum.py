@@ -226,3 +226,71 @@ def test_worst_step_in_both_orders():
     assert worst_step([6.5, 4.0]) == 4.0
     with pytest.raises(ValueError):
         worst_step([])
+
+
+# ----------------------------------------------------------------------------
+# Whole-chain figures from a raw file
+# ----------------------------------------------------------------------------
+
+def chain_raw(path, sent, extra_falling=False):
+    time = np.linspace(0, 34e-9, 34001)
+    period = 10e-9
+    clock = 1.2 * ((time % period) >= period / 2)
+    rising = spectrum.rising_edges(time, clock, 0.6)
+    falling = spectrum.falling_edges(time, clock, 0.6)
+    wave = np.zeros_like(time)
+    for edge, bit in zip(rising, sent):
+        if bit:
+            wave += 0.2 * gaussian_cosine(time, edge + 1.0e-9)
+    if extra_falling:
+        wave += 0.2 * gaussian_cosine(time, falling[0] + 1.0e-9)
+    write_binary_raw(path, {"time": time, "v(xb.outp)": 0.6 + wave / 2,
+                            "v(xb.outn)": 0.6 - wave / 2, "v(xb.clk)": clock})
+
+
+def test_chain_figures_of_a_known_frame(tmp_path):
+    from bobsled.chain import chain_figures
+    path = tmp_path / "frame.raw"
+    chain_raw(path, [1, 0, 1])
+    errors, pulses = chain_figures(path, [1, 0, 1], 1.2)
+    assert errors == 0
+    assert len(pulses) == 2
+    assert pulses[0]["bandwidth_hz"] == pytest.approx(analytic_width(SIGMA), rel=0.01)
+
+    errors, _ = chain_figures(path, [1, 1, 1], 1.2)
+    assert errors == 1
+    chain_raw(path, [1, 0, 1], extra_falling=True)
+    errors, _ = chain_figures(path, [1, 0, 1], 1.2)
+    assert errors == 1
+
+
+def test_chain_without_its_vectors_fails(tmp_path):
+    from bobsled.chain import chain_figures
+    path = tmp_path / "bare.raw"
+    write_binary_raw(path, {"time": np.linspace(0, 1e-9, 11), "v(out)": np.zeros(11)})
+    with pytest.raises(RawFileError, match="lacks"):
+        chain_figures(path, [1], 1.2)
+
+
+def test_gate_widths_of_two_pulses(tmp_path):
+    from bobsled.chain import gate_widths
+    time = np.linspace(0, 2e-9, 2001)
+    gate = np.where((time > 0.2e-9) & (time < 0.285e-9), 1.2, 0.0)
+    gate += np.where((time > 1.2e-9) & (time < 1.29e-9), 1.2, 0.0)
+    widths = gate_widths({"time": time, "v(gsw)": gate}, "v(gsw)", "v(gsw)", 1.2)
+    assert widths == pytest.approx([85e-12, 90e-12], abs=2e-12)
+    assert gate_widths({"time": time, "v(gsw)": 0 * gate}, "v(gsw)", "v(gsw)", 1.2) == []
+    with pytest.raises(RawFileError, match="lacks"):
+        gate_widths({"time": time}, "v(gsw)", "v(gsw)", 1.2)
+
+
+def test_gate_widths_of_two_series_switches():
+    from bobsled.chain import gate_widths
+    time = np.linspace(0, 2e-9, 2001)
+    start = np.where(time > 0.3e-9, 1.2, 0.0)
+    stop = np.where(time < 0.385e-9, 1.2, 0.0)
+    widths = gate_widths({"time": time, "a": start, "b": stop}, "a", "b", 1.2)
+    assert widths == pytest.approx([85e-12], abs=2e-12)
+    assert gate_widths({"time": time, "a": start, "b": stop}, "b", "a", 1.2) == []
+    late = np.where(time > 1.0e-9, 1.2, 0.0)
+    assert gate_widths({"time": time, "a": late, "b": stop}, "a", "b", 1.2) == []

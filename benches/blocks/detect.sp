@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 .param period  = 20n
 .param edge0   = 5n
-.param strobe  = 12n
+.param strobe  = 10n
 .param ten_on  = 20n
 .param code_m6 = 420n
 .param code_0  = 820n
@@ -29,7 +29,7 @@ Rvss     vss_pkg  vss      0.2
 * ----------------------------------------------------------------------------
 Vclk     clk_src  0  PULSE(0 {vdd} {edge0} 50p 50p {period/2-50p} {period})
 Rclk     clk_src  clk  50
-Vcmpclk  cmp_src  0  PULSE(0 {vdd} {edge0+strobe} 50p 50p {period/2-50p} {period})
+Vcmpclk  cmp_src  0  PULSE(0 {vdd} {edge0+strobe} 50p 50p {period/4-50p} {period})
 Rcmpclk  cmp_src  cmp_clk  50
 Vten     ten_src  0  PWL(0 0 {ten_on} 0 {ten_on+50p} {vdd})
 Rten     ten_src  test_en  50
@@ -59,7 +59,7 @@ Rsense   sense  avg  20k
 Csense   avg    0    1p
 Bvth     vth_src  0  V = v(avg) + ((time > 300n && time < 360n) ? -2.5m : 2.5m)
 Rvth     vth_src  vth  50
-Cvth     vth      0    10p
+Cvth     vth      0    22p
 
 * ----------------------------------------------------------------------------
 * Blocks under test
@@ -92,28 +92,28 @@ let out_n     = v(cmp_out)/v(vdd_src)
 meas tran win_rise  TRIG clk_n VAL=0.5 RISE=10 TARG win_n VAL=0.5 RISE=10
 meas tran win_fall  TRIG clk_n VAL=0.5 RISE=10 TARG win_n VAL=0.5 FALL=10
 
-* hold node 9 ns after the last edge of each code, and 10 pulses earlier
-meas tran vdet_off    FIND v(vdet) AT=416n
-meas tran vdet_off_10 FIND v(vdet) AT=216n
-meas tran vdet_m6     FIND v(vdet) AT=816n
-meas tran vdet_m6_10  FIND v(vdet) AT=616n
-meas tran vdet_0db    FIND v(vdet) AT=1216n
-meas tran vdet_0db_10 FIND v(vdet) AT=1016n
+* hold node just before the last strobe of each code, and 10 pulses earlier
+meas tran vdet_off    FIND v(vdet) AT=414.5n
+meas tran vdet_off_10 FIND v(vdet) AT=214.5n
+meas tran vdet_m6     FIND v(vdet) AT=814.5n
+meas tran vdet_m6_10  FIND v(vdet) AT=614.5n
+meas tran vdet_0db    FIND v(vdet) AT=1214.5n
+meas tran vdet_0db_10 FIND v(vdet) AT=1014.5n
 
 * CMP_CLK to OUT at 2.5 mV overdrive, both directions
 meas tran cmp_rise TRIG cmp_clk_n VAL=0.5 TD=300n RISE=1 TARG out_n VAL=0.5 TD=300n RISE=1
 meas tran cmp_fall TRIG cmp_clk_n VAL=0.5 TD=360n RISE=1 TARG out_n VAL=0.5 TD=360n FALL=1
 
 * kickback over the last strobe of a code, window excluded
-meas tran kp_off_ref FIND v(vdet) AT=416.8n
-meas tran kp_off_max MAX  v(vdet) FROM=417n TO=424.9n
-meas tran kp_off_min MIN  v(vdet) FROM=417n TO=424.9n
-meas tran kp_0db_ref FIND v(vdet) AT=1196.8n
-meas tran kp_0db_max MAX  v(vdet) FROM=1197n TO=1204.9n
-meas tran kp_0db_min MIN  v(vdet) FROM=1197n TO=1204.9n
-meas tran kn_ref     FIND v(vth)  AT=416.8n
-meas tran kn_max     MAX  v(vth)  FROM=417n TO=424.9n
-meas tran kn_min     MIN  v(vth)  FROM=417n TO=424.9n
+meas tran kp_off_ref FIND v(vdet) AT=414.8n
+meas tran kp_off_max MAX  v(vdet) FROM=415n TO=424.9n
+meas tran kp_off_min MIN  v(vdet) FROM=415n TO=424.9n
+meas tran kp_0db_ref FIND v(vdet) AT=1194.8n
+meas tran kp_0db_max MAX  v(vdet) FROM=1195n TO=1204.9n
+meas tran kp_0db_min MIN  v(vdet) FROM=1195n TO=1204.9n
+meas tran kn_ref     FIND v(vth)  AT=414.8n
+meas tran kn_max     MAX  v(vth)  FROM=415n TO=424.9n
+meas tran kn_min     MIN  v(vth)  FROM=415n TO=424.9n
 
 * supply current, TEST_EN low and quiet, then pulses off
 meas tran idd_off AVG i(Vsupply) FROM=8n TO=14n
