@@ -104,3 +104,40 @@ at the clock edge at 4.5 us. The pulse bench keeps ``.tran 1n``, with which
 the same run completed. The frame, steps and supply benches, which run at
 tt only, keep ``.tran 5n``; at tt the step figures moved by at most
 0.004 dB against ``.tran 1n``.
+
+1.6 Pulse peak following the supply ripple
+------------------------------------------
+
+Runs: ripple bench at tt and ss_cold (``signoff sim signoff/tx.toml ripple
+--corner tt``) after fix 1.2. The largest peak shift was 2.08 dB at tt
+(0.25 to 1.5 ns after a ripple edge, where the package ring adds to the
+step) and 6.57 dB at ss_cold, against 1 dB. The row stays on the pending
+list with these figures.
+
+Cause: the START path has five more static gates than the STOP path, whose
+extra delay comes from the starved stages. Static gates slow down more than
+the starved stages when the supply dips, so the tail pulse narrows with the
+supply, and the split moves against it. A debug deck at tt gave a width of
+66, 80 and 89 ps at the dip, at rest and at the peak of the ripple, and at
+ss_cold the split fell after the end of the pulse.
+
+Attempts, each a debug deck with one pulse at the worst phases:
+
+1. A damping branch of 2.6 ohm and 150 pF across the supply, as the
+   architecture allows: the worst shifts at tt went from +1.54 and
+   -2.07 dB to +1.20 and -1.54 dB, and at ss_cold from +3.8 and -6.5 dB
+   to +3.0 and -5.2 dB. Not enough on its own, and not kept.
+2. The START path shortened by four gates and the starved stages sped up,
+   so that both edges cross about the same number of static gates: the
+   width was 86 ps at tt, but the rejection stayed between 24.6 and
+   25.1 dB for any CLKH tap, and the N window collapsed. Not kept.
+3. Four more gates in the STOP path and two in the CLKH path, with the
+   starved stages at 8 um: at tt a static change of the supply by
+   -40 and +40 mV moved the swing by 0 and +2 % (the present cut: -9 and
+   +10 %), and the width by 4 %. But the width spread to 64 ps at
+   ff_hot and 132 ps at ss_cold, outside the 70 to 100 ps row, where the
+   present cut holds 85 to 99 ps. Not kept.
+
+The present cut trades supply sensitivity for process tracking. The next
+step is a starving current that tracks both, so that the width can be set
+by the starved stages alone (attempt 3) and still hold over the corners.
