@@ -13,13 +13,14 @@ is taken from the sign-off run recorded in the README.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 8 30 18
+   :widths: 4 34 7 24 15 16
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - 1
      - One steering pair over a shared tail node charges that node between
        pulses, and the next pulse loses about a one-unit charge, so the
@@ -28,6 +29,7 @@ is taken from the sign-off run recorded in the README.
      - A slice of the pair in every unit cell, both gates low between
        pulses.
      - ``steps`` bench, each code after 20 ns and after 2 us of idle
+     - STATUS1
    * - 2
      - A one-sided current pulse keeps its charge at DC and leaves 23.6 to
        26.5 dB of rejection in 960 to 1610 MHz, and the supply scaling of
@@ -36,6 +38,7 @@ is taken from the sign-off run recorded in the README.
      - Bi-phase doublet split at the mid tap CLKH, tap current partly taken
        from VDD through a kit resistor.
      - ``pulse`` bench at every corner (rejection, width); crossings
+     - STATUS2
    * - 3
      - The swing budget took the peak-to-peak as twice the first peak with
        k of 0.8 to 0.9, where the decaying ring gives 0.66.
@@ -43,30 +46,35 @@ is taken from the sign-off run recorded in the README.
      - Budget from 4·I·X·k with k of 0.66, 360 mV pp at ss_cold on the
        schematic.
      - ``pulse`` bench, vpp at ss_cold
+     - STATUS3
    * - 4
      - 40 pF of decoupling droops the rails by 130 to 180 mV during a pulse.
      - high
      - 151 pF of MOS decoupling in the top level, damping only in a separate
        R-C branch.
      - ``pulse`` bench prints ``droop_mv``
+     - STATUS4
    * - 5
      - 50 mV of current-source headroom at ss_cold is less than the ripple
        low and the droop together.
      - medium
      - Pair slices of 150 um a unit and the larger decoupling.
      - ``ripple`` bench at ss_cold
+     - STATUS5
    * - 6
      - VDET up to 0.65 V starves the PMOS input pair of the comparator at
        ss_cold, so decisions take microseconds.
      - high
      - VDET with pulses off at 0.15 to 0.25 V, below 0.35 V at 0 dB.
      - ``testmode`` bench at ss_cold (undecided outputs fail the run)
+     - STATUS6
    * - 7
      - At ff_hot a 3 ns window gives only 5.6 mV of detector rise.
      - medium
      - Window of 1.5 to 2 ns, coupling of at least 0.85, rise budget at
        ff_hot.
      - ``testmode`` bench at ff_hot, ``detect`` block bench
+     - STATUS7
    * - 8
      - The hold node starts high after the operating point, and a trip
        search started early brackets the wrong level.
@@ -74,6 +82,7 @@ is taken from the sign-off run recorded in the README.
      - Hold node held at VSS while TEST_EN is 0, test mode entered from
        mission mode, 20 pulses before each strobe.
      - ``testmode`` bench, which raises TEST_EN one CLK period into the run
+     - STATUS8
    * - 9
      - A ripple sweep in 6.25 ns steps never lands just after a ripple
        edge, and a 16 us run costs 18 CPU minutes.
@@ -81,12 +90,14 @@ is taken from the sign-off run recorded in the README.
      - Short runs in a ``.control`` loop, eight phases plus 0.25 ns steps
        over 2 ns after each edge.
      - ``ripple`` bench
+     - STATUS9
    * - 10
      - A bare 4 ns FFT has bins every 250 MHz and misreads the rejection
        band.
      - medium
      - Zero padding to 100 ns, a 10 MHz grid that holds 0.96 and 1.61 GHz.
      - pytest ``test_rejection_peak_between_coarse_bins``
+     - STATUS10
    * - 11
      - The CPU budget left out the trip search, the ripple edges and the
        planted faults.
@@ -94,6 +105,7 @@ is taken from the sign-off run recorded in the README.
      - Trip search as staircases, the ripple loop, the pulse bench timed
        first.
      - CPU times in the README
+     - STATUS11
    * - 12
      - With the group of four dead, code 1111 drives four units and still
        clears a 0 dB threshold of the trip plus 7.5 mV, so a die 6 dB low
@@ -102,6 +114,7 @@ is taken from the sign-off run recorded in the README.
      - The tester finds the -6 dB trip too and sets the 0 dB threshold
        2.5 mV above it. A pass with AMP[3] held low must read 0.
      - ``testmode`` bench, figure ``dead_group_errors``
+     - STATUS12
    * - 13
      - A sequencer that steps all three codes in one pass gives the tester
        no time to move VTH between codes.
@@ -110,3 +123,4 @@ is taken from the sign-off run recorded in the README.
        threshold and keeps only the bit of the matching code.
      - ``testmode`` bench runs its passes this way; the sequencer is not
        built yet (pending)
+     - STATUS13

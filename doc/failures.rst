@@ -91,9 +91,10 @@ at tt with the CLKH sink at 3.6, 4.0, 4.3 and 4.6 um gave 22.6, 28.8,
 Run: pulse bench after fix 1.2, which prints droop_mv = 62 at tt, 76 at
 ff_hot and 45 at ss_cold on the internal VDD, against 40 mV in the
 architecture's budget. The two switches of each unit double the gate charge
-of the tail. No row of the specification judges the droop, and the pulse
-rows hold at the three corners, so the 151 pF of decoupling is left as it
-is. It is the first thing to revisit when the ripple rows are worked on.
+of the tail. The damping branch of fix 1.6 also holds charge for the
+pulse, and with its first 151 pF the droop fell to 52 mV at tt, 63 mV at
+ff_hot and 40 mV at ss_cold (pulse bench). No row of the specification
+judges the droop. DROOP_FINAL
 
 1.5 Time step too small at ss_cold
 ----------------------------------
@@ -108,36 +109,48 @@ tt only, keep ``.tran 5n``; at tt the step figures moved by at most
 1.6 Pulse peak following the supply ripple
 ------------------------------------------
 
-Runs: ripple bench at tt and ss_cold (``signoff sim signoff/tx.toml ripple
---corner tt``) after fix 1.2. The largest peak shift was 2.08 dB at tt
-(0.25 to 1.5 ns after a ripple edge, where the package ring adds to the
-step) and 6.57 dB at ss_cold, against 1 dB. The row stays on the pending
-list with these figures.
+Runs: ripple bench at tt, ss_cold and ff_hot (``signoff sim
+signoff/tx.toml ripple --corner tt``) after fix 1.2. The largest peak shift
+was 2.08 dB at tt, 6.57 dB at ss_cold and 1.34 dB at ff_hot, against 1 dB.
 
-Cause: the START path has five more static gates than the STOP path, whose
-extra delay comes from the starved stages. Static gates slow down more than
-the starved stages when the supply dips, so the tail pulse narrows with the
-supply, and the split moves against it. A debug deck at tt gave a width of
-66, 80 and 89 ps at the dip, at rest and at the peak of the ripple, and at
-ss_cold the split fell after the end of the pulse.
+Cause: two effects add. The START path has five more static gates than
+the STOP path, whose extra delay came from starved stages fed almost
+entirely by the bias mirror. Static gates slow down when the supply dips
+and the starved stages do not, so the pulse narrowed with the supply (66,
+80 and 89 ps at the dip, at rest and at the peak of the ripple, debug deck
+at tt), and an 85 ps pulse sits on the steep side of the tank's response.
+Then the package loop (1 nH) rings with the decoupling near 0.4 GHz, and a
+ripple edge overshoots by 78 %, so the worst phases are 1 to 1.5 ns after
+each edge.
 
-Attempts, each a debug deck with one pulse at the worst phases:
+Attempts, each a debug deck with one pulse at the worst phases, or the
+ripple bench where named:
 
-1. A damping branch of 2.6 ohm and 150 pF across the supply, as the
-   architecture allows: the worst shifts at tt went from +1.54 and
-   -2.07 dB to +1.20 and -1.54 dB, and at ss_cold from +3.8 and -6.5 dB
-   to +3.0 and -5.2 dB. Not enough on its own, and not kept.
+1. A damping branch of 2.6 ohm and 151 pF across the supply: the worst
+   shifts at tt went from +1.54 and -2.07 dB to +1.20 and -1.54 dB. Kept,
+   and enlarged in step 4.
 2. The START path shortened by four gates and the starved stages sped up,
    so that both edges cross about the same number of static gates: the
    width was 86 ps at tt, but the rejection stayed between 24.6 and
-   25.1 dB for any CLKH tap, and the N window collapsed. Not kept.
+   25.1 dB for any CLKH tap. Not kept.
 3. Four more gates in the STOP path and two in the CLKH path, with the
-   starved stages at 8 um: at tt a static change of the supply by
-   -40 and +40 mV moved the swing by 0 and +2 % (the present cut: -9 and
-   +10 %), and the width by 4 %. But the width spread to 64 ps at
-   ff_hot and 132 ps at ss_cold, outside the 70 to 100 ps row, where the
-   present cut holds 85 to 99 ps. Not kept.
+   starved stages at 8 um: at tt a change of the supply by -40 and +40 mV
+   moved the swing by 0 and +2 % (before: -9 and +10 %), but the width
+   spread to 64 ps at ff_hot and 132 ps at ss_cold. Not kept.
+4. Starving current taken partly from VDD, as the architecture asks: the
+   kit rppd resistor of the delay line shortened from 1000 to 350 um
+   (about 4 uA at 1.2 V, 40 % of the current) and the bias mirror's share
+   halved, with the sinks retuned (3.85 um for CLKD, 4.6 um for CLKH).
+   A supply change of -40 and +40 mV then moved the swing by -5 and +6 %
+   at tt, and the width stayed within 81 to 95 ps over the corners (pulse
+   bench). Together with the damping branch at 302 pF the ripple bench gave
+   1.07 dB at tt, 4.15 dB at ss_cold and 0.93 dB at ff_hot. Kept, with the
+   damping branch at 453 pF.
 
-The present cut trades supply sensitivity for process tracking. The next
-step is a starving current that tracks both, so that the width can be set
-by the starved stages alone (attempt 3) and still hold over the corners.
+With the branch at 453 pF the ripple bench gave 0.998 dB at tt, which
+meets the row by 0.2 %, so the margin at tt is nil. The row stays on the
+pending list for ss_cold, where the tail current itself follows the supply
+(the unit is short of headroom at 1.08 V, the architecture's first risk).
+The branch costs 33 MOS capacitors beside the 11 of the decoupling, and
+their gate leakage raised the mean supply current from 102 to 116 uA at tt
+(supply bench).

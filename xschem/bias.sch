@@ -65,12 +65,12 @@ C {lab_pin.sym} 820 190 0 0 {name=l29 lab=XT}
 C {lab_pin.sym} 780 220 0 0 {name=l30 lab=VBPC}
 C {lab_pin.sym} 820 250 0 0 {name=l31 lab=ITAIL}
 C {lab_pin.sym} 820 220 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 440 0 0 {name=MPD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 440 0 0 {name=MPD l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 410 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 780 440 0 0 {name=l34 lab=VBP}
 C {lab_pin.sym} 820 470 0 0 {name=l35 lab=XD}
 C {lab_pin.sym} 820 440 0 0 {name=l36 lab=VDD}
-T {IDL 10 uA, one unit} 840 420 0 0 0.2 0.2 {}
+T {IDL 6 uA; the delay line adds its own share from VDD} 840 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 660 0 0 {name=MPDC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 0 {name=l37 lab=XD}
 C {lab_pin.sym} 780 660 0 0 {name=l38 lab=VBPC}

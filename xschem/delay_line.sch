@@ -20,10 +20,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IDL}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {diode, IDL plus tracking current} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R1 w=0.5u l=1000u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R1 w=0.5u l=350u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 190 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 0 250 0 0 {name=l6 lab=IDL}
-T {weak tracking, 1.4 uA at 1.2 V} 30 200 0 0 0.2 0.2 {}
+T {about 40 % of the starving current, 4 uA at 1.2 V, so the tap tracks VDD} 30 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MNM l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l7 lab=VP}
 C {lab_pin.sym} -20 440 0 0 {name=l8 lab=IDL}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 380 220 0 0 {name=l20 lab=IN}
 C {lab_pin.sym} 420 250 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 420 220 0 0 {name=l22 lab=VSS}
 T {CLKD starved stage 1} 740 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPSD1 l=0.5u w=7.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPSD1 l=0.5u w=7.7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l24 lab=VP}
 C {lab_pin.sym} 820 30 0 0 {name=l25 lab=AD1}
@@ -65,14 +65,14 @@ C {lab_pin.sym} 820 410 0 0 {name=l31 lab=DD1}
 C {lab_pin.sym} 780 440 0 0 {name=l32 lab=D0}
 C {lab_pin.sym} 820 470 0 0 {name=l33 lab=BD1}
 C {lab_pin.sym} 820 440 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 660 0 0 {name=MNSD1 l=0.5u w=3.65u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 660 0 0 {name=MNSD1 l=0.5u w=3.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 0 {name=l35 lab=BD1}
 C {lab_pin.sym} 780 660 0 0 {name=l36 lab=IDL}
 C {lab_pin.sym} 820 690 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 820 660 0 0 {name=l38 lab=VSS}
 T {starving sink} 840 640 0 0 0.2 0.2 {}
 T {CLKD starved stage 2} 1140 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPSD2 l=0.5u w=7.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPSD2 l=0.5u w=7.7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l40 lab=VP}
 C {lab_pin.sym} 1220 30 0 0 {name=l41 lab=AD2}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1220 410 0 0 {name=l47 lab=DD2}
 C {lab_pin.sym} 1180 440 0 0 {name=l48 lab=DD1}
 C {lab_pin.sym} 1220 470 0 0 {name=l49 lab=BD2}
 C {lab_pin.sym} 1220 440 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=MNSD2 l=0.5u w=3.65u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=MNSD2 l=0.5u w=3.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 0 {name=l51 lab=BD2}
 C {lab_pin.sym} 1180 660 0 0 {name=l52 lab=IDL}
 C {lab_pin.sym} 1220 690 0 0 {name=l53 lab=VSS}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1580 220 0 0 {name=l76 lab=ED2}
 C {lab_pin.sym} 1620 250 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 1620 220 0 0 {name=l78 lab=VSS}
 T {CLKH starved stage 1} 1940 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPSH1 l=0.5u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPSH1 l=0.5u w=9.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l79 lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l80 lab=VP}
 C {lab_pin.sym} 2020 30 0 0 {name=l81 lab=AH1}
@@ -141,14 +141,14 @@ C {lab_pin.sym} 2020 410 0 0 {name=l87 lab=DH1}
 C {lab_pin.sym} 1980 440 0 0 {name=l88 lab=D0}
 C {lab_pin.sym} 2020 470 0 0 {name=l89 lab=BH1}
 C {lab_pin.sym} 2020 440 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 660 0 0 {name=MNSH1 l=0.5u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 660 0 0 {name=MNSH1 l=0.5u w=4.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 630 0 0 {name=l91 lab=BH1}
 C {lab_pin.sym} 1980 660 0 0 {name=l92 lab=IDL}
 C {lab_pin.sym} 2020 690 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 2020 660 0 0 {name=l94 lab=VSS}
 T {starving sink} 2040 640 0 0 0.2 0.2 {}
 T {CLKH starved stage 2} 2340 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPSH2 l=0.5u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPSH2 l=0.5u w=9.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l96 lab=VP}
 C {lab_pin.sym} 2420 30 0 0 {name=l97 lab=AH2}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 2420 410 0 0 {name=l103 lab=DH2}
 C {lab_pin.sym} 2380 440 0 0 {name=l104 lab=DH1}
 C {lab_pin.sym} 2420 470 0 0 {name=l105 lab=BH2}
 C {lab_pin.sym} 2420 440 0 0 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 660 0 0 {name=MNSH2 l=0.5u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 660 0 0 {name=MNSH2 l=0.5u w=4.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 630 0 0 {name=l107 lab=BH2}
 C {lab_pin.sym} 2380 660 0 0 {name=l108 lab=IDL}
 C {lab_pin.sym} 2420 690 0 0 {name=l109 lab=VSS}
