@@ -150,7 +150,9 @@ ripple bench where named:
 With the branch at 453 pF the ripple bench gave 0.998 dB at tt, which
 meets the row by 0.2 %, so the margin at tt is nil. The row stays on the
 pending list for ss_cold, where the tail current itself follows the supply
-(the unit is short of headroom at 1.08 V, the architecture's first risk).
+(a debug deck at ss_cold showed the node between the STOP switch and the
+current source near 0.1 V, so the source works in triode at 1.08 V, the
+architecture's first risk).
 The branch costs 33 MOS capacitors beside the 11 of the decoupling, and
 their gate leakage raised the mean supply current from 102 to 116 uA at tt
 (supply bench).
