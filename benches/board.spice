@@ -33,9 +33,10 @@ ramp0   AMP0_SRC   AMP0    50
 rten    TEN_SRC    TEST_EN 50
 rcmpclk CMPCLK_SRC CMP_CLK 50
 
-* tester threshold: 50 ohm and a 1 nF filter at the pin
+* tester threshold: 50 ohm and a 22 pF filter at the pin, which settles
+* within one strobe interval so that VTH can step between strobes
 rvth    VTH_SRC    VTH     50
-cvth    VTH        0       1n
+cvth    VTH        0       22p
 
 * ----------------------------------------------------------------------------
 * IP, tank and antenna

@@ -5,6 +5,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -16,18 +17,27 @@ from bobsled.rawfile import RawFileError, read_raw
 # Test timing and thresholds
 # ----------------------------------------------------------------------------
 
-PERIOD       = 20e-9        # 50 MHz pulse rate
-EDGE         = 50e-12
-STROBE_DELAY = 10e-9        # CMP_CLK rises half a period after CLK
-READ_DELAY   = 18e-9        # CMP_OUT is read just before the next CLK edge
-SETTLE       = 20           # pulses after TEST_EN or a code change
-OFF_MARGIN   = 2.5e-3       # pulses-off and -6 dB thresholds above the trip
-CODE_MARGIN  = 2.5e-3       # 0 dB threshold above the -6 dB level
-COARSE_OFF   = (0.10, 0.36, 5e-3)
-FINE_STEP    = 0.1e-3
-COARSE_RISE  = (-2e-3, 40e-3, 1e-3)
+PERIOD        = 20e-9       # 50 MHz pulse rate
+EDGE          = 50e-12
+STROBE_DELAY  = 10e-9       # CMP_CLK rises half a period after CLK
+STROBE_WIDTH  = 5e-9
+READ_DELAY    = 18e-9       # CMP_OUT is read just before the next CLK edge
+UPDATE        = (18.3e-9, 19.3e-9)   # VTH moves right after the read
+ENTRY_SETTLE  = 20          # pulses after TEST_EN before the first strobe
+CODE_SETTLE   = 10          # pulses after a code change before its strobe
+RESOLUTION    = 0.1e-3
+OFF_MARGIN    = 2.5e-3      # pulses-off and -6 dB thresholds above the trip
+CODE_MARGIN   = 2.5e-3      # 0 dB threshold above the -6 dB trip
+OFF_SEARCH    = (0.05, 12)  # lowest threshold, and bits of RESOLUTION
+M6_SEARCH     = (-3.2e-3, 10)   # lowest threshold below the pulses-off trip, and bits
+SERVO_C       = 1e-12
+VTH_TOLERANCE = 20e-6
 
 CODES = {"off": (0, "0111"), "-6dB": (1, "0111"), "0dB": (1, "1111"), "0dB_dead4": (1, "0111")}
+
+OUT  = "v(cmp_out)"
+VDET = "v(xb.xip.vdet)"
+VTH  = "v(xb.vth)"
 
 
 class ProcedureError(RuntimeError):
@@ -35,12 +45,110 @@ class ProcedureError(RuntimeError):
 
 
 # ----------------------------------------------------------------------------
-# Stimulus
+# Threshold search
+# ----------------------------------------------------------------------------
+
+class Search:
+    """Successive approximation of the lowest threshold that reads 0."""
+
+    def __init__(self, lowest, bits, resolution=RESOLUTION):
+        self.lowest = lowest
+        self.bits = bits
+        self.resolution = resolution
+        self.low, self.high = 0, 2 ** bits
+
+    def done(self):
+        return self.high - self.low <= 1
+
+    def level(self):
+        return self.lowest + (self.low + self.high) // 2 * self.resolution
+
+    def record(self, bit):
+        middle = (self.low + self.high) // 2
+        if bit:
+            self.low = middle
+        else:
+            self.high = middle
+
+    def trip(self):
+        if not self.done():
+            raise ProcedureError("the search stopped before its last step")
+        if self.high == 2 ** self.bits:
+            top = self.lowest + self.high * self.resolution
+            raise ProcedureError(f"the search never reads 0 up to {top * 1e3:.2f} mV")
+        if self.high == 1:
+            raise ProcedureError(f"the search reads 0 already at {(self.lowest + self.resolution) * 1e3:.2f} mV")
+        return self.lowest + self.high * self.resolution
+
+
+# ----------------------------------------------------------------------------
+# Sequence of codes, strobes and threshold moves
 # ----------------------------------------------------------------------------
 
 def edge_time(period):
     return PERIOD * (period + 1)
 
+
+def plan():
+    """Code changes, strobes and threshold moves of the procedure, by CLK period.
+
+    Period 0 is mission mode. VTH is constant during each pass. A pass keeps
+    only the strobe of its matching code: pass_low reads pulses-off and -6 dB
+    at the pulses-off trip plus 2.5 mV, pass_dead4 and pass_high read the
+    0 dB step at the -6 dB trip plus 2.5 mV. A die whose group of four never
+    switches shows the code 0111 at the 0 dB step, so pass_dead4 strobes that
+    code. A move is (period, "step", size), a step up after a 1 and down after
+    a 0, or (period, "set", change), made after that period's read.
+    """
+    codes, strobes, moves = [(1, "off")], [], []
+
+    def search(name, code, bits, period):
+        for bit in range(bits):
+            strobes.append((period + bit, name, code))
+            if bit < bits - 1:
+                moves.append((period + bit, "step", 2 ** (bits - 2 - bit) * RESOLUTION))
+        last = period + bits - 1
+        # the trip is the last level after a 0, one step above it after a 1
+        moves.append((last, "step", RESOLUTION / 2))
+        return last, RESOLUTION / 2
+
+    period = 1 + ENTRY_SETTLE
+    last, half = search("trip_off", "off", OFF_SEARCH[1], period)
+    moves.append((last, "set", half + OFF_MARGIN))
+    period = last + 1
+
+    strobes.append((period, "pass_low", "off"))
+    period += 1
+    codes.append((period, "-6dB"))
+    period += CODE_SETTLE
+    strobes.append((period, "pass_low", "-6dB"))
+    moves.append((period, "set", M6_SEARCH[0] - OFF_MARGIN + 2 ** (M6_SEARCH[1] - 1) * RESOLUTION))
+    period += 1
+
+    last, half = search("trip_m6", "-6dB", M6_SEARCH[1], period)
+    moves.append((last, "set", half + CODE_MARGIN))
+    period = last + 1
+
+    codes.append((period, "0dB_dead4"))
+    strobes.append((period, "pass_dead4", "0dB_dead4"))
+    period += 1
+    codes.append((period, "0dB"))
+    period += CODE_SETTLE
+    strobes.append((period, "pass_high", "0dB"))
+    return codes, strobes, moves
+
+
+def expected(strobe):
+    """Bit that a working die gives, or None where the strobe belongs to a search."""
+    _, name, code = strobe
+    table = {("pass_low", "off"): 0, ("pass_low", "-6dB"): 1, ("pass_high", "0dB"): 1,
+             ("pass_dead4", "0dB_dead4"): 0}
+    return table.get((name, code))
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
 
 def pwl(points, vdd):
     """PWL text of (time, level) steps, each step taking one source edge."""
@@ -52,34 +160,45 @@ def pwl(points, vdd):
     return " ".join(text)
 
 
-def staircase(levels, first_strobe):
-    """VTH steps that change just after each strobe is read."""
-    points = [(0.0, levels[0])]
-    for index, level in enumerate(levels[1:]):
-        points.append((edge_time(first_strobe + index) + READ_DELAY + 0.5e-9, level))
-    return points
+def servo_sources(moves, start):
+    """PWL texts of the servo current and of the base level of VTH.
+
+    The servo integrates a current pulse on SERVO_C; the pulse has EDGE ramps,
+    so its area is its height times the window less one EDGE.
+    """
+    current, base, level = ["0 0"], [f"0 {start:.9g}"], start
+    area = UPDATE[1] - UPDATE[0] - EDGE
+    for period, kind, value in sorted(moves, key=lambda move: (move[0], move[1])):
+        begin, end = edge_time(period) + UPDATE[0], edge_time(period) + UPDATE[1]
+        if kind == "step":
+            height = value * SERVO_C / area
+            current.append(f"{begin:.9g} 0 {begin + EDGE:.9g} {height:.9g} "
+                           f"{end - EDGE:.9g} {height:.9g} {end:.9g} 0")
+        else:
+            base.append(f"{begin:.9g} {level:.9g} {end:.9g} {level + value:.9g}")
+            level += value
+    return " ".join(current), " ".join(base)
 
 
-def deck(name, sequence, vth_points, strobes, vdd, stop_period):
-    """A transient that enters test mode, plays a code sequence and strobes."""
+def deck(name, vdd, header, netlist, root):
+    """Whole chain entering test mode after one CLK period, with the tester's servo on VTH."""
+    codes, strobes, moves = plan()
     data = [(0.0, 0)]
     amp = {bit: [(0.0, 0)] for bit in range(4)}
-    for start_period, code in sequence:
+    for period, code in codes:
         data_level, amp_code = CODES[code]
-        change = edge_time(start_period) - PERIOD / 2
+        change = edge_time(period) - PERIOD / 2
         data.append((change, data_level))
         for bit in range(4):
             amp[bit].append((change, int(amp_code[3 - bit])))
 
     strobe_points = [(0.0, 0)]
-    for period in strobes:
+    for period, _, _ in strobes:
         rise = edge_time(period) + STROBE_DELAY
-        strobe_points += [(rise, 1), (rise + 5e-9, 0)]
+        strobe_points += [(rise, 1), (rise + STROBE_WIDTH, 0)]
 
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    root = os.getcwd()
-    stop = edge_time(stop_period) + PERIOD
+    current, base = servo_sources(moves, OFF_SEARCH[0] + 2 ** (OFF_SEARCH[1] - 1) * RESOLUTION)
+    stop = edge_time(strobes[-1][0]) + PERIOD
     return f"""bobsled-pulse test mode, {name}
 .include {header}
 .include {netlist}
@@ -97,24 +216,31 @@ vamp3   amp3_src   0  pwl({pwl(amp[3], vdd)})
 vamp2   amp2_src   0  pwl({pwl(amp[2], vdd)})
 vamp1   amp1_src   0  pwl({pwl(amp[1], vdd)})
 vamp0   amp0_src   0  pwl({pwl(amp[0], vdd)})
-vvth    vth_src    0  pwl({pwl(vth_points, 1.0)})
 vcmpclk cmpclk_src 0  pwl({pwl(strobe_points, vdd)})
+
+* tester threshold: a base level plus a servo that steps up after a 1 and down after a 0
+vbase   base       0  pwl({base})
+vservo  servo_amp  0  pwl({current})
+bservo  0  servo   i = v(servo_amp) * (v(cmp_out) > {vdd / 2:.6g} ? 1 : -1)
+cservo  servo  0   {SERVO_C:.3g}
+rservo  servo  0   1e12
+bvth    vth_src 0  v = v(base) + v(servo)
 
 .control
 set num_threads=1
-set filetype=binary
-tran 50p {stop:.6g}
-write {name}.raw v(xb.cmp_out) v(xb.xip.vdet) v(xb.vth)
+tran 100p {stop:.6g} 0 1n
+write {name}.raw {OUT} {VDET} {VTH}
 .endc
 .end
-"""
+""", strobes, stop
 
 
 # ----------------------------------------------------------------------------
-# Simulation
+# Simulation and decisions
 # ----------------------------------------------------------------------------
 
-FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
+FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
+                   r"|no such vector|unknown (model|subckt)", re.I | re.M)
 
 
 def simulate(name, text, folder):
@@ -135,64 +261,71 @@ def simulate(name, text, folder):
         raise ProcedureError(str(error)) from error
 
 
+def decide(level, vdd, what):
+    """Comparator decision from CMP_OUT; a level between rails fails."""
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise ProcedureError(f"CMP_OUT at {level:.3f} V after strobe {what} is undecided")
+    return int(level > vdd / 2)
+
+
 def sample(vectors, name, time):
-    return float(np.interp(time, vectors["time"], vectors[name]))
+    return float(np.interp(time, np.real(vectors["time"]), np.real(vectors[name])))
 
 
 def decisions(vectors, strobes, vdd):
-    """Comparator decisions after the given strobes; a level between rails fails."""
-    result = []
-    for period in strobes:
-        level = sample(vectors, "v(xb.cmp_out)", edge_time(period) + READ_DELAY)
-        if 0.2 * vdd < level < 0.8 * vdd:
-            raise ProcedureError(f"CMP_OUT at {level:.3f} V after strobe {period} is undecided")
-        result.append(int(level > vdd / 2))
-    return result
+    """Decisions read from the recorded run, one for each strobe period."""
+    return [decide(sample(vectors, OUT, edge_time(period) + READ_DELAY), vdd, period)
+            for period in strobes]
 
 
-def first_low(levels, bits):
-    """Threshold at which an ascending staircase first reads 0."""
-    for level, bit in zip(levels, bits):
-        if bit == 0:
-            if level == levels[0]:
-                raise ProcedureError(f"the staircase reads 0 already at {level * 1e3:.2f} mV")
-            return level
-    raise ProcedureError(f"the staircase never reads 0 up to {levels[-1] * 1e3:.2f} mV")
+def analyse(vectors, strobes, vdd):
+    """Replay the searches from the recorded decisions and check every threshold.
+
+    The servo must have put VTH where the procedure asks before each strobe;
+    a threshold off by more than VTH_TOLERANCE fails the run.
+    """
+    bits = decisions(vectors, [period for period, _, _ in strobes], vdd)
+    searches = {"trip_off": Search(*OFF_SEARCH), "trip_m6": None}
+    trips = {}
+    for (period, name, _), bit in zip(strobes, bits):
+        if name == "trip_m6" and searches["trip_m6"] is None:
+            searches["trip_m6"] = Search(trips["trip_off"] + M6_SEARCH[0], M6_SEARCH[1])
+        if name in searches:
+            wanted = searches[name].level()
+        elif name == "pass_low":
+            wanted = trips["trip_off"] + OFF_MARGIN
+        else:
+            wanted = trips["trip_m6"] + CODE_MARGIN
+
+        seen = sample(vectors, VTH, edge_time(period) + STROBE_DELAY - 0.2e-9)
+        if abs(seen - wanted) > VTH_TOLERANCE:
+            raise ProcedureError(f"VTH at strobe {period} ({name}) is {seen * 1e3:.3f} mV, "
+                                 f"the procedure asks {wanted * 1e3:.3f} mV")
+
+        if name in searches:
+            searches[name].record(bit)
+            if searches[name].done():
+                trips[name] = searches[name].trip()
+
+    levels = {(name, code): sample(vectors, VDET, edge_time(period) + STROBE_DELAY - 0.5e-9)
+              for period, name, code in strobes if name.startswith("pass")}
+    return trips, bits, levels
 
 
 # ----------------------------------------------------------------------------
 # Procedure
 # ----------------------------------------------------------------------------
 
-def search(name, code, levels, vdd, folder):
-    first = SETTLE + 1
-    strobes = list(range(first, first + len(levels)))
-    vectors = simulate(name, deck(name, [(1, code)], staircase(levels, first), strobes,
-                                  vdd, strobes[-1]), folder)
-    return first_low(levels, decisions(vectors, strobes, vdd))
-
-
-def trip(name, code, start, stop, coarse, vdd, folder):
-    levels = list(np.arange(start, stop + coarse / 2, coarse))
-    rough = search(f"{name}_coarse", code, levels, vdd, folder)
-    fine = list(np.arange(rough - coarse - FINE_STEP, rough + FINE_STEP / 2, FINE_STEP))
-    return search(f"{name}_fine", code, fine, vdd, folder)
-
-
-def run_pass(name, codes, threshold, vdd, folder):
-    """One pass at a constant threshold: each code for SETTLE pulses, then a strobe."""
-    sequence, strobes = [], []
-    period = 1
-    for code in codes:
-        sequence.append((period, code))
-        period += SETTLE
-        strobes.append(period)
-        period += 1
-    vectors = simulate(name, deck(name, sequence, [(0.0, threshold)], strobes, vdd,
-                                  strobes[-1]), folder)
-    levels = [sample(vectors, "v(xb.xip.vdet)", edge_time(strobe) + STROBE_DELAY - 0.5e-9)
-              for strobe in strobes]
-    return decisions(vectors, strobes, vdd), levels
+def procedure(folder, vdd, header, netlist, root):
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise ProcedureError(f"{path} is missing")
+    text, strobes, stop = deck("testmode", vdd, header, netlist, root)
+    vectors = simulate("testmode", text, folder)
+    if vectors["time"][-1] < stop - EDGE:
+        raise ProcedureError(f"the run ends at {vectors['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    trips, bits, levels = analyse(vectors, strobes, vdd)
+    return trips, strobes, bits, levels
 
 
 def main(argv=None):
@@ -200,32 +333,36 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
-        trip_off = trip("trip_off", "off", *COARSE_OFF[:2], COARSE_OFF[2], vdd, folder)
-        trip_m6 = trip("trip_m6", "-6dB", trip_off + COARSE_RISE[0], trip_off + COARSE_RISE[1],
-                       COARSE_RISE[2], vdd, folder)
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"error: {missing} is not set", file=sys.stderr)
+        return 1
 
-        low_bits, low_levels = run_pass("pass_low", ["off", "-6dB", "0dB"],
-                                        trip_off + OFF_MARGIN, vdd, folder)
-        high_bits, _ = run_pass("pass_high", ["off", "-6dB", "0dB"],
-                                trip_m6 + CODE_MARGIN, vdd, folder)
-        dead_bits, _ = run_pass("pass_dead4", ["off", "-6dB", "0dB_dead4"],
-                                trip_m6 + CODE_MARGIN, vdd, folder)
+    try:
+        trips, strobes, bits, levels = procedure(folder, vdd, header, netlist, os.getcwd())
     except ProcedureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    bits = [low_bits[0], low_bits[1], high_bits[2]]
-    errors = sum(int(bit != expected) for bit, expected in zip(bits, (0, 1, 1)))
+    errors = {"pass": 0, "dead": 0}
+    for strobe, bit in zip(strobes, bits):
+        want = expected(strobe)
+        if want is not None and bit != want:
+            errors["dead" if strobe[1] == "pass_dead4" else "pass"] += 1
 
-    print(f"trip_off_mv = {trip_off * 1e3:.3f}")
-    print(f"trip_m6_mv = {trip_m6 * 1e3:.3f}")
-    print(f"vdet_off_mv = {low_levels[0] * 1e3:.3f}")
-    print(f"vdet_0db_mv = {low_levels[2] * 1e3:.3f}")
-    print(f"rise_m6_mv = {(low_levels[1] - low_levels[0]) * 1e3:.3f}")
-    print(f"rise_0_mv = {(low_levels[2] - low_levels[1]) * 1e3:.3f}")
-    print(f"pass bits {bits[0]}{bits[1]}{bits[2]}, expected 011")
-    print(f"decision_errors = {errors}")
-    print(f"dead_group_errors = {int(dead_bits[2] != 0)}")
+    off, m6 = levels[("pass_low", "off")], levels[("pass_low", "-6dB")]
+    full = levels[("pass_high", "0dB")]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"trip_off_mv = {trips['trip_off'] * 1e3:.3f}")
+    print(f"trip_m6_mv = {trips['trip_m6'] * 1e3:.3f}")
+    print(f"vdet_off_mv = {off * 1e3:.3f}")
+    print(f"vdet_0db_mv = {full * 1e3:.3f}")
+    print(f"rise_m6_mv = {(m6 - off) * 1e3:.3f}")
+    print(f"rise_0_mv = {(full - m6) * 1e3:.3f}")
+    print(f"decision_errors = {errors['pass']}")
+    print(f"dead_group_errors = {errors['dead']}")
+    print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
     return 0
 
 

@@ -6,42 +6,162 @@ import numpy as np
 import pytest
 
 from bobsled import tester
-from bobsled.tester import ProcedureError
+from bobsled.tester import ProcedureError, Search
 
 
-def test_first_low_of_an_ascending_staircase():
-    levels = [0.100, 0.105, 0.110, 0.115]
-    assert tester.first_low(levels, [1, 1, 0, 0]) == 0.110
-    assert tester.first_low(levels, [1, 0, 1, 0]) == 0.105
+def run_search(search, trip):
+    """Drive a search with an ideal comparator that reads 1 below the trip."""
+    levels = []
+    while not search.done():
+        levels.append(search.level())
+        search.record(int(search.level() < trip))
+    return search.trip(), levels
 
 
-def test_staircase_that_never_flips_fails():
+# ----------------------------------------------------------------------------
+# Threshold search
+# ----------------------------------------------------------------------------
+
+def test_search_finds_the_first_level_that_reads_0():
+    trip, levels = run_search(Search(0.05, 12), 0.21234)
+    assert trip == pytest.approx(0.2124)
+    assert len(levels) == 12
+
+
+def test_search_moves_up_after_1_and_down_after_0():
+    search = Search(0.0, 4, resolution=1.0)
+    assert search.level() == 8.0
+    search.record(1)
+    assert search.level() == 12.0
+    search.record(0)
+    assert search.level() == 10.0
+
+
+def test_search_on_a_grid_level_takes_that_level():
+    trip, _ = run_search(Search(0.0, 6, resolution=1.0), 17.0)
+    assert trip == 17.0
+    trip, _ = run_search(Search(0.0, 6, resolution=1.0), 16.5)
+    assert trip == 17.0
+
+
+def test_search_that_never_reads_0_fails():
     with pytest.raises(ProcedureError, match="never reads 0"):
-        tester.first_low([0.1, 0.2], [1, 1])
-    with pytest.raises(ProcedureError, match="already"):
-        tester.first_low([0.1, 0.2], [0, 0])
+        run_search(Search(0.05, 8), 1.0)
 
+
+def test_search_that_reads_0_at_once_fails():
+    with pytest.raises(ProcedureError, match="already"):
+        run_search(Search(0.05, 8), 0.0)
+
+
+def test_unfinished_search_fails():
+    search = Search(0.05, 8)
+    search.record(1)
+    with pytest.raises(ProcedureError, match="stopped"):
+        search.trip()
+
+
+# ----------------------------------------------------------------------------
+# Decisions
+# ----------------------------------------------------------------------------
 
 def test_undecided_output_fails():
-    time = np.linspace(0, 100e-9, 1001)
-    vectors = {"time": time, "v(xb.cmp_out)": np.full_like(time, 0.6)}
     with pytest.raises(ProcedureError, match="undecided"):
-        tester.decisions(vectors, [1], 1.2)
+        tester.decide(0.6, 1.2, 3)
+    assert tester.decide(1.1, 1.2, 3) == 1
+    assert tester.decide(0.1, 1.2, 3) == 0
 
 
 def test_decisions_read_each_strobe():
     time = np.linspace(0, 100e-9, 10001)
     level = np.where(time < tester.edge_time(2), 1.2, 0.0)
-    vectors = {"time": time, "v(xb.cmp_out)": level}
+    vectors = {"time": time, tester.OUT: level}
     assert tester.decisions(vectors, [0, 1, 2, 3], 1.2) == [1, 1, 0, 0]
 
 
-def test_staircase_changes_after_each_read():
-    points = tester.staircase([0.1, 0.2, 0.3], 5)
-    assert [level for _, level in points] == [0.1, 0.2, 0.3]
-    assert points[1][0] > tester.edge_time(5) + tester.READ_DELAY
-    assert points[1][0] < tester.edge_time(6) + tester.STROBE_DELAY
-    assert points[2][0] - points[1][0] == pytest.approx(tester.PERIOD)
+def test_only_the_matching_code_is_judged():
+    assert tester.expected((0, "pass_low", "off")) == 0
+    assert tester.expected((0, "pass_low", "-6dB")) == 1
+    assert tester.expected((0, "pass_low", "0dB")) is None
+    assert tester.expected((0, "pass_high", "-6dB")) is None
+    assert tester.expected((0, "pass_high", "0dB")) == 1
+    assert tester.expected((0, "pass_dead4", "0dB_dead4")) == 0
+    assert tester.expected((0, "trip_off", "off")) is None
+
+
+# ----------------------------------------------------------------------------
+# Sequence and stimulus
+# ----------------------------------------------------------------------------
+
+def test_plan_settles_each_code_before_its_pass_strobe():
+    codes, strobes, _ = tester.plan()
+    assert codes[0] == (1, "off")
+    starts = dict(codes)
+    for period, name, code in strobes:
+        last_change = max(start for start in starts if start <= period)
+        assert starts[last_change] == code or (code, starts[last_change]) == ("0dB_dead4", "0dB_dead4")
+        if name.startswith("pass") and period - last_change < tester.CODE_SETTLE:
+            # only a strobe that follows its own code without a change may skip settling
+            previous = [p for p, _, _ in strobes if p < period]
+            assert previous and max(previous) == period - 1
+    first = strobes[0][0]
+    assert first - 1 >= tester.ENTRY_SETTLE
+
+
+def test_plan_judges_one_bit_of_each_pass():
+    _, strobes, _ = tester.plan()
+    passes = [(name, code) for _, name, code in strobes if name.startswith("pass")]
+    assert passes == [("pass_low", "off"), ("pass_low", "-6dB"), ("pass_dead4", "0dB_dead4"),
+                      ("pass_high", "0dB")]
+    searches = [name for _, name, _ in strobes if name.startswith("trip")]
+    assert searches.count("trip_off") == tester.OFF_SEARCH[1]
+    assert searches.count("trip_m6") == tester.M6_SEARCH[1]
+
+
+def test_threshold_is_constant_during_each_pass():
+    _, strobes, moves = tester.plan()
+    passes = {}
+    for period, name, _ in strobes:
+        if name.startswith("pass"):
+            passes.setdefault(name, []).append(period)
+    for name, periods in passes.items():
+        for move_period, _, _ in moves:
+            assert not (min(periods) <= move_period < max(periods)), (name, move_period)
+
+
+def test_dead_group_code_holds_amp3_low():
+    assert tester.CODES["0dB_dead4"] == (1, "0111")
+    assert tester.CODES["0dB"] == (1, "1111")
+
+
+def test_deck_enters_test_mode_after_one_clock_period():
+    text, strobes, stop = tester.deck("t", 1.2, "h.spice", "n.spice", "/root")
+    line = next(line for line in text.splitlines() if line.startswith("vten"))
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    assert values[2] == pytest.approx(1.5 * tester.PERIOD)
+    assert values[-1] == 1.2
+    assert stop == pytest.approx(tester.edge_time(strobes[-1][0]) + tester.PERIOD)
+
+
+def test_servo_steps_add_up_to_the_search():
+    current, base = tester.servo_sources([(5, "step", 0.0512), (6, "set", 0.001)], 0.2)
+    values = [float(word) for word in current.split()]
+    pairs = list(zip(values[0::2], values[1::2]))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]))
+    assert area / tester.SERVO_C == pytest.approx(0.0512)
+    assert pairs[1][0] > tester.edge_time(5) + tester.READ_DELAY
+    assert pairs[-1][0] < tester.edge_time(6) + tester.STROBE_DELAY
+    levels = [float(word) for word in base.split()][1::2]
+    assert levels[0] == 0.2 and levels[-1] == pytest.approx(0.201)
+
+
+def test_replay_rejects_a_threshold_off_the_search():
+    _, strobes, _ = tester.plan()
+    time = np.linspace(0, tester.edge_time(strobes[-1][0]) + tester.PERIOD, 200001)
+    vectors = {"time": time, tester.OUT: 0 * time, tester.VTH: 0 * time + 0.2548,
+               tester.VDET: 0 * time}
+    with pytest.raises(ProcedureError, match="VTH at strobe"):
+        tester.analyse(vectors, strobes, 1.2)
 
 
 def test_pwl_steps_hold_then_move():
@@ -53,3 +173,9 @@ def test_pwl_steps_hold_then_move():
     assert pairs[2][1] == pytest.approx(1.2)
     assert pairs[3] == (20e-9, pytest.approx(1.2))
     assert pairs[4][1] == 0.0
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ProcedureError, match="missing"):
+        tester.procedure(str(tmp_path), 1.2, str(tmp_path / "missing.spice"),
+                         str(tmp_path / "missing.spice"), str(tmp_path))

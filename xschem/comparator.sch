@@ -40,7 +40,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=CLKA}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=CLK}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=NCLK}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNCB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNCB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l21 lab=NCLK}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=TEST_EN}
 C {lab_pin.sym} 1220 30 0 0 {name=l23 lab=VSS}
@@ -151,11 +151,11 @@ C {lab_pin.sym} 420 870 0 0 {name=l101 lab=INN}
 C {lab_pin.sym} 380 900 0 0 {name=l102 lab=TRK}
 C {lab_pin.sym} 420 930 0 0 {name=l103 lab=GN}
 C {lab_pin.sym} 420 900 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CSP model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CSP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 870 0 0 {name=l105 lab=GP}
 C {lab_pin.sym} 800 930 0 0 {name=l106 lab=VSS}
 T {sample cap, kT/C and kickback} 840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CSN model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CSN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l107 lab=GN}
 C {lab_pin.sym} 1200 930 0 0 {name=l108 lab=VSS}
 T {input pair and tail} -100 1090 0 0 0.3 0.3 {}
@@ -181,119 +181,133 @@ C {lab_pin.sym} 1220 1230 0 0 {name=l121 lab=XN}
 C {lab_pin.sym} 1180 1200 0 0 {name=l122 lab=GN}
 C {lab_pin.sym} 1220 1170 0 0 {name=l123 lab=TAIL}
 C {lab_pin.sym} 1220 1200 0 0 {name=l124 lab=VDD}
-T {latch} -100 1390 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPLP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l125 lab=OP}
-C {lab_pin.sym} -20 1500 0 0 {name=l126 lab=ON}
-C {lab_pin.sym} 20 1470 0 0 {name=l127 lab=XP}
-C {lab_pin.sym} 20 1500 0 0 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MPLN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 0 {name=l129 lab=ON}
-C {lab_pin.sym} 380 1500 0 0 {name=l130 lab=OP}
-C {lab_pin.sym} 420 1470 0 0 {name=l131 lab=XN}
-C {lab_pin.sym} 420 1500 0 0 {name=l132 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 0 {name=l133 lab=OP}
-C {lab_pin.sym} 780 1500 0 0 {name=l134 lab=ON}
-C {lab_pin.sym} 820 1530 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 820 1500 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MNLN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l137 lab=ON}
-C {lab_pin.sym} 1180 1500 0 0 {name=l138 lab=OP}
-C {lab_pin.sym} 1220 1530 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 1220 1500 0 0 {name=l140 lab=VSS}
-T {reset} -100 1690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNRXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l141 lab=XP}
-C {lab_pin.sym} -20 1800 0 0 {name=l142 lab=EVB}
-C {lab_pin.sym} 20 1830 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 20 1800 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MNRXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 0 {name=l145 lab=XN}
-C {lab_pin.sym} 380 1800 0 0 {name=l146 lab=EVB}
-C {lab_pin.sym} 420 1830 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 420 1800 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MNROP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1770 0 0 {name=l149 lab=OP}
-C {lab_pin.sym} 780 1800 0 0 {name=l150 lab=EVB}
-C {lab_pin.sym} 820 1830 0 0 {name=l151 lab=VSS}
-C {lab_pin.sym} 820 1800 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MNRON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 0 {name=l153 lab=ON}
-C {lab_pin.sym} 1180 1800 0 0 {name=l154 lab=EVB}
-C {lab_pin.sym} 1220 1830 0 0 {name=l155 lab=VSS}
-C {lab_pin.sym} 1220 1800 0 0 {name=l156 lab=VSS}
-T {set-reset latch} -100 1990 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MPQA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 0 {name=l157 lab=QPA}
-C {lab_pin.sym} -20 2100 0 0 {name=l158 lab=OP}
-C {lab_pin.sym} 20 2070 0 0 {name=l159 lab=VDD}
-C {lab_pin.sym} 20 2100 0 0 {name=l160 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=MPQB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2130 0 0 {name=l161 lab=QPB}
-C {lab_pin.sym} 380 2100 0 0 {name=l162 lab=QB}
-C {lab_pin.sym} 420 2070 0 0 {name=l163 lab=QPA}
-C {lab_pin.sym} 420 2100 0 0 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=MPQC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2130 0 0 {name=l165 lab=Q}
-C {lab_pin.sym} 780 2100 0 0 {name=l166 lab=ENB}
-C {lab_pin.sym} 820 2070 0 0 {name=l167 lab=QPB}
-C {lab_pin.sym} 820 2100 0 0 {name=l168 lab=VDD}
-T {cleared in mission mode} 840 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MNQA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2070 0 0 {name=l169 lab=Q}
-C {lab_pin.sym} 1180 2100 0 0 {name=l170 lab=OP}
-C {lab_pin.sym} 1220 2130 0 0 {name=l171 lab=VSS}
-C {lab_pin.sym} 1220 2100 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=MNQB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2070 0 0 {name=l173 lab=Q}
-C {lab_pin.sym} 1580 2100 0 0 {name=l174 lab=QB}
-C {lab_pin.sym} 1620 2130 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 1620 2100 0 0 {name=l176 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=MNQC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2070 0 0 {name=l177 lab=Q}
-C {lab_pin.sym} 1980 2100 0 0 {name=l178 lab=ENB}
-C {lab_pin.sym} 2020 2130 0 0 {name=l179 lab=VSS}
-C {lab_pin.sym} 2020 2100 0 0 {name=l180 lab=VSS}
-T {set-reset latch complement} -100 2290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPBA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 0 {name=l181 lab=QBP}
-C {lab_pin.sym} -20 2400 0 0 {name=l182 lab=ON}
-C {lab_pin.sym} 20 2370 0 0 {name=l183 lab=VDD}
-C {lab_pin.sym} 20 2400 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=MPBB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2430 0 0 {name=l185 lab=QB}
-C {lab_pin.sym} 380 2400 0 0 {name=l186 lab=Q}
-C {lab_pin.sym} 420 2370 0 0 {name=l187 lab=QBP}
-C {lab_pin.sym} 420 2400 0 0 {name=l188 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MNBA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 0 {name=l189 lab=QB}
-C {lab_pin.sym} 780 2400 0 0 {name=l190 lab=ON}
-C {lab_pin.sym} 820 2430 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 820 2400 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNBB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2370 0 0 {name=l193 lab=QB}
-C {lab_pin.sym} 1180 2400 0 0 {name=l194 lab=Q}
-C {lab_pin.sym} 1220 2430 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 1220 2400 0 0 {name=l196 lab=VSS}
-T {output buffer} -100 2590 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2730 0 0 {name=l197 lab=QN}
-C {lab_pin.sym} -20 2700 0 0 {name=l198 lab=Q}
-C {lab_pin.sym} 20 2670 0 0 {name=l199 lab=VDD}
-C {lab_pin.sym} 20 2700 0 0 {name=l200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=MNO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2670 0 0 {name=l201 lab=QN}
-C {lab_pin.sym} 380 2700 0 0 {name=l202 lab=Q}
-C {lab_pin.sym} 420 2730 0 0 {name=l203 lab=VSS}
-C {lab_pin.sym} 420 2700 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2700 0 0 {name=MPO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2730 0 0 {name=l205 lab=OUT}
-C {lab_pin.sym} 780 2700 0 0 {name=l206 lab=QN}
-C {lab_pin.sym} 820 2670 0 0 {name=l207 lab=VDD}
-C {lab_pin.sym} 820 2700 0 0 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=MNO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2670 0 0 {name=l209 lab=OUT}
-C {lab_pin.sym} 1180 2700 0 0 {name=l210 lab=QN}
-C {lab_pin.sym} 1220 2730 0 0 {name=l211 lab=VSS}
-C {lab_pin.sym} 1220 2700 0 0 {name=l212 lab=VSS}
+T {integration caps} -100 1390 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CXP model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l125 lab=XP}
+C {lab_pin.sym} 0 1530 0 0 {name=l126 lab=VSS}
+T {slows integration, lowers noise} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CXN model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1470 0 0 {name=l127 lab=XN}
+C {lab_pin.sym} 400 1530 0 0 {name=l128 lab=VSS}
+T {latch} -100 1690 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPLP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 0 {name=l129 lab=OP}
+C {lab_pin.sym} -20 1800 0 0 {name=l130 lab=ON}
+C {lab_pin.sym} 20 1770 0 0 {name=l131 lab=XP}
+C {lab_pin.sym} 20 1800 0 0 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MPLN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1830 0 0 {name=l133 lab=ON}
+C {lab_pin.sym} 380 1800 0 0 {name=l134 lab=OP}
+C {lab_pin.sym} 420 1770 0 0 {name=l135 lab=XN}
+C {lab_pin.sym} 420 1800 0 0 {name=l136 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MNLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 0 {name=l137 lab=OP}
+C {lab_pin.sym} 780 1800 0 0 {name=l138 lab=ON}
+C {lab_pin.sym} 820 1830 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 820 1800 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MNLN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l141 lab=ON}
+C {lab_pin.sym} 1180 1800 0 0 {name=l142 lab=OP}
+C {lab_pin.sym} 1220 1830 0 0 {name=l143 lab=VSS}
+C {lab_pin.sym} 1220 1800 0 0 {name=l144 lab=VSS}
+T {reset} -100 1990 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MNRXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l145 lab=XP}
+C {lab_pin.sym} -20 2100 0 0 {name=l146 lab=EVB}
+C {lab_pin.sym} 20 2130 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 20 2100 0 0 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MNRXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 0 {name=l149 lab=XN}
+C {lab_pin.sym} 380 2100 0 0 {name=l150 lab=EVB}
+C {lab_pin.sym} 420 2130 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 420 2100 0 0 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MNROP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 0 {name=l153 lab=OP}
+C {lab_pin.sym} 780 2100 0 0 {name=l154 lab=EVB}
+C {lab_pin.sym} 820 2130 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 820 2100 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MNRON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=l157 lab=ON}
+C {lab_pin.sym} 1180 2100 0 0 {name=l158 lab=EVB}
+C {lab_pin.sym} 1220 2130 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 1220 2100 0 0 {name=l160 lab=VSS}
+T {set-reset latch} -100 2290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPQA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l161 lab=QPA}
+C {lab_pin.sym} -20 2400 0 0 {name=l162 lab=OP}
+C {lab_pin.sym} 20 2370 0 0 {name=l163 lab=VDD}
+C {lab_pin.sym} 20 2400 0 0 {name=l164 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=MPQB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2430 0 0 {name=l165 lab=QPB}
+C {lab_pin.sym} 380 2400 0 0 {name=l166 lab=QB}
+C {lab_pin.sym} 420 2370 0 0 {name=l167 lab=QPA}
+C {lab_pin.sym} 420 2400 0 0 {name=l168 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2400 0 0 {name=MPQC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2430 0 0 {name=l169 lab=Q}
+C {lab_pin.sym} 780 2400 0 0 {name=l170 lab=ENB}
+C {lab_pin.sym} 820 2370 0 0 {name=l171 lab=QPB}
+C {lab_pin.sym} 820 2400 0 0 {name=l172 lab=VDD}
+T {cleared in mission mode} 840 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNQA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 0 {name=l173 lab=Q}
+C {lab_pin.sym} 1180 2400 0 0 {name=l174 lab=OP}
+C {lab_pin.sym} 1220 2430 0 0 {name=l175 lab=VSS}
+C {lab_pin.sym} 1220 2400 0 0 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=MNQB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 0 {name=l177 lab=Q}
+C {lab_pin.sym} 1580 2400 0 0 {name=l178 lab=QB}
+C {lab_pin.sym} 1620 2430 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 1620 2400 0 0 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2400 0 0 {name=MNQC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 0 {name=l181 lab=Q}
+C {lab_pin.sym} 1980 2400 0 0 {name=l182 lab=ENB}
+C {lab_pin.sym} 2020 2430 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 2020 2400 0 0 {name=l184 lab=VSS}
+T {set-reset latch complement} -100 2590 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPBA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2730 0 0 {name=l185 lab=QBPA}
+C {lab_pin.sym} -20 2700 0 0 {name=l186 lab=ON}
+C {lab_pin.sym} 20 2670 0 0 {name=l187 lab=VDD}
+C {lab_pin.sym} 20 2700 0 0 {name=l188 lab=VDD}
+T {same load as the set side} 40 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2700 0 0 {name=MPBB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2730 0 0 {name=l189 lab=QBPB}
+C {lab_pin.sym} 380 2700 0 0 {name=l190 lab=Q}
+C {lab_pin.sym} 420 2670 0 0 {name=l191 lab=QBPA}
+C {lab_pin.sym} 420 2700 0 0 {name=l192 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2700 0 0 {name=MPBC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2730 0 0 {name=l193 lab=QB}
+C {lab_pin.sym} 780 2700 0 0 {name=l194 lab=VSS}
+C {lab_pin.sym} 820 2670 0 0 {name=l195 lab=QBPB}
+C {lab_pin.sym} 820 2700 0 0 {name=l196 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=MNBA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 0 {name=l197 lab=QB}
+C {lab_pin.sym} 1180 2700 0 0 {name=l198 lab=ON}
+C {lab_pin.sym} 1220 2730 0 0 {name=l199 lab=VSS}
+C {lab_pin.sym} 1220 2700 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=MNBB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2670 0 0 {name=l201 lab=QB}
+C {lab_pin.sym} 1580 2700 0 0 {name=l202 lab=Q}
+C {lab_pin.sym} 1620 2730 0 0 {name=l203 lab=VSS}
+C {lab_pin.sym} 1620 2700 0 0 {name=l204 lab=VSS}
+T {output buffer} -100 2890 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3030 0 0 {name=l205 lab=QN}
+C {lab_pin.sym} -20 3000 0 0 {name=l206 lab=Q}
+C {lab_pin.sym} 20 2970 0 0 {name=l207 lab=VDD}
+C {lab_pin.sym} 20 3000 0 0 {name=l208 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MNO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2970 0 0 {name=l209 lab=QN}
+C {lab_pin.sym} 380 3000 0 0 {name=l210 lab=Q}
+C {lab_pin.sym} 420 3030 0 0 {name=l211 lab=VSS}
+C {lab_pin.sym} 420 3000 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=MPO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3030 0 0 {name=l213 lab=OUT}
+C {lab_pin.sym} 780 3000 0 0 {name=l214 lab=QN}
+C {lab_pin.sym} 820 2970 0 0 {name=l215 lab=VDD}
+C {lab_pin.sym} 820 3000 0 0 {name=l216 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MNO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 0 {name=l217 lab=OUT}
+C {lab_pin.sym} 1180 3000 0 0 {name=l218 lab=QN}
+C {lab_pin.sym} 1220 3030 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 1220 3000 0 0 {name=l220 lab=VSS}

@@ -73,7 +73,7 @@ Cout     cmp_out  vss  10f
 
 .options method=gear reltol=1e-4
 .tran 20p {tstop}
-.save v(vdd_src) v(clk) v(win) v(vdet) v(vth) v(cmp_clk) v(cmp_out) v(test_en) i(Vsupply)
+.save v(vdd_src) v(vss) v(clk) v(win) v(vdet) v(vth) v(cmp_clk) v(cmp_out) v(test_en) i(Vsupply)
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -87,6 +87,9 @@ let clk_n     = v(clk)/v(vdd_src)
 let win_n     = v(win)/v(vdd_src)
 let cmp_clk_n = v(cmp_clk)/v(vdd_src)
 let out_n     = v(cmp_out)/v(vdd_src)
+
+* hold node against the chip's VSS
+let vhold     = v(vdet)-v(vss)
 
 * window after the tenth rising CLK edge
 meas tran win_rise  TRIG clk_n VAL=0.5 RISE=10 TARG win_n VAL=0.5 RISE=10
@@ -104,13 +107,14 @@ meas tran vdet_0db_10 FIND v(vdet) AT=1014.5n
 meas tran cmp_rise TRIG cmp_clk_n VAL=0.5 TD=300n RISE=1 TARG out_n VAL=0.5 TD=300n RISE=1
 meas tran cmp_fall TRIG cmp_clk_n VAL=0.5 TD=360n RISE=1 TARG out_n VAL=0.5 TD=360n FALL=1
 
-* kickback over the last strobe of a code, window excluded
-meas tran kp_off_ref FIND v(vdet) AT=414.8n
-meas tran kp_off_max MAX  v(vdet) FROM=415n TO=424.9n
-meas tran kp_off_min MIN  v(vdet) FROM=415n TO=424.9n
-meas tran kp_0db_ref FIND v(vdet) AT=1194.8n
-meas tran kp_0db_max MAX  v(vdet) FROM=1195n TO=1204.9n
-meas tran kp_0db_min MIN  v(vdet) FROM=1195n TO=1204.9n
+* kickback over the last strobe of a code, window excluded; the chip's VSS
+* bounces with the package at every edge, so VDET is taken against it
+meas tran kp_off_ref FIND vhold AT=414.8n
+meas tran kp_off_max MAX  vhold FROM=415n TO=424.9n
+meas tran kp_off_min MIN  vhold FROM=415n TO=424.9n
+meas tran kp_0db_ref FIND vhold AT=1194.8n
+meas tran kp_0db_max MAX  vhold FROM=1195n TO=1204.9n
+meas tran kp_0db_min MIN  vhold FROM=1195n TO=1204.9n
 meas tran kn_ref     FIND v(vth)  AT=414.8n
 meas tran kn_max     MAX  v(vth)  FROM=415n TO=424.9n
 meas tran kn_min     MIN  v(vth)  FROM=415n TO=424.9n
