@@ -156,3 +156,40 @@ architecture's first risk).
 The branch costs 33 MOS capacitors beside the 11 of the decoupling, and
 their gate leakage raised the mean supply current from 102 to 116 uA at tt
 (supply bench).
+
+1.7 Test mode
+-------------
+
+Runs: the detect block bench (``signoff sim benches/blocks.toml detect
+--corner tt``) and whole-chain runs of the tester procedure at tt.
+
+- The first tester never ran. It read the comparator output under the
+  wrong node name, and it moved VTH 11.5 ns before the next sample through
+  a pin filter of 50 ohm and 1 nF (50 ns), so no step settled. Fix: the
+  procedure was rewritten with VTH moved right after each read, and the
+  bench's pin filter is 50 ohm and 22 pF.
+- VDET with pulses off was 251.6 mV at tt, above its 0.25 V budget,
+  because the replica resistor was sized without the comparator's load and
+  the window's charge sharing. Fix: the replica resistor is 28 um instead
+  of 38 um, which gives 200 to 203 mV.
+- With reltol of 1e-3 the whole chain overstated the 0 dB rise by 10 mV
+  and stopped with "Timestep too small" at the package node. Fix: the test
+  mode keeps the project's reltol of 1e-4.
+- The detect bench first reported 14.8 mV of kickback, which was the
+  chip's VSS bouncing with the package at the strobe edge. Fix: VDET is
+  measured against the chip's VSS, which gives 0.70 mV, still above the
+  0.3 mV budget (pending under tester_procedure).
+- Stepping VTH with ``alter`` of a DC source, or rewriting a PWL source
+  between stops of ngspice, cost 47 and 17 s of CPU a search period, and a
+  procedure of three whole passes took 60 to 80 CPU minutes. Fix: the
+  procedure runs as one transient in which a servo moves VTH right after
+  each read, up after a 1 and down after a 0, by the step of the search;
+  each pass strobes only its matching code. The threshold before every
+  strobe is checked afterwards against a replay of the search. The run at
+  tt took 1605 s of CPU (67 clock periods).
+- The detector's rise grows with the square of the ring amplitude (1.4,
+  5.3 and 22 mV for a first peak of 50, 100 and 200 mV at OUTP in the
+  detect block bench), and the window was 2.25 ns at ss_cold and 1.47 ns
+  at ff_hot in the same bench, outside 1.5 to 2 ns. Whether the rises hold
+  their 5 mV rows at every corner is decided by the testmode bench in the
+  sign-off run recorded in the README.
