@@ -94,7 +94,8 @@ architecture's budget. The two switches of each unit double the gate charge
 of the tail. The damping branch of fix 1.6 also holds charge for the
 pulse, and with its first 151 pF the droop fell to 52 mV at tt, 63 mV at
 ff_hot and 40 mV at ss_cold (pulse bench). No row of the specification
-judges the droop. DROOP_FINAL
+judges the droop. With the branch at 453 pF the sign-off run recorded in the
+README gave 51 mV at tt, 39 mV at ss_cold and 62 mV at ff_hot.
 
 1.5 Time step too small at ss_cold
 ----------------------------------
@@ -147,9 +148,10 @@ ripple bench where named:
    1.07 dB at tt, 4.15 dB at ss_cold and 0.93 dB at ff_hot. Kept, with the
    damping branch at 453 pF.
 
-With the branch at 453 pF the ripple bench gave 0.998 dB at tt, which
-meets the row by 0.2 %, so the margin at tt is nil. The row stays on the
-pending list for ss_cold, where the tail current itself follows the supply
+With the branch at 453 pF the sign-off run recorded in the README gave
+0.998 dB at tt, which meets the row by 0.2 %, so the margin at tt is nil,
+0.85 dB at ff_hot and 3.80 dB at ss_cold. The row stays on the pending
+list for ss_cold, where the tail current itself follows the supply
 (a debug deck at ss_cold showed the node between the STOP switch and the
 current source near 0.1 V, so the source works in triode at 1.08 V, the
 architecture's first risk).
@@ -186,10 +188,10 @@ Runs: the detect block bench (``signoff sim benches/blocks.toml detect
   each read, up after a 1 and down after a 0, by the step of the search;
   each pass strobes only its matching code. The threshold before every
   strobe is checked afterwards against a replay of the search. The run at
-  tt took 1605 s of CPU (67 clock periods).
+  tt took 1605 s of CPU (67 clock periods), run on its own with ngspice.
 - The detector's rise grows with the square of the ring amplitude (1.4,
   5.3 and 22 mV for a first peak of 50, 100 and 200 mV at OUTP in the
   detect block bench), and the window was 2.25 ns at ss_cold and 1.47 ns
-  at ff_hot in the same bench, outside 1.5 to 2 ns. Whether the rises hold
-  their 5 mV rows at every corner is decided by the testmode bench in the
-  sign-off run recorded in the README.
+  at ff_hot in the same bench, outside 1.5 to 2 ns. In the whole chain the
+  rows still hold: the sign-off run recorded in the README gave rises of
+  9.5 and 13.3 mV at ss_cold, the lowest of all corners and samples.
