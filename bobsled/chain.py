@@ -22,9 +22,13 @@ def differential(vectors):
         raise RawFileError(f"raw file lacks vector {error}") from error
 
 
-def chain_figures(path, bits, vdd):
-    """Pulse errors, and the figures of every pulse that was sent and came out."""
-    time, output, clock = differential(read_raw(path))
+def chain_figures(source, bits, vdd):
+    """Pulse errors, and the figures of every pulse that was sent and came out.
+
+    `source` is a raw file's path or the vectors already read from one.
+    """
+    vectors = source if isinstance(source, dict) else read_raw(source)
+    time, output, clock = differential(vectors)
     rising = spectrum.rising_edges(time, clock, vdd / 2)
     falling = spectrum.falling_edges(time, clock, vdd / 2)
     errors = spectrum.pulse_errors(time, output, rising, falling, bits, PRESENT_V)
@@ -73,8 +77,9 @@ def main(argv=None):
     bits = [int(bit) for bit in arguments.bits]
     path = os.path.join(folder, arguments.raw)
     try:
-        errors, pulses = chain_figures(path, bits, vdd)
-        widths = gate_widths(read_raw(path), *arguments.gates, vdd) if arguments.gates else []
+        vectors = read_raw(path)
+        errors, pulses = chain_figures(vectors, bits, vdd)
+        widths = gate_widths(vectors, *arguments.gates, vdd) if arguments.gates else []
     except (RawFileError, spectrum.SpectrumError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
