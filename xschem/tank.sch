@@ -13,7 +13,7 @@ C {xschem/tank_inductor.sym} -200 0 0 0 {name=L1 spiceprefix=X}
 C {lab_pin.sym} -320 0 0 0 {name=l5 lab=OUTP}
 C {lab_pin.sym} -320 40 0 0 {name=l6 lab=OUTN}
 C {lab_pin.sym} -80 0 0 0 {name=l7 lab=VDD}
-T {2 x 74 pH, unloaded Q of 25} -300 -80 0 0 0.20 0.20 {}
+T {2 x 46.25 pH coupled with k of 0.6, unloaded Q of 25} -300 -80 0 0 0.20 0.20 {}
 C {code_shown.sym} -300 200 0 0 {name=s1 only_toplevel=false value=".include models/tank_inductor.spice"}
 T {read for the subcircuit check, the simulator takes it from spice.include} -300 170 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -150 0 0 {name=CMP0 model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
