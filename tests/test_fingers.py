@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# test_fingers.py    Merging the fingers of an extracted netlist
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from bobsled import fingers
+
+NETLIST = """* extracted
+.subckt cell A B G VSS
+X0 A G B VSS sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=2u l=0.13u pre_layout=0
+X1 B G A VSS sg13_lv_nmos ad=5p pd=16u as=7p ps=32u w=2u l=0.13u pre_layout=0
+X2 A G B VSS sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=2u l=0.5u pre_layout=0
+X3 A B VSS VSS sg13_lv_pmos
++ ad=1p pd=4u as=1p ps=4u w=1u l=0.13u pre_layout=0
+C0 A VSS 1f
+C1 VSS A 2.5f
+C2 A B 3f
+R0 A B 10
+.ends
+"""
+
+
+def devices(text):
+    return {line.split()[0]: line for line in text.splitlines() if line[:1] in "XC"}
+
+
+def params(line):
+    return dict(word.split("=") for word in line.split()[6:])
+
+
+def test_opposite_fingers_merge_with_areas_on_their_nets():
+    merged, before, after = fingers.merge(NETLIST)
+    assert (before, after) == (4, 3)
+    line = devices(merged)["X0"]
+    assert line.split()[1:6] == ["A", "G", "B", "VSS", "sg13_lv_nmos"]
+    values = params(line)
+    assert fingers.value(values["w"]) == pytest.approx(4e-6)
+    assert values["ng"] == "2"
+    # net A carries X0's drain (1p) and X1's source (7p)
+    assert fingers.value(values["ad"]) == pytest.approx(8e-12)
+    assert fingers.value(values["as"]) == pytest.approx(8e-12)
+    assert fingers.value(values["pd"]) == pytest.approx(36e-6)
+    assert fingers.value(values["ps"]) == pytest.approx(24e-6)
+    assert "X1" not in devices(merged)
+
+
+def test_other_length_and_continued_line_stay_apart():
+    merged, _, _ = fingers.merge(NETLIST)
+    found = devices(merged)
+    assert params(found["X2"])["l"] == "0.5u"
+    assert params(found["X3"])["ng"] == "1"
+    assert found["X3"].split()[1:5] == ["A", "B", "VSS", "VSS"]
+
+
+def test_capacitors_between_the_same_nets_add():
+    merged, _, _ = fingers.merge(NETLIST)
+    found = devices(merged)
+    assert fingers.value(found["C0"].split()[3]) == pytest.approx(3.5e-15)
+    assert "C1" not in found
+    assert fingers.value(found["C2"].split()[3]) == pytest.approx(3e-15)
+    assert "R0 A B 10" in merged
+
+
+def test_unparsed_word_fails():
+    with pytest.raises(fingers.NetlistError):
+        fingers.merge(NETLIST.replace("pre_layout=0\nX1", "stray\nX1", 1))
+
+
+def test_missing_or_empty_input_fails(tmp_path):
+    assert fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt cell A\nR0 A 0 1\n.ends\n")
+    assert fingers.main([str(empty), str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()
