@@ -32,11 +32,22 @@ vcmpclk cmpclk_src 0 0
 .tran 5n 4.5u
 
 .control
+save i(vbench) v(vbench)
 run
 
 * two whole periods, each with one rising and one falling clock edge
 meas tran idd avg i(vbench) from=0.4u to=4.4u
-let idd_ua = -idd*1e6
+
+* static part: the clock held high and held low, 0.7 us after each edge
+meas tran idd_high avg i(vbench) from=1.2u to=1.45u
+meas tran idd_low  avg i(vbench) from=2.2u to=2.45u
+meas tran vsupply  avg v(vbench)  from=0.4u to=4.4u
+
+let idd_ua        = -idd*1e6
+let idd_static_ua = -(idd_high + idd_low)/2*1e6
+let energy_pj     = (idd_ua - idd_static_ua)*1e-6*vsupply/500e3*1e12
 echo "idd_ua = $&idd_ua"
+echo "idd_static_ua = $&idd_static_ua"
+echo "energy_pj = $&energy_pj"
 .endc
 .end
