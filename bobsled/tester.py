@@ -23,17 +23,20 @@ STROBE_DELAY  = 10e-9       # CMP_CLK rises half a period after CLK
 STROBE_WIDTH  = 5e-9
 READ_DELAY    = 18e-9       # CMP_OUT is read just before the next CLK edge
 UPDATE        = (18.3e-9, 19.3e-9)   # VTH moves right after the read
-ENTRY_SETTLE  = 20          # pulses after TEST_EN before the first strobe
-CODE_SETTLE   = 10          # pulses after a code change before its strobe
+ENTRY_SETTLE  = 6           # pulses after TEST_EN before the first strobe
+CODE_SETTLE   = 5           # pulses after a code change before its strobe
 RESOLUTION    = 0.1e-3
 OFF_MARGIN    = 2.5e-3      # pulses-off and -6 dB thresholds above the trip
 CODE_MARGIN   = 2.5e-3      # 0 dB threshold above the -6 dB trip
-OFF_SEARCH    = (0.05, 12)  # lowest threshold, and bits of RESOLUTION
+OFF_SEARCH    = (0.1, 11)   # lowest threshold, and bits of RESOLUTION
 M6_SEARCH     = (-3.2e-3, 10)   # lowest threshold below the pulses-off trip, and bits
 SERVO_C       = 1e-12
 VTH_TOLERANCE = 20e-6
+CLAMP         = 1.0         # weak OUTN case: OUTN pin to the bench supply
 
-CODES = {"off": (0, "0111"), "-6dB": (1, "0111"), "0dB": (1, "1111"), "0dB_dead4": (1, "0111")}
+# code: (DATA, AMP[3:0], OUTN clamped)
+CODES = {"off": (0, "0111", 0), "-6dB": (1, "0111", 0), "0dB": (1, "1111", 0),
+         "0dB_dead4": (1, "0111", 0), "0dB_weak": (1, "1111", 1)}
 
 OUT  = "v(cmp_out)"
 VDET = "v(xb.xip.vdet)"
@@ -94,11 +97,12 @@ def plan():
 
     Period 0 is mission mode. VTH is constant during each pass. A pass keeps
     only the strobe of its matching code: pass_low reads pulses-off and -6 dB
-    at the pulses-off trip plus 2.5 mV, pass_dead4 and pass_high read the
-    0 dB step at the -6 dB trip plus 2.5 mV. A die whose group of four never
-    switches shows the code 0111 at the 0 dB step, so pass_dead4 strobes that
-    code. A move is (period, "step", size), a step up after a 1 and down after
-    a 0, or (period, "set", change), made after that period's read.
+    at the pulses-off trip plus 2.5 mV, pass_dead4, pass_weak and pass_high
+    read the 0 dB step at the -6 dB trip plus 2.5 mV. A die whose group of
+    four never switches shows the code 0111 at the 0 dB step, so pass_dead4
+    strobes that code; pass_weak strobes the 0 dB code with OUTN held at the
+    supply. A move is (period, "step", size), a step up after a 1 and down
+    after a 0, or (period, "set", change), made after that period's read.
     """
     codes, strobes, moves = [(1, "off")], [], []
 
@@ -132,9 +136,12 @@ def plan():
     codes.append((period, "0dB_dead4"))
     strobes.append((period, "pass_dead4", "0dB_dead4"))
     period += 1
-    codes.append((period, "0dB"))
-    period += CODE_SETTLE
-    strobes.append((period, "pass_high", "0dB"))
+
+    for name, code in (("pass_weak", "0dB_weak"), ("pass_high", "0dB")):
+        codes.append((period, code))
+        period += CODE_SETTLE
+        strobes.append((period, name, code))
+        period += 1
     return codes, strobes, moves
 
 
@@ -142,7 +149,7 @@ def expected(strobe):
     """Bit that a working die gives, or None where the strobe belongs to a search."""
     _, name, code = strobe
     table = {("pass_low", "off"): 0, ("pass_low", "-6dB"): 1, ("pass_high", "0dB"): 1,
-             ("pass_dead4", "0dB_dead4"): 0}
+             ("pass_dead4", "0dB_dead4"): 0, ("pass_weak", "0dB_weak"): 0}
     return table.get((name, code))
 
 
@@ -180,15 +187,31 @@ def servo_sources(moves, start):
     return " ".join(current), " ".join(base)
 
 
+def board_with_outn(root):
+    """The bench board with its OUTN net brought out, for the weak OUTN case."""
+    path = os.path.join(root, "benches", "board.spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ProcedureError(f"{path} is missing") from error
+    header = re.search(r"^\.subckt board (.*(?:\n\+.*)*)", text, re.M | re.I)
+    if header is None or not re.search(r"^\s*xip\b.*(?:\n\+.*)*\bOUTN\b", text, re.M | re.I):
+        raise ProcedureError(f"{path} has no board subcircuit with the IP's OUTN")
+    start, end = header.span()
+    return text[:start] + ".subckt board_outn " + header.group(1) + " OUTN" + text[end:]
+
+
 def deck(name, vdd, header, netlist, root):
     """Whole chain entering test mode after one CLK period, with the tester's servo on VTH."""
     codes, strobes, moves = plan()
-    data = [(0.0, 0)]
+    data, clamp = [(0.0, 0)], [(0.0, 0)]
     amp = {bit: [(0.0, 0)] for bit in range(4)}
     for period, code in codes:
-        data_level, amp_code = CODES[code]
+        data_level, amp_code, clamped = CODES[code]
         change = edge_time(period) - PERIOD / 2
         data.append((change, data_level))
+        clamp.append((change, clamped))
         for bit in range(4):
             amp[bit].append((change, int(amp_code[3 - bit])))
 
@@ -201,13 +224,17 @@ def deck(name, vdd, header, netlist, root):
     stop = edge_time(strobes[-1][0]) + PERIOD
     return f"""bobsled-pulse test mode, {name}
 .include {header}
+
+* KLU instead of the default sparse solver, same tolerances: 14 % less CPU
+* over the first seven periods at ss_cold
+.options klu
+
 .include {netlist}
 .include {root}/spice/bobsled_tx.spice
-.include {root}/benches/board.spice
-
+{board_with_outn(root)}
 vbench  vbench  0  {vdd}
 xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
-+  cmpclk_src cmp_out  board
++  cmpclk_src cmp_out outn  board_outn
 
 vclk    clk_src    0  pulse(0 {vdd} {PERIOD:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
 vten    ten_src    0  pwl(0 0 {1.5 * PERIOD:.6g} 0 {1.5 * PERIOD + EDGE:.6g} {vdd})
@@ -217,6 +244,11 @@ vamp2   amp2_src   0  pwl({pwl(amp[2], vdd)})
 vamp1   amp1_src   0  pwl({pwl(amp[1], vdd)})
 vamp0   amp0_src   0  pwl({pwl(amp[0], vdd)})
 vcmpclk cmpclk_src 0  pwl({pwl(strobe_points, vdd)})
+
+* weak OUTN case: the OUTN pin held at the bench supply
+vclamp  clamp  0  pwl({pwl(clamp, 1.0)})
+sclamp  outn  vbench  clamp  0  clamp_switch
+.model clamp_switch sw vt=0.5 vh=0.1 ron={CLAMP:g} roff=1e12
 
 * tester threshold: a base level plus a servo that steps up after a 1 and down after a 0
 vbase   base       0  pwl({base})
@@ -228,7 +260,9 @@ bvth    vth_src 0  v = v(base) + v(servo)
 
 .control
 set num_threads=1
+save {OUT} {VDET} {VTH}
 tran 100p {stop:.6g} 0 1n
+rusage totaltime tranpoints traniter trantime
 write {name}.raw {OUT} {VDET} {VTH}
 .endc
 .end
@@ -309,6 +343,11 @@ def analyse(vectors, strobes, vdd):
 
     levels = {(name, code): sample(vectors, VDET, edge_time(period) + STROBE_DELAY - 0.5e-9)
               for period, name, code in strobes if name.startswith("pass")}
+
+    # the -6 dB code stays on through its search, which shows how far VDET
+    # still moves after the 5 pulses before its pass strobe
+    last = max(period for period, name, _ in strobes if name == "trip_m6")
+    levels[("trip_m6", "-6dB")] = sample(vectors, VDET, edge_time(last) + STROBE_DELAY - 0.5e-9)
     return trips, bits, levels
 
 
@@ -345,23 +384,27 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    errors = {"pass": 0, "dead": 0}
+    errors = {"pass": 0, "dead": 0, "weak": 0}
+    kinds = {"pass_dead4": "dead", "pass_weak": "weak"}
     for strobe, bit in zip(strobes, bits):
         want = expected(strobe)
         if want is not None and bit != want:
-            errors["dead" if strobe[1] == "pass_dead4" else "pass"] += 1
+            errors[kinds.get(strobe[1], "pass")] += 1
 
     off, m6 = levels[("pass_low", "off")], levels[("pass_low", "-6dB")]
-    full = levels[("pass_high", "0dB")]
+    full, weak = levels[("pass_high", "0dB")], levels[("pass_weak", "0dB_weak")]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trip_off_mv = {trips['trip_off'] * 1e3:.3f}")
     print(f"trip_m6_mv = {trips['trip_m6'] * 1e3:.3f}")
     print(f"vdet_off_mv = {off * 1e3:.3f}")
     print(f"vdet_0db_mv = {full * 1e3:.3f}")
+    print(f"vdet_weak_mv = {weak * 1e3:.3f}")
     print(f"rise_m6_mv = {(m6 - off) * 1e3:.3f}")
     print(f"rise_0_mv = {(full - m6) * 1e3:.3f}")
+    print(f"settle_m6_mv = {abs(levels[('trip_m6', '-6dB')] - m6) * 1e3:.3f}")
     print(f"decision_errors = {errors['pass']}")
     print(f"dead_group_errors = {errors['dead']}")
+    print(f"weak_outn_errors = {errors['weak']}")
     print(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
     return 0
 

@@ -195,3 +195,120 @@ Runs: the detect block bench (``signoff sim benches/blocks.toml detect
   at ff_hot in the same bench, outside 1.5 to 2 ns. In the whole chain the
   rows still hold: the sign-off run recorded in the README gave rises of
   9.5 and 13.3 mV at ss_cold, the lowest of all corners and samples.
+
+1.8 Weak OUTN half read as a good 0 dB step
+-------------------------------------------
+
+Runs: debug decks made from the detect bench, in which a current doublet
+of 48 mA (42 ps into OUTP, then 42 ps into OUTN) drove the tank model and
+its 100 ohm antenna, with 150 pF of decoupling and the damping branch on
+the chip supply, and the testmode bench at ss_cold (``signoff sim
+signoff/tx.toml testmode --corner ss_cold --samples 0``). In the weak OUTN
+case the bench holds the OUTN pin at its supply through 1 ohm.
+
+With OUTN held, the whole doublet current develops across the OUTP half:
+OUTP rang 594 to 602 mV pp against 295 to 300 mV pp in normal operation at
+0 dB, OUTN 23 mV pp, and the chip's VSS bounced by up to 0.19 V, since the
+OUTN current then returns through the package without the decoupling
+(debug decks at tt). Every detector tried read the weak case above the
+-6 dB level, so the 0 dB decision at the -6 dB trip plus 2.5 mV reads 1.
+
+The table below gives the four detectors tried in those debug decks.
+
+=======================================================  ==========  ==================
+Detector (debug deck at tt)                              -6 dB rise  weak over -6 dB
+=======================================================  ==========  ==================
+one follower on OUTN, 20 uA sink                         2.8 mV      4.5 mV
+follower pair on OUTP and OUTN, shared source            14.1 mV     9.0 mV
+gate on OUTP, source coupled to OUTN                     23.1 mV     23.5 mV
+follower on OUTP under a PMOS on OUTN, limiting current  13.6 mV     9.4 mV
+=======================================================  ==========  ==================
+
+The cell keeps the follower pair, which loads both outputs alike. In the
+testmode bench at ss_cold (first cut of the pair, 40 kohm gate resistors)
+the weak case read 169.8 mV against 165.1 mV at -6 dB and 175.4 mV at
+0 dB, so weak_outn_errors is 1 and the row weak_outn_caught is not met.
+A detector that reads the smaller of the two halves (two held halves and a
+minimum), or an OUTN-only path with the package bounce rejected, is the
+next step; neither is built.
+
+1.9 Hold-node entry slower than the tester's wait
+-------------------------------------------------
+
+Run: testmode bench at ss_cold with an entry wait of 3 pulses (command as
+in 1.8). VDET rose from VSS through 92, 118 and 134 mV at the first three
+strobes against 157.4 mV settled, so the second bit of the pulses-off
+search read 0 at 151.2 mV. The search never recovered, its trip came out
+at 151.2 mV, and the pulses-off pass read 1 (decision_errors of 1).
+
+Cause: when TEST_EN rises, BIAS must charge both coupling capacitors
+(0.27 pF each) through the gate resistors from the replica's 10 uA, and
+the BIAS node sees the replica resistor of 20 kohm, so the gates settle
+with a time constant near 30 ns.
+
+Fix: gate resistors of 10 kohm (their corner with the coupling capacitor
+stays near 60 MHz), the replica at 20 uA with its resistor halved, and an
+entry wait of 6 pulses. In the detect bench at tt the hold node then stood
+32 mV short of its final level at the first strobe after 3 pulses,
+against 75 mV before.
+
+1.10 Hold node set by charge sharing at ff_hot
+----------------------------------------------
+
+Runs: testmode bench at ff_hot (``signoff sim signoff/tx.toml testmode
+--corner ff_hot --samples 0``) and a debug deck of the detect bench at
+ff_hot that also saved the follower gates, BIAS, REPS and the follower
+source. In the testmode bench VDET was still rising by 0.3 to 0.5 mV a
+period 15 periods after entry, the pulses-off search bracketed wrongly
+(trip 202.4 mV against 207.2 mV settled) and the pulses-off pass read 1.
+After the change to -6 dB, VDET still moved by 2.8 mV between the strobe
+after 5 pulses (216.8 mV) and the end of the search 10 periods later
+(219.6 mV). The detect bench gave 1.57 and 4.04 mV of settling after
+5 pulses at -6 dB and 0 dB, against 0.5 mV.
+
+Cause: the gates and BIAS settle within two periods, but between windows
+the follower source floats up to 326 mV while REPS sits at 147 mV, and
+each window shares that charge and the injection of the 12 um hold switch
+onto VDET. VDET settles near 200 mV, well above the replica, where the
+followers carry about 3 uA against the 10 uA sink, so the restoring
+current is small and the hold node settles with a time constant of four
+to five periods.
+
+Attempts, in the detect bench at the corners named:
+
+1. The window sink doubled to 20 uA, with the replica resistor at 16 um.
+   The hold node settled within 0.05 and 0.14 mV at ff_hot, but at
+   ss_cold the rises fell to 2.0 and 5.7 mV and VDET with pulses off to
+   137.6 mV, below 0.15 V. Not kept.
+2. The sink left on through the whole test mode, so that it holds the
+   follower source at the follower's own level between windows, and the
+   hold switch alone is windowed. The rises stayed within 0.8 mV of the
+   windowed sink's (3.96 and 12.54 mV at ss_cold, 6.47 and 19.92 mV at
+   ff_hot), the settling after 5 pulses fell to 0.11 and 0.46 mV at
+   ss_cold and to 0.68 and 2.07 mV at ff_hot, and VDET with pulses off was
+   145.7 mV at ss_cold. Kept, with the replica resistor at 15 um to lift
+   VDET at ss_cold. The settling at ff_hot still misses 0.5 mV.
+
+1.11 CPU time of the testmode bench
+-----------------------------------
+
+Runs: the testmode bench at ss_cold with a breakpoint at every clock
+period (a copy of the procedure's deck with ``stop`` and ``rusage`` at
+each period, 46 periods), and two copies cut to the first seven periods,
+run with ngspice on one thread. The whole deck took 632 s of transient
+CPU: 8 to 11 s for each pulses-off period and 14 to 22 s for each
+pulses-on period, the -6 dB search being the dearest. Each period holds
+about 820 time points with pulses off and 1,320 to 1,390 with pulses on;
+the rising and the falling clock edge each take about 330 of them, the
+ring and the window another 550, and the strobe and the threshold move
+about 70.
+
+The old procedure spent 20 periods on entry and 10 on each code's
+settling, 67 in all. The plan now holds 49 periods (entry 6, searches of
+11 and 10 bits, 5 settling pulses for each code, and the weak OUTN case),
+and the deck uses KLU, which cut the seven-period copy from 60.4 to
+51.8 s at the same number of time points. The bench ran in 571 s at
+ss_cold with an entry of 3 pulses, and in 758 s at ss_cold and at ff_hot
+with an entry of 6 pulses. These last runs shared the machine with up to
+twelve other ngspice processes, and each period cost 25 % more CPU than
+in the first run, so the 10 CPU minutes a run are not shown met.

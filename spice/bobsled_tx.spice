@@ -27,7 +27,7 @@ xdriver  G3 G2 G1 G0 E3 E2 E1 E0 P3 P2 P1 P0 N3 N2 N1 N0 ITAIL OUTP OUTN VDD VSS
 * ----------------------------------------------------------------------------
 
 xwindow  CLK TEST_EN IWIN WIN VDD VSS                               window
-xdet     OUTP WIN TEST_EN IDET VDET VDD VSS                         detector
+xdet     OUTP OUTN WIN TEST_EN IDET VDET VDD VSS                    detector
 xcmp     VDET VTH CMP_CLK TEST_EN CMP_OUT VDD VSS                   comparator
 
 * ----------------------------------------------------------------------------

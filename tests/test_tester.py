@@ -2,6 +2,8 @@
 # test_tester.py    Known answers for the tester procedure's own logic
 # ----------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 import pytest
 
@@ -112,7 +114,7 @@ def test_plan_judges_one_bit_of_each_pass():
     _, strobes, _ = tester.plan()
     passes = [(name, code) for _, name, code in strobes if name.startswith("pass")]
     assert passes == [("pass_low", "off"), ("pass_low", "-6dB"), ("pass_dead4", "0dB_dead4"),
-                      ("pass_high", "0dB")]
+                      ("pass_weak", "0dB_weak"), ("pass_high", "0dB")]
     searches = [name for _, name, _ in strobes if name.startswith("trip")]
     assert searches.count("trip_off") == tester.OFF_SEARCH[1]
     assert searches.count("trip_m6") == tester.M6_SEARCH[1]
@@ -130,12 +132,44 @@ def test_threshold_is_constant_during_each_pass():
 
 
 def test_dead_group_code_holds_amp3_low():
-    assert tester.CODES["0dB_dead4"] == (1, "0111")
-    assert tester.CODES["0dB"] == (1, "1111")
+    assert tester.CODES["0dB_dead4"] == (1, "0111", 0)
+    assert tester.CODES["0dB"] == (1, "1111", 0)
+
+
+def test_weak_outn_case_clamps_only_its_own_code():
+    assert tester.CODES["0dB_weak"] == (1, "1111", 1)
+    assert [code for code, (_, _, clamped) in tester.CODES.items() if clamped] == ["0dB_weak"]
+    assert tester.expected((0, "pass_weak", "0dB_weak")) == 0
+    codes, strobes, _ = tester.plan()
+    weak = next(period for period, code in codes if code == "0dB_weak")
+    after = next(period for period, code in codes if period > weak)
+    assert (after - 1, "pass_weak", "0dB_weak") in strobes
+    assert after - 1 - weak == tester.CODE_SETTLE
+
+
+def test_plan_fits_its_period_count():
+    codes, strobes, _ = tester.plan()
+    assert strobes[-1][0] + 2 <= 49
+
+
+def test_board_brings_out_outn(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "board.spice").write_text(
+        ".subckt board A B\n+ C\nxip A B C OUTP OUTN bobsled_tx\n.ends board\n")
+    text = tester.board_with_outn(str(tmp_path))
+    assert text.startswith(".subckt board_outn A B\n+ C OUTN\n")
+
+
+def test_board_without_outn_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "board.spice").write_text(".subckt board A B\nxip A B OUTP bobsled_tx\n.ends\n")
+    with pytest.raises(ProcedureError, match="OUTN"):
+        tester.board_with_outn(str(tmp_path))
 
 
 def test_deck_enters_test_mode_after_one_clock_period():
-    text, strobes, stop = tester.deck("t", 1.2, "h.spice", "n.spice", "/root")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    text, strobes, stop = tester.deck("t", 1.2, "h.spice", "n.spice", root)
     line = next(line for line in text.splitlines() if line.startswith("vten"))
     values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
     assert values[2] == pytest.approx(1.5 * tester.PERIOD)

@@ -41,14 +41,18 @@ Iwin     vdd  iwin  PWL(0 0 {ten_on} 0 {ten_on+1n} 10u)
 Idet     vdd  idet  PWL(0 0 {ten_on} 0 {ten_on+1n} 10u)
 
 * ----------------------------------------------------------------------------
-* OUTP stand-in: ring of 6.5 GHz on VDD, tau 0.5 ns, from 0.3 ns after
-* each rising CLK edge, first peak 0 / 100 / 200 mV for off / -6 dB / 0 dB
+* OUTP and OUTN stand-ins: a differential ring of 6.5 GHz on VDD, tau 0.5 ns,
+* from 0.3 ns after each rising CLK edge, first peak 0 / 100 / 200 mV a side
+* for off / -6 dB / 0 dB
 * ----------------------------------------------------------------------------
-Bring    ring  0  V = v(vdd) + (time < code_m6 ? 0 : (time < code_0 ? 0.1 : 0.2)) / 0.927
+Bwave    wave  0  V = (time < code_m6 ? 0 : (time < code_0 ? 0.1 : 0.2)) / 0.927
 +                 * exp(-(time-edge0-0.3n - period*floor((time-edge0-0.3n)/period)) / 0.5n)
 +                 * sin(2*pi*6.5g*(time-edge0-0.3n - period*floor((time-edge0-0.3n)/period)))
 +                 * (time > edge0+0.3n ? 1 : 0)
-Rring    ring  outp  5
+Bring    ring   0  V = v(vdd) + v(wave)
+Bringn   ringn  0  V = v(vdd) - v(wave)
+Rring    ring   outp  5
+Rringn   ringn  outn  5
 
 * ----------------------------------------------------------------------------
 * Tester threshold stand-in: VDET averaged over 20 ns, then 2.5 mV above it,
@@ -65,7 +69,7 @@ Cvth     vth      0    22p
 * Blocks under test
 * ----------------------------------------------------------------------------
 x1  clk  test_en  iwin  win  vdd  vss  window
-x2  outp  win  test_en  idet  vdet  vdd  vss  detector
+x2  outp  outn  win  test_en  idet  vdet  vdd  vss  detector
 x3  vdet  vth  cmp_clk  test_en  cmp_out  vdd  vss  comparator
 
 * sequencer input and wire, estimate
@@ -74,6 +78,7 @@ Cout     cmp_out  vss  10f
 .options method=gear reltol=1e-4
 .tran 20p {tstop}
 .save v(vdd_src) v(vss) v(clk) v(win) v(vdet) v(vth) v(cmp_clk) v(cmp_out) v(test_en) i(Vsupply)
++      v(ring) v(outp) v(ringn) v(outn)
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -95,13 +100,14 @@ let vhold     = v(vdet)-v(vss)
 meas tran win_rise  TRIG clk_n VAL=0.5 RISE=10 TARG win_n VAL=0.5 RISE=10
 meas tran win_fall  TRIG clk_n VAL=0.5 RISE=10 TARG win_n VAL=0.5 FALL=10
 
-* hold node just before the last strobe of each code, and 10 pulses earlier
+* hold node just before the last strobe of each code, at the first strobe
+* after entry (3 pulses), and at the strobe after 5 pulses of a new code
 meas tran vdet_off    FIND v(vdet) AT=414.5n
-meas tran vdet_off_10 FIND v(vdet) AT=214.5n
+meas tran vdet_entry  FIND v(vdet) AT=94.5n
 meas tran vdet_m6     FIND v(vdet) AT=814.5n
-meas tran vdet_m6_10  FIND v(vdet) AT=614.5n
+meas tran vdet_m6_5   FIND v(vdet) AT=534.5n
 meas tran vdet_0db    FIND v(vdet) AT=1214.5n
-meas tran vdet_0db_10 FIND v(vdet) AT=1014.5n
+meas tran vdet_0db_5  FIND v(vdet) AT=934.5n
 
 * CMP_CLK to OUT at 2.5 mV overdrive, both directions
 meas tran cmp_rise TRIG cmp_clk_n VAL=0.5 TD=300n RISE=1 TARG out_n VAL=0.5 TD=300n RISE=1
@@ -119,6 +125,18 @@ meas tran kn_ref     FIND v(vth)  AT=414.8n
 meas tran kn_max     MAX  v(vth)  FROM=415n TO=424.9n
 meas tran kn_min     MIN  v(vth)  FROM=415n TO=424.9n
 
+* load of each output at 0 dB, from the ring current through its 5 ohm
+let ip = (v(ring)-v(outp))/5
+let in = (v(ringn)-v(outn))/5
+meas tran ip_max MAX ip      FROM=1205.3n TO=1206.3n
+meas tran ip_min MIN ip      FROM=1205.3n TO=1206.3n
+meas tran vp_max MAX v(outp) FROM=1205.3n TO=1206.3n
+meas tran vp_min MIN v(outp) FROM=1205.3n TO=1206.3n
+meas tran in_max MAX in      FROM=1205.3n TO=1206.3n
+meas tran in_min MIN in      FROM=1205.3n TO=1206.3n
+meas tran vn_max MAX v(outn) FROM=1205.3n TO=1206.3n
+meas tran vn_min MIN v(outn) FROM=1205.3n TO=1206.3n
+
 * supply current, TEST_EN low and quiet, then pulses off
 meas tran idd_off AVG i(Vsupply) FROM=8n TO=14n
 meas tran idd_on  AVG i(Vsupply) FROM=385n TO=405n
@@ -128,14 +146,18 @@ let vdet_off_mv   = vdet_off*1e3
 let rise_m6_mv    = (vdet_m6-vdet_off)*1e3
 let rise_0_mv     = (vdet_0db-vdet_m6)*1e3
 let vdet_0db_mv   = vdet_0db*1e3
-let settle_off_mv = abs(vdet_off-vdet_off_10)*1e3
-let settle_m6_mv  = abs(vdet_m6-vdet_m6_10)*1e3
-let settle_0db_mv = abs(vdet_0db-vdet_0db_10)*1e3
+let entry_mv      = abs(vdet_off-vdet_entry)*1e3
+let settle_m6_mv  = abs(vdet_m6-vdet_m6_5)*1e3
+let settle_0db_mv = abs(vdet_0db-vdet_0db_5)*1e3
 let cmp_delay_ns  = max(cmp_rise, cmp_fall)*1e9
 let kick_off      = max(abs(kp_off_max-kp_off_ref), abs(kp_off_min-kp_off_ref))
 let kick_0db      = max(abs(kp_0db_max-kp_0db_ref), abs(kp_0db_min-kp_0db_ref))
 let kick_inn      = max(abs(kn_max-kn_ref), abs(kn_min-kn_ref))
 let kickback_mv   = max(max(kick_off, kick_0db), kick_inn)*1e3
+let load_p_ff     = (ip_max-ip_min)/(2*pi*6.5e9*(vp_max-vp_min))*1e15
+let load_n_ff     = (in_max-in_min)/(2*pi*6.5e9*(vn_max-vn_min))*1e15
+* difference of the two loads against the tank's 8.1 pF a side
+let load_imbalance_pct = abs(load_p_ff-load_n_ff)/8100*100
 let idd_off_ua    = abs(idd_off)*1e6
 let idd_on_ua     = abs(idd_on)*1e6
 
@@ -144,11 +166,14 @@ echo "vdet_off_mv = $&vdet_off_mv"
 echo "rise_m6_mv = $&rise_m6_mv"
 echo "rise_0_mv = $&rise_0_mv"
 echo "vdet_0db_mv = $&vdet_0db_mv"
-echo "settle_off_mv = $&settle_off_mv"
+echo "entry_mv = $&entry_mv"
 echo "settle_m6_mv = $&settle_m6_mv"
 echo "settle_0db_mv = $&settle_0db_mv"
 echo "cmp_delay_ns = $&cmp_delay_ns"
 echo "kickback_mv = $&kickback_mv"
+echo "load_p_ff = $&load_p_ff"
+echo "load_n_ff = $&load_n_ff"
+echo "load_imbalance_pct = $&load_imbalance_pct"
 echo "idd_off_ua = $&idd_off_ua"
 echo "idd_on_ua = $&idd_on_ua"
 .endc
