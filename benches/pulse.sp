@@ -18,7 +18,9 @@ xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* clock rises at 0.5, 2.5, 4.5 and 6.5 us, data 1101 changes 0.5 us after a rise
+* clock rises at 0.5, 2.5, 4.5 and 6.5 us; data 1101 changes 0.5 us after a
+* rise, while the clock is high, falling at 3 us and rising at 5 us, so the
+* pulse at 6.5 us follows a change in each direction
 vclk    clk_src   0  pulse(0 {vdd} 0.5u 50p 50p 1u 2u)
 vdata   data_src  0  pwl(0 {vdd}  3u {vdd}  3.00005u 0  5u 0  5.00005u {vdd})
 vamp3   amp3_src  0  {vdd}
@@ -32,11 +34,54 @@ vcmpclk cmpclk_src 0 0
 .tran 1n 7.8u
 
 .control
+
+* ----------------------------------------------------------------------------
+* Unit probes, one unit of every group
+* ----------------------------------------------------------------------------
+
+* Device currents of the schematic: the source MCS and the pair slices MPP and
+* MPN of units xu0, xu1, xu2 and xu4 (groups 0 to 3). An extracted driver has
+* no device names, so these lines are the ones to adapt there.
+save v(xb.outp) v(xb.outn) v(xb.clk) v(xb.vdd)
++ v(xb.xip.xdriver.xu0.x) v(xb.xip.xdriver.xu1.x) v(xb.xip.xdriver.xu2.x) v(xb.xip.xdriver.xu4.x)
++ @n.xb.xip.xdriver.xu0.xmcs.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu0.xmcs.nsg13_lv_nmos[vdss]
++ @n.xb.xip.xdriver.xu0.xmpp.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu0.xmpn.nsg13_lv_nmos[ids]
++ @n.xb.xip.xdriver.xu1.xmcs.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu1.xmcs.nsg13_lv_nmos[vdss]
++ @n.xb.xip.xdriver.xu1.xmpp.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu1.xmpn.nsg13_lv_nmos[ids]
++ @n.xb.xip.xdriver.xu2.xmcs.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu2.xmcs.nsg13_lv_nmos[vdss]
++ @n.xb.xip.xdriver.xu2.xmpp.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu2.xmpn.nsg13_lv_nmos[ids]
++ @n.xb.xip.xdriver.xu4.xmcs.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu4.xmcs.nsg13_lv_nmos[vdss]
++ @n.xb.xip.xdriver.xu4.xmpp.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu4.xmpn.nsg13_lv_nmos[ids]
+
 run
+
 meas tran vdd_idle find v(xb.vdd) at=0.49u
 meas tran vdd_min min v(xb.vdd) from=0.5u to=0.51u
 let droop = (vdd_idle - vdd_min)*1e3
 echo "droop_mv = $&droop"
-write pulse.raw v(xb.outp) v(xb.outn) v(xb.clk) v(xb.xip.xdriver.xu0.gsa) v(xb.xip.xdriver.xu0.gsb)
+
+let cs_u0    = @n.xb.xip.xdriver.xu0.xmcs.nsg13_lv_nmos[ids]
+let pp_u0    = @n.xb.xip.xdriver.xu0.xmpp.nsg13_lv_nmos[ids]
+let pn_u0    = @n.xb.xip.xdriver.xu0.xmpn.nsg13_lv_nmos[ids]
+let vds_u0   = v(xb.xip.xdriver.xu0.x)
+let vdsat_u0 = @n.xb.xip.xdriver.xu0.xmcs.nsg13_lv_nmos[vdss]
+let cs_u1    = @n.xb.xip.xdriver.xu1.xmcs.nsg13_lv_nmos[ids]
+let pp_u1    = @n.xb.xip.xdriver.xu1.xmpp.nsg13_lv_nmos[ids]
+let pn_u1    = @n.xb.xip.xdriver.xu1.xmpn.nsg13_lv_nmos[ids]
+let vds_u1   = v(xb.xip.xdriver.xu1.x)
+let vdsat_u1 = @n.xb.xip.xdriver.xu1.xmcs.nsg13_lv_nmos[vdss]
+let cs_u2    = @n.xb.xip.xdriver.xu2.xmcs.nsg13_lv_nmos[ids]
+let pp_u2    = @n.xb.xip.xdriver.xu2.xmpp.nsg13_lv_nmos[ids]
+let pn_u2    = @n.xb.xip.xdriver.xu2.xmpn.nsg13_lv_nmos[ids]
+let vds_u2   = v(xb.xip.xdriver.xu2.x)
+let vdsat_u2 = @n.xb.xip.xdriver.xu2.xmcs.nsg13_lv_nmos[vdss]
+let cs_u4    = @n.xb.xip.xdriver.xu4.xmcs.nsg13_lv_nmos[ids]
+let pp_u4    = @n.xb.xip.xdriver.xu4.xmpp.nsg13_lv_nmos[ids]
+let pn_u4    = @n.xb.xip.xdriver.xu4.xmpn.nsg13_lv_nmos[ids]
+let vds_u4   = v(xb.xip.xdriver.xu4.x)
+let vdsat_u4 = @n.xb.xip.xdriver.xu4.xmcs.nsg13_lv_nmos[vdss]
+write pulse.raw v(xb.outp) v(xb.outn) v(xb.clk)
++ cs_u0 pp_u0 pn_u0 vds_u0 vdsat_u0 cs_u1 pp_u1 pn_u1 vds_u1 vdsat_u1
++ cs_u2 pp_u2 pn_u2 vds_u2 vdsat_u2 cs_u4 pp_u4 pn_u4 vds_u4 vdsat_u4
 .endc
 .end

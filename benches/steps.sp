@@ -34,7 +34,7 @@ vten    ten_src   0  0
 vvth    vth_src   0  0
 vcmpclk cmpclk_src 0 0
 
-.tran 5n 8.15u
+.tran 1n 8.15u
 
 .control
 run

@@ -8,11 +8,14 @@ import sys
 
 import numpy as np
 
-from bobsled import spectrum
+from bobsled import spectrum, tail
 from bobsled.rawfile import RawFileError, read_raw
 
 # a slot holds a pulse above a third of the 300 mV floor
 PRESENT_V = 0.1
+
+# tail figures are taken from the clock edge to this time after it
+TAIL_WINDOW_S = 1.8e-9
 
 
 def differential(vectors):
@@ -64,12 +67,45 @@ def gate_widths(vectors, start, stop, vdd):
     return widths
 
 
+def _named(vectors, name):
+    """A vector that ngspice may have written as NAME, i(NAME) or v(NAME)."""
+    for key in (name, f"i({name})", f"v({name})"):
+        if key in vectors:
+            return vectors[key]
+    raise RawFileError(f"raw file lacks vector '{name}'")
+
+
+def unit_figures(vectors, unit, edges):
+    """Width, OUTP share, charge outside and drain margin of one unit, for every pulse.
+
+    The bench writes cs_UNIT (current in the current-defining device), pp_UNIT and
+    pn_UNIT (pair currents), vds_UNIT and vdsat_UNIT (its drain and saturation
+    voltages) for each unit it names.
+    """
+    if "time" not in vectors:
+        raise RawFileError("raw file lacks vector 'time'")
+    time = vectors["time"]
+    source, outp, outn, vds, vdsat = (_named(vectors, f"{name}_{unit}")
+                                      for name in ("cs", "pp", "pn", "vds", "vdsat"))
+    figures = []
+    for edge in edges:
+        start, stop = edge, edge + TAIL_WINDOW_S
+        _, width = tail.full_width(time, source, start, stop)
+        share, outside = tail.steering(time, source, outp, outn, start, stop)
+        margin = tail.drain_margin(time, source, vds, vdsat, start, stop)
+        figures.append({"width_ps": width * 1e12, "p_share": share,
+                        "outside_frac": outside, "drain_margin_mv": margin * 1e3})
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pulse errors and spectrum of a chain run")
     parser.add_argument("raw")
     parser.add_argument("--bits", required=True, help="bits on the line, first sent first")
     parser.add_argument("--gates", nargs=2, metavar=("START", "STOP"),
-                        help="series switch gates whose overlap is printed as width_ps")
+                        help="series switch gates whose overlap is printed as gate_overlap_ps")
+    parser.add_argument("--units", nargs="+", default=[],
+                        help="units whose tail figures are printed, one of every group")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -80,12 +116,25 @@ def main(argv=None):
         vectors = read_raw(path)
         errors, pulses = chain_figures(vectors, bits, vdd)
         widths = gate_widths(vectors, *arguments.gates, vdd) if arguments.gates else []
-    except (RawFileError, spectrum.SpectrumError) as error:
+        sent = [edge for edge, bit in zip(spectrum.rising_edges(vectors["time"], vectors["v(xb.clk)"],
+                                                                 vdd / 2), bits) if bit]
+        units = {unit: unit_figures(vectors, unit, sent) for unit in arguments.units}
+    except (RawFileError, spectrum.SpectrumError, tail.TailError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"pulse_errors = {errors}")
     for width in widths:
-        print(f"width_ps = {width * 1e12:.2f}")
+        print(f"gate_overlap_ps = {width * 1e12:.2f}")
+    if units:
+        print("unit  pulse  width ps  OUTP share  outside  drain margin mV")
+    for unit, rows in units.items():
+        for number, row in enumerate(rows, 1):
+            print(f"{unit:5s} {number:5d}  {row['width_ps']:8.1f}  {row['p_share']:10.3f}"
+                  f"  {row['outside_frac']:7.3f}  {row['drain_margin_mv']:15.1f}")
+    for name in ("width_ps", "p_share", "outside_frac", "drain_margin_mv"):
+        for rows in units.values():
+            for row in rows:
+                print(f"{name} = {row[name]:.4f}")
     if arguments.gates and not widths:
         print(f"the switch gates {' and '.join(arguments.gates)} never overlapped")
 
