@@ -16,7 +16,7 @@ bobsled-pulse ripple bench, 50 mVpp 20 MHz square ripple on VDD, 0 dB
 * rising edges at 50.25 ns + k 50 ns; it starts at zero, so the operating point
 * and VBN begin at the supply's mean
 vbench  vbench_dc 0  {vdd}
-vripple vbench vbench_dc pwl(0 0  0.25n {ripple/2}  25n {ripple/2}  25.5n {-ripple/2}
+vripple vbench vbench_dc pwl(0 0  0.25n {ripple/2}  0.5n {ripple/2}  25n {ripple/2}  25.5n {-ripple/2}
 +                            50n {-ripple/2}  50.5n {ripple/2}) r=0.5n
 xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
 +  cmpclk_src cmp_out  board

@@ -195,3 +195,97 @@ Runs: the detect block bench (``signoff sim benches/blocks.toml detect
   at ff_hot in the same bench, outside 1.5 to 2 ns. In the whole chain the
   rows still hold: the sign-off run recorded in the README gave rises of
   9.5 and 13.3 mV at ss_cold, the lowest of all corners and samples.
+
+1.8 Steering windows lost at the pair gates
+-------------------------------------------
+
+Runs: one-edge debug decks at tt and ss_cold after the STOP switch was
+qualified by DATA. P was opened by START . P and N closed by STOP . N in the
+unit itself, first with a NAND and an inverter, then with a single NOR
+driving the pair gate, so that P opened with the START switch and N closed
+with the STOP switch. Each half window is about 42 ps wide, and the pair
+gates never crossed VDD/2 at ss_cold. At tt the best case reached 0.77 V on
+PG and 0.88 V on NG (NOR stage, 200 um pair).
+
+Cause: a window of 40 to 60 ps does not survive even one or two stages
+loaded by a 150 to 300 um gate in this kit. A window of 56 ps died through a
+NAND and an inverter at tt, and windows of 76 to 87 ps died at ss_cold.
+
+Fix: P and N keep wide windows (P from CLK2 to the mid tap, N from the mid
+tap to three stages after the end tap), and the tail node is held instead.
+A keeper (transmission gate, off only while both switches conduct)
+connects T to VR, the cut-off level of a pair slice with its gate at VDD,
+made by a 200 um follower with a 6 uA sink. The open pair then carries no
+charge before the pulse. After the pulse the open N side still recharges T,
+which is the charge that the outside figure counts.
+
+1.9 Drain kick on the long source
+---------------------------------
+
+Run: one-edge debug decks at tt and ss_cold with the source at 1000 um by
+1 um and a shared VBN. VBN rose from 0.44 V to 0.54 V during the pulse at
+tt, and the unit current reached 9.7 mA instead of 6 mA.
+
+Cause: between pulses the source drain X sits at 0 V with the source in
+deep triode. When X rises to its pulse level the channel charge falls by
+about a third of Cox W L Vov (1 pC for 1000 um²), which the gate gives back
+to VBN. With all eight units on a shared VBN the kick grows with the code,
+so the top step would be compressed.
+
+Fix: the source is 500 um by 1 um, and each unit filters VBN through 1 kohm
+(kit rppd) into 17 pF of local MOS capacitance, so each unit's kick stays on
+its own gate and does not depend on the code. The kick is still 75 mV at
+tt, and it raises the source's saturation voltage, so the drain margin is
+negative (1.11).
+
+1.10 Mid tap tracking over corners
+----------------------------------
+
+Runs: one-edge debug decks at tt, ss_cold and ff_hot. With the mid tap on
+its own starved chain, sinks of 3.0 to 4.6 um moved the P and N crossing by
+200 ps at tt, and no sink placed it at the middle of the pulse at both tt
+and ss_cold. At ff_hot the N window closed before it opened.
+
+Cause: the crossing path is static gates, and a starved chain on a fixed
+current does not follow them over process and temperature.
+
+Fix: the mid tap CLKH is a weaker copy (5.5 um) of the end tap's output
+inverter, driven from the same node, so the crossing follows the STOP edge.
+The crossing then sat 5 to 19 ps after the middle of the source current at
+all corners (debug decks), with both gates above 0.9 VDD. A
+weaker copy (4 um) moves it later, but the N window then closes before it
+opens at every corner. Kept at 5.5 um.
+
+1.11 Results of the rebuilt tail
+--------------------------------
+
+Runs: ``signoff sim signoff/tx.toml pulse --corner X`` on the schematic,
+CPU seconds from ``/usr/bin/time``. Figures are the worst over units xu0,
+xu1, xu2 and xu4 and the three pulses.
+
+The table below lists the figures of the pulse bench.
+
+============================ ========= ========= =========
+Figure                       tt        ss_cold   ff_hot
+============================ ========= ========= =========
+width, FWHM of source (ps)   86.3-86.7 93.9-95.6 82.4-82.6
+OUTP share                   0.37-0.38 0.39-0.47 0.34-0.36
+charge outside               0.026     0.225     0.0002
+drain margin (mV)            -157      -156      -169
+vpp (mV)                     547       414       454
+rejection (dB)               33.0      27.2      37.1
+band (MHz)                   2033      2414      3016
+droop (mV)                   62        53        73
+CPU (s)                      159       157       166
+============================ ========= ========= =========
+
+The OUTP share misses 0.4 to 0.6 at every corner, because the first part of
+each pulse is the discharge of T from VR to its pulse level, which passes
+no pair side. The charge outside misses 0.10 at ss_cold, where N closes
+210 ps after the STOP switch. The drain margin of the source is negative at
+every corner (the drain sits at 0.19 V at the ss_cold peak against a
+saturation voltage near 0.35 V, 1.9). The swing is below the 700 mV aim at
+every corner. The third pulse, which follows a DATA fall and a DATA rise
+while CLK is high, keeps the figures of the second (swing within 0.2 %,
+rejection within 0.1 dB) at every corner, with no pulse error. The first
+pulse at ss_cold has 2.6 % less swing than the others.

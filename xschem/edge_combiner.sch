@@ -177,7 +177,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l132 lab=DATAB}
 C {lab_pin.sym} 20 230 0 0 {name=l133 lab=MT_0}
 C {lab_pin.sym} 20 200 0 0 {name=l134 lab=VDD}
-T {STOP = not CLKD . DATA, falls at the end tap} 40 150 0 0 0.2 0.2 {}
+T {STOP = not CLKD . DATA, falls at the end tap; a zero bit switches no gate} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 200 0 0 {name=MTP1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 170 0 0 {name=l135 lab=MT_0}
 C {lab_pin.sym} 130 200 0 0 {name=l136 lab=CLKD}
@@ -300,7 +300,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l251 lab=VDD}
 C {lab_pin.sym} -20 1000 0 0 {name=l252 lab=CLKH}
 C {lab_pin.sym} 20 1030 0 0 {name=l253 lab=NSTEERB}
 C {lab_pin.sym} 20 1000 0 0 {name=l254 lab=VDD}
-T {NSTEER = CLKH . DATA . not CLKD} 40 950 0 0 0.2 0.2 {}
+T {NSTEER = CLKH . DATA . not CLKD, closed three stages after the end tap} 40 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 1000 0 0 {name=MNP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 970 0 0 {name=l255 lab=VDD}
 C {lab_pin.sym} 130 1000 0 0 {name=l256 lab=CLKDLB}

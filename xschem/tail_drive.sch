@@ -57,7 +57,7 @@ C {lab_pin.sym} -580 -630 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} -620 -600 0 0 {name=l44 lab=GB3}
 C {lab_pin.sym} -580 -570 0 0 {name=l45 lab=G3}
 C {lab_pin.sym} -580 -600 0 0 {name=l46 lab=VDD}
-T {fanout near 2 into the unit inverters} -560 -650 0 0 0.2 0.2 {}
+T {fanout near 3 into the unit inverters} -560 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -480 0 0 {name=MG3ON l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -510 0 0 {name=l47 lab=G3}
 C {lab_pin.sym} -620 -480 0 0 {name=l48 lab=GB3}
