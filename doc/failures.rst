@@ -238,6 +238,12 @@ its own gate and does not depend on the code. The kick is still 75 mV at
 tt, and it raises the source's saturation voltage, so the drain margin is
 negative (1.11).
 
+The replica's mismatch was estimated from the kit's mismatch parameters
+(3.9 mV um of threshold and 0.5 % um of mobility spread), not run with
+samples. The 1.67 um by 1 um replica source at 20 uA has a gm/I of 7.95,
+7.05 and 6.05 per volt at ss_cold, tt and ff_hot (operating points in
+ngspice), so one sigma of the unit current is 2.4, 2.1 and 1.8 %.
+
 1.10 Mid tap tracking over corners
 ----------------------------------
 
@@ -279,7 +285,9 @@ droop (mV)                   62        53        73
 CPU (s)                      159       157       166
 ============================ ========= ========= =========
 
-The OUTP share misses 0.4 to 0.6 at every corner, because the first part of
+The four groups agree within 0.6 ps of width at every corner, so the group
+of four now has the timing of the others. The OUTP share misses 0.4 to 0.6
+at every corner, because the first part of
 each pulse is the discharge of T from VR to its pulse level, which passes
 no pair side. The charge outside misses 0.10 at ss_cold, where N closes
 210 ps after the STOP switch. The drain margin of the source is negative at
@@ -289,3 +297,29 @@ every corner. The third pulse, which follows a DATA fall and a DATA rise
 while CLK is high, keeps the figures of the second (swing within 0.2 %,
 rejection within 0.1 dB) at every corner, with no pulse error. The first
 pulse at ss_cold has 2.6 % less swing than the others.
+
+The ripple bench now starts from the supply's mean (the ripple source
+begins at zero with a half edge) and sends its pulse two whole ripple
+periods into each run. At ss_cold (``signoff sim signoff/tx.toml ripple
+--corner ss_cold``, 452 s of CPU) it gave a largest peak shift of 2.82 dB,
+against 1 dB, at 26.5 ns, 1.25 ns after the falling ripple edge (3.80 dB in
+the sign-off run recorded in the README). The source still works below
+saturation at ss_cold, so the tail current follows the supply. The ripple
+bench was not run at tt or ff_hot.
+
+The steps bench runs with ``.tran 1n`` at every corner (1.5), and completed
+at tt, ss_cold and ff_hot (``signoff sim signoff/tx.toml steps --corner
+tt,ss_cold,ff_hot --samples 0``, 673 s of CPU for the three). The table
+below gives the worst of both idles for each step.
+
+============= ======= ======= =======
+Step (dB)     tt      ss_cold ff_hot
+============= ======= ======= =======
+0 to -6       5.41    4.93    5.47
+-6 to -12     5.68    5.37    5.68
+-12 to -18    6.29    5.76    6.38
+============= ======= ======= =======
+
+At ss_cold the 0 dB pulse sent 20 ns after another is 17 % larger than the
+one sent after 2 us (484 against 414 mV pp). The locked step rows under
+mismatch at tt were not run here.
