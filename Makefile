@@ -18,8 +18,10 @@ all: netlist
 netlist: $(NETLISTS)
 
 # xschem in batch needs a .xschem folder in HOME, and undo kept in memory
-# so that runs started in the same second do not collide.
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+# so that runs started in the same second do not collide. Every netlist
+# depends on every schematic, because xschem copies a child cell (such as
+# driver_unit) into its parent's netlist.
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
