@@ -232,7 +232,8 @@ about a third of Cox W L Vov (1 pC for 1000 um²), which the gate gives back
 to VBN. With all eight units on a shared VBN the kick grows with the code,
 so the top step would be compressed.
 
-Fix: the source is 500 um by 1 um, and each unit filters VBN through 1 kohm
+Fix: the source is 1000 um by 1 um (first 500 um, see 1.12), and each unit
+filters VBN through 1 kohm
 (kit rppd) into 17 pF of local MOS capacitance, so each unit's kick stays on
 its own gate and does not depend on the code. The kick is still 75 mV at
 tt, and it raises the source's saturation voltage, so the drain margin is
@@ -240,9 +241,9 @@ negative (1.11).
 
 The replica's mismatch was estimated from the kit's mismatch parameters
 (3.9 mV um of threshold and 0.5 % um of mobility spread), not run with
-samples. The 1.67 um by 1 um replica source at 20 uA has a gm/I of 7.95,
-7.05 and 6.05 per volt at ss_cold, tt and ff_hot (operating points in
-ngspice), so one sigma of the unit current is 2.4, 2.1 and 1.8 %.
+samples. The 3.33 um by 1 um replica source at 20 uA has a gm/I of 10.8,
+9.5 and 8.1 per volt at ss_cold, tt and ff_hot (operating points in
+ngspice), so one sigma of the unit current is 2.3, 2.1 and 1.8 %.
 
 1.10 Mid tap tracking over corners
 ----------------------------------
@@ -262,8 +263,8 @@ all corners (debug decks), with both gates above 0.9 VDD. A
 weaker copy (4 um) moves it later, but the N window then closes before it
 opens at every corner. Kept at 5.5 um.
 
-1.11 Results of the rebuilt tail
---------------------------------
+1.11 Results of the rebuilt tail with a 500 um source
+-----------------------------------------------------
 
 Runs: ``signoff sim signoff/tx.toml pulse --corner X`` on the schematic,
 CPU seconds from ``/usr/bin/time``. Figures are the worst over units xu0,
@@ -323,3 +324,55 @@ Step (dB)     tt      ss_cold ff_hot
 At ss_cold the 0 dB pulse sent 20 ns after another is 17 % larger than the
 one sent after 2 us (484 against 414 mV pp). The locked step rows under
 mismatch at tt were not run here.
+
+1.12 Results with a 1000 um source
+----------------------------------
+
+Runs: one-edge debug decks, then ``signoff sim signoff/tx.toml pulse
+--corner X`` on the schematic. Doubling the source to 1000 um by 1 um, with
+its replica at 3.33 um, lowered its overdrive and brought the P and N
+crossing later in the pulse, so the OUTP share rose into range at tt and
+ff_hot. The width at ss_cold then reached 100.75 ps, above the 100 ps limit
+of the pulse width row, and the START gate driver MG2P was widened from 150
+to 170 um, which brought it back to 98.3 ps. A driver of 110 um widened the
+pulse to 102.5 ps and one of 200 um cut the share at ss_cold to 0.33 (debug
+decks). The build hazard met on the way is in 1.13.
+
+The table below lists the figures of the pulse bench, the worst over units
+xu0, xu1, xu2 and xu4 and the three pulses.
+
+============================ ========= ========= =========
+Figure                       tt        ss_cold   ff_hot
+============================ ========= ========= =========
+width, FWHM of source (ps)   92.4-92.7 96.6-98.3 92.7-93.1
+OUTP share                   0.42-0.43 0.39-0.47 0.42-0.43
+charge outside               0.0001    0.092     0.0001
+drain margin (mV)            -114      -110      -124
+vpp (mV)                     631       436       592
+rejection (dB)               33.1      27.4      36.7
+band (MHz)                   2005      2409      2748
+droop (mV)                   65        55        76
+CPU (s)                      132       134       132
+============================ ========= ========= =========
+
+The share misses 0.4 only in the first pulse at ss_cold in groups 0 and 1
+(0.393). The following pulses read 0.406 and 0.407 there. The source still
+works below saturation at every corner (the margin is -104 to -124 mV), and
+the swing stays below the 700 mV aim. The rejection stretch of 30 dB is met
+at tt and ff_hot and missed at ss_cold. The third pulse, after DATA fell and
+rose while CLK was high, keeps the figures of the second at every corner
+(swing within 0.2 %, no pulse error).
+
+1.13 Stale unit cell in the driver netlist
+------------------------------------------
+
+Run: pulse bench at ss_cold after MG2P was changed in the unit cell. The
+figures came out identical to the run before the change.
+
+Cause: xschem writes a copy of driver_unit into build/netlist/driver.spice,
+and signoff simulates that copy. The Makefile rebuilds driver.spice when
+driver.sch or a symbol changes, not when driver_unit.sch changes.
+
+Fix: driver.sch was touched and the netlists rebuilt before the runs of
+1.12. A clean build, as in CI, is not affected. The Makefile rule still
+lacks the dependency.
