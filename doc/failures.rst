@@ -363,6 +363,11 @@ at tt and ff_hot and missed at ss_cold. The third pulse, after DATA fell and
 rose while CLK was high, keeps the figures of the second at every corner
 (swing within 0.2 %, no pulse error).
 
+The ripple bench at ss_cold (``signoff sim signoff/tx.toml ripple --corner
+ss_cold``, 557 s of CPU) gave a largest peak shift of 3.21 dB, against
+1 dB, 1.25 ns after the falling ripple edge, more than the 2.82 dB of the
+500 um source. The ripple bench was not run at tt or ff_hot.
+
 1.13 Stale unit cell in the driver netlist
 ------------------------------------------
 
