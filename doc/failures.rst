@@ -368,6 +368,18 @@ ss_cold``, 557 s of CPU) gave a largest peak shift of 3.21 dB, against
 1 dB, 1.25 ns after the falling ripple edge, more than the 2.82 dB of the
 500 um source. The ripple bench was not run at tt or ff_hot.
 
+The steps bench at every corner (``signoff sim signoff/tx.toml steps
+--corner tt,ss_cold,ff_hot --samples 0``, 622 s of CPU for the three) gave
+the steps in the table below, the worst of both idles for each.
+
+============= ======= ======= =======
+Step (dB)     tt      ss_cold ff_hot
+============= ======= ======= =======
+0 to -6       5.40    4.85    5.47
+-6 to -12     5.69    5.38    5.77
+-12 to -18    6.40    5.72    6.44
+============= ======= ======= =======
+
 1.13 Stale unit cell in the driver netlist
 ------------------------------------------
 
