@@ -228,9 +228,12 @@ The cell keeps the follower pair, which loads both outputs alike. In the
 testmode bench at ss_cold (first cut of the pair, 40 kohm gate resistors)
 the weak case read 169.8 mV against 165.1 mV at -6 dB and 175.4 mV at
 0 dB, so weak_outn_errors is 1 and the row weak_outn_caught is not met.
-A detector that reads the smaller of the two halves (two held halves and a
-minimum), or an OUTN-only path with the package bounce rejected, is the
-next step; neither is built.
+With the final cell (1.10, attempt 2) the testmode bench read the weak
+case at 158.4 mV against a threshold of 156.1 mV at ss_cold, and at
+234.3 mV against 214.7 mV at ff_hot, so the row stays unmet. A detector
+that reads the smaller of the two halves (two held halves and a minimum),
+or an OUTN-only path with the package bounce rejected, is the next step;
+neither is built.
 
 1.9 Hold-node entry slower than the tester's wait
 -------------------------------------------------
@@ -250,7 +253,11 @@ Fix: gate resistors of 10 kohm (their corner with the coupling capacitor
 stays near 60 MHz), the replica at 20 uA with its resistor halved, and an
 entry wait of 6 pulses. In the detect bench at tt the hold node then stood
 32 mV short of its final level at the first strobe after 3 pulses,
-against 75 mV before.
+against 75 mV before. With the sink of 1.10 (attempt 2) the testmode bench
+at ss_cold had VDET 1.9 mV short of its settled 146.3 mV at the first
+strobe and within 0.1 mV from the fifth; at ff_hot it still rose by 0.1 to
+0.3 mV a period through the whole pulses-off search, and the decisions
+held with 1.9 mV to spare at the pulses-off pass.
 
 1.10 Hold node set by charge sharing at ff_hot
 ----------------------------------------------
@@ -294,12 +301,13 @@ Attempts, in the detect bench at the corners named:
 
 Runs: the testmode bench at ss_cold with a breakpoint at every clock
 period (a copy of the procedure's deck with ``stop`` and ``rusage`` at
-each period, 46 periods), and two copies cut to the first seven periods,
+each period, 46 periods, the single-ended detector and the default
+solver), and two copies cut to the first seven periods,
 run with ngspice on one thread. The whole deck took 632 s of transient
-CPU: 8 to 11 s for each pulses-off period and 14 to 22 s for each
+CPU: 8 to 11 s for each pulses-off period and 13 to 22 s for each
 pulses-on period, the -6 dB search being the dearest. Each period holds
 about 820 time points with pulses off and 1,320 to 1,390 with pulses on;
-the rising and the falling clock edge each take about 330 of them, the
+the rising and the falling clock edge each take about 350 of them, the
 ring and the window another 550, and the strobe and the threshold move
 about 70.
 
@@ -308,7 +316,9 @@ settling, 67 in all. The plan now holds 49 periods (entry 6, searches of
 11 and 10 bits, 5 settling pulses for each code, and the weak OUTN case),
 and the deck uses KLU, which cut the seven-period copy from 60.4 to
 51.8 s at the same number of time points. The bench ran in 571 s at
-ss_cold with an entry of 3 pulses, and in 758 s at ss_cold and at ff_hot
-with an entry of 6 pulses. These last runs shared the machine with up to
-twelve other ngspice processes, and each period cost 25 % more CPU than
-in the first run, so the 10 CPU minutes a run are not shown met.
+ss_cold with an entry of 3 pulses. With the final cell and an entry of
+6 pulses it took 657 s at ss_cold, 669 s at tt and 703 s at ff_hot
+(``/usr/bin/time`` around ``signoff sim``, two runs at a time). Those runs
+shared the machine with up to twelve other ngspice processes (load near
+4 to 5 on 8 cores), and a period cost about 20 % more CPU than in the
+first run, so the 10 CPU minutes a run are not shown met.
