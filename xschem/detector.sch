@@ -124,7 +124,7 @@ C {lab_pin.sym} 1340 -140 0 1 {name=l26 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 140 0 0 {name=MNFN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 110 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1340 140 0 1 {name=l28 lab=VSS}
-T {half the replica each, deep subthreshold} 1360 -200 0 0 0.2 0.2 {}
+T {5 uA each at rest, deep subthreshold} 1360 -200 0 0 0.2 0.2 {}
 N 1340 -110 1400 -110 {lab=SRC}
 N 1400 -110 1400 0 {lab=SRC}
 N 1340 170 1400 170 {lab=SRC}
