@@ -57,16 +57,18 @@ signoff: netlist
 # Pulse and detector benches at the crossings of the ranges (outside CI)
 # ----------------------------------------------------------------------------
 
-CROSSINGS := ss_hot ff_hot_lowv ff_cold tt_bcs tt_wcs
+CROSSINGS := ss_hot,ff_hot_lowv,ff_cold,tt_bcs,tt_wcs
 BLOCKS    := pulse detect
 
+# One call a bench: signoff runs its corners side by side, and a second call
+# of the same bench would empty the first one's folder.
 crossings: netlist
 	@mkdir -p build/crossings
-	@for bench in $(BLOCKS); do for corner in $(CROSSINGS); do \
-	  signoff sim benches/blocks.toml $$bench --corner $$corner \
-	    > build/crossings/$$bench.$$corner.log 2>&1; \
-	  tail -n 2 build/crossings/$$bench.$$corner.log | head -n 1; \
-	done; done
+	@for bench in $(BLOCKS); do \
+	  signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) \
+	    > build/crossings/$$bench.log 2>&1; \
+	  grep -E '^$$bench [a-z_]+:|^row ' build/crossings/$$bench.log; \
+	done
 
 clean:
 	rm -rf build

@@ -10,6 +10,13 @@ about 20 times slower. Fingers that share gate, bulk, length and the pair of
 diffusion nets are one transistor: they become one device with the summed
 width, diffusion areas and perimeters, and ng set to their count. Capacitors
 between the same two nets are summed. Every other line is kept as it is.
+
+The benches probe one unit of every group (xu0, xu1, xu2 and xu4). Extraction
+names the nets of the units of groups 0 and 1 only, because the units of a
+larger group are interchangeable. The first unit of each group is therefore
+traced from its group's P input (inverter, inverter, pair slice, tail node,
+START switch, STOP switch, source), its nets are named as in the schematic,
+and its source and pair slices are named xuK_xmcs, xuK_xmpp and xuK_xmpn.
 """
 
 import argparse
@@ -76,7 +83,7 @@ def parse_capacitor(line):
 def merge(text):
     """Merged netlist text, and the counts of MOS devices before and after."""
     out, transistors, capacitors, order = [], {}, {}, []
-    before = 0
+    before, kept = 0, []
     for line in joined_lines(text):
         mos = parse_mos(line) if line[:1] in "xXmM" else None
         if mos:
@@ -109,9 +116,14 @@ def merge(text):
             capacitors[key][1] += farads
             continue
         if line.strip().lower().startswith(".ends"):
-            out.extend(emit(order, transistors, capacitors))
-            order = []
-        out.append(line)
+            body = emit(order, transistors, capacitors) + kept
+            out.extend(name_units(body))
+            order, kept = [], []
+            out.append(line)
+        elif out and any(l.lower().startswith(".subckt") for l in out) and not line.startswith(("*", ".")) and line.strip():
+            kept.append(line)
+        else:
+            out.append(line)
     if order:
         raise NetlistError("devices after the last .ends")
     return "\n".join(out) + "\n", before, len(transistors)
@@ -131,6 +143,93 @@ def emit(order, transistors, capacitors):
             name, farads = capacitors[key]
             lines.append(f"{name} {key[0]} {key[1]} {farads:.6g}")
     return lines
+
+
+# ----------------------------------------------------------------------------
+# One unit of every group
+# ----------------------------------------------------------------------------
+
+GROUP_UNITS = {0: "xu0", 1: "xu1", 2: "xu2", 3: "xu4"}
+
+
+def terminals(words):
+    return [word for word in words[1:] if "=" not in word][:-1]
+
+
+def name_units(lines):
+    """Lines with one traced unit of every group named as in the schematic.
+
+    A group whose P input drives no unit (a driver without that group) is
+    left alone; a unit whose chain breaks on the way raises NetlistError.
+    """
+    mos = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 5 and words[5] in MOS_MODELS:
+            mos.append((index, words))
+
+    def nmos(*nets, gate=None, exclude=()):
+        found = []
+        for index, words in mos:
+            if words[5] != "sg13_lv_nmos" or index in exclude:
+                continue
+            ends = {words[1], words[3]}
+            if all(net in ends for net in nets) and (gate is None or words[2] == gate):
+                found.append((index, words))
+        return found
+
+    def other(words, net):
+        return words[3] if words[1] == net else words[1]
+
+    def single(found, what):
+        if len(found) != 1:
+            raise NetlistError(f"{what}: {len(found)} devices found")
+        return found[0]
+
+    renames, devices = {}, {}
+    for group, unit in GROUP_UNITS.items():
+        firsts = nmos("VSS", gate=f"P{group}")
+        if not firsts:
+            continue
+        index, words = firsts[0]
+        pb = other(words, "VSS")
+        index, words = single(nmos("VSS", gate=pb), f"{unit} second P inverter")
+        pg = other(words, "VSS")
+        mpp = single(nmos("OUTP", gate=pg), f"{unit} pair slice on OUTP")
+        tail = other(mpp[1], "OUTP")
+        mpn = single(nmos("OUTN", tail), f"{unit} pair slice on OUTN")
+        msa = single([(i, w) for i, w in nmos(tail) if other(w, tail) not in ("OUTP", "OUTN", "VR", "vr")],
+                     f"{unit} START switch")
+        y = other(msa[1], tail)
+        msb = single(nmos(y, exclude=(msa[0],)), f"{unit} STOP switch")
+        x = other(msb[1], y)
+        mcs = single(nmos(x, "VSS", exclude=(msb[0],)), f"{unit} source")
+        for net, suffix in ((pb, "pb"), (pg, "pg"), (mpn[1][2], "ng"), (tail, "t"), (y, "y"), (x, "x"),
+                            (mcs[1][2], "vb")):
+            renames[net] = f"{unit}_{suffix}"
+        for (index, words), (suffix, drain) in ((mcs, ("xmcs", x)), (mpp, ("xmpp", "OUTP")),
+                                                 (mpn, ("xmpn", "OUTN"))):
+            devices[index] = (f"{unit}_{suffix}", drain)
+
+    taken = {word for _, words in mos for word in terminals(words)}
+    for net, name in renames.items():
+        if net != name and name in taken:
+            raise NetlistError(f"net {name} is named already, apart from the traced unit")
+    result = []
+    for index, line in enumerate(lines):
+        words = [renames.get(word, word) if position and "=" not in word else word
+                 for position, word in enumerate(line.split())]
+        if index in devices:
+            name, drain = devices[index]
+            words[0] = name
+            if renames.get(drain, drain) != words[1]:
+                words[1], words[3] = words[3], words[1]
+                values = dict(word.split("=", 1) for word in words[6:])
+                values["ad"], values["as"] = values.get("as", "0"), values.get("ad", "0")
+                values["pd"], values["ps"] = values.get("ps", "0"), values.get("pd", "0")
+                words = words[:6] + [f"{key}={text}" for key, text in values.items()]
+        result.append(" ".join(words))
+    return result
 
 
 def main(argv=None):

@@ -73,3 +73,34 @@ def test_missing_or_empty_input_fails(tmp_path):
     empty.write_text(".subckt cell A\nR0 A 0 1\n.ends\n")
     assert fingers.main([str(empty), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+UNIT = """.subckt driver P0 N0 OUTP OUTN VR VSS VDD
+X1 VSS P0 n_pb VSS sg13_lv_nmos w=1u l=0.13u
+X2 n_pg n_pb VSS VSS sg13_lv_nmos w=1u l=0.13u
+X3 n_t n_pg OUTP VSS sg13_lv_nmos ad=1p as=2p pd=1u ps=2u w=1u l=0.13u
+X4 OUTN n_ng n_t VSS sg13_lv_nmos w=1u l=0.13u
+X5 VR n_kg n_t VSS sg13_lv_nmos w=1u l=0.13u
+X6 n_t n_gsa n_y VSS sg13_lv_nmos w=1u l=0.13u
+X7 n_x n_gsb n_y VSS sg13_lv_nmos w=1u l=0.13u
+X8 VSS n_vb n_x VSS sg13_lv_nmos w=1u l=1u
+R1 n_vb VBN 1k
+.ends
+"""
+
+
+def test_traced_unit_is_named_as_in_the_schematic():
+    merged, _, _ = fingers.merge(UNIT)
+    found = devices(merged.replace("\nxu0", "\nXxu0"))
+    assert found["Xxu0_xmcs"].split()[1:4] == ["xu0_x", "xu0_vb", "VSS"]
+    # the pair slice drawn source-first is turned round, areas with it
+    pair = found["Xxu0_xmpp"].split()
+    assert pair[1:4] == ["OUTP", "xu0_pg", "xu0_t"]
+    assert params(found["Xxu0_xmpp"])["ad"] == "2e-12"
+    assert found["Xxu0_xmpn"].split()[1:4] == ["OUTN", "xu0_ng", "xu0_t"]
+    assert "R1 xu0_vb VBN 1k" in merged
+
+
+def test_broken_unit_chain_fails():
+    with pytest.raises(fingers.NetlistError):
+        fingers.merge(UNIT.replace("X4 OUTN n_ng n_t", "X4 OUTN n_ng n_other"))
