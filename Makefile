@@ -67,7 +67,7 @@ crossings: netlist
 	@for bench in $(BLOCKS); do \
 	  signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) \
 	    > build/crossings/$$bench.log 2>&1; \
-	  grep -E '^$$bench [a-z_]+:|^row ' build/crossings/$$bench.log; \
+	  grep -E "^$$bench [a-z_]+:|^row " build/crossings/$$bench.log; \
 	done
 
 clean:
