@@ -1,0 +1,445 @@
+# ----------------------------------------------------------------------------
+# driver.tcl    Driver unit and common-centroid driver array
+# ----------------------------------------------------------------------------
+
+# Device sizes: total width (um), length (um), fingers
+array set size {
+    MG1P {30   0.13 7}
+    MG1N {12   0.13 3}
+    MG2P {100  0.13 22}
+    MG2N {40   0.13 9}
+    ME1P {30   0.13 7}
+    ME1N {12   0.13 3}
+    ME2P {100  0.13 22}
+    ME2N {40   0.13 9}
+    MP1P {30   0.13 7}
+    MP1N {12   0.13 3}
+    MP2P {80   0.13 18}
+    MP2N {32   0.13 7}
+    MN1P {30   0.13 7}
+    MN1N {12   0.13 3}
+    MN2P {80   0.13 18}
+    MN2N {32   0.13 7}
+    MPP  {150  0.13 33}
+    MPN  {150  0.13 33}
+    MSA  {200  0.13 44}
+    MSB  {200  0.13 44}
+    MCS  {360  0.13 80}
+    MRP  {0.5  0.13 1}
+    MRA  {0.67 0.13 1}
+    MRB  {0.67 0.13 1}
+    MRC  {1.2  0.13 1}
+    MDC  {100  4    22}
+}
+set mcs_rows   2
+set mdc_count  7
+set out_dir    [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+# ----------------------------------------------------------------------------
+# Drawing primitives
+# ----------------------------------------------------------------------------
+
+proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc pitch {l} { return [expr {$l + 0.38}] }
+
+proc diff_width {nf l} { return [expr {$nf * [pitch $l] + 0.3}] }
+
+# Place a MOS with its diffusion's left edge at x and its top at top.
+# Returns a dict: left right top bottom gl gr (gate strap ends) cols.
+proc mos {name type w l nf x top} {
+    set wf [snap [expr {double($w) / $nf}]]
+    set dw [diff_width $nf $l]
+    set bottom [expr {$top - $wf}]
+    if {$type eq "pmos"} {
+        box [snap [expr {$x - 0.31}]]um [snap [expr {$bottom - 0.31}]]um \
+            [snap [expr {$x - 0.31}]]um [snap [expr {$bottom - 0.31}]]um
+    } else {
+        box [snap $x]um [snap [expr {$bottom - 0.18}]]um [snap $x]um [snap [expr {$bottom - 0.18}]]um
+    }
+    magic::gencell sg13g2::sg13_lv_$type $name w $wf l $l nf $nf conn_gates 1 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend cols [expr {$x + 0.15 + $k * [pitch $l]}]
+    }
+    return [dict create left $x right [expr {$x + $dw}] top $top bottom $bottom \
+        gl [lindex $cols 0] gr [lindex $cols end] cols $cols]
+}
+
+# Columns of one parity (0 even, 1 odd)
+proc parity {dev p} {
+    set out {}
+    set k 0
+    foreach c [dict get $dev cols] {
+        if {$k % 2 == $p} { lappend out $c }
+        incr k
+    }
+    return $out
+}
+
+# M2 strap over one parity of columns, in a band of the diffusion
+proc strap {dev p y1 y2} {
+    set cols [parity $dev $p]
+    rect metal2 [expr {[lindex $cols 0] - 0.13}] $y1 [expr {[lindex $cols end] + 0.13}] $y2
+    foreach c $cols {
+        rect via1 [expr {$c - 0.1}] [expr {$y1 + 0.05}] [expr {$c + 0.1}] [expr {$y2 - 0.05}]
+    }
+}
+
+proc upper {dev p} {
+    set t [dict get $dev top]
+    strap $dev $p [expr {$t - 1.3}] [expr {$t - 0.2}]
+}
+
+proc lower {dev p} {
+    set b [dict get $dev bottom]
+    strap $dev $p [expr {$b + 0.2}] [expr {$b + 1.3}]
+}
+
+# Gate strap brought up to an M2 track above the diffusion
+proc gate {dev} {
+    set t [dict get $dev top]
+    set x1 [expr {[dict get $dev gl] - 0.13}]
+    set x2 [expr {[dict get $dev gr] + 0.13}]
+    rect metal1 $x1 [expr {$t + 0.14}] $x2 [expr {$t + 0.44}]
+    rect metal2 $x1 [expr {$t + 0.14}] $x2 [expr {$t + 0.44}]
+    rect via1 [expr {$x1 + 0.06}] [expr {$t + 0.19}] [expr {$x2 - 0.06}] [expr {$t + 0.39}]
+}
+
+# M2 gate track between two x at a device row's top
+proc track {top x1 x2} {
+    rect metal2 $x1 [expr {$top + 0.14}] $x2 [expr {$top + 0.44}]
+}
+
+# Supply columns carried down in M1 to the tap strip
+proc drop {dev p ybot} {
+    foreach c [parity $dev $p] {
+        rect metal1 [expr {$c - 0.13}] $ybot [expr {$c + 0.13}] [expr {[dict get $dev bottom] + 0.1}]
+    }
+}
+
+proc via2 {x1 y1 x2 y2} { rect via2 $x1 $y1 $x2 $y2 }
+
+# Tap strip: substrate (psd) or well (nsd), with M1 over it
+proc tap {kind x1 x2 yb} {
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    rect $d $x1 $yb $x2 [expr {$yb + 0.5}]
+    rect metal1 $x1 [expr {$yb + 0.1}] $x2 [expr {$yb + 0.4}]
+    rect $c [expr {$x1 + 0.1}] [expr {$yb + 0.17}] [expr {$x2 - 0.1}] [expr {$yb + 0.33}]
+}
+
+# Stack of vias from M1 to M5 on a square
+proc stack {x y} {
+    foreach v {via1 via2 via3 via4} m {metal1 metal2 metal3 metal4} {
+        rect $m [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    }
+    rect metal5 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    foreach v {via1 via2 via3 via4} {
+        rect $v [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+proc dim {name} {
+    global size
+    return $size($name)
+}
+
+proc wf {name} {
+    lassign [dim $name] w l nf
+    return [expr {double($w) / $nf}]
+}
+
+proc dwidth {name} {
+    lassign [dim $name] w l nf
+    return [diff_width $nf $l]
+}
+
+proc place {name type x top {label ""}} {
+    lassign [dim $name] w l nf
+    if {$label eq ""} { set label $name }
+    return [mos $label $type $w $l $nf $x $top]
+}
+
+# ----------------------------------------------------------------------------
+# Driver unit
+# ----------------------------------------------------------------------------
+
+# One inverter pair of a signal path. Side 1 runs left to right into the
+# stack, side -1 is its mirror on the right. Returns the row's tap ranges.
+proc chain {side n1 p1 p2 n2 top x} {
+    upvar 1 g g
+    if {$side > 0} {
+        set d(n2) [place $n2 nmos [expr {$g(xcr) - [dwidth $n2]}] $top]
+        set d(p2) [place $p2 pmos [expr {$g(xp2) - [dwidth $p2]}] $top]
+        set d(p1) [place $p1 pmos $g(xp1) $top]
+        set d(n1) [place $n1 nmos $g(xn1) $top]
+    } else {
+        set d(n2) [place $n2 nmos $g(xcl) $top]
+        set d(p2) [place $p2 pmos $g(xq2) $top]
+        set d(p1) [place $p1 pmos $g(xq1) $top]
+        set d(n1) [place $n1 nmos $g(xm1) $top]
+    }
+    foreach k {n1 p1 p2 n2} { gate $d($k) }
+
+    # input track from the lane
+    if {$side > 0} {
+        track $top [expr {$x - 0.15}] [dict get $d(p1) gr]
+    } else {
+        track $top [dict get $d(p1) gl] [expr {$x + 0.15}]
+    }
+    via2 [expr {$x - 0.1}] [expr {$top + 0.19}] [expr {$x + 0.1}] [expr {$top + 0.39}]
+
+    # first stage drains and the second stage gates
+    set t1 [expr {$top - 1.3}]
+    set t2 [expr {$top - 0.2}]
+    foreach k {n1 p1 p2 n2} { upper $d($k) 1 }
+    set a [parity $d(n1) 1]
+    set b [parity $d(p1) 1]
+    set xs [lsort -real [concat $a $b]]
+    rect metal2 [expr {[lindex $xs 0] - 0.13}] $t1 [expr {[lindex $xs end] + 0.13}] $t2
+    set xs [lsort -real [concat [parity $d(p2) 1] [parity $d(n2) 1]]]
+    rect metal2 [expr {[lindex $xs 0] - 0.13}] $t1 [expr {[lindex $xs end] + 0.13}] $t2
+    if {$side > 0} {
+        track $top [dict get $d(p2) gl] [dict get $d(n2) gr]
+        set c [lindex $b end]
+        set xg [dict get $d(p2) gl]
+        rect metal3 [expr {$c - 0.2}] [expr {$top - 1.05}] [expr {$xg + 0.25}] [expr {$top + 0.44}]
+        via2 [expr {$xg - 0.05}] [expr {$top + 0.19}] [expr {$xg + 0.15}] [expr {$top + 0.39}]
+    } else {
+        track $top [dict get $d(n2) gl] [dict get $d(p2) gr]
+        set c [lindex $b 0]
+        set xg [dict get $d(p2) gr]
+        rect metal3 [expr {$xg - 0.25}] [expr {$top - 1.05}] [expr {$c + 0.2}] [expr {$top + 0.44}]
+        via2 [expr {$xg - 0.15}] [expr {$top + 0.19}] [expr {$xg + 0.05}] [expr {$top + 0.39}]
+    }
+    via2 [expr {$c - 0.1}] [expr {$top - 1.0}] [expr {$c + 0.1}] [expr {$top - 0.5}]
+
+    # second stage drains to the stack gate
+    if {$side > 0} {
+        set c [lindex [parity $d(n2) 1] end]
+        set xo [expr {[dict get $d(n2) right] + 0.6}]
+        rect metal3 [expr {$c - 0.2}] [expr {$top - 1.05}] [expr {$xo + 0.2}] [expr {$top + 0.44}]
+        track $top [expr {$xo - 0.25}] $g(stackgate)
+    } else {
+        set c [lindex [parity $d(n2) 1] 0]
+        set xo [expr {[dict get $d(n2) left] - 0.6}]
+        rect metal3 [expr {$xo - 0.2}] [expr {$top - 1.05}] [expr {$c + 0.2}] [expr {$top + 0.44}]
+        track $top $g(stackgate) [expr {$xo + 0.25}]
+    }
+    via2 [expr {$c - 0.1}] [expr {$top - 1.0}] [expr {$c + 0.1}] [expr {$top - 0.5}]
+    via2 [expr {$xo - 0.1}] [expr {$top + 0.19}] [expr {$xo + 0.1}] [expr {$top + 0.39}]
+
+    # sources to the taps
+    set tb $g(tb)
+    foreach k {n1 p1 p2 n2} { drop $d($k) 0 [expr {$tb + 0.1}] }
+    set pl [expr {[dict get $d(n1) left] - 0.2}]
+    set pr [expr {[dict get $d(n1) right] + 0.2}]
+    set ql [expr {[dict get $d(n2) left] - 0.2}]
+    set qr [expr {[dict get $d(n2) right] + 0.2}]
+    return [list $pl $pr $ql $qr]
+}
+
+# Vertical M3 jumpers between two strap bands over x1..x2
+proc jumpers {x1 x2 ya1 ya2 yb1 yb2 {skip {}}} {
+    for {set x [expr {$x1 + 0.6}]} {$x <= $x2 - 0.6} {set x [expr {$x + 1.6}]} {
+        if {$skip ne "" && abs($x) < $skip} { continue }
+        rect metal3 [expr {$x - 0.3}] [expr {$ya1 + 0.05}] [expr {$x + 0.3}] [expr {$yb2 - 0.05}]
+        via2 [expr {$x - 0.2}] [expr {$ya1 + 0.15}] [expr {$x + 0.2}] [expr {$ya2 - 0.15}]
+        via2 [expr {$x - 0.2}] [expr {$yb1 + 0.15}] [expr {$x + 0.2}] [expr {$yb2 - 0.15}]
+    }
+}
+
+proc unit_cell {} {
+    global size mcs_rows
+    load driver_unit
+    cellname writeable driver_unit true
+
+    # stack columns
+    lassign $size(MCS) w l nf
+    set size(MCS_ROW) [list [expr {double($w) / $mcs_rows}] $l [expr {$nf / $mcs_rows}]]
+    set g(xpp) [expr {-0.4 - [dwidth MPP]}]
+    set g(xpn) 0.4
+    set leftmost  [expr {min($g(xpp), -[dwidth MSA] / 2.0, -[dwidth MSB] / 2.0)}]
+    set rightmost [expr {max($g(xpn) + [dwidth MPN], [dwidth MSA] / 2.0, [dwidth MSB] / 2.0)}]
+
+    # left signal paths, right to left from the stack
+    set g(xcr) [expr {$leftmost - 2.0}]
+    set n2min [expr {$g(xcr) - max([dwidth MG2N], [dwidth MP2N])}]
+    set g(xp2) [expr {$n2min - 1.2}]
+    set g(xp1) [expr {$g(xp2) - max([dwidth MG2P], [dwidth MP2P]) - 1.0 - [dwidth MG1P]}]
+    set g(xn1) [expr {$g(xp1) - 1.2 - [dwidth MG1N]}]
+    set lane(P)   [expr {$g(xn1) - 0.8}]
+    set lane(G)   [expr {$lane(P) - 0.8}]
+    set lane(E)   [expr {$lane(G) - 0.8}]
+    set lane(VBN) [expr {$lane(E) - 0.8}]
+    set uleft [expr {min($lane(VBN) - 0.9, -[dwidth MCS_ROW] / 2.0 - 0.6)}]
+
+    # right signal path, left to right from the stack
+    set g(xcl) [expr {$rightmost + 2.0}]
+    set g(xq2) [expr {$g(xcl) + [dwidth MP2N] + 1.2}]
+    set g(xq1) [expr {$g(xq2) + [dwidth MP2P] + 1.0}]
+    set g(xm1) [expr {$g(xq1) + [dwidth MP1P] + 1.2}]
+    set lane(N) [expr {$g(xm1) + [dwidth MP1N] + 0.8}]
+    set uright [expr {max($lane(N) + 0.9, [dwidth MCS_ROW] / 2.0 + 0.6)}]
+
+    # rows of current source
+    set top -0.8
+    set taps {}
+    for {set r 0} {$r < $mcs_rows} {incr r} {
+        set tb [expr {$top + 0.8}]
+        set top [expr {$tb + 0.95 + [wf MCS_ROW]}]
+        set d [place MCS_ROW nmos [expr {-[dwidth MCS_ROW] / 2.0}] $top MCS$r]
+        gate $d
+        drop $d 0 [expr {$tb + 0.1}]
+        upper $d 1
+        track $top [expr {$lane(VBN) - 0.15}] [dict get $d gl]
+        via2 [expr {$lane(VBN) - 0.1}] [expr {$top + 0.19}] [expr {$lane(VBN) + 0.1}] [expr {$top + 0.39}]
+        tap p $uleft $uright $tb
+        if {$r == 0} { set lane0(VBN) [expr {$top + 0.14}] }
+        lappend xbands [list [expr {$top - 1.3}] [expr {$top - 0.2}]]
+        set mcs $d
+    }
+
+    # START and STOP switches, each with its path
+    set rows {{MSB MG1N MG1P MG2P MG2N E} {MSA MG1N MG1P MG2P MG2N G}}
+    set bands {}
+    foreach row $rows {
+        lassign $row dev n1 p1 p2 n2 in
+        if {$in eq "E"} { foreach k {n1 p1 p2 n2} { set $k [string map {MG ME} [set $k]] } }
+        set g(tb) [expr {$top + 0.8}]
+        set wmax [expr {max([wf $dev], [wf $n1], [wf $p1], [wf $p2], [wf $n2])}]
+        set top [expr {$g(tb) + 0.95 + $wmax}]
+        set d [place $dev nmos [expr {-[dwidth $dev] / 2.0}] $top]
+        gate $d
+        lower $d 0
+        upper $d 1
+        set g(stackgate) [dict get $d gl]
+        lassign [chain 1 $n1 $p1 $p2 $n2 $top $lane($in)] pl pr ql qr
+        set lane0($in) [expr {$top + 0.14}]
+        tap p $uleft $pr $g(tb)
+        tap n $g(xp1) $g(xp2) $g(tb)
+        tap p $ql $uright $g(tb)
+        lappend taps $g(tb)
+        lappend bands [list $d]
+        if {$in eq "E"} { set nwbot [expr {$g(tb) - 0.31}] }
+    }
+    lassign [lindex $bands 0] msb
+    lassign [lindex $bands 1] msa
+
+    # steering pair with the P and N paths
+    set g(tb) [expr {$top + 0.8}]
+    set wmax [expr {max([wf MPP], [wf MPN], [wf MP1N], [wf MP1P], [wf MP2P], [wf MP2N])}]
+    set top [expr {$g(tb) + 0.95 + $wmax}]
+    set mpp [place MPP nmos $g(xpp) $top]
+    set mpn [place MPN nmos $g(xpn) $top]
+    foreach d [list $mpp $mpn] { gate $d; lower $d 0; upper $d 1 }
+    set g(stackgate) [dict get $mpp gl]
+    lassign [chain 1 MP1N MP1P MP2P MP2N $top $lane(P)] pl pr ql qr
+    set g(stackgate) [dict get $mpn gr]
+    lassign [chain -1 MN1N MN1P MN2P MN2N $top $lane(N)] sl sr rl rr
+    set lane0(P) [expr {$top + 0.14}]
+    set lane0(N) [expr {$top + 0.14}]
+    tap p $uleft $pr $g(tb)
+    tap n $g(xp1) $g(xp2) $g(tb)
+    tap p $ql $rr $g(tb)
+    tap n $g(xq2) [expr {$g(xq1) + [dwidth MN1P]}] $g(tb)
+    tap p $sl $uright $g(tb)
+    set tb4 $g(tb)
+
+    # wells of the signal paths
+    rect nwell [expr {$g(xp1) - 0.41}] [expr {$nwbot - 0.1}] [expr {$g(xp2) + 0.41}] [expr {$top + 0.41}]
+    rect nwell [expr {$g(xq2) - 0.41}] [expr {$tb4 - 0.41}] [expr {$g(xq1) + [dwidth MN1P] + 0.41}] [expr {$top + 0.41}]
+
+    # the pair's row tap reaches VSS only through the top tap
+    foreach x [list [expr {$g(xcr) + 1.0}] [expr {$g(xcl) - 1.0}]] {
+        rect metal1 [expr {$x - 0.2}] [expr {$tb4 + 0.1}] [expr {$x + 0.2}] [expr {$top + 1.2}]
+    }
+
+    # top tap and the unit's outline
+    set tbt [expr {$top + 0.8}]
+    tap p $uleft $uright $tbt
+    set utop [expr {$tbt + 0.5}]
+    rect metal1 $uleft 0 [expr {$uleft + 0.4}] $utop
+    rect metal1 [expr {$uright - 0.4}] 0 $uright $utop
+
+    # tail nodes X, Y and T between the rows
+    set sw [expr {min([dwidth MSB], [dwidth MCS_ROW]) / 2.0}]
+    set mb [dict get $msb bottom]
+    foreach band $xbands {
+        lassign $band xa xb
+        jumpers -$sw $sw $xa $xb [expr {$mb + 0.2}] [expr {$mb + 1.3}]
+    }
+    set sw [expr {[dwidth MSB] / 2.0}]
+    set mt [dict get $msb top]
+    set ab [dict get $msa bottom]
+    jumpers -$sw $sw [expr {$mt - 1.3}] [expr {$mt - 0.2}] [expr {$ab + 0.2}] [expr {$ab + 1.3}]
+    set at [dict get $msa top]
+    set pb [dict get $mpp bottom]
+    set sw [expr {min([dwidth MSA] / 2.0, $rightmost)}]
+    jumpers -$sw $sw [expr {$at - 1.3}] [expr {$at - 0.2}] [expr {$pb + 0.2}] [expr {$pb + 1.3}] 1.0
+
+    # outputs up to the unit's top edge
+    foreach d [list $mpp $mpn] name {OUTP OUTN} {
+        set x1 [dict get $d left]
+        set x2 [dict get $d right]
+        set t [dict get $d top]
+        rect metal3 $x1 [expr {$t - 1.25}] $x2 $utop
+        for {set x [expr {$x1 + 0.5}]} {$x <= $x2 - 0.5} {set x [expr {$x + 1.0}]} {
+            via2 [expr {$x - 0.2}] [expr {$t - 1.15}] [expr {$x + 0.2}] [expr {$t - 0.35}]
+        }
+        pin $name metal3 $x1 [expr {$utop - 0.4}] $x2 $utop
+    }
+
+    # input lanes up to the unit's top edge
+    foreach name {VBN E G P N} {
+        set x $lane($name)
+        rect metal3 [expr {$x - 0.15}] $lane0($name) [expr {$x + 0.15}] $utop
+        pin $name metal3 [expr {$x - 0.15}] [expr {$utop - 0.4}] [expr {$x + 0.15}] $utop
+    }
+
+    # supplies: VDD on M5 over the wells, VSS on the bottom tap
+    set vl [expr {($g(xp1) + $g(xp2)) / 2.0}]
+    set vr [expr {($g(xq1) + $g(xq2)) / 2.0}]
+    foreach tb [concat $taps $tb4] { stack $vl [expr {$tb + 0.25}] }
+    stack $vr [expr {$tb4 + 0.25}]
+    foreach x [list $vl $vr] {
+        rect metal5 [expr {$x - 0.8}] 0 [expr {$x + 0.8}] [expr {$tb4 + 0.4}]
+    }
+    rect metal5 $uleft 0 $uright 0.8
+    pin VDD metal5 $uleft 0 [expr {$uleft + 1.0}] 0.8
+    pin VSS metal1 [expr {$uleft + 1.2}] 0.1 [expr {$uleft + 2.2}] 0.4
+
+    set ::unit(left)  $uleft
+    set ::unit(right) $uright
+    set ::unit(top)   $utop
+    foreach name {VBN E G P N} { set ::unit($name) $lane($name) }
+    foreach d [list $mpp $mpn] name {OUTP OUTN} { set ::unit($name) [list [dict get $d left] [dict get $d right]] }
+    select top cell
+    save driver_unit
+}
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+set out_dir [file normalize $out_dir]
+file mkdir $out_dir
+cd $out_dir
+foreach f [glob -nocomplain *.mag *.gds] { file delete $f }
+unit_cell
+load driver_unit
+gds write $out_dir/driver_unit.gds
+puts "unit [snap [expr {$unit(right) - $unit(left)}]] x [snap $unit(top)] um"
+quit -noprompt
