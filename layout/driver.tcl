@@ -300,6 +300,7 @@ proc unit_cell {} {
     for {set r 0} {$r < $mcs_rows} {incr r} {
         set tb [expr {$top + 0.8}]
         set top [expr {$tb + 0.95 + [wf MCS_ROW]}]
+        lappend ::unit(rows) [list $tb $top]
         set d [place MCS_ROW nmos [expr {-[dwidth MCS_ROW] / 2.0}] $top MCS$r]
         gate $d
         drop $d 0 [expr {$tb + 0.1}]
@@ -321,6 +322,7 @@ proc unit_cell {} {
         set g(tb) [expr {$top + 0.8}]
         set wmax [expr {max([wf $dev], [wf $n1], [wf $p1], [wf $p2], [wf $n2])}]
         set top [expr {$g(tb) + 0.95 + $wmax}]
+        lappend ::unit(rows) [list $g(tb) $top]
         set d [place $dev nmos [expr {-[dwidth $dev] / 2.0}] $top]
         gate $d
         lower $d 0
@@ -342,6 +344,7 @@ proc unit_cell {} {
     set g(tb) [expr {$top + 0.8}]
     set wmax [expr {max([wf MPP], [wf MPN], [wf MP1N], [wf MP1P], [wf MP2P], [wf MP2N])}]
     set top [expr {$g(tb) + 0.95 + $wmax}]
+    lappend ::unit(rows) [list $g(tb) $top]
     set mpp [place MPP nmos $g(xpp) $top]
     set mpn [place MPN nmos $g(xpn) $top]
     foreach d [list $mpp $mpn] { gate $d; lower $d 0; upper $d 1 }
@@ -424,12 +427,226 @@ proc unit_cell {} {
     set ::unit(left)  $uleft
     set ::unit(right) $uright
     set ::unit(top)   $utop
+    set ::unit(tbt)   $tbt
     foreach name {VBN E G P N} { set ::unit($name) $lane($name) }
     foreach d [list $mpp $mpn] name {OUTP OUTN} { set ::unit($name) [list [dict get $d left] [dict get $d right]] }
     select top cell
     save driver_unit
 }
 
+# ----------------------------------------------------------------------------
+# Dummy column
+# ----------------------------------------------------------------------------
+
+# Shorted devices in every row of the unit, for the array's ends
+proc dummy_cell {} {
+    global unit
+    load driver_dummy
+    set width 3.6
+    foreach row $unit(rows) {
+        lassign $row tb top
+        set d [mos DUM[incr n] nmos 18 0.13 4 0.63 $top]
+        drop $d 0 [expr {$tb + 0.1}]
+        drop $d 1 [expr {$tb + 0.1}]
+        rect metal1 [expr {[dict get $d gl] - 0.13}] [expr {$top + 0.14}] \
+            [expr {[dict get $d gr] + 0.13}] [expr {$top + 0.95}]
+        tap p 0 $width $tb
+    }
+    tap p 0 $width $unit(tbt)
+    rect metal1 0 0 0.4 $unit(top)
+    rect metal1 [expr {$width - 0.4}] 0 $width $unit(top)
+    rect metal5 0 0 $width 0.8
+    save driver_dummy
+    return $width
+}
+
+# ----------------------------------------------------------------------------
+# Driver array
+# ----------------------------------------------------------------------------
+
+# Groups of the 2 x 4 array, top row then bottom row: the group of four on
+# the corners, the two of group 2 and the single units about the centre.
+set plan {{3 0 2 3} {3 2 1 3}}
+
+# Channel tracks from the bottom; each group's four nets, then the outputs
+set order {1 2 out 0 3}
+
+proc array_cell {} {
+    global unit plan order size mdc_count
+    set wd [dummy_cell]
+    load driver
+    set wu [expr {$unit(right) - $unit(left)}]
+    set hu $unit(top)
+
+    # channel tracks
+    set y [expr {$hu + 0.8}]
+    set tracks(ITAIL) $y
+    set y [expr {$y + 0.7}]
+    foreach g $order {
+        if {$g eq "out"} {
+            set yc [expr {$y + 2.75}]
+            set y [expr {$y + 6.1}]
+            continue
+        }
+        foreach s {G E P N} {
+            set tracks($s$g) $y
+            set y [expr {$y + 0.7}]
+        }
+    }
+    set hc [expr {$y + 0.5 - $hu}]
+    set ya [expr {$hu + $hc}]
+    set ytop [expr {$ya + $hu}]
+
+    # units, dummies and the units' origins
+    set x0 $wd
+    set xend [expr {$x0 + 4 * $wu}]
+    foreach yrow [list $ya 0] flip {v 0} {
+        box 0 [snap $yrow]um 0 [snap $yrow]um
+        getcell driver_dummy $flip
+        box [snap $xend]um [snap $yrow]um [snap $xend]um [snap $yrow]um
+        getcell driver_dummy $flip
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        set xo($k) [expr {$x0 + $k * $wu - $unit(left)}]
+        set xl [expr {$x0 + $k * $wu}]
+        foreach yrow [list $ya 0] flip {v 0} r {0 1} {
+            set g [lindex $plan $r $k]
+            box [snap $xl]um [snap $yrow]um [snap $xl]um [snap $yrow]um
+            getcell driver_unit $flip
+            # stubs from the unit's pins to the group's tracks
+            foreach s {G E P N} {
+                set x [expr {$xo($k) + $unit($s)}]
+                set yt $tracks($s$g)
+                if {$r == 0} { set y1 $yt; set y2 $ya } else { set y1 $hu; set y2 [expr {$yt + 0.3}] }
+                rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+                rect via3 [expr {$x - 0.1}] [expr {$yt + 0.05}] [expr {$x + 0.1}] [expr {$yt + 0.25}]
+            }
+        }
+        set x [expr {$xo($k) + $unit(VBN)}]
+        rect metal3 [expr {$x - 0.15}] $hu [expr {$x + 0.15}] $ya
+        rect via3 [expr {$x - 0.1}] [expr {$tracks(ITAIL) + 0.05}] [expr {$x + 0.1}] [expr {$tracks(ITAIL) + 0.25}]
+        foreach s {OUTP OUTN} {
+            lassign $unit($s) a b
+            rect metal3 [expr {$xo($k) + $a}] $hu [expr {$xo($k) + $b}] $ya
+            set xm($s$k) [expr {$xo($k) + ($a + $b) / 2.0}]
+        }
+    }
+    set xall [expr {$xend + $wd}]
+
+    # signal tracks, each labelled at the left end
+    foreach name [array names tracks] {
+        set yt $tracks($name)
+        rect metal4 0 $yt $xend [expr {$yt + 0.3}]
+        pin $name metal4 0 $yt 0.6 [expr {$yt + 0.3}]
+    }
+
+    # output trees: every unit's output meets the channel's centre line,
+    # and the pair and the two pairs join at their midpoints
+    foreach s {OUTP OUTN} sign {1 -1} {
+        set ys [expr {$yc + $sign * 1.75}]
+        for {set k 0} {$k < 4} {incr k} {
+            set x $xm($s$k)
+            rect metal4 [expr {$x - 1.0}] [expr {min($yc - $sign * 0.3, $ys + $sign * 1.0)}] \
+                [expr {$x + 1.0}] [expr {max($yc - $sign * 0.3, $ys + $sign * 1.0)}]
+            rect via3 [expr {$x - 0.8}] [expr {$yc - 0.2}] [expr {$x + 0.8}] [expr {$yc + 0.2}]
+        }
+        set mids {}
+        foreach {a b} {0 1 2 3} {
+            rect metal4 $xm($s$a) [expr {$ys - 1.0}] $xm($s$b) [expr {$ys + 1.0}]
+            set mid [expr {($xm($s$a) + $xm($s$b)) / 2.0}]
+            rect via4 [expr {$mid - 0.8}] [expr {$ys - 0.8}] [expr {$mid + 0.8}] [expr {$ys + 0.8}]
+            lappend mids $mid
+        }
+        lassign $mids ml mr
+        rect metal5 [expr {$ml - 1.0}] [expr {$ys - 1.0}] [expr {$mr + 1.0}] [expr {$ys + 1.0}]
+        set xc [expr {($ml + $mr) / 2.0}]
+        pin $s metal5 [expr {$xc - 1.0}] [expr {$ys - 1.0}] [expr {$xc + 1.0}] [expr {$ys + 1.0}]
+    }
+
+    # VBN decoupling in rows below the array, gates on ITAIL
+    set xit 1.75
+    lassign $size(MDC) w l nf
+    set per [expr {int(($xend - $x0) / ([dwidth MDC] + 1.0))}]
+    set nrows [expr {($mdc_count + $per - 1) / $per}]
+    set top -0.8
+    set placed 0
+    for {set r 0} {$r < $nrows} {incr r} {
+        set tb [expr {$top - 0.95 - [wf MDC]}]
+        set n [expr {min($per, $mdc_count - $placed)}]
+        set xs [expr {($xall - $n * ([dwidth MDC] + 1.0) + 1.0) / 2.0}]
+        for {set i 0} {$i < $n} {incr i} {
+            set d [place MDC nmos [expr {$xs + $i * ([dwidth MDC] + 1.0)}] $top MDC$placed]
+            gate $d
+            drop $d 0 [expr {$tb + 0.1}]
+            drop $d 1 [expr {$tb + 0.1}]
+            incr placed
+        }
+        track $top [expr {$xit - 0.15}] [dict get $d gl]
+        via2 [expr {$xit - 0.1}] [expr {$top + 0.19}] [expr {$xit + 0.1}] [expr {$top + 0.39}]
+        tap p 0 $xall $tb
+        set ylow $tb
+        set ygate [expr {$top + 0.14}]
+        set top [expr {$tb - 0.8}]
+    }
+
+    # replica of one unit above the array, at its centre
+    set yr [expr {$ytop + 0.6}]
+    tap p 0 $xall $yr
+    set wmax [expr {max([wf MRP], [wf MRA], [wf MRB], [wf MRC])}]
+    set rtop [expr {$yr + 1.75 + $wmax}]
+    set span [expr {[dwidth MRP] + [dwidth MRA] + [dwidth MRB] + [dwidth MRC] + 3 * 1.2}]
+    set x [expr {($xall - $span) / 2.0}]
+    foreach name {MRP MRA MRB MRC} {
+        set rep($name) [place $name nmos $x $rtop]
+        gate $rep($name)
+        set x [expr {[dict get $rep($name) right] + 1.2}]
+    }
+    foreach {a b} {MRP MRA MRA MRB MRB MRC} {
+        set c1 [lindex [dict get $rep($a) cols] 1]
+        set c0 [lindex [dict get $rep($b) cols] 0]
+        rect metal1 [expr {$c1 - 0.13}] [expr {$rtop - 0.37}] [expr {$c0 + 0.13}] [expr {$rtop - 0.07}]
+    }
+    drop $rep(MRC) 1 [expr {$yr + 0.1}]
+
+    # replica gates on VDD, brought down to the top rail
+    set xv [expr {[dict get $rep(MRP) gl] - 1.2}]
+    track $rtop [expr {$xv - 0.25}] [expr {[dict get $rep(MRB) gr] + 0.13}]
+    foreach v {via2 via3 via4} m {metal3 metal4 metal5} {
+        rect $m [expr {$xv - 0.25}] [expr {$rtop + 0.14}] [expr {$xv + 0.25}] [expr {$rtop + 0.44}]
+    }
+    foreach v {via2 via3 via4} {
+        rect $v [expr {$xv - 0.1}] [expr {$rtop + 0.19}] [expr {$xv + 0.1}] [expr {$rtop + 0.39}]
+    }
+    rect metal5 [expr {$xv - 0.25}] [expr {$ytop - 0.8}] [expr {$xv + 0.25}] [expr {$rtop + 0.44}]
+
+    # ITAIL: replica drain and source gate, decoupling gates, channel track
+    set c [lindex [dict get $rep(MRP) cols] 0]
+    rect metal1 [expr {$c - 0.13}] [expr {$yr + 0.85}] [expr {$c + 0.13}] [expr {[dict get $rep(MRP) bottom] + 0.1}]
+    rect via1 [expr {$c - 0.1}] [expr {$yr + 0.95}] [expr {$c + 0.1}] [expr {$yr + 1.15}]
+    set xr [expr {[dict get $rep(MRC) right] + 0.8}]
+    rect metal2 [expr {$xit - 0.3}] [expr {$yr + 0.9}] $xr [expr {$yr + 1.2}]
+    rect metal2 [expr {$xr - 0.3}] [expr {$yr + 0.9}] $xr [expr {$rtop + 0.44}]
+    track $rtop [dict get $rep(MRC) gr] $xr
+    via2 [expr {$xit - 0.1}] [expr {$yr + 0.95}] [expr {$xit + 0.1}] [expr {$yr + 1.15}]
+    rect metal3 [expr {$xit - 0.15}] $ygate [expr {$xit + 0.15}] [expr {$yr + 1.2}]
+    set yt $tracks(ITAIL)
+    rect via3 [expr {$xit - 0.1}] [expr {$yt + 0.05}] [expr {$xit + 0.1}] [expr {$yt + 0.25}]
+    set ytop [expr {$rtop + 0.44}]
+
+    # supplies: VSS on M1 at both ends, VDD on M5 at both ends
+    rect metal1 0 $ylow 0.4 [expr {$yr + 0.5}]
+    rect metal1 [expr {$xall - 0.4}] $ylow $xall [expr {$yr + 0.5}]
+    set yv [expr {$ya + $hu}]
+    rect metal5 0 [expr {$yv - 0.8}] $xall $yv
+    rect metal5 0 0 $xall 0.8
+    rect metal5 [expr {$xall - 0.8}] 0 $xall $yv
+    pin VDD metal5 [expr {$xall - 0.8}] [expr {$hu + 1.0}] $xall [expr {$hu + 2.0}]
+    pin VSS metal1 0 [expr {$hu + 1.0}] 0.4 [expr {$hu + 2.0}]
+    set ::array(width) $xall
+    set ::array(height) [expr {$ytop - $ylow}]
+    select top cell
+    save driver
+}
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
@@ -441,5 +658,9 @@ foreach f [glob -nocomplain *.mag *.gds] { file delete $f }
 unit_cell
 load driver_unit
 gds write $out_dir/driver_unit.gds
+array_cell
+load driver
+gds write $out_dir/driver.gds
+puts "driver [snap $array(width)] x [snap $array(height)] um"
 puts "unit [snap [expr {$unit(right) - $unit(left)}]] x [snap $unit(top)] um"
 quit -noprompt
