@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist frame test signoff crossings clean
+.PHONY: all deps netlist layout layout-plot frame test signoff crossings clean
 
-all: netlist
+all: netlist layout
 
 # ----------------------------------------------------------------------------
 # Netlists from the leaf schematics
@@ -25,6 +25,24 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout of the driver
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/driver.gds
+
+# Magic reports a script error and still exits 0, so the log is checked.
+build/layout/driver.gds: layout/driver.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/driver.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -q 'Error parsing' build/layout/magic.log || { grep 'Error parsing' build/layout/magic.log; rm -f $@; exit 1; }
+	@test -s $@ && grep '^driver\|^unit' build/layout/magic.log
+
+layout-plot: build/layout/driver.gds
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/driver.gds driver doc/driver_layout.png 1600
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
