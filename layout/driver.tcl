@@ -493,7 +493,8 @@ proc array_cell {} {
             set y [expr {$y + 0.7}]
         }
     }
-    set hc [expr {$y + 0.5 - $hu}]
+    # the outputs' centre line sits midway between the rows
+    set hc [expr {2.0 * max($yc - $hu, $y + 0.5 - $yc)}]
     set ya [expr {$hu + $hc}]
     set ytop [expr {$ya + $hu}]
 
