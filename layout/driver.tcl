@@ -521,11 +521,13 @@ proc array_cell {} {
                 if {$r == 0} { set y1 $yt; set y2 $ya } else { set y1 $hu; set y2 [expr {$yt + 0.3}] }
                 rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
                 rect via3 [expr {$x - 0.1}] [expr {$yt + 0.05}] [expr {$x + 0.1}] [expr {$yt + 0.25}]
+                set reach($s$g) [expr {$x + 0.3}]
             }
         }
         set x [expr {$xo($k) + $unit(VBN)}]
         rect metal3 [expr {$x - 0.15}] $hu [expr {$x + 0.15}] $ya
         rect via3 [expr {$x - 0.1}] [expr {$tracks(ITAIL) + 0.05}] [expr {$x + 0.1}] [expr {$tracks(ITAIL) + 0.25}]
+        set reach(ITAIL) [expr {$x + 0.3}]
         foreach s {OUTP OUTN} {
             lassign $unit($s) a b
             rect metal3 [expr {$xo($k) + $a}] $hu [expr {$xo($k) + $b}] $ya
@@ -534,10 +536,10 @@ proc array_cell {} {
     }
     set xall [expr {$xend + $wd}]
 
-    # signal tracks, each labelled at the left end
+    # signal tracks, each labelled at the left end and ending at its last stub
     foreach name [array names tracks] {
         set yt $tracks($name)
-        rect metal4 0 $yt $xend [expr {$yt + 0.3}]
+        rect metal4 0 $yt $reach($name) [expr {$yt + 0.3}]
         pin $name metal4 0 $yt 0.6 [expr {$yt + 0.3}]
     }
 
