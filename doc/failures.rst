@@ -195,3 +195,36 @@ Runs: the detect block bench (``signoff sim benches/blocks.toml detect
   at ff_hot in the same bench, outside 1.5 to 2 ns. In the whole chain the
   rows still hold: the sign-off run recorded in the README gave rises of
   9.5 and 13.3 mV at ss_cold, the lowest of all corners and samples.
+
+1.8 Drawn driver
+----------------
+
+Runs: ``signoff run`` with ``--only drc,lvs`` on a scratch configuration
+of the unit and then of the array, and ``signoff sim signoff/driver.toml
+driver --corner tt``. These failures were seen on the layout or on its
+bench, not on the schematic.
+
+- LVS found the unit's second-stage NMOS of the P and N paths joined to
+  VSS only through the substrate. The tap strip under the pair row runs
+  between the two well regions, and nothing joined it to the VSS metal.
+  Fix: two Metal1 straps join that strip to the top tap, one on each side
+  of the pair.
+- KLayout reported NW.b (a notch under 0.62 um) along the top of the
+  right-hand well. The painted well ended 5 nm short of the generator's
+  own well after rounding to the grid. Fix: the painted wells reach
+  0.1 um beyond the devices' wells on every side.
+- The first array shorted OUTP, OUTN and VDD, with Metal3 area and spacing
+  errors at the bottom edge. The channel tracks were placed from the
+  array's origin instead of from the top of the bottom row, so the output
+  trees landed on the VDD rail. Fix: the tracks start at the row's height.
+- KLayout reported V2.c1 where the ITAIL line of the replica met the
+  Metal3 line past the left dummy column. The Metal2 line ended at the
+  via's centre. Fix: it runs 0.3 um past the via.
+- Magic wrote no GDS on a second run ("I/O error in writing file"), and a
+  cell loaded from the first run's .mag files would have gained a second
+  copy of every shape. Fix: the script deletes the old .mag and GDS files
+  in its output folder before it draws.
+- The driver bench's first run printed no swing, because ngspice's
+  ``meas`` does not take the expression ``v(outp,outn)`` in a control
+  block. Fix: the difference is formed with ``let`` first and measured as
+  a vector.
