@@ -275,11 +275,13 @@ proc unit_cell {} {
     set rightmost [expr {max($g(xpn) + [dwidth MPN], [dwidth MSA] / 2.0, [dwidth MSB] / 2.0)}]
 
     # left signal paths, right to left from the stack
+    foreach role {1N 1P 2P 2N} {
+        set most($role) [expr {max([dwidth MG$role], [dwidth ME$role], [dwidth MP$role])}]
+    }
     set g(xcr) [expr {$leftmost - 2.0}]
-    set n2min [expr {$g(xcr) - max([dwidth MG2N], [dwidth MP2N])}]
-    set g(xp2) [expr {$n2min - 1.2}]
-    set g(xp1) [expr {$g(xp2) - max([dwidth MG2P], [dwidth MP2P]) - 1.0 - [dwidth MG1P]}]
-    set g(xn1) [expr {$g(xp1) - 1.2 - [dwidth MG1N]}]
+    set g(xp2) [expr {$g(xcr) - $most(2N) - 1.2}]
+    set g(xp1) [expr {$g(xp2) - $most(2P) - 1.0 - $most(1P)}]
+    set g(xn1) [expr {$g(xp1) - 1.2 - $most(1N)}]
     set lane(P)   [expr {$g(xn1) - 0.8}]
     set lane(G)   [expr {$lane(P) - 0.8}]
     set lane(E)   [expr {$lane(G) - 0.8}]
@@ -288,10 +290,10 @@ proc unit_cell {} {
 
     # right signal path, left to right from the stack
     set g(xcl) [expr {$rightmost + 2.0}]
-    set g(xq2) [expr {$g(xcl) + [dwidth MP2N] + 1.2}]
-    set g(xq1) [expr {$g(xq2) + [dwidth MP2P] + 1.0}]
-    set g(xm1) [expr {$g(xq1) + [dwidth MP1P] + 1.2}]
-    set lane(N) [expr {$g(xm1) + [dwidth MP1N] + 0.8}]
+    set g(xq2) [expr {$g(xcl) + [dwidth MN2N] + 1.2}]
+    set g(xq1) [expr {$g(xq2) + [dwidth MN2P] + 1.0}]
+    set g(xm1) [expr {$g(xq1) + [dwidth MN1P] + 1.2}]
+    set lane(N) [expr {$g(xm1) + [dwidth MN1N] + 0.8}]
     set uright [expr {max($lane(N) + 0.9, [dwidth MCS_ROW] / 2.0 + 0.6)}]
 
     # rows of current source
