@@ -90,7 +90,9 @@ sizes of the first chain.
    ==================================================================  ================================  ==============
    Command                                                             Result                            CPU
    ==================================================================  ================================  ==============
-   ``signoff run signoff/driver.toml --only drc,lvs``                  drc 2 of 2, lvs 2 of 2 passed     about 35 s
+   ``signoff run signoff/driver.toml --only drc,lvs``                  drc 2 of 2, lvs 2 of 2 passed,    about 35 s
+                                                                       driver.area_um2 = 40288,
+                                                                       driver_unit.area_um2 = 2969.4
    ``signoff run signoff/driver.toml --only pex``                      driver 4808 fF of wiring          11 s
    ``signoff sim signoff/driver.toml driver --corner tt``              driver.vpp_mv = 749.1, extracted  170 s
    ``signoff sim signoff/driver.toml driver --corner tt --schematic``  driver.vpp_mv = 777.1, schematic  9 s
