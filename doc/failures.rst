@@ -228,3 +228,6 @@ bench, not on the schematic.
   ``meas`` does not take the expression ``v(outp,outn)`` in a control
   block. Fix: the difference is formed with ``let`` first and measured as
   a vector.
+
+The passing runs of the drawn driver, with their figures, CPU times and
+the driver's area, are listed in ``doc/driver_layout.rst``.
