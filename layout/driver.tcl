@@ -2,7 +2,8 @@
 # driver.tcl    Driver unit and common-centroid driver array
 # ----------------------------------------------------------------------------
 
-# Device sizes: total width (um), length (um), fingers
+# Device sizes as in xschem/driver_unit.sch and driver.sch: total width
+# (um), length (um), fingers
 array set size {
     MG1P {30   0.13 7}
     MG1N {12   0.13 3}
@@ -31,8 +32,8 @@ array set size {
     MRC  {1.2  0.13 1}
     MDC  {100  4    22}
 }
-set mcs_rows   2
-set mdc_count  7
+set mcs_rows   2                 ;# current source folded into rows
+set mdc_count  7                 ;# MDC devices of VBN decoupling
 set out_dir    [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
 # ----------------------------------------------------------------------------
