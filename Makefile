@@ -35,10 +35,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/driver.gds
 
 # Magic reports a script error and still exits 0, so the log is checked.
-build/layout/driver.gds: layout/driver.tcl
+# Magic writes rppd without EXTBlock, which is added to both GDS files.
+build/layout/driver.gds: layout/driver.tcl tools/gds_extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/driver.tcl < /dev/null > build/layout/magic.log 2>&1
 	@! grep -q 'Error parsing' build/layout/magic.log || { grep 'Error parsing' build/layout/magic.log; rm -f $@; exit 1; }
+	$${PYTHON_EXE:-python3} tools/gds_extblock.py build/layout/driver_unit.gds $@
 	@test -s $@ && grep '^driver\|^unit' build/layout/magic.log
 
 layout-plot: build/layout/driver.gds

@@ -5,35 +5,50 @@
 # Device sizes as in xschem/driver_unit.sch and driver.sch: total width
 # (um), length (um), fingers
 array set size {
-    MG1P {30   0.13 7}
-    MG1N {12   0.13 3}
-    MG2P {100  0.13 22}
-    MG2N {40   0.13 9}
-    ME1P {30   0.13 7}
-    ME1N {12   0.13 3}
-    ME2P {100  0.13 22}
-    ME2N {40   0.13 9}
-    MP1P {30   0.13 7}
+    MG1P {40   0.13 8}
+    MG1N {16   0.13 4}
+    MG2P {150  0.13 30}
+    MG2N {60   0.13 12}
+    ME1P {40   0.13 8}
+    ME1N {16   0.13 4}
+    ME2P {150  0.13 30}
+    ME2N {120  0.13 24}
+    MP1P {30   0.13 6}
     MP1N {12   0.13 3}
-    MP2P {80   0.13 18}
-    MP2N {32   0.13 7}
-    MN1P {30   0.13 7}
+    MP2P {120  0.13 24}
+    MP2N {48   0.13 10}
+    MN1P {30   0.13 6}
     MN1N {12   0.13 3}
-    MN2P {80   0.13 18}
-    MN2N {32   0.13 7}
-    MPP  {150  0.13 33}
-    MPN  {150  0.13 33}
-    MSA  {200  0.13 44}
-    MSB  {200  0.13 44}
-    MCS  {360  0.13 80}
-    MRP  {0.5  0.13 1}
-    MRA  {0.67 0.13 1}
-    MRB  {0.67 0.13 1}
-    MRC  {1.2  0.13 1}
+    MN2P {120  0.13 24}
+    MN2N {48   0.13 10}
+    MPP  {200  0.13 40}
+    MPN  {200  0.13 40}
+    MSA  {300  0.13 60}
+    MSB  {300  0.13 60}
+    MCS  {500  1    50}
+    MKP0 {8    0.13 2}
+    MKP1 {8    0.13 2}
+    MKN0 {12   0.13 3}
+    MKN1 {12   0.13 3}
+    MK   {40   0.13 8}
+    MKB  {160  0.13 32}
+    MKIP {24   0.13 5}
+    MKIN {12   0.13 3}
+    MDL  {100  4    22}
+    RB   {1    4}
+    MRP  {0.67 0.13 1}
+    MRA  {1    0.13 1}
+    MRB  {1    0.13 1}
+    MRC  {1.67 1    1}
+    MRF  {200  0.13 40}
+    MRS  {0.5  1    1}
     MDC  {100  4    22}
+    MDR  {100  4    22}
 }
 set mcs_rows   2                 ;# current source folded into rows
+set mdl_count  4                 ;# MDL devices of the unit's VB filter
 set mdc_count  7                 ;# MDC devices of VBN decoupling
+set mdr_count  4                 ;# MDR devices of VR decoupling
 set out_dir    [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
 # ----------------------------------------------------------------------------
@@ -263,7 +278,7 @@ proc jumpers {x1 x2 ya1 ya2 yb1 yb2 {skip {}}} {
 }
 
 proc unit_cell {} {
-    global size mcs_rows
+    global size mcs_rows mdl_count
     load driver_unit
     cellname writeable driver_unit true
 
@@ -287,18 +302,46 @@ proc unit_cell {} {
     set lane(G)   [expr {$lane(P) - 0.8}]
     set lane(E)   [expr {$lane(G) - 0.8}]
     set lane(VBN) [expr {$lane(E) - 0.8}]
-    set uleft [expr {min($lane(VBN) - 0.9, -[dwidth MCS_ROW] / 2.0 - 0.6)}]
+    set lane(VB)  [expr {$lane(VBN) - 0.8}]
+    set uleft [expr {min($lane(VB) - 0.9, -[dwidth MCS_ROW] / 2.0 - 0.6, -[dwidth MDL] / 2.0 - 0.6)}]
 
     # right signal path, left to right from the stack
     set g(xcl) [expr {$rightmost + 2.0}]
     set g(xq2) [expr {$g(xcl) + [dwidth MN2N] + 1.2}]
     set g(xq1) [expr {$g(xq2) + [dwidth MN2P] + 1.0}]
     set g(xm1) [expr {$g(xq1) + [dwidth MN1P] + 1.2}]
-    set lane(N) [expr {$g(xm1) + [dwidth MN1N] + 0.8}]
-    set uright [expr {max($lane(N) + 0.9, [dwidth MCS_ROW] / 2.0 + 0.6)}]
+    set lane(N)  [expr {$g(xm1) + [dwidth MN1N] + 0.8}]
+    set lane(VR) [expr {$lane(N) + 0.8}]
 
-    # rows of current source
+    # keeper columns right of the switches: NAND and inverter in the STOP
+    # row, pass gate in the START row
+    set x [expr {[dwidth MSB] / 2.0 + 1.5}]
+    foreach name {MKN1 MKP1 MKP0 MKN0 MKIN MKIP} gap {1.2 1.0 1.2 1.2 1.2 0} {
+        set kx($name) $x
+        set x [expr {$x + [dwidth $name] + $gap}]
+    }
+    set kx(MK)  [expr {[dwidth MSA] / 2.0 + 1.5}]
+    set kx(MKB) [expr {$kx(MK) + [dwidth MK] + 1.5}]
+    set kend [expr {max($x, $kx(MKB) + [dwidth MKB]) + 1.2}]
+    set uright [expr {max($lane(VR) + 0.9, [dwidth MCS_ROW] / 2.0 + 0.6, [dwidth MDL] / 2.0 + 0.6, $kend)}]
+
+    # VB filter capacitors at the bottom
     set top -0.8
+    for {set r 0} {$r < $mdl_count} {incr r} {
+        set tb [expr {$top + 0.8}]
+        set top [expr {$tb + 0.95 + [wf MDL]}]
+        lappend ::unit(rows) [list $tb $top]
+        set d [place MDL nmos [expr {-[dwidth MDL] / 2.0}] $top MDL$r]
+        gate $d
+        drop $d 0 [expr {$tb + 0.1}]
+        drop $d 1 [expr {$tb + 0.1}]
+        track $top [expr {$lane(VB) - 0.15}] [dict get $d gl]
+        via2 [expr {$lane(VB) - 0.1}] [expr {$top + 0.19}] [expr {$lane(VB) + 0.1}] [expr {$top + 0.39}]
+        tap p $uleft $uright $tb
+        if {$r == 0} { set vblow [expr {$top + 0.14}] }
+    }
+
+    # rows of current source, gates on VB
     set taps {}
     for {set r 0} {$r < $mcs_rows} {incr r} {
         set tb [expr {$top + 0.8}]
@@ -308,13 +351,27 @@ proc unit_cell {} {
         gate $d
         drop $d 0 [expr {$tb + 0.1}]
         upper $d 1
-        track $top [expr {$lane(VBN) - 0.15}] [dict get $d gl]
-        via2 [expr {$lane(VBN) - 0.1}] [expr {$top + 0.19}] [expr {$lane(VBN) + 0.1}] [expr {$top + 0.39}]
+        track $top [expr {$lane(VB) - 0.15}] [dict get $d gl]
+        via2 [expr {$lane(VB) - 0.1}] [expr {$top + 0.19}] [expr {$lane(VB) + 0.1}] [expr {$top + 0.39}]
         tap p $uleft $uright $tb
-        if {$r == 0} { set lane0(VBN) [expr {$top + 0.14}] }
         lappend xbands [list [expr {$top - 1.3}] [expr {$top - 0.2}]]
         set mcs $d
+        set rbrow $tb
     }
+    rect metal3 [expr {$lane(VB) - 0.15}] $vblow [expr {$lane(VB) + 0.15}] [expr {$top + 0.44}]
+
+    # VB filter resistor beside the VBN lane, in the upper source row
+    lassign $size(RB) w l
+    set xr [expr {$lane(VBN) + 0.6}]
+    set yr [expr {$rbrow + 1.5}]
+    box [snap $xr]um [snap $yr]um [snap $xr]um [snap $yr]um
+    magic::gencell sg13g2::rppd RB w $w l $l guard 0 bar 0 doports 0
+    set yt [expr {$yr + $l + 0.485}]
+    rect metal2 [expr {$lane(VBN) - 0.15}] $yt [expr {$xr + 0.5}] [expr {$yt + 0.37}]
+    via2 [expr {$lane(VBN) - 0.1}] [expr {$yt + 0.085}] [expr {$lane(VBN) + 0.1}] [expr {$yt + 0.285}]
+    set lane0(VBN) $yt
+    rect metal2 [expr {$lane(VB) - 0.15}] [expr {$yr + 0.005}] [expr {$xr + 0.5}] [expr {$yr + 0.375}]
+    via2 [expr {$lane(VB) - 0.1}] [expr {$yr + 0.09}] [expr {$lane(VB) + 0.1}] [expr {$yr + 0.29}]
 
     # START and STOP switches, each with its path
     set rows {{MSB MG1N MG1P MG2P MG2N E} {MSA MG1N MG1P MG2P MG2N G}}
@@ -323,7 +380,7 @@ proc unit_cell {} {
         lassign $row dev n1 p1 p2 n2 in
         if {$in eq "E"} { foreach k {n1 p1 p2 n2} { set $k [string map {MG ME} [set $k]] } }
         set g(tb) [expr {$top + 0.8}]
-        set wmax [expr {max([wf $dev], [wf $n1], [wf $p1], [wf $p2], [wf $n2])}]
+        set wmax [expr {max([wf $dev], [wf $n1], [wf $p1], [wf $p2], [wf $n2], [wf MK], [wf MKB], [wf MKP0], [wf MKN0], [wf MKIP], [wf MKIN])}]
         set top [expr {$g(tb) + 0.95 + $wmax}]
         lappend ::unit(rows) [list $g(tb) $top]
         set d [place $dev nmos [expr {-[dwidth $dev] / 2.0}] $top]
@@ -335,13 +392,105 @@ proc unit_cell {} {
         set lane0($in) [expr {$top + 0.14}]
         tap p $uleft $pr $g(tb)
         tap n $g(xp1) $g(xp2) $g(tb)
-        tap p $ql $uright $g(tb)
+        tap p $ql [expr {[dict get $d right] + 1.0}] $g(tb)
         lappend taps $g(tb)
-        lappend bands [list $d]
+        lappend bands [list $d $g(tb) $top]
         if {$in eq "E"} { set nwbot [expr {$g(tb) - 0.31}] }
     }
-    lassign [lindex $bands 0] msb
-    lassign [lindex $bands 1] msa
+    lassign [lindex $bands 0] msb tbb topb
+    lassign [lindex $bands 1] msa tba topa
+
+    # keeper in the STOP row: KG = NAND(GSA, GSB), KA its inverse
+    foreach name {MKN1 MKP1 MKP0 MKN0 MKIN MKIP} {
+        set type [expr {[string index $name 2] eq "P" || $name eq "MKIP" ? "pmos" : "nmos"}]
+        set kp($name) [place $name $type $kx($name) $topb]
+        gate $kp($name)
+        upper $kp($name) 1
+    }
+    foreach name {MKN1 MKP1 MKP0 MKIN MKIP} { drop $kp($name) 0 [expr {$tbb + 0.1}] }
+    lower $kp(MKN0) 0
+    set x0 [expr {[dict get $msb right] + 1.0}]
+    tap p $x0 [expr {[dict get $kp(MKN1) right] + 0.2}] $tbb
+    tap n [dict get $kp(MKP1) left] [dict get $kp(MKP0) right] $tbb
+    tap p [expr {[dict get $kp(MKN0) left] - 0.2}] [expr {[dict get $kp(MKIN) right] + 0.2}] $tbb
+    tap n [dict get $kp(MKIP) left] [dict get $kp(MKIP) right] $tbb
+    tap p [expr {[dict get $kp(MKIP) right] + 1.0}] $uright $tbb
+
+    # GSB from the STOP switch, GSA down from the START switch
+    track $topb [dict get $msb gr] [dict get $kp(MKP1) gr]
+    track $topb [dict get $kp(MKP0) gl] [dict get $kp(MKN0) gr]
+    set xa [expr {[dict get $msa right] + 0.6}]
+    track $topa [dict get $msa gr] [expr {$xa + 0.15}]
+    via2 [expr {$xa - 0.1}] [expr {$topa + 0.19}] [expr {$xa + 0.1}] [expr {$topa + 0.39}]
+    set xp [expr {[dict get $kp(MKP0) gl] + 0.2}]
+    rect metal3 [expr {$xa - 0.15}] [expr {$topb + 0.14}] [expr {$xa + 0.15}] [expr {$topa + 0.44}]
+    rect metal3 [expr {$xa - 0.15}] [expr {$topb + 0.14}] [expr {$xp + 0.15}] [expr {$topb + 0.44}]
+    via2 [expr {$xp - 0.1}] [expr {$topb + 0.19}] [expr {$xp + 0.1}] [expr {$topb + 0.39}]
+
+    # KS between the series NMOS, on M3 under the gate level
+    set c1 [parity $kp(MKN1) 1]
+    set xs [expr {([lindex $c1 0] + [lindex $c1 end]) / 2.0}]
+    set c0 [parity $kp(MKN0) 0]
+    set xn [expr {([lindex $c0 0] + [lindex $c0 end]) / 2.0}]
+    set lb [expr {[dict get $kp(MKN0) bottom] + 0.2}]
+    via2 [expr {$xs - 0.1}] [expr {$topb - 1.0}] [expr {$xs + 0.1}] [expr {$topb - 0.5}]
+    rect metal3 [expr {$xs - 0.2}] [expr {$lb + 0.05}] [expr {$xs + 0.2}] [expr {$topb - 0.45}]
+    rect metal3 [expr {$xs - 0.2}] [expr {$lb + 0.05}] [expr {$xn + 0.2}] [expr {$lb + 1.05}]
+    via2 [expr {$xn - 0.1}] [expr {$lb + 0.3}] [expr {$xn + 0.1}] [expr {$lb + 0.8}]
+
+    # KG from the NAND drains to the inverter gates, KA between the inverter drains
+    set xg [expr {[dict get $kp(MKN0) right] + 0.6}]
+    set c [lindex [parity $kp(MKP1) 1] 0]
+    rect metal2 [expr {$c - 0.13}] [expr {$topb - 1.3}] [expr {$xg + 0.15}] [expr {$topb - 0.2}]
+    rect metal2 [expr {$xg - 0.15}] [expr {$topb - 1.3}] [expr {$xg + 0.15}] [expr {$topb + 0.44}]
+    track $topb [expr {$xg - 0.15}] [dict get $kp(MKIP) gr]
+    set c [lindex [parity $kp(MKIN) 1] 0]
+    set e [lindex [parity $kp(MKIP) 1] end]
+    rect metal2 [expr {$c - 0.13}] [expr {$topb - 1.3}] [expr {$e + 0.13}] [expr {$topb - 0.2}]
+
+    # pass gate of T to VR in the START row
+    foreach name {MK MKB} type {nmos pmos} {
+        set kp($name) [place $name $type $kx($name) $topa]
+        gate $kp($name)
+        upper $kp($name) 1
+        lower $kp($name) 0
+    }
+    set c [lindex [parity $msa 1] end]
+    set e [lindex [parity $kp(MKB) 1] end]
+    rect metal2 [expr {$c - 0.13}] [expr {$topa - 1.3}] [expr {$e + 0.13}] [expr {$topa - 0.2}]
+    set lb [expr {[dict get $kp(MK) bottom] + 0.2}]
+    set c [lindex [parity $kp(MK) 0] 0]
+    rect metal2 [expr {$c - 0.13}] $lb [expr {$lane(VR) + 0.15}] [expr {$lb + 1.1}]
+    via2 [expr {$lane(VR) - 0.1}] [expr {$lb + 0.3}] [expr {$lane(VR) + 0.1}] [expr {$lb + 0.8}]
+    set lane0(VR) [expr {$lb + 0.05}]
+    tap p $x0 [expr {[dict get $kp(MKB) left] - 1.0}] $tba
+    tap n [dict get $kp(MKB) left] [dict get $kp(MKB) right] $tba
+    tap p [expr {[dict get $kp(MKB) right] + 1.0}] $uright $tba
+
+    # the keeper's taps split the rows' tap strips: the middle pieces join
+    # VSS through M1 straps to the source row's tap below
+    set xs [expr {[dict get $msa right] + 0.8}]
+    rect metal1 [expr {$xs - 0.2}] [expr {$tbb + 0.1}] [expr {$xs + 0.2}] [expr {$tba + 0.4}]
+    set mcstb [lindex $::unit(rows) end-2 0]
+    set xs [expr {max([dwidth MCS_ROW] / 2.0 + 0.6, [dict get $msb right] + 1.2)}]
+    if {$xs > [dict get $kp(MKN1) right] - 0.2} { error "no room for the STOP row's tap strap" }
+    foreach x [list $xs [expr {([dict get $kp(MKN0) left] + [dict get $kp(MKIN) right]) / 2.0}]] {
+        rect metal1 [expr {$x - 0.2}] [expr {$mcstb + 0.1}] [expr {$x + 0.2}] [expr {$tbb + 0.4}]
+    }
+
+    # KG and KA up to the pass gate
+    via2 [expr {$xg - 0.1}] [expr {$topb + 0.19}] [expr {$xg + 0.1}] [expr {$topb + 0.39}]
+    set xm [expr {[dict get $kp(MK) gr] - 0.2}]
+    rect metal3 [expr {$xg - 0.15}] [expr {$topb + 0.14}] [expr {$xg + 0.15}] [expr {$topa + 0.44}]
+    rect metal3 [expr {$xm - 0.15}] [expr {$topa + 0.14}] [expr {$xg + 0.15}] [expr {$topa + 0.44}]
+    via2 [expr {$xm - 0.1}] [expr {$topa + 0.19}] [expr {$xm + 0.1}] [expr {$topa + 0.39}]
+    set xk [lindex [parity $kp(MKIN) 0] 1]
+    if {$xk < [dict get $kp(MKB) gl] + 0.2 || $xk > [dict get $kp(MKB) gr] - 0.2} {
+        error "KA riser misses the MKB gate"
+    }
+    via2 [expr {$xk - 0.1}] [expr {$topb - 1.0}] [expr {$xk + 0.1}] [expr {$topb - 0.5}]
+    rect metal3 [expr {$xk - 0.15}] [expr {$topb - 1.05}] [expr {$xk + 0.15}] [expr {$topa + 0.44}]
+    via2 [expr {$xk - 0.1}] [expr {$topa + 0.19}] [expr {$xk + 0.1}] [expr {$topa + 0.39}]
 
     # steering pair with the P and N paths
     set g(tb) [expr {$top + 0.8}]
@@ -367,6 +516,11 @@ proc unit_cell {} {
     # wells of the signal paths
     rect nwell [expr {$g(xp1) - 0.41}] [expr {$nwbot - 0.1}] [expr {$g(xp2) + 0.41}] [expr {$top + 0.41}]
     rect nwell [expr {$g(xq2) - 0.41}] [expr {$tb4 - 0.41}] [expr {$g(xq1) + [dwidth MN1P] + 0.41}] [expr {$top + 0.41}]
+
+    # wells of the keeper, the pass gate's meeting the pair row's
+    rect nwell [expr {[dict get $kp(MKB) left] - 0.41}] [expr {$tba - 0.41}] [expr {[dict get $kp(MKB) right] + 0.41}] [expr {$tb4 - 0.41}]
+    rect nwell [expr {[dict get $kp(MKP1) left] - 0.41}] [expr {$tbb - 0.41}] [expr {[dict get $kp(MKP0) right] + 0.41}] [expr {$tba - 0.41}]
+    rect nwell [expr {[dict get $kp(MKIP) left] - 0.41}] [expr {$tbb - 0.41}] [expr {[dict get $kp(MKIP) right] + 0.41}] [expr {$tba - 0.41}]
 
     # the pair's row tap reaches VSS only through the top tap
     foreach x [list [expr {$g(xcr) + 1.0}] [expr {$g(xcl) - 1.0}]] {
@@ -409,7 +563,7 @@ proc unit_cell {} {
     }
 
     # input lanes up to the unit's top edge
-    foreach name {VBN E G P N} {
+    foreach name {VBN E G P N VR} {
         set x $lane($name)
         rect metal3 [expr {$x - 0.15}] $lane0($name) [expr {$x + 0.15}] $utop
         pin $name metal3 [expr {$x - 0.15}] [expr {$utop - 0.4}] [expr {$x + 0.15}] $utop
@@ -423,6 +577,13 @@ proc unit_cell {} {
     foreach x [list $vl $vr] {
         rect metal5 [expr {$x - 0.8}] 0 [expr {$x + 0.8}] [expr {$tb4 + 0.4}]
     }
+    set xw [expr {([dict get $kp(MKP1) left] + [dict get $kp(MKP0) right]) / 2.0}]
+    stack $xw [expr {$tbb + 0.25}]
+    rect metal5 [expr {$xw - 0.8}] 0 [expr {$xw + 0.8}] [expr {$tbb + 0.4}]
+    set xw [expr {([dict get $kp(MKIP) left] + [dict get $kp(MKIP) right]) / 2.0}]
+    stack $xw [expr {$tbb + 0.25}]
+    stack $xw [expr {$tba + 0.25}]
+    rect metal5 [expr {$xw - 0.8}] 0 [expr {$xw + 0.8}] [expr {$tba + 0.4}]
     rect metal5 $uleft 0 $uright 0.8
     pin VDD metal5 $uleft 0 [expr {$uleft + 1.0}] 0.8
     pin VSS metal1 [expr {$uleft + 1.2}] 0.1 [expr {$uleft + 2.2}] 0.4
@@ -431,7 +592,7 @@ proc unit_cell {} {
     set ::unit(right) $uright
     set ::unit(top)   $utop
     set ::unit(tbt)   $tbt
-    foreach name {VBN E G P N} { set ::unit($name) $lane($name) }
+    foreach name {VBN E G P N VR} { set ::unit($name) $lane($name) }
     foreach d [list $mpp $mpn] name {OUTP OUTN} { set ::unit($name) [list [dict get $d left] [dict get $d right]] }
     select top cell
     save driver_unit
@@ -475,7 +636,7 @@ set plan {{3 0 2 3} {3 2 1 3}}
 set order {1 2 out 0 3}
 
 proc array_cell {} {
-    global unit plan order size mdc_count
+    global unit plan order size mdc_count mdr_count
     set wd [dummy_cell]
     load driver
     set wu [expr {$unit(right) - $unit(left)}]
@@ -484,6 +645,8 @@ proc array_cell {} {
     # channel tracks
     set y [expr {$hu + 0.8}]
     set tracks(ITAIL) $y
+    set y [expr {$y + 0.7}]
+    set yvr $y
     set y [expr {$y + 0.7}]
     foreach g $order {
         if {$g eq "out"} {
@@ -531,6 +694,10 @@ proc array_cell {} {
         rect metal3 [expr {$x - 0.15}] $hu [expr {$x + 0.15}] $ya
         rect via3 [expr {$x - 0.1}] [expr {$tracks(ITAIL) + 0.05}] [expr {$x + 0.1}] [expr {$tracks(ITAIL) + 0.25}]
         set reach(ITAIL) [expr {$x + 0.3}]
+        set x [expr {$xo($k) + $unit(VR)}]
+        rect metal3 [expr {$x - 0.15}] $hu [expr {$x + 0.15}] $ya
+        rect via3 [expr {$x - 0.1}] [expr {$yvr + 0.05}] [expr {$x + 0.1}] [expr {$yvr + 0.25}]
+        if {$k == 0} { set vrleft [expr {$x - 0.3}] }
         foreach s {OUTP OUTN} {
             lassign $unit($s) a b
             rect metal3 [expr {$xo($k) + $a}] $hu [expr {$xo($k) + $b}] $ya
@@ -569,36 +736,45 @@ proc array_cell {} {
         pin $s metal5 [expr {$xc - 1.0}] [expr {$ys - 1.0}] [expr {$xc + 1.0}] [expr {$ys + 1.0}]
     }
 
-    # VBN decoupling in rows below the array, gates on ITAIL
+    # decoupling in rows below the array: VR's row first, gates on the
+    # right-hand riser, then VBN's rows, gates on ITAIL at the left
     set xit 1.75
-    lassign $size(MDC) w l nf
+    set xvr [expr {$xall - 1.75}]
     set per [expr {int(($xend - $x0) / ([dwidth MDC] + 1.0))}]
-    set nrows [expr {($mdc_count + $per - 1) / $per}]
     set top -0.8
-    set placed 0
-    for {set r 0} {$r < $nrows} {incr r} {
-        set tb [expr {$top - 0.95 - [wf MDC]}]
-        set n [expr {min($per, $mdc_count - $placed)}]
-        set xs [expr {($xall - $n * ([dwidth MDC] + 1.0) + 1.0) / 2.0}]
-        for {set i 0} {$i < $n} {incr i} {
-            set d [place MDC nmos [expr {$xs + $i * ([dwidth MDC] + 1.0)}] $top MDC$placed]
-            gate $d
-            drop $d 0 [expr {$tb + 0.1}]
-            drop $d 1 [expr {$tb + 0.1}]
-            incr placed
+    foreach name {MDR MDC} count [list $mdr_count $mdc_count] {
+        set placed 0
+        while {$placed < $count} {
+            set tb [expr {$top - 0.95 - [wf $name]}]
+            set n [expr {min($per, $count - $placed)}]
+            set xs [expr {($xall - $n * ([dwidth $name] + 1.0) + 1.0) / 2.0}]
+            for {set i 0} {$i < $n} {incr i} {
+                set d [place $name nmos [expr {$xs + $i * ([dwidth $name] + 1.0)}] $top $name$placed]
+                gate $d
+                drop $d 0 [expr {$tb + 0.1}]
+                drop $d 1 [expr {$tb + 0.1}]
+                if {$i == 0} { set first $d }
+                incr placed
+            }
+            if {$name eq "MDR"} {
+                track $top [dict get $first gl] [expr {$xvr + 0.15}]
+                via2 [expr {$xvr - 0.1}] [expr {$top + 0.19}] [expr {$xvr + 0.1}] [expr {$top + 0.39}]
+                set yvrgate [expr {$top + 0.14}]
+            } else {
+                track $top [expr {$xit - 0.15}] [dict get $d gl]
+                via2 [expr {$xit - 0.1}] [expr {$top + 0.19}] [expr {$xit + 0.1}] [expr {$top + 0.39}]
+                set ygate [expr {$top + 0.14}]
+            }
+            tap p 0 $xall $tb
+            set ylow $tb
+            set top [expr {$tb - 0.8}]
         }
-        track $top [expr {$xit - 0.15}] [dict get $d gl]
-        via2 [expr {$xit - 0.1}] [expr {$top + 0.19}] [expr {$xit + 0.1}] [expr {$top + 0.39}]
-        tap p 0 $xall $tb
-        set ylow $tb
-        set ygate [expr {$top + 0.14}]
-        set top [expr {$tb - 0.8}]
     }
 
     # replica of one unit above the array, at its centre
     set yr [expr {$ytop + 0.6}]
     tap p 0 $xall $yr
-    set wmax [expr {max([wf MRP], [wf MRA], [wf MRB], [wf MRC])}]
+    set wmax [expr {max([wf MRP], [wf MRA], [wf MRB], [wf MRC], [wf MRS], [wf MRF])}]
     set rtop [expr {$yr + 1.75 + $wmax}]
     set span [expr {[dwidth MRP] + [dwidth MRA] + [dwidth MRB] + [dwidth MRC] + 3 * 1.2}]
     set x [expr {($xall - $span) / 2.0}]
@@ -632,11 +808,41 @@ proc array_cell {} {
     set xr [expr {[dict get $rep(MRC) right] + 0.8}]
     rect metal2 [expr {$xit - 0.3}] [expr {$yr + 0.9}] $xr [expr {$yr + 1.2}]
     rect metal2 [expr {$xr - 0.3}] [expr {$yr + 0.9}] $xr [expr {$rtop + 0.44}]
-    track $rtop [dict get $rep(MRC) gr] $xr
+    set rep(MRS) [place MRS nmos [expr {$xr + 0.8}] $rtop]
+    gate $rep(MRS)
+    track $rtop [dict get $rep(MRC) gr] [dict get $rep(MRS) gr]
     via2 [expr {$xit - 0.1}] [expr {$yr + 0.95}] [expr {$xit + 0.1}] [expr {$yr + 1.15}]
     rect metal3 [expr {$xit - 0.15}] $ygate [expr {$xit + 0.15}] [expr {$yr + 1.2}]
     set yt $tracks(ITAIL)
     rect via3 [expr {$xit - 0.1}] [expr {$yt + 0.05}] [expr {$xit + 0.1}] [expr {$yt + 0.25}]
+
+    # VR generator: MRS sinks its share of ITAIL from the source of MRF
+    drop $rep(MRS) 0 [expr {$yr + 0.1}]
+    set c [lindex [dict get $rep(MRS) cols] 1]
+    rect metal1 [expr {$c - 0.13}] [expr {$yr + 0.85}] [expr {$c + 0.13}] [expr {[dict get $rep(MRS) bottom] + 0.1}]
+    rect via1 [expr {$c - 0.1}] [expr {$yr + 0.95}] [expr {$c + 0.1}] [expr {$yr + 1.15}]
+    rect metal2 [expr {$c - 0.15}] [expr {$yr + 0.9}] [expr {$xvr + 0.3}] [expr {$yr + 1.2}]
+    set rep(MRF) [place MRF nmos [expr {[dict get $rep(MRS) right] + 1.2}] $rtop]
+    set d $rep(MRF)
+    gate $d
+    upper $d 1
+    lower $d 0
+    set c [lindex [parity $d 0] 0]
+    rect metal2 [expr {$c - 0.13}] [expr {$yr + 0.9}] [expr {$c + 0.13}] [expr {[dict get $d bottom] + 1.3}]
+    set xl [expr {[dict get $d right] + 0.45}]
+    set c [lindex [parity $d 1] end]
+    rect metal2 [expr {$c - 0.13}] [expr {$rtop - 1.3}] [expr {$xl + 0.15}] [expr {$rtop - 0.2}]
+    rect metal2 [expr {$xl - 0.15}] [expr {$rtop - 1.3}] [expr {$xl + 0.15}] [expr {$rtop + 0.44}]
+    track $rtop [dict get $d gr] [expr {$xl + 0.15}]
+    set xl [expr {$xl + 0.1}]
+    stack $xl [expr {$rtop + 0.29}]
+    rect metal5 [expr {$xl - 0.25}] [expr {$ytop - 0.8}] [expr {$xl + 0.25}] [expr {$rtop + 0.44}]
+
+    # VR: riser past the right dummy column to the channel and the decoupling
+    rect metal3 [expr {$xvr - 0.15}] $yvrgate [expr {$xvr + 0.15}] [expr {$yr + 1.2}]
+    via2 [expr {$xvr - 0.1}] [expr {$yr + 0.95}] [expr {$xvr + 0.1}] [expr {$yr + 1.15}]
+    rect metal4 $vrleft $yvr [expr {$xvr + 0.15}] [expr {$yvr + 0.3}]
+    rect via3 [expr {$xvr - 0.1}] [expr {$yvr + 0.05}] [expr {$xvr + 0.1}] [expr {$yvr + 0.25}]
     set ytop [expr {$rtop + 0.44}]
 
     # supplies: VSS on M1 at both ends, VDD on M5 at both ends

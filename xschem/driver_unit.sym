@@ -37,5 +37,8 @@ T {VDD} 95 74 0 1 0.2 0.2 {}
 B 5 117.5 117.5 122.5 122.5 {name=VSS dir=inout}
 L 4 100 120 120 120 {}
 T {VSS} 95 114 0 1 0.2 0.2 {}
+B 5 117.5 157.5 122.5 162.5 {name=VR dir=in}
+L 4 100 160 120 160 {}
+T {VR} 95 154 0 1 0.2 0.2 {}
 T {@symname} -60 210 0 0 0.25 0.25 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}
