@@ -45,7 +45,7 @@ array set size {
     MDC  {100  4    22}
     MDR  {100  4    22}
 }
-set mcs_rows   2                 ;# current source folded into rows
+set mcs_rows   1                 ;# current source folded into rows
 set mdl_count  4                 ;# MDL devices of the unit's VB filter
 set mdc_count  7                 ;# MDC devices of VBN decoupling
 set mdr_count  4                 ;# MDR devices of VR decoupling
@@ -467,15 +467,23 @@ proc unit_cell {} {
     tap n [dict get $kp(MKB) left] [dict get $kp(MKB) right] $tba
     tap p [expr {[dict get $kp(MKB) right] + 1.0}] $uright $tba
 
-    # the keeper's taps split the rows' tap strips: the middle pieces join
-    # VSS through M1 straps to the source row's tap below
+    # The keeper's taps split the switch rows' tap strips. The middle
+    # pieces join the pair row's tap on an M1 strap beside MSA, the piece
+    # under MKN0 and MKIN bridges on M2 to the edge piece, and the NAND's
+    # and inverter's well taps rise on M1 to the pass gate's.
     set xs [expr {[dict get $msa right] + 0.8}]
-    rect metal1 [expr {$xs - 0.2}] [expr {$tbb + 0.1}] [expr {$xs + 0.2}] [expr {$tba + 0.4}]
-    set mcstb [lindex $::unit(rows) end-2 0]
-    set xs [expr {max([dwidth MCS_ROW] / 2.0 + 0.6, [dict get $msb right] + 1.2)}]
-    if {$xs > [dict get $kp(MKN1) right] - 0.2} { error "no room for the STOP row's tap strap" }
-    foreach x [list $xs [expr {([dict get $kp(MKN0) left] + [dict get $kp(MKIN) right]) / 2.0}]] {
-        rect metal1 [expr {$x - 0.2}] [expr {$mcstb + 0.1}] [expr {$x + 0.2}] [expr {$tbb + 0.4}]
+    rect metal1 [expr {$xs - 0.2}] [expr {$tbb + 0.1}] [expr {$xs + 0.2}] [expr {$topa + 1.2}]
+    set x1 [expr {[dict get $kp(MKIN) right] - 0.1}]
+    set x2 [expr {[dict get $kp(MKIP) right] + 1.5}]
+    rect metal2 [expr {$x1 - 0.15}] [expr {$tbb + 0.1}] [expr {$x2 + 0.15}] [expr {$tbb + 0.4}]
+    foreach x [list $x1 $x2] {
+        rect via1 [expr {$x - 0.1}] [expr {$tbb + 0.15}] [expr {$x + 0.1}] [expr {$tbb + 0.35}]
+    }
+    foreach name {MKP0 MKIP} {
+        set x1 [dict get $kp($name) right]
+        set x2 [expr {$x1 + ($name eq "MKP0" ? 0.6 : 0.4)}]
+        rect metal1 [expr {$x1 - 0.1}] [expr {$tbb + 0.1}] [expr {$x2 + 0.2}] [expr {$tbb + 0.4}]
+        rect metal1 [expr {$x2 - 0.2}] [expr {$tbb + 0.1}] [expr {$x2 + 0.2}] [expr {$tba + 0.4}]
     }
 
     # KG and KA up to the pass gate
@@ -577,11 +585,7 @@ proc unit_cell {} {
     foreach x [list $vl $vr] {
         rect metal5 [expr {$x - 0.8}] 0 [expr {$x + 0.8}] [expr {$tb4 + 0.4}]
     }
-    set xw [expr {([dict get $kp(MKP1) left] + [dict get $kp(MKP0) right]) / 2.0}]
-    stack $xw [expr {$tbb + 0.25}]
-    rect metal5 [expr {$xw - 0.8}] 0 [expr {$xw + 0.8}] [expr {$tbb + 0.4}]
     set xw [expr {([dict get $kp(MKIP) left] + [dict get $kp(MKIP) right]) / 2.0}]
-    stack $xw [expr {$tbb + 0.25}]
     stack $xw [expr {$tba + 0.25}]
     rect metal5 [expr {$xw - 0.8}] 0 [expr {$xw + 0.8}] [expr {$tba + 0.4}]
     rect metal5 $uleft 0 $uright 0.8
