@@ -8,9 +8,12 @@ Driver layout
 The driver is drawn by one Magic Tcl script, ``layout/driver.tcl``, which
 places the kit's own MOS generators (``magic::gencell``) and paints the
 wiring with plain box commands. ``make layout`` writes
-``build/layout/driver_unit.gds`` and ``build/layout/driver.gds``. The
-device sizes stand in a table at the top of the script, so that a change
-of the schematic's sizes is one edit there.
+``build/layout/driver_unit.gds`` and ``build/layout/driver.gds``, and then
+``tools/gds_extblock.py`` adds the EXTBlock layer over the filter resistors,
+which Magic leaves out of an rppd (it also restores the resistor's pSD,
+which Magic drops from the driver's GDS). The device sizes stand in a
+table at the top of the script, so that a change of the schematic's sizes
+is one edit there.
 
 .. image:: driver_layout.png
 
@@ -20,19 +23,38 @@ The plot above shows the whole driver. It is made by
 Unit cell
 ---------
 
-Each unit is one cell, ``driver_unit``, 92.82 um wide and 31.91 um high.
-Its tail stack is drawn as rows of fingers on one axis: the current source
-MCS folded into two rows at the bottom, then the STOP switch MSB, the
-START switch MSA, and the steering pair MPP and MPN side by side at the
-top. Every device has its drains and sources strapped on Metal2 over its
-fingers, and the nodes X, Y and T pass from row to row on Metal3 jumpers.
-The source's VSS fingers drop in Metal1 straight to the tap under their
-row. The inverter pairs of E, G and P sit on the left of the rows that
-they drive, with their PMOS in one well, and the pair of N sits on the
-right of MPN, so that the two pair gates are driven from mirrored paths.
-The inputs, VBN and both outputs leave the cell at its top edge on Metal3.
-Every row has a substrate tap, VSS also runs down both edges in Metal1,
-and VDD comes in on Metal5 from a rail along the bottom edge.
+Each unit is one cell, ``driver_unit``, 118.39 um wide and 57.68 um high.
+Its tail stack is drawn as rows of fingers on one axis. From the bottom,
+four rows hold the MOS capacitors MDL0 to MDL3 of the unit's VB filter,
+one row holds the current source MCS, and then come the STOP
+switch MSB, the START switch MSA, and the steering pair MPP and MPN side
+by side. Every device has its drains and sources strapped on Metal2 over
+its fingers, and the nodes X, Y and T pass from row to row on Metal3
+jumpers. The VSS fingers of the source and of the capacitors drop in
+Metal1 straight to the tap under their row.
+
+The inverter pairs of E, G and P sit on the left of the rows that they
+drive, with their PMOS in one well, and the pair of N sits on the right of
+MPN, so that the two pair gates are driven from mirrored paths. The filter
+resistor RB stands beside the VBN lane in the source row. VBN comes
+down its lane to the top of RB, and a VB lane beside it carries the
+bottom of RB to the gates of MCS and of the four capacitors.
+
+The tail keeper fills the right-hand side of the two switch rows. The NAND
+of the switch gates (MKP0, MKP1, MKN0 and MKN1) and its inverter (MKIP and
+MKIN) stand in the STOP row, where GSB reaches them along the gate level
+of MSB and GSA comes down on Metal3 from the end of MSA's gate. The pass
+gate MK and MKB stands in the START row beside MSA, with T on the same
+Metal2 band as the drain strap of MSA and VR on its lower band, which
+runs to the VR lane at the right edge. The keeper's taps split the switch
+rows' tap strips. The middle pieces reach VSS on a Metal1 strap beside
+MSA to the pair row's tap, the piece under MKN0 and MKIN crosses the
+inverter's well tap on Metal2 to the piece at the edge, and the well taps
+of the NAND and the inverter rise on Metal1 to the pass gate's.
+
+The inputs, VBN, VR and both outputs leave the cell at its top edge on
+Metal3. Every row has a substrate tap, VSS also runs down both edges in
+Metal1, and VDD comes in on Metal5 from a rail along the bottom edge.
 
 Array
 -----
@@ -55,18 +77,24 @@ every group at the centre of the array.
 Each group's inputs G, E, P and N run on Metal4 tracks in the channel,
 each labelled at the left end of the array. The group of four has the top
 tracks and the groups of 0, 2 and 1 follow downwards, so that the stubs of
-the two units in one column never cross. OUTP and OUTN of every unit meet
-a tap on the centre line of the channel, midway between the rows. From
-there the taps of columns 0 and 1 and of columns 2 and 3 join at the
-middle of each pair on Metal4, and the two pair midpoints join on Metal5
-at the array's centre, where the ports are. Every unit therefore reaches
-OUTP and OUTN along paths of the same length.
+the two units in one column never cross. ITAIL and VR have the two lowest
+tracks, which every column's VBN and VR stubs cross. OUTP and OUTN of
+every unit meet a tap on the centre line of the channel, midway between
+the rows. From there the taps of columns 0 and 1 and of columns 2 and 3
+join at the middle of each pair on Metal4, and the two pair midpoints
+join on Metal5 at the array's centre, where the ports are. Every unit
+therefore reaches OUTP and OUTN along paths of the same length.
 
 The replica (MRP, MRA, MRB and MRC) sits above the centre of the array,
-with its gates tied to the VDD rail and its drain on ITAIL. The seven
-MDC devices of VBN decoupling stand in three rows below the array, their
-gates on ITAIL, which runs in Metal3 past the left dummy column to the
-replica and the channel. The whole driver is 378.48 um by 106.40 um.
+with its gates tied to the VDD rail and its drain on ITAIL. The VR
+generator stands on its right: MRS, with its gate on ITAIL beside MRC,
+and MRF, with drain and gate on VDD. VR leaves the generator on Metal2
+and comes down on Metal3 past the right dummy column to its channel
+track. Below the array, the four MDR devices of VR decoupling take the
+first row, with their gates on that riser, and the seven MDC devices of
+VBN decoupling take the next two rows, with their gates on ITAIL, which
+runs in Metal3 past the left dummy column to the replica and the channel.
+The whole driver is 480.76 um by 163.14 um.
 
 Sign-off
 --------
@@ -76,35 +104,41 @@ Sign-off
 with its layout. Its bench, ``benches/driver.sp``, drives the extracted
 driver alone into the tank and the 100 ohm antenna. G, E, P and N come
 from bench sources through 50 ohm with 30 ps edges, in the timing of the
-chain: START rises at the clock edge and STOP falls 85 ps later, P opens
-20 ps before START and crosses N high in the middle of the pulse, and N
-closes 5 ps after STOP. ITAIL is 20 uA from the bench, and VDD and VSS
+repaired chain: START rises at the clock edge and STOP falls 85 ps later,
+P opens 80 ps ahead of START and crosses N high in the middle of the
+pulse, and N closes 12 ps after STOP. ITAIL is 20 uA from the bench, and VDD and VSS
 come through 0.5 nH and 0.2 ohm each, with the top level's decoupling and
 damping branch. Every group is on (the 0 dB code).
 
-The runs below were made on the layout as committed, with the unit's
-sizes of the first chain.
+The runs below were made on the layout as committed, with the device sizes
+of the repaired unit. CPU times are user and system seconds of the whole
+command.
 
 .. table::
 
-   ==================================================================  ================================  ==============
-   Command                                                             Result                            CPU
-   ==================================================================  ================================  ==============
-   ``signoff run signoff/driver.toml --only drc,lvs``                  drc 2 of 2, lvs 2 of 2 passed,    about 35 s
-                                                                       driver.area_um2 = 40288,
-                                                                       driver_unit.area_um2 = 2969.4
-   ``signoff run signoff/driver.toml --only pex``                      driver 4808 fF of wiring          11 s
-   ``signoff sim signoff/driver.toml driver --corner tt``              driver.vpp_mv = 749.1, extracted  170 s
-   ``signoff sim signoff/driver.toml driver --corner tt --schematic``  driver.vpp_mv = 777.1, schematic  9 s
-   ``signoff run signoff/driver.toml --only faults``                   1 of 1 caught                     25 s
-   ==================================================================  ================================  ==============
+   ==============================================================================  ====================================  ==============
+   Command                                                                         Result                                CPU
+   ==============================================================================  ====================================  ==============
+   ``signoff run signoff/driver.toml --only drc,lvs,pex,faults``                   drc 2 of 2, lvs 2 of 2, pex 2 of 2    106 s
+                                                                                   passed, faults 1 of 1 caught,
+                                                                                   driver.area_um2 = 78455,
+                                                                                   driver_unit.area_um2 = 6839.3
+   ``signoff sim signoff/driver.toml driver --corner tt``                          driver.vpp_mv = 384.1, extracted      294 s
+   ``signoff sim signoff/driver.toml driver --corner tt --schematic``              driver.vpp_mv = 458.7, schematic      13 s
+   ==============================================================================  ====================================  ==============
 
-The extracted netlist holds every finger as its own device (about 3,300
-against 170 in the schematic), which is why the extracted run costs about
-20 times the schematic's. The wiring adds 363 fF to OUTP and 376 fF to
-OUTN. The bench was not run at ss_cold and ff_hot while drawing, and
-signoff's KLayout deck runs neither density nor antenna rules on this
-cell.
+The extracted netlist holds every finger as its own device (about 5,200
+device lines against 290 devices in the schematic), which is why the
+extracted run costs more than 20 times the schematic's. The extracted
+driver swings 16% less than its schematic. Its ring period is about 4%
+longer (161 against 155 ps in debug decks of both at tt with the first
+timing), so each output carries roughly 0.5 pF more than in the
+schematic. The pex run gives 465 fF of wiring on OUTP and 480 fF on OUTN,
+of which 31.4 fF per unit lie between the output and the unit's T, in the
+side-by-side Metal1 columns of the pair's 40 fingers of 5 um. The rest is
+the finger devices' own junctions. The bench was not run at ss_cold and
+ff_hot while drawing, and signoff's KLayout deck runs neither density nor
+antenna rules on this cell.
 
 The planted layout fault, ``tests/faults/crossed_steering.patch``, lands
 the P and N stubs of the bottom-row unit in column 2 on each other's

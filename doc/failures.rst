@@ -229,5 +229,34 @@ bench, not on the schematic.
   block. Fix: the difference is formed with ``let`` first and measured as
   a vector.
 
+The later items were met while drawing the repaired unit (tail keeper,
+VB filter and VR generator), on ``signoff run signoff/driver.toml --only
+drc,lvs`` and on debug decks of the driver bench at tt.
+
+- LVS of the repaired unit found three devices of the switch rows joined to
+  VSS only through the substrate. The keeper's well taps split those rows'
+  tap strips, and the middle pieces reached no VSS metal. Fix: a Metal1
+  strap beside MSA joins the middle pieces to the pair row's tap, the piece
+  under MKN0 and MKIN crosses the inverter's well tap on Metal2 to the
+  piece at the edge, and the keeper's well taps rise on Metal1 to the pass
+  gate's.
+- LVS of the driver found no rppd in the layout while the unit's own LVS
+  found its resistor. In the driver's GDS Magic writes the resistor cell
+  without its pSD, and neither GDS has the EXTBlock layer. Fix:
+  ``tools/gds_extblock.py``, run by ``make layout``, adds EXTBlock over
+  every rppd and its pSD where it is missing, both 0.18 um around the poly.
+- With the first chain's gate timing (P opening 20 ps before START) the
+  bench steered the whole pulse into OUTN. The 55 ps window of P did not
+  get through the unit's P path, and PG stayed under 0.05 V against the
+  chip's VSS (debug deck of the schematic at tt). Fix: P opens 80 ps ahead
+  of START, as PSTEER does in the repaired chain, and N closes 12 ps after
+  STOP.
+- The bench on the extracted driver with one source row stopped at its
+  first time step ("Timestep too small", trouble with node vdd_pkg, in
+  ``signoff sim signoff/driver.toml driver --corner tt`` and in a debug
+  deck with the first timing). A debug deck with rshunt of 1e12 ohm ran
+  through, and the schematic's swing moved by 0.001 mV with it. Fix:
+  ``signoff/driver.toml`` gives the driver's runs rshunt=1e12.
+
 The passing runs of the drawn driver, with their figures, CPU times and
 the driver's area, are listed in ``doc/driver_layout.rst``.

@@ -7,7 +7,7 @@
 array set size {
     MG1P {40   0.13 8}
     MG1N {16   0.13 4}
-    MG2P {150  0.13 30}
+    MG2P {200  0.13 40}
     MG2N {60   0.13 12}
     ME1P {40   0.13 8}
     ME1N {16   0.13 4}
@@ -25,7 +25,7 @@ array set size {
     MPN  {200  0.13 40}
     MSA  {300  0.13 60}
     MSB  {300  0.13 60}
-    MCS  {500  1    50}
+    MCS  {1000 1    100}
     MKP0 {8    0.13 2}
     MKP1 {8    0.13 2}
     MKN0 {12   0.13 3}
@@ -39,13 +39,13 @@ array set size {
     MRP  {0.67 0.13 1}
     MRA  {1    0.13 1}
     MRB  {1    0.13 1}
-    MRC  {1.67 1    1}
+    MRC  {3.33 1    1}
     MRF  {200  0.13 40}
     MRS  {0.5  1    1}
     MDC  {100  4    22}
     MDR  {100  4    22}
 }
-set mcs_rows   1                 ;# current source folded into rows
+set mcs_rows   2                 ;# current source folded into rows
 set mdl_count  4                 ;# MDL devices of the unit's VB filter
 set mdc_count  7                 ;# MDC devices of VBN decoupling
 set mdr_count  4                 ;# MDR devices of VR decoupling

@@ -153,8 +153,8 @@ T {pair slice, on} -940 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 450 0 0 {name=MRA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {both switches, on} -940 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 600 0 0 {name=MRB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 750 0 0 {name=MRC l=1u w=1.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source, 2.4 % of unit current at 1 sigma (3.0 mV of Vth spread at gm/I of 8, ss_cold)} -940 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 750 0 0 {name=MRC l=1u w=3.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source, 2.3 % of unit current at 1 sigma (2.1 mV of Vth spread at gm/I of 10.8, ss_cold)} -940 740 0 0 0.2 0.2 {}
 N -1200 240 -1100 240 {lab=ITAIL}
 N -1100 240 -980 240 {lab=ITAIL}
 N -980 240 -980 270 {lab=ITAIL}

@@ -18,7 +18,7 @@ C {ipin.sym} 420 -780 0 0 {name=p10 lab=VR}
 T {Final inverters, own in every unit} -1040 -840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -700 0 0 {name=MG1P l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -580 0 0 {name=MG1N l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -700 0 0 {name=MG2P l=0.13u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -700 0 0 {name=MG2P l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -580 0 0 {name=MG2N l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {drives a 300 um switch gate} -760 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -400 0 0 {name=ME1P l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -115,7 +115,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=MSA l=0.13u w=300u ng=60 m=1 mod
 T {START switch} 40 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSB l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {STOP switch; the pulse is the overlap of the two} 40 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MCS l=1u w=500u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MCS l=1u w=1000u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {300 x replica; L of 1 um keeps replica mismatch near 2 %} 40 -420 0 0 0.2 0.2 {}
 N 20 -1000 20 -930 {lab=OUTP}
 N 220 -1000 220 -930 {lab=OUTN}
