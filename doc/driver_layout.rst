@@ -26,7 +26,7 @@ Unit cell
 Each unit is one cell, ``driver_unit``, 118.39 um wide and 57.68 um high.
 Its tail stack is drawn as rows of fingers on one axis. From the bottom,
 four rows hold the MOS capacitors MDL0 to MDL3 of the unit's VB filter,
-one row holds the current source MCS, and then come the STOP
+two rows hold the current source MCS, folded, and then come the STOP
 switch MSB, the START switch MSA, and the steering pair MPP and MPN side
 by side. Every device has its drains and sources strapped on Metal2 over
 its fingers, and the nodes X, Y and T pass from row to row on Metal3
@@ -36,7 +36,7 @@ Metal1 straight to the tap under their row.
 The inverter pairs of E, G and P sit on the left of the rows that they
 drive, with their PMOS in one well, and the pair of N sits on the right of
 MPN, so that the two pair gates are driven from mirrored paths. The filter
-resistor RB stands beside the VBN lane in the source row. VBN comes
+resistor RB stands beside the VBN lane in the upper source row. VBN comes
 down its lane to the top of RB, and a VB lane beside it carries the
 bottom of RB to the gates of MCS and of the four capacitors.
 

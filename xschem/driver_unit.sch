@@ -18,7 +18,7 @@ C {ipin.sym} 420 -780 0 0 {name=p10 lab=VR}
 T {Final inverters, own in every unit} -1040 -840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -700 0 0 {name=MG1P l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -580 0 0 {name=MG1N l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -700 0 0 {name=MG2P l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -700 0 0 {name=MG2P l=0.13u w=170u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -580 0 0 {name=MG2N l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {drives a 300 um switch gate} -760 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -400 0 0 {name=ME1P l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
