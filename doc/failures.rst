@@ -524,3 +524,68 @@ ss_cold with an entry of 3 pulses. With the final cell and an entry of
 shared the machine with up to twelve other ngspice processes (load near
 4 to 5 on 8 cores), and a period cost about 20 % more CPU than in the
 first run, so the 10 CPU minutes a run are not shown met.
+
+1.8 Drawn driver
+----------------
+
+Runs: ``signoff run`` with ``--only drc,lvs`` on a scratch configuration
+of the unit and then of the array, and ``signoff sim signoff/driver.toml
+driver --corner tt``. These failures were seen on the layout or on its
+bench, not on the schematic.
+
+- LVS found the unit's second-stage NMOS of the P and N paths joined to
+  VSS only through the substrate. The tap strip under the pair row runs
+  between the two well regions, and nothing joined it to the VSS metal.
+  Fix: two Metal1 straps join that strip to the top tap, one on each side
+  of the pair.
+- KLayout reported NW.b (a notch under 0.62 um) along the top of the
+  right-hand well. The painted well ended 5 nm short of the generator's
+  own well after rounding to the grid. Fix: the painted wells reach
+  0.1 um beyond the devices' wells on every side.
+- The first array shorted OUTP, OUTN and VDD, with Metal3 area and spacing
+  errors at the bottom edge. The channel tracks were placed from the
+  array's origin instead of from the top of the bottom row, so the output
+  trees landed on the VDD rail. Fix: the tracks start at the row's height.
+- KLayout reported V2.c1 where the ITAIL line of the replica met the
+  Metal3 line past the left dummy column. The Metal2 line ended at the
+  via's centre. Fix: it runs 0.3 um past the via.
+- Magic wrote no GDS on a second run ("I/O error in writing file"), and a
+  cell loaded from the first run's .mag files would have gained a second
+  copy of every shape. Fix: the script deletes the old .mag and GDS files
+  in its output folder before it draws.
+- The driver bench's first run printed no swing, because ngspice's
+  ``meas`` does not take the expression ``v(outp,outn)`` in a control
+  block. Fix: the difference is formed with ``let`` first and measured as
+  a vector.
+
+The later items were met while drawing the repaired unit (tail keeper,
+VB filter and VR generator), on ``signoff run signoff/driver.toml --only
+drc,lvs`` and on debug decks of the driver bench at tt.
+
+- LVS of the repaired unit found three devices of the switch rows joined to
+  VSS only through the substrate. The keeper's well taps split those rows'
+  tap strips, and the middle pieces reached no VSS metal. Fix: a Metal1
+  strap beside MSA joins the middle pieces to the pair row's tap, the piece
+  under MKN0 and MKIN crosses the inverter's well tap on Metal2 to the
+  piece at the edge, and the keeper's well taps rise on Metal1 to the pass
+  gate's.
+- LVS of the driver found no rppd in the layout while the unit's own LVS
+  found its resistor. In the driver's GDS Magic writes the resistor cell
+  without its pSD, and neither GDS has the EXTBlock layer. Fix:
+  ``tools/gds_extblock.py``, run by ``make layout``, adds EXTBlock over
+  every rppd and its pSD where it is missing, both 0.18 um around the poly.
+- With the first chain's gate timing (P opening 20 ps before START) the
+  bench steered the whole pulse into OUTN. The 55 ps window of P did not
+  get through the unit's P path, and PG stayed under 0.05 V against the
+  chip's VSS (debug deck of the schematic at tt). Fix: P opens 80 ps ahead
+  of START, as PSTEER does in the repaired chain, and N closes 12 ps after
+  STOP.
+- The bench on the extracted driver with one source row stopped at its
+  first time step ("Timestep too small", trouble with node vdd_pkg, in
+  ``signoff sim signoff/driver.toml driver --corner tt`` and in a debug
+  deck with the first timing). A debug deck with rshunt of 1e12 ohm ran
+  through, and the schematic's swing moved by 0.001 mV with it. Fix:
+  ``signoff/driver.toml`` gives the driver's runs rshunt=1e12.
+
+The passing runs of the drawn driver, with their figures, CPU times and
+the driver's area, are listed in ``doc/driver_layout.rst``.

@@ -257,52 +257,3 @@ C {lab_pin.sym} 1420 480 0 1 {name=lr2c lab=VSS}
 C {lab_pin.sym} 1620 420 0 1 {name=lr3a lab=VSS}
 C {lab_pin.sym} 1620 450 0 1 {name=lr3b lab=VSS}
 C {lab_pin.sym} 1620 480 0 1 {name=lr3c lab=VSS}
-T {Wire estimates, removed once the driver is drawn} -1000 920 0 0 0.3 0.3 {}
-C {capa.sym} -1000 1040 0 0 {name=C138 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -1000 1010 0 0 {name=lc0a lab=G3}
-C {lab_pin.sym} -1000 1070 0 0 {name=lc0b lab=VSS}
-C {capa.sym} -880 1040 0 0 {name=C141 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -880 1010 0 0 {name=lc1a lab=E3}
-C {lab_pin.sym} -880 1070 0 0 {name=lc1b lab=VSS}
-C {capa.sym} -760 1040 0 0 {name=C144 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -760 1010 0 0 {name=lc2a lab=P3}
-C {lab_pin.sym} -760 1070 0 0 {name=lc2b lab=VSS}
-C {capa.sym} -640 1040 0 0 {name=C147 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -640 1010 0 0 {name=lc3a lab=N3}
-C {lab_pin.sym} -640 1070 0 0 {name=lc3b lab=VSS}
-C {capa.sym} -520 1040 0 0 {name=C150 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -520 1010 0 0 {name=lc4a lab=G2}
-C {lab_pin.sym} -520 1070 0 0 {name=lc4b lab=VSS}
-C {capa.sym} -400 1040 0 0 {name=C153 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -400 1010 0 0 {name=lc5a lab=E2}
-C {lab_pin.sym} -400 1070 0 0 {name=lc5b lab=VSS}
-C {capa.sym} -280 1040 0 0 {name=C156 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -280 1010 0 0 {name=lc6a lab=P2}
-C {lab_pin.sym} -280 1070 0 0 {name=lc6b lab=VSS}
-C {capa.sym} -160 1040 0 0 {name=C159 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -160 1010 0 0 {name=lc7a lab=N2}
-C {lab_pin.sym} -160 1070 0 0 {name=lc7b lab=VSS}
-C {capa.sym} -40 1040 0 0 {name=C162 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -40 1010 0 0 {name=lc8a lab=G1}
-C {lab_pin.sym} -40 1070 0 0 {name=lc8b lab=VSS}
-C {capa.sym} 80 1040 0 0 {name=C165 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 80 1010 0 0 {name=lc9a lab=E1}
-C {lab_pin.sym} 80 1070 0 0 {name=lc9b lab=VSS}
-C {capa.sym} 200 1040 0 0 {name=C168 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 200 1010 0 0 {name=lc10a lab=P1}
-C {lab_pin.sym} 200 1070 0 0 {name=lc10b lab=VSS}
-C {capa.sym} 320 1040 0 0 {name=C171 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 320 1010 0 0 {name=lc11a lab=N1}
-C {lab_pin.sym} 320 1070 0 0 {name=lc11b lab=VSS}
-C {capa.sym} 440 1040 0 0 {name=C174 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 440 1010 0 0 {name=lc12a lab=G0}
-C {lab_pin.sym} 440 1070 0 0 {name=lc12b lab=VSS}
-C {capa.sym} 560 1040 0 0 {name=C177 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 560 1010 0 0 {name=lc13a lab=E0}
-C {lab_pin.sym} 560 1070 0 0 {name=lc13b lab=VSS}
-C {capa.sym} 680 1040 0 0 {name=C180 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 680 1010 0 0 {name=lc14a lab=P0}
-C {lab_pin.sym} 680 1070 0 0 {name=lc14b lab=VSS}
-C {capa.sym} 800 1040 0 0 {name=C183 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 1010 0 0 {name=lc15a lab=N0}
-C {lab_pin.sym} 800 1070 0 0 {name=lc15b lab=VSS}

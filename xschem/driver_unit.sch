@@ -225,25 +225,6 @@ C {lab_pin.sym} 380 -700 0 0 {name=l68 lab=KG}
 C {lab_pin.sym} 580 -700 0 0 {name=l69 lab=KA}
 C {lab_pin.sym} 1230 -840 0 1 {name=l70 lab=KG}
 C {lab_pin.sym} 1270 -840 0 1 {name=l71 lab=KA}
-T {Wire estimates, removed once the driver is drawn} 400 -80 0 0 0.3 0.3 {}
-C {capa.sym} 400 20 0 0 {name=C94 m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 400 -10 0 0 {name=l72 lab=GSA}
-C {lab_pin.sym} 400 50 0 0 {name=l73 lab=VSS}
-C {capa.sym} 520 20 0 0 {name=C97 m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 520 -10 0 0 {name=l74 lab=GSB}
-C {lab_pin.sym} 520 50 0 0 {name=l75 lab=VSS}
-C {capa.sym} 640 20 0 0 {name=C100 m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 640 -10 0 0 {name=l76 lab=PG}
-C {lab_pin.sym} 640 50 0 0 {name=l77 lab=VSS}
-C {capa.sym} 760 20 0 0 {name=C103 m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 760 -10 0 0 {name=l78 lab=NG}
-C {lab_pin.sym} 760 50 0 0 {name=l79 lab=VSS}
-C {capa.sym} 880 20 0 0 {name=C106 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 880 -10 0 0 {name=l80 lab=T}
-C {lab_pin.sym} 880 50 0 0 {name=l81 lab=VSS}
-C {capa.sym} 1000 20 0 0 {name=C109 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 -10 0 0 {name=l82 lab=Y}
-C {lab_pin.sym} 1000 50 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} -980 -640 0 1 {name=l84 lab=GB}
 C {lab_pin.sym} -980 -340 0 1 {name=l85 lab=EB}
 C {lab_pin.sym} -980 -40 0 1 {name=l86 lab=PB}
