@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist layout layout-plot frame test signoff crossings clean
+.PHONY: all deps netlist layout extracted layout-plot frame test signoff crossings clean
 
-all: netlist layout
+all: netlist layout extracted
 
 # ----------------------------------------------------------------------------
 # Netlists from the leaf schematics
@@ -44,6 +44,15 @@ build/layout/driver.gds: layout/driver.tcl tools/gds_extblock.py
 	@! grep -q 'Error parsing' build/layout/magic.log || { grep 'Error parsing' build/layout/magic.log; rm -f $@; exit 1; }
 	$${PYTHON_EXE:-python3} tools/gds_extblock.py build/layout/driver_unit.gds $@
 	@test -s $@ && grep '^driver\|^unit' build/layout/magic.log
+
+# The chain benches simulate the drawn driver from Magic's extraction, with
+# the fingers of each device merged (bobsled/fingers.py), because one device
+# a finger made every chain run about 20 times slower.
+extracted: build/extracted/driver_merged.spice
+
+build/extracted/driver_merged.spice: build/layout/driver.gds $(NETLISTS) bobsled/fingers.py
+	signoff extract signoff/driver.toml driver
+	$(PYTHON) -m bobsled.fingers build/extracted/driver.spice $@
 
 layout-plot: build/layout/driver.gds
 	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/driver.gds driver doc/driver_layout.png 1600
