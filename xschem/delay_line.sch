@@ -59,12 +59,12 @@ C {lab_pin.sym} 120 330 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 120 300 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 120 225 0 1 {name=l14 lab=D0}
 T {CLKD starved stage 1} 360 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPSD1 l=0.5u w=9.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPSD1 l=0.5u w=10.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {starving source, sets the 85 ps tail pulse at tt} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPWD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MNWD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MNSD1 l=0.5u w=4.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {starving sink} 440 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MNSD1 l=0.5u w=5.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {starving sink, sets the tail pulse width} 440 500 0 0 0.2 0.2 {}
 N 420 30 420 120 {lab=AD1}
 N 380 150 380 225 {lab=D0}
 N 380 225 380 300 {lab=D0}
@@ -84,10 +84,10 @@ C {lab_pin.sym} 420 120 0 1 {name=l23 lab=AD1}
 C {lab_pin.sym} 420 420 0 1 {name=l24 lab=BD1}
 C {lab_pin.sym} 420 225 0 1 {name=l25 lab=DD1}
 T {CLKD starved stage 2} 660 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPSD2 l=0.5u w=9.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPSD2 l=0.5u w=10.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 150 0 0 {name=MPWD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MNWD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=MNSD2 l=0.5u w=4.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=MNSD2 l=0.5u w=5.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 30 720 120 {lab=AD2}
 N 680 150 680 225 {lab=DD1}
 N 680 225 680 300 {lab=DD1}
