@@ -316,10 +316,12 @@ settling, 67 in all. The plan now holds 49 periods (entry 6, searches of
 11 and 10 bits, 5 settling pulses for each code, and the weak OUTN case),
 and the deck uses KLU, which cut the seven-period copy from 60.4 to
 51.8 s at the same number of time points. The bench ran in 571 s at
-ss_cold with an entry of 3 pulses, and in 758 s at ss_cold and at ff_hot
-with an entry of 6 pulses. These last runs shared the machine with up to
-twelve other ngspice processes, and each period cost 25 % more CPU than
-in the first run, so the 10 CPU minutes a run are not shown met.
+ss_cold with an entry of 3 pulses. With the final cell and an entry of
+6 pulses it took 657 s at ss_cold, 669 s at tt and 703 s at ff_hot
+(``/usr/bin/time`` around ``signoff sim``, two runs at a time). Those runs
+shared the machine with up to twelve other ngspice processes (load near
+4 to 5 on 8 cores), and a period cost about 20 % more CPU than in the
+first run, so the 10 CPU minutes a run are not shown met.
 
 1.12 Steering windows lost at the pair gates
 -------------------------------------------
@@ -357,9 +359,8 @@ about a third of Cox W L Vov (1 pC for 1000 um²), which the gate gives back
 to VBN. With all eight units on a shared VBN the kick grows with the code,
 so the top step would be compressed.
 
-Fix: the source is 1000 um by 1 um (first 500 um, see 1.12), and each unit
-filters VBN through 1 kohm
-(kit rppd) into 17 pF of local MOS capacitance, so each unit's kick stays on
+Fix: the source is 1000 um by 1 um (first 500 um, see 1.16), and each unit
+filters VBN through 1 kohm (kit rppd) into 17 pF of local MOS capacitance, so each unit's kick stays on
 its own gate and does not depend on the code. The kick is still 75 mV at
 tt, and it raises the source's saturation voltage, so the drain margin is
 negative (1.15).
@@ -450,7 +451,7 @@ At ss_cold the 0 dB pulse sent 20 ns after another is 17 % larger than the
 one sent after 2 us (484 against 414 mV pp). The locked step rows under
 mismatch at tt were not run here.
 
-1.12 Results with a 1000 um source
+1.16 Results with a 1000 um source
 ----------------------------------
 
 Runs: one-edge debug decks, then ``signoff sim signoff/tx.toml pulse
@@ -461,7 +462,7 @@ ff_hot. The width at ss_cold then reached 100.75 ps, above the 100 ps limit
 of the pulse width row, and the START gate driver MG2P was widened from 150
 to 170 um, which brought it back to 98.3 ps. A driver of 110 um widened the
 pulse to 102.5 ps and one of 200 um cut the share at ss_cold to 0.33 (debug
-decks). The build hazard met on the way is in 1.13.
+decks). The build hazard met on the way is in 1.17.
 
 The table below lists the figures of the pulse bench, the worst over units
 xu0, xu1, xu2 and xu4 and the three pulses.
@@ -505,7 +506,7 @@ Step (dB)     tt      ss_cold ff_hot
 -12 to -18    6.40    5.72    6.44
 ============= ======= ======= =======
 
-1.13 Stale unit cell in the driver netlist
+1.17 Stale unit cell in the driver netlist
 ------------------------------------------
 
 Run: pulse bench at ss_cold after MG2P was changed in the unit cell. The
@@ -516,17 +517,11 @@ and signoff simulates that copy. The Makefile rebuilds driver.spice when
 driver.sch or a symbol changes, not when driver_unit.sch changes.
 
 Fix: driver.sch was touched and the netlists rebuilt before the runs of
-1.12. A clean build, as in CI, is not affected. The Makefile rule still
-lacks the dependency.
-ss_cold with an entry of 3 pulses. With the final cell and an entry of
-6 pulses it took 657 s at ss_cold, 669 s at tt and 703 s at ff_hot
-(``/usr/bin/time`` around ``signoff sim``, two runs at a time). Those runs
-shared the machine with up to twelve other ngspice processes (load near
-4 to 5 on 8 cores), and a period cost about 20 % more CPU than in the
-first run, so the 10 CPU minutes a run are not shown met.
+1.16. A clean build, as in CI, is not affected. The Makefile now rebuilds
+every netlist when any schematic changes.
 
-1.8 Drawn driver
-----------------
+1.18 Drawn driver
+-----------------
 
 Runs: ``signoff run`` with ``--only drc,lvs`` on a scratch configuration
 of the unit and then of the array, and ``signoff sim signoff/driver.toml
@@ -589,3 +584,40 @@ drc,lvs`` and on debug decks of the driver bench at tt.
 
 The passing runs of the drawn driver, with their figures, CPU times and
 the driver's area, are listed in ``doc/driver_layout.rst``.
+
+1.19 Extracted driver in the chain
+----------------------------------
+
+Runs: ``signoff sim signoff/driver.toml driver --corner tt`` on the first
+drawn driver, once with Magic's extraction as signoff writes it and once
+with the fingers merged, and ``signoff sim signoff/tx.toml pulse --corner
+X`` on the repaired chain with the merged extraction of the drawn driver.
+
+- Magic writes every finger of a device as its own transistor, so the
+  extracted driver held 3,326 MOS against 170 in its schematic, and the
+  driver bench took 170 s of CPU against 9 s on the schematic. A chain
+  bench would have been about 20 times slower. Fix: ``bobsled/fingers.py``
+  merges the fingers that share gate, bulk, length and diffusion nets into
+  one device with their summed width, areas and perimeters (``make
+  extracted``), and the chain configuration takes that netlist as the
+  driver's extraction. On the first drawn driver the merged netlist gave
+  732.4 mV pp against 749.1 mV pp from the unmerged one (2.2 % lower) at
+  tt, in 10 s of simulation.
+- Extraction names the nets of the units of groups 0 and 1 only, because
+  the units of a larger group are interchangeable, and it drops device
+  names, so the pulse bench's unit probes found nothing. Fix: the merge
+  traces the first unit of each group from its P input and names its nets
+  and its source and pair slices as in the schematic (xu2 and xu4 stand
+  for their groups).
+- On the extracted driver the pulse widened by 3 to 4 ps. At ss_cold the
+  widest unit reached 100.05 ps, above the 100 ps limit of the pulse
+  width row, and the OUTP share reached 0.63 (pulse bench at tt and
+  ss_cold). Two attempts on the delay line's starving devices, each the
+  pulse bench at all three corners: 20 % wider (11.8 um PMOS, 5.9 um
+  NMOS) gave 60 to 76 ps and an OUTP share of 0.04 to 0.20, because the
+  steering crossing follows the STOP edge and moves by the whole change of
+  width. 4 % wider (10.2 um and 5.1 um) gave 84.2 to 92.8 ps, an OUTP
+  share of 0.47 to 0.50 at tt and ff_hot and 0.37 to 0.56 at ss_cold, and
+  a swing of 571, 457 and 603 mV pp at tt, ss_cold and ff_hot. Kept at
+  4 %. The share at ss_cold stays outside 0.4 to 0.6 in some units and
+  pulses (pending).
