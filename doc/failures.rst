@@ -612,11 +612,12 @@ X`` on the repaired chain with the merged extraction of the drawn driver.
 - On the extracted driver the pulse widened by 3 to 4 ps. At ss_cold the
   widest unit reached 100.05 ps, above the 100 ps limit of the pulse
   width row, and the OUTP share reached 0.63 (pulse bench at tt and
-  ss_cold). Two attempts on the delay line's starving devices, each the
+  ss_cold). Three attempts on the delay line's starving devices, each the
   pulse bench at all three corners: 20 % wider (11.8 um PMOS, 5.9 um
   NMOS) gave 60 to 76 ps and an OUTP share of 0.04 to 0.20, because the
   steering crossing follows the STOP edge and moves by the whole change of
-  width. 4 % wider (10.2 um and 5.1 um) gave 84.2 to 92.8 ps, an OUTP
+  width. 5 % wider (10.3 um and 5.15 um) gave 81.9 to 91.4 ps and a share
+  of 0.33 to 0.54 at ss_cold. 4 % wider (10.2 um and 5.1 um) gave 84.2 to 92.8 ps, an OUTP
   share of 0.47 to 0.50 at tt and ff_hot and 0.37 to 0.56 at ss_cold, and
   a swing of 571, 457 and 603 mV pp at tt, ss_cold and ff_hot. Kept at
   4 %. The share at ss_cold stays outside 0.4 to 0.6 in some units and
