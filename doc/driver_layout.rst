@@ -23,7 +23,7 @@ The plot above shows the whole driver. It is made by
 Unit cell
 ---------
 
-Each unit is one cell, ``driver_unit``, 118.39 um wide and 57.68 um high.
+Each unit is one cell, ``driver_unit``, 120.43 um wide and 69.43 um high.
 Its tail stack is drawn as rows of fingers on one axis. From the bottom,
 four rows hold the MOS capacitors MDL0 to MDL3 of the unit's VB filter,
 two rows hold the current source MCS, folded, and then come the STOP
@@ -94,7 +94,7 @@ track. Below the array, the four MDR devices of VR decoupling take the
 first row, with their gates on that riser, and the seven MDC devices of
 VBN decoupling take the next two rows, with their gates on ITAIL, which
 runs in Metal3 past the left dummy column to the replica and the channel.
-The whole driver is 480.76 um by 163.14 um.
+The whole driver is 488.92 um by 186.64 um.
 
 Sign-off
 --------
@@ -119,26 +119,24 @@ command.
    ==============================================================================  ====================================  ==============
    Command                                                                         Result                                CPU
    ==============================================================================  ====================================  ==============
-   ``signoff run signoff/driver.toml --only drc,lvs,pex,faults``                   drc 2 of 2, lvs 2 of 2, pex 2 of 2    106 s
+   ``signoff run signoff/driver.toml --only drc,lvs,pex,faults``                   drc 2 of 2, lvs 2 of 2, pex 2 of 2    113 s
                                                                                    passed, faults 1 of 1 caught,
-                                                                                   driver.area_um2 = 78455,
-                                                                                   driver_unit.area_um2 = 6839.3
-   ``signoff sim signoff/driver.toml driver --corner tt``                          driver.vpp_mv = 384.1, extracted      294 s
-   ``signoff sim signoff/driver.toml driver --corner tt --schematic``              driver.vpp_mv = 458.7, schematic      13 s
+                                                                                   driver.area_um2 = 91278,
+                                                                                   driver_unit.area_um2 = 8372.9
+   ``signoff sim signoff/driver.toml driver --corner tt``                          driver.vpp_mv = 425.4, extracted      319 s
+   ``signoff sim signoff/driver.toml driver --corner tt --schematic``              driver.vpp_mv = 537.2, schematic      19 s
    ==============================================================================  ====================================  ==============
 
-The extracted netlist holds every finger as its own device (about 5,200
-device lines against 290 devices in the schematic), which is why the
-extracted run costs more than 20 times the schematic's. The extracted
-driver swings 16% less than its schematic. Its ring period is about 4%
-longer (161 against 155 ps in debug decks of both at tt with the first
-timing), so each output carries roughly 0.5 pF more than in the
-schematic. The pex run gives 465 fF of wiring on OUTP and 480 fF on OUTN,
-of which 31.4 fF per unit lie between the output and the unit's T, in the
-side-by-side Metal1 columns of the pair's 40 fingers of 5 um. The rest is
-the finger devices' own junctions. The bench was not run at ss_cold and
-ff_hot while drawing, and signoff's KLayout deck runs neither density nor
-antenna rules on this cell.
+The extracted netlist holds every finger as its own device (about 5,700
+device lines against about 300 devices in the schematic), which is why
+the extracted run costs about 17 times the schematic's. The extracted
+driver swings 21% less than its schematic. The pex run gives 466 fF of
+wiring on OUTP and 481 fF on OUTN, of which 31.4 fF per unit lie between
+the output and the unit's T, in the side-by-side Metal1 columns of the
+pair's 40 fingers of 5 um, and 44 fF between the two outputs. Inside a
+unit, T carries 167 fF and the switch gates GSA and GSB 72 and 76 fF. The
+bench was not run at ss_cold and ff_hot while drawing, and signoff's
+KLayout deck runs neither density nor antenna rules on this cell.
 
 The planted layout fault, ``tests/faults/crossed_steering.patch``, lands
 the P and N stubs of the bottom-row unit in column 2 on each other's

@@ -251,12 +251,17 @@ drc,lvs`` and on debug decks of the driver bench at tt.
   chip's VSS (debug deck of the schematic at tt). Fix: P opens 80 ps ahead
   of START, as PSTEER does in the repaired chain, and N closes 12 ps after
   STOP.
-- The bench on the extracted driver with one source row stopped at its
-  first time step ("Timestep too small", trouble with node vdd_pkg, in
-  ``signoff sim signoff/driver.toml driver --corner tt`` and in a debug
-  deck with the first timing). A debug deck with rshunt of 1e12 ohm ran
-  through, and the schematic's swing moved by 0.001 mV with it. Fix:
-  ``signoff/driver.toml`` gives the driver's runs rshunt=1e12.
+- The bench on the extracted driver stops at its first time step
+  ("Timestep too small", trouble with node vdd_pkg) for some extractions
+  and options and not for others, at tt. With the source in one row it
+  stopped under the project's options and ran with rshunt of 1e12 ohm
+  added (``signoff sim signoff/driver.toml driver --corner tt`` and debug
+  decks). With the 1000 um source in two rows it stopped with rshunt, also
+  with itl4 of 100 added, and ran under the project's options alone
+  (debug decks; one with itl4 of 100 alone passed the start and was
+  stopped by hand at 2 ns). Not fixed: the configuration keeps
+  the project's options, under which the committed layout runs, and a
+  change of the layout may need the bench checked again for this.
 
 The passing runs of the drawn driver, with their figures, CPU times and
 the driver's area, are listed in ``doc/driver_layout.rst``.
