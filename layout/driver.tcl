@@ -355,7 +355,6 @@ proc unit_cell {} {
         via2 [expr {$lane(VB) - 0.1}] [expr {$top + 0.19}] [expr {$lane(VB) + 0.1}] [expr {$top + 0.39}]
         tap p $uleft $uright $tb
         lappend xbands [list [expr {$top - 1.3}] [expr {$top - 0.2}]]
-        set mcs $d
         set rbrow $tb
     }
     rect metal3 [expr {$lane(VB) - 0.15}] $vblow [expr {$lane(VB) + 0.15}] [expr {$top + 0.44}]
