@@ -91,7 +91,7 @@ BLOCKS    := pulse detect
 
 # One call a bench: signoff runs its corners side by side, and a second call
 # of the same bench would empty the first one's folder.
-crossings: netlist
+crossings: netlist extracted
 	@mkdir -p build/crossings
 	@for bench in $(BLOCKS); do \
 	  signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) \
