@@ -90,12 +90,13 @@ rant  outp  outn  100
 * ----------------------------------------------------------------------------
 
 * START rises at the edge, STOP falls 85 ps later; P and N cross high at
-* the middle of the pulse, P opening 80 ps ahead of START and N closing
-* 12 ps after STOP
+* the middle of the pulse, P opening 80 ps ahead of START. N closes 70 ps
+* after STOP, three gates after the end tap as in the edge combiner, because
+* a narrower N window does not pass the unit's inverters at ss_cold.
 vg  g_src  0  pwl(0 0  0.2n 0  0.23n {vdd}  1.2n {vdd}  1.23n 0)
 ve  e_src  0  pwl(0 {vdd}  0.285n {vdd}  0.315n 0)
 vp  p_src  0  pwl(0 0  0.12n 0  0.15n {vdd}  0.235n {vdd}  0.265n 0)
-vn  n_src  0  pwl(0 0  0.22n 0  0.25n {vdd}  0.297n {vdd}  0.327n 0)
+vn  n_src  0  pwl(0 0  0.22n 0  0.25n {vdd}  0.355n {vdd}  0.385n 0)
 
 * 50 ohm source impedance at every group input, all groups on (0 dB)
 rg3 g_src g3 50

@@ -124,3 +124,122 @@ is taken from the sign-off run recorded in the README.
      - ``testmode`` bench runs its passes this way; the sequencer is not
        built yet (pending)
      - The tester follows it (constant VTH a pass, only the matching bit judged); the sequencer is not built (pending).
+
+2 Review of the first chain and of its revision
+===============================================
+
+Rows 14 to 19 come from a review of the first whole chain at typical, its
+netlists, benches, sign-off logs and waveforms, and rows 20 to 24 from a
+second reading of the revised plan. The status column names the run that
+shows each fault gone or open. Figures marked "extracted" come from the
+chain with the drawn driver, extracted by Magic with its fingers merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 24 15 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 14
+     - The P gate opened 175 ps before START at ff_hot while the tail node
+       floated, so the node charged from OUTP, and N rose only 9 ps before
+       STOP, so OUTN carried only the recharge after the pulse. The
+       doublet rested on parasitic capacitance.
+     - high
+     - A keeper holds every unit's tail node at VR, the cut-off level of an
+       open pair slice, whenever the two switches are not both on. The mid
+       tap is a copy of the end tap's output stage, so the P and N crossing
+       follows the STOP edge. The P share and the charge outside the pulse
+       are printed for a unit of every group.
+     - ``pulse`` bench, rows ``pulse_p_share`` and ``pulse_outside``
+     - STATUS14
+   * - 15
+     - The current source worked in triode at ss_cold (drain at 120 mV),
+       so the swing followed supply and process and the ripple moved the
+       peak by 3.8 dB.
+     - high
+     - Source of 1000 um by 1 um with its replica scaled alike (3.33 um by
+       1 um, 2.3 % of unit current at one sigma by the kit's mismatch
+       parameters), 300 um switches and a 200 um pair, and a local VB
+       filter in every unit.
+     - ``pulse`` bench (``drain_margin_mv``), ``ripple`` bench at ss_cold
+     - STATUS15
+   * - 16
+     - The steps ran at tt only, the top step read 5.07 to 5.80 dB, and
+       the group of four had a narrower gate window than the others.
+     - medium
+     - Steps at every corner nominal as project rows, beside the locked
+       mismatch rows at tt. Each group drives pre-drivers in proportion
+       to its units, and the four groups agree within 0.6 ps of width.
+     - ``steps`` bench, rows ``steps_corners_*`` and the locked step rows
+     - STATUS16
+   * - 17
+     - The width row read the overlap of two switch gates, while the
+       source current's width at half maximum was 68.5 ps at ff_hot.
+     - medium
+     - ``pulse.width_ps`` is the full width at half maximum of the source
+       current, in units xu0, xu1, xu2 and xu4.
+     - ``pulse`` bench, crossings
+     - STATUS17
+   * - 18
+     - The tank inductor had uncoupled halves, so a 6.5 GHz common-mode
+       ring reached the single-ended detector, and a weak OUTN half
+       escaped the test.
+     - medium
+     - Coupled halves (2 x 46.25 pH, k of 0.6, 148 pH differential), a
+       follower pair that loads OUTP and OUTN alike, and a testmode case
+       with OUTN held at the supply.
+     - ``testmode`` bench, row ``weak_outn_caught``; ``detect`` bench
+     - STATUS18
+   * - 19
+     - The testmode bench took 27 CPU minutes a run, and CI 61 minutes.
+     - medium
+     - 49 clock periods (entry 6, searches of 11 and 10 bits, 5 pulses of
+       settling for each code), the KLU solver, three saved vectors.
+     - CPU table and CI wall time in the README
+     - STATUS19
+   * - 20
+     - A switched gate on the current-defining device would collapse its
+       rail in test mode and compress the steps.
+     - high
+     - The source keeps a static gate. Its drain kick stays on its own
+       filtered gate (1 kohm into 17 pF in every unit).
+     - ``steps`` bench at three corners, ``testmode`` bench
+     - STATUS20
+   * - 21
+     - With a coupled inductor each output carries half of the ring, and
+       the -6 dB rise would fall to 1 to 4 mV at ff_hot.
+     - high
+     - The detector takes both outputs through a follower pair on one
+       source.
+     - ``testmode`` bench at ff_hot
+     - STATUS21
+   * - 22
+     - STOP formed as not(CLKD·DATA) lets both switches conduct when DATA
+       rises while CLK is high.
+     - high
+     - STOP = (not CLKD)·DATA, a NOR of CLKD and DATAB. The pulse bench's
+       pattern changes DATA while CLK is high in both directions.
+     - ``pulse`` bench, third pulse
+     - STATUS22
+   * - 23
+     - N rising before P falls with slow edges puts the crossing late, and
+       N closing one gate after STOP recharges the tail node.
+     - medium
+     - N opens from CLKH directly and P closes one inverter later, so both
+       gates are high at the crossing. The keeper holds the tail node, and
+       the recharge after STOP is counted by ``pulse.outside_frac``.
+     - ``pulse`` bench, P share and charge outside
+     - STATUS23
+   * - 24
+     - Ten CPU minutes at 24 s a period buy 25 periods, against the 32 to
+       72 that the procedure needed.
+     - medium
+     - Hold node at 5 pulses of settling, 49 periods, about 13 to 22 CPU s
+       a pulses-on period.
+     - CPU table in the README
+     - STATUS24

@@ -106,7 +106,8 @@ driver alone into the tank and the 100 ohm antenna. G, E, P and N come
 from bench sources through 50 ohm with 30 ps edges, in the timing of the
 repaired chain: START rises at the clock edge and STOP falls 85 ps later,
 P opens 80 ps ahead of START and crosses N high in the middle of the
-pulse, and N closes 12 ps after STOP. ITAIL is 20 uA from the bench, and VDD and VSS
+pulse, and N closes 70 ps after STOP, three gates after the end tap as in
+the edge combiner. ITAIL is 20 uA from the bench, and VDD and VSS
 come through 0.5 nH and 0.2 ohm each, with the top level's decoupling and
 damping branch. Every group is on (the 0 dB code).
 

@@ -627,3 +627,12 @@ X`` on the repaired chain with the merged extraction of the drawn driver.
   a swing of 571, 457 and 603 mV pp at tt, ss_cold and ff_hot. Kept at
   4 %. The share at ss_cold stays outside 0.4 to 0.6 in some units and
   pulses (pending).
+- The driver bench on the drawn driver gave 167.2 mV pp at ss_cold
+  against the 300 mV of driver_swing, and 705.0 mV pp at ff_hot
+  (``signoff sim signoff/driver.toml driver --corner ss_cold,ff_hot``),
+  while the chain with the same extraction swung 457 mV pp at ss_cold.
+  The bench closed N 12 ps after STOP, a window of 92 ps at its inputs,
+  which did not pass the unit's N inverters at ss_cold (as in 1.12), so
+  the second half of the pulse had no path. The chain closes N three
+  gates after the end tap. Fix: the bench closes N 70 ps after STOP,
+  which gave 620.8 and 655.2 mV pp at ss_cold and tt (same command).
