@@ -277,6 +277,21 @@ proc jumpers {x1 x2 ya1 ya2 yb1 yb2 {skip {}}} {
     }
 }
 
+# one row of an NMOS with its gate on the VB lane and its first diffusion
+# dropped to the row's tap
+proc vb_row {name label below vb uleft uright} {
+    set tb [expr {$below + 0.8}]
+    set top [expr {$tb + 0.95 + [wf $name]}]
+    lappend ::unit(rows) [list $tb $top]
+    set d [place $name nmos [expr {-[dwidth $name] / 2.0}] $top $label]
+    gate $d
+    drop $d 0 [expr {$tb + 0.1}]
+    track $top [expr {$vb - 0.15}] [dict get $d gl]
+    via2 [expr {$vb - 0.1}] [expr {$top + 0.19}] [expr {$vb + 0.1}] [expr {$top + 0.39}]
+    tap p $uleft $uright $tb
+    return [list $d $tb $top]
+}
+
 proc unit_cell {} {
     global size mcs_rows mdl_count
     load driver_unit
@@ -328,32 +343,16 @@ proc unit_cell {} {
     # VB filter capacitors at the bottom
     set top -0.8
     for {set r 0} {$r < $mdl_count} {incr r} {
-        set tb [expr {$top + 0.8}]
-        set top [expr {$tb + 0.95 + [wf MDL]}]
-        lappend ::unit(rows) [list $tb $top]
-        set d [place MDL nmos [expr {-[dwidth MDL] / 2.0}] $top MDL$r]
-        gate $d
-        drop $d 0 [expr {$tb + 0.1}]
+        lassign [vb_row MDL MDL$r $top $lane(VB) $uleft $uright] d tb top
         drop $d 1 [expr {$tb + 0.1}]
-        track $top [expr {$lane(VB) - 0.15}] [dict get $d gl]
-        via2 [expr {$lane(VB) - 0.1}] [expr {$top + 0.19}] [expr {$lane(VB) + 0.1}] [expr {$top + 0.39}]
-        tap p $uleft $uright $tb
         if {$r == 0} { set vblow [expr {$top + 0.14}] }
     }
 
     # rows of current source, gates on VB
     set taps {}
     for {set r 0} {$r < $mcs_rows} {incr r} {
-        set tb [expr {$top + 0.8}]
-        set top [expr {$tb + 0.95 + [wf MCS_ROW]}]
-        lappend ::unit(rows) [list $tb $top]
-        set d [place MCS_ROW nmos [expr {-[dwidth MCS_ROW] / 2.0}] $top MCS$r]
-        gate $d
-        drop $d 0 [expr {$tb + 0.1}]
+        lassign [vb_row MCS_ROW MCS$r $top $lane(VB) $uleft $uright] d tb top
         upper $d 1
-        track $top [expr {$lane(VB) - 0.15}] [dict get $d gl]
-        via2 [expr {$lane(VB) - 0.1}] [expr {$top + 0.19}] [expr {$lane(VB) + 0.1}] [expr {$top + 0.39}]
-        tap p $uleft $uright $tb
         lappend xbands [list [expr {$top - 1.3}] [expr {$top - 0.2}]]
         set rbrow $tb
     }
