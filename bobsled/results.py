@@ -2,12 +2,13 @@
 # results.py    Writes the README's results table from a sign-off run
 # ----------------------------------------------------------------------------
 
-"""Copy the row table of a whole `signoff run signoff/tx.toml` into README.md.
+"""Copy the row tables of a whole sign-off run into README.md.
 
 Usage: python3 -m bobsled.results BUILD_FOLDER [--readme README.md] [--run TEXT]
-BUILD_FOLDER is the build/ folder of the run (build/signoff/tx/spec/table.md and
-build/tx.signoff.log are read). The text between the two results markers of the
-README is replaced.
+BUILD_FOLDER is the build/ folder of a CI run. For each configuration (tx, the
+chain, and driver, the drawn driver alone) build/signoff/NAME/spec/table.md and
+build/NAME.signoff.log are read. The text between the two results markers of
+the README is replaced.
 """
 
 import argparse
@@ -22,9 +23,17 @@ class ResultsError(RuntimeError):
     pass
 
 
-def read_run(build):
-    table = build / "signoff" / "tx" / "spec" / "table.md"
-    log = build / "tx.signoff.log"
+CONFIGURATIONS = {
+    "tx": "The chain (`signoff/tx.toml`). Its benches simulate the drawn driver, extracted by "
+          "Magic with the fingers of each device merged, and every other block on its schematic.",
+    "driver": "The drawn driver alone (`signoff/driver.toml`), extracted by Magic, into the tank "
+              "and 100 ohm, with its DRC and LVS.",
+}
+
+
+def read_run(build, name="tx"):
+    table = build / "signoff" / name / "spec" / "table.md"
+    log = build / f"{name}.signoff.log"
     for path in (table, log):
         if not path.is_file():
             raise ResultsError(f"{path} is missing")
@@ -37,13 +46,15 @@ def read_run(build):
     return rows, lines[-1]
 
 
-def section(rows, verdict, run):
+def section(runs, run):
     text = [BEGIN, "",
-            f"The table below is copied from {run}. Every figure comes from the schematic "
-            "(no block is drawn yet), at the corners and mismatch samples named in the Where "
-            "column, and a row that is not met stands in `signoff/pending` with its reason.",
-            "", *rows, "", f"Verdict of that run: `{verdict}`", "", END]
-    return "\n".join(text)
+            f"The tables below are copied from {run}, at the corners and mismatch samples named "
+            "in the Where column. A row that is not met stands in `signoff/pending` with its "
+            "reason. signoff marks a chain row \"on the schematic\" because the chain's other "
+            "blocks are schematics; the driver in those runs is its extraction."]
+    for name, (rows, verdict) in runs.items():
+        text += ["", CONFIGURATIONS[name], "", *rows, "", f"Verdict: `{verdict}`"]
+    return "\n".join(text + ["", END])
 
 
 def main(argv=None):
@@ -53,13 +64,13 @@ def main(argv=None):
     parser.add_argument("--run", default="the CI run `signoff run signoff/tx.toml`")
     arguments = parser.parse_args(argv)
     try:
-        rows, verdict = read_run(arguments.build)
+        runs = {name: read_run(arguments.build, name) for name in CONFIGURATIONS}
         readme = arguments.readme.read_text()
         if BEGIN not in readme or END not in readme:
             raise ResultsError(f"{arguments.readme} lacks the results markers")
         head, rest = readme.split(BEGIN, 1)
         _, tail = rest.split(END, 1)
-        arguments.readme.write_text(head + section(rows, verdict, arguments.run) + tail)
+        arguments.readme.write_text(head + section(runs, arguments.run) + tail)
     except (OSError, ResultsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -156,7 +156,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        follows the STOP edge. The P share and the charge outside the pulse
        are printed for a unit of every group.
      - ``pulse`` bench, rows ``pulse_p_share`` and ``pulse_outside``
-     - STATUS14
+     - Partly open. The OUTP share is 0.47 to 0.50 at tt and ff_hot and 0.37 to 0.56 at ss_cold, against 0.4 to 0.6, and the charge outside the pulse is at most 0.063 (pulse bench, extracted driver, CI run of the README). The share row is pending at ss_cold.
    * - 15
      - The current source worked in triode at ss_cold (drain at 120 mV),
        so the swing followed supply and process and the ripple moved the
@@ -167,7 +167,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        parameters), 300 um switches and a 200 um pair, and a local VB
        filter in every unit.
      - ``pulse`` bench (``drain_margin_mv``), ``ripple`` bench at ss_cold
-     - STATUS15
+     - Open. The source's drain sits 103 to 129 mV below saturation at every corner (pulse bench, extracted driver, CI run), and the ripple moves the peak by 2.15, 3.37 and 1.58 dB at tt, ss_cold and ff_hot (ripple bench, same run). Pending.
    * - 16
      - The steps ran at tt only, the top step read 5.07 to 5.80 dB, and
        the group of four had a narrower gate window than the others.
@@ -176,7 +176,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        mismatch rows at tt. Each group drives pre-drivers in proportion
        to its units, and the four groups agree within 0.6 ps of width.
      - ``steps`` bench, rows ``steps_corners_*`` and the locked step rows
-     - STATUS16
+     - Gone at the corners: 4.72 to 6.34 dB over the three steps at tt, ss_cold and ff_hot (steps bench, extracted driver, CI run). Open under mismatch: one of 20 samples reads 3.69 dB for the last step (1.20, pending).
    * - 17
      - The width row read the overlap of two switch gates, while the
        source current's width at half maximum was 68.5 ps at ff_hot.
@@ -184,7 +184,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
      - ``pulse.width_ps`` is the full width at half maximum of the source
        current, in units xu0, xu1, xu2 and xu4.
      - ``pulse`` bench, crossings
-     - STATUS17
+     - Gone: the FWHM of the source current is 84.2 to 92.8 ps over the corners and units (pulse bench, extracted driver, CI run). Not yet run under mismatch.
    * - 18
      - The tank inductor had uncoupled halves, so a 6.5 GHz common-mode
        ring reached the single-ended detector, and a weak OUTN half
@@ -194,14 +194,14 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        follower pair that loads OUTP and OUTN alike, and a testmode case
        with OUTN held at the supply.
      - ``testmode`` bench, row ``weak_outn_caught``; ``detect`` bench
-     - STATUS18
+     - Partly open. The load of OUTP and OUTN differs by 0.004 to 0.028 % (detect bench, schematic). The case with OUTN held at the supply reads 1 at every corner (weak_outn_caught, testmode bench, extracted driver, CI run), so a dead OUTN half still escapes. Pending.
    * - 19
      - The testmode bench took 27 CPU minutes a run, and CI 61 minutes.
      - medium
      - 49 clock periods (entry 6, searches of 11 and 10 bits, 5 pulses of
        settling for each code), the KLU solver, three saved vectors.
      - CPU table and CI wall time in the README
-     - STATUS19
+     - Gone for the bench: 549 to 596 s of wall time a testmode run, eight runs sharing eight cores (CI run). Open for CI: 38.8 minutes against the aim of 30 (README, section 2.3).
    * - 20
      - A switched gate on the current-defining device would collapse its
        rail in test mode and compress the steps.
@@ -209,7 +209,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
      - The source keeps a static gate. Its drain kick stays on its own
        filtered gate (1 kohm into 17 pF in every unit).
      - ``steps`` bench at three corners, ``testmode`` bench
-     - STATUS20
+     - Gone: the steps hold at the three corners (4.72 to 6.34 dB), and the test mode decides without error at every corner and sample (steps and testmode benches, extracted driver, CI run).
    * - 21
      - With a coupled inductor each output carries half of the ring, and
        the -6 dB rise would fall to 1 to 4 mV at ff_hot.
@@ -217,7 +217,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
      - The detector takes both outputs through a follower pair on one
        source.
      - ``testmode`` bench at ff_hot
-     - STATUS21
+     - Gone for the row, barely: the -6 dB rise is 5.46 mV at ff_hot against 5 mV (testmode bench, extracted driver, CI run). The 85 mV at the follower gate was not measured, and the dead-group pass fails at ff_hot (1.21, pending).
    * - 22
      - STOP formed as not(CLKD·DATA) lets both switches conduct when DATA
        rises while CLK is high.
@@ -225,7 +225,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
      - STOP = (not CLKD)·DATA, a NOR of CLKD and DATAB. The pulse bench's
        pattern changes DATA while CLK is high in both directions.
      - ``pulse`` bench, third pulse
-     - STATUS22
+     - Gone: the third pulse of the pulse bench, after DATA fell and rose while CLK was high, keeps the swing of the second within 0.2 % with no pulse error at every corner (pulse bench on the schematic, 1.16); no pulse error in the CI run.
    * - 23
      - N rising before P falls with slow edges puts the crossing late, and
        N closing one gate after STOP recharges the tail node.
@@ -234,7 +234,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        gates are high at the crossing. The keeper holds the tail node, and
        the recharge after STOP is counted by ``pulse.outside_frac``.
      - ``pulse`` bench, P share and charge outside
-     - STATUS23
+     - Gone for the charge outside (at most 0.063, pulse bench, extracted driver, CI run). The crossing itself follows the STOP edge, and its place at ss_cold is what row 14 leaves open.
    * - 24
      - Ten CPU minutes at 24 s a period buy 25 periods, against the 32 to
        72 that the procedure needed.
@@ -242,4 +242,4 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
      - Hold node at 5 pulses of settling, 49 periods, about 13 to 22 CPU s
        a pulses-on period.
      - CPU table in the README
-     - STATUS24
+     - Gone: 49 periods in 549 to 596 s a run (testmode bench, CI run), within the 10 minutes.

@@ -636,3 +636,42 @@ X`` on the repaired chain with the merged extraction of the drawn driver.
   the second half of the pulse had no path. The chain closes N three
   gates after the end tap. Fix: the bench closes N 70 ps after STOP,
   which gave 620.8 and 655.2 mV pp at ss_cold and tt (same command).
+
+1.20 One mismatch sample with every code halved
+-----------------------------------------------
+
+Run: steps bench in the CI run recorded in the README (``signoff run
+signoff/tx.toml``, 20 mismatch samples at tt, extracted driver). In sample
+20 the 0 dB pulse swung 286 mV pp after 2 us of idle against 571 mV pp at
+tt nominal, and every code fell by about half (148, 67 and 44 mV pp), so
+step_12_18 read 3.69 dB. The other 19 samples gave 5.05 to 6.66 dB for
+that step, and 4.59 dB was the lowest of the first step.
+
+Cause, read from the runs and not yet proven by a run of its own: the same
+halving came with a starving current 20 % above nominal in the attempts of
+1.19 (295 mV pp at tt), where the pulse narrows and the steering crossing
+moves early with the STOP edge. The delay line's starving mirror (1 um by
+0.5 um devices) has a threshold spread of about 5.5 mV at one sigma by the
+kit's mismatch parameters, so a sample two to three sigma out moves the
+starving current by that much.
+
+Not mended. The next step is a starving mirror of four times the area, and
+a pulse bench run under mismatch that prints the width of every sample.
+
+1.21 Dead group read as a good 0 dB step at ff_hot
+--------------------------------------------------
+
+Run: testmode bench at ff_hot in the CI run recorded in the README. The
+-6 dB trip came out at 207.1 mV, 6.3 mV above the pulses-off trip, and the
+pass with AMP[3] held low, which shows the -6 dB code at the 0 dB step,
+read 1 at 209.6 mV (dead_group_errors = 1). It read 0 at tt, at ss_cold and
+in the 8 mismatch samples.
+
+Cause: at ff_hot the hold node still rises after the 5 settling pulses
+(0.80 mV of settling in the same run, against 0.5 mV, and 2.11 mV after
+5 pulses in the detect bench, 1.10), so the level seen in the dead-group
+pass, which comes after the whole -6 dB search, stands more than 2.5 mV
+above the level at which the search found the trip. The -6 dB rise at
+ff_hot is 5.46 mV, which leaves little room between the codes.
+
+Not mended. The hold node must settle within 5 pulses at ff_hot (1.10).
