@@ -9,7 +9,7 @@ The plan was reviewed against the specification before any circuit was
 designed, by working concrete cases through it by hand. Each fault that
 held is listed below with its fix and the run that shows it gone or open.
 Rows 12 and 13 come from a second reading of the plan. The status column
-is taken from the sign-off run recorded in the README.
+is taken from the CI run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ is taken from the sign-off run recorded in the README.
      - A slice of the pair in every unit cell, both gates low between
        pulses.
      - ``steps`` bench, each code after 20 ns and after 2 us of idle
-     - Gone on the schematic: every step lies between 5.07 and 6.24 dB over the 20 mismatch samples at tt, worst of both idles (steps bench, sign-off run of the README).
+     - Gone at the corners, open under mismatch: every step lies between 4.72 and 6.34 dB at tt, ss_cold and ff_hot, and between 4.59 and 7.05 dB over the 20 mismatch samples at tt except one, where the last step reads 3.69 dB (steps bench, extracted driver, CI run of the README; 1.20, pending).
    * - 2
      - A one-sided current pulse keeps its charge at DC and leaves 23.6 to
        26.5 dB of rejection in 960 to 1610 MHz, and the supply scaling of
@@ -38,7 +38,7 @@ is taken from the sign-off run recorded in the README.
      - Bi-phase doublet split at the mid tap CLKH, tap current partly taken
        from VDD through a kit resistor.
      - ``pulse`` bench at every corner (rejection, width); crossings
-     - Gone on the schematic: rejection of 32.1, 29.9 and 32.7 dB at tt, ss_cold and ff_hot (pulse bench, sign-off run of the README), against 24 dB.
+     - Gone: rejection of 31.9, 28.5 and 36.5 dB at tt, ss_cold and ff_hot (pulse bench, extracted driver, CI run of the README), against 24 dB.
    * - 3
      - The swing budget took the peak-to-peak as twice the first peak with
        k of 0.8 to 0.9, where the decaying ring gives 0.66.
@@ -46,35 +46,35 @@ is taken from the sign-off run recorded in the README.
      - Budget from 4·I·X·k with k of 0.66, 360 mV pp at ss_cold on the
        schematic.
      - ``pulse`` bench, vpp at ss_cold
-     - Gone on the schematic: 551 mV pp at ss_cold (pulse bench, sign-off run of the README), against the budget's 360 mV.
+     - Gone: 457 mV pp at ss_cold (pulse bench, extracted driver, CI run of the README), against the budget's 360 mV.
    * - 4
      - 40 pF of decoupling droops the rails by 130 to 180 mV during a pulse.
      - high
      - 151 pF of MOS decoupling in the top level, damping only in a separate
        R-C branch.
      - ``pulse`` bench prints ``droop_mv``
-     - Open: droop of 51 mV at tt, 39 mV at ss_cold and 62 mV at ff_hot (pulse bench, sign-off run of the README), against the budget's 40 mV. No row judges it.
+     - Open: droop of 58 mV at tt, 51 mV at ss_cold and 67 mV at ff_hot (pulse bench, extracted driver, CI run of the README), against the budget's 40 mV. No row judges it.
    * - 5
      - 50 mV of current-source headroom at ss_cold is less than the ripple
        low and the droop together.
      - medium
      - Pair slices of 150 um a unit and the larger decoupling.
      - ``ripple`` bench at ss_cold
-     - Open at ss_cold: the ripple moves the peak by 4.15 dB there (ripple bench with the 302 pF branch); the current source works in triode at 1.08 V. Pending.
+     - Open at every corner: the ripple moves the peak by 2.15, 3.37 and 1.58 dB at tt, ss_cold and ff_hot (ripple bench, extracted driver, CI run of the README); the current source works below saturation. Pending.
    * - 6
      - VDET up to 0.65 V starves the PMOS input pair of the comparator at
        ss_cold, so decisions take microseconds.
      - high
      - VDET with pulses off at 0.15 to 0.25 V, below 0.35 V at 0 dB.
      - ``testmode`` bench at ss_cold (undecided outputs fail the run)
-     - Gone on the schematic: VDET with pulses off is 170, 207 and 235 mV at ss_cold, tt and ff_hot, and every strobe decided (testmode bench, sign-off run of the README). The decision time at ss_cold is not recorded yet (pending under tester_procedure).
+     - Gone for the decisions: VDET with pulses off is 146, 178 and 201 mV at ss_cold, tt and ff_hot, and every strobe decided (testmode bench, extracted driver, CI run of the README). VDET at ss_cold is 4 mV under the 0.15 V budget, and the decision time at ss_cold is not recorded yet (pending).
    * - 7
      - At ff_hot a 3 ns window gives only 5.6 mV of detector rise.
      - medium
      - Window of 1.5 to 2 ns, coupling of at least 0.85, rise budget at
        ff_hot.
      - ``testmode`` bench at ff_hot, ``detect`` block bench
-     - Gone for the rows: the rise off to -6 dB is 9.5, 12.6 and 23.2 mV at ss_cold, tt and ff_hot (testmode bench, sign-off run of the README). The window misses its 1.5 to 2 ns budget at ss_cold (2.25 ns) and ff_hot (1.47 ns) in the detect block bench.
+     - Gone for the rows: the rise off to -6 dB is 10.2, 8.5 and 5.5 mV at ss_cold, tt and ff_hot (testmode bench, extracted driver, CI run of the README). The window misses its 1.5 to 2 ns budget at ss_cold (2.25 ns) and ff_hot (1.47 ns) in the detect block bench (pending).
    * - 8
      - The hold node starts high after the operating point, and a trip
        search started early brackets the wrong level.
@@ -82,7 +82,7 @@ is taken from the sign-off run recorded in the README.
      - Hold node held at VSS while TEST_EN is 0, test mode entered from
        mission mode, 20 pulses before each strobe.
      - ``testmode`` bench, which raises TEST_EN one CLK period into the run
-     - Gone on the schematic: the hold node is held at VSS while TEST_EN is 0, and the testmode bench enters test mode one period into the run and finds the trip after 20 pulses, with no decision error at any corner (sign-off run of the README).
+     - Gone: the hold node is held at VSS while TEST_EN is 0, and the testmode bench enters test mode one period into the run and waits 6 pulses before the first strobe, with no decision error at any corner or sample (testmode bench, extracted driver, CI run of the README).
    * - 9
      - A ripple sweep in 6.25 ns steps never lands just after a ripple
        edge, and a 16 us run costs 18 CPU minutes.
@@ -105,7 +105,7 @@ is taken from the sign-off run recorded in the README.
      - Trip search as staircases, the ripple loop, the pulse bench timed
        first.
      - CPU times in the README
-     - Open: the steps, ripple and testmode benches are over their CPU budgets (README, section 2.1).
+     - Open: the steps and ripple benches are over their CPU budgets, the testmode bench fits its 10 minutes, and the whole CI took 38.8 minutes against the aim of 30 (README, section 2.3).
    * - 12
      - With the group of four dead, code 1111 drives four units and still
        clears a 0 dB threshold of the trip plus 7.5 mV, so a die 6 dB low
@@ -114,7 +114,7 @@ is taken from the sign-off run recorded in the README.
      - The tester finds the -6 dB trip too and sets the 0 dB threshold
        2.5 mV above it. A pass with AMP[3] held low must read 0.
      - ``testmode`` bench, figure ``dead_group_errors``
-     - Gone on the schematic: a pass with AMP[3] held low reads 0 at every corner and sample run (dead_group_errors = 0, testmode bench, sign-off run of the README).
+     - Open at ff_hot: a pass with AMP[3] held low reads 0 at tt, ss_cold and the 8 samples and 1 at ff_hot (dead_group_errors, testmode bench, extracted driver, CI run of the README; 1.21, pending).
    * - 13
      - A sequencer that steps all three codes in one pass gives the tester
        no time to move VTH between codes.
