@@ -128,6 +128,11 @@ command.
    ``signoff sim signoff/driver.toml driver --corner tt --schematic``              driver.vpp_mv = 537.2, schematic      19 s
    ==============================================================================  ====================================  ==============
 
+The swing of 425.4 mV in the table was made with N closing 12 ps after
+STOP. With N closing 70 ps after STOP, as in the chain, the CI run
+recorded in the README gave 620.8, 655.2 and 756.2 mV pp at ss_cold, tt
+and ff_hot on the extracted driver.
+
 The extracted netlist holds every finger as its own device (about 5,700
 device lines against about 300 devices in the schematic), which is why
 the extracted run costs about 17 times the schematic's. The extracted
