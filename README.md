@@ -91,6 +91,7 @@ Verdict: `SIGNOFF PASS driver: 6 passed; not applicable: lef, rebuilt, goals`
 <!-- results end -->
 
 The chain's run ended in SIGNOFF FAIL on two rows that were met in the run before and are missed now: step_12_18 in one of the 20 mismatch samples (3.69 dB) and dead_group_caught at ff_hot. Both were added to `signoff/pending` after that run, with their figures and causes (`doc/failures.rst` 1.20 and 1.21), so that the same run ends in SIGNOFF OPEN. Every other row that is not met was on the pending list already.
+
 The plot below shows the frame at tt from the frame bench of that run: the output for the whole frame, the first pulse, and the energy spectrum of the first pulse with the UWB band (green) and the 960 to 1610 MHz band (red). It was made by `python3 -m bobsled.plot` (generated file) from the chain with the extracted driver.
 
 ![Frame at tt, output and spectrum](doc/frame_tt.png)
@@ -121,7 +122,7 @@ At 1.08 V and 85 C the swing falls below the 300 mV of the output swing row in b
 
 ### 2.3 CPU time and CI wall time
 
-The table below gives the CPU time of one run of each bench on one ngspice thread. The CI column is the wall time of each run in the CI run of section 2, from the times of its deck and its log, with eight runs sharing the eight cores, so it reads close to the CPU time. The budget is the architecture's.
+The table below gives the time of one run of each bench on one ngspice thread, taken as the wall time of each run in the CI run of section 2 from the times of its deck and its log. Eight runs shared the eight cores, so the wall time of a run is close to its CPU time and not below it. The budget is the architecture's.
 
 | Bench | One run in CI | Budget | Runs in CI |
 |---|---|---|---|
@@ -133,7 +134,7 @@ The table below gives the CPU time of one run of each bench on one ngspice threa
 | supply | 43 s | 2 min | tt |
 | driver (drawn driver alone, unmerged extraction) | about 290 s | none | 3 corners |
 
-The runs at ff_hot took about twice as long as those at the other corners. The steps and ripple benches are over the architecture's budgets, and the testmode bench now fits its 10 minutes. That CI run (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 2328 s of wall time, 38.8 minutes, against the aim of 30 minutes; 14,660 s of CPU in all. The drawn driver's configuration runs first and alone for about 6 minutes, and the chain's configuration took the rest.
+The pulse and steps runs at ff_hot took about twice as long as those at the other corners in that run, which was not looked into. The steps and ripple benches are over the architecture's budgets, and the testmode bench now fits its 10 minutes. That CI run (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 2328 s of wall time, 38.8 minutes, against the aim of 30 minutes; 14,660 s of CPU in all. The drawn driver's configuration runs first and alone for about 6 minutes, and the chain's configuration took the rest.
 
 ## 3 Drawn driver
 
