@@ -83,7 +83,7 @@ def parse_capacitor(line):
 def merge(text):
     """Merged netlist text, and the counts of MOS devices before and after."""
     out, transistors, capacitors, order = [], {}, {}, []
-    before, kept = 0, []
+    before, kept, inside = 0, [], False
     for line in joined_lines(text):
         mos = parse_mos(line) if line[:1] in "xXmM" else None
         if mos:
@@ -118,11 +118,12 @@ def merge(text):
         if line.strip().lower().startswith(".ends"):
             body = emit(order, transistors, capacitors) + kept
             out.extend(name_units(body))
-            order, kept = [], []
+            order, kept, inside = [], [], False
             out.append(line)
-        elif out and any(l.lower().startswith(".subckt") for l in out) and not line.startswith(("*", ".")) and line.strip():
+        elif inside and line.strip() and not line.startswith(("*", ".")):
             kept.append(line)
         else:
+            inside = inside or line.lower().startswith(".subckt")
             out.append(line)
     if order:
         raise NetlistError("devices after the last .ends")
