@@ -647,16 +647,43 @@ tt nominal, and every code fell by about half (148, 67 and 44 mV pp), so
 step_12_18 read 3.69 dB. The other 19 samples gave 5.05 to 6.66 dB for
 that step, and 4.59 dB was the lowest of the first step.
 
-Cause, read from the runs and not yet proven by a run of its own: the same
-halving came with a starving current 20 % above nominal in the attempts of
-1.19 (295 mV pp at tt), where the pulse narrows and the steering crossing
-moves early with the STOP edge. The delay line's starving mirror (1 um by
-0.5 um devices) has a threshold spread of about 5.5 mV at one sigma by the
-kit's mismatch parameters, so a sample two to three sigma out moves the
-starving current by that much.
+Cause, read from short reruns of that sample's deck (the same seed, the
+first pulse after 2 us only, gate edges saved). The starving mirror of the
+delay line is not the cause: its devices sit within 3 mV of nominal in
+that sample. The tail switch gates overlap 57 ps at VDD/2 against 69 ps at
+nominal, because CLKD comes 9 ps early and START 5 ps late. The largest
+single draw is the NMOS of the second starved stage (1 um by 0.13 um,
+-26 mV, 2.4 sigma). With its threshold set back to nominal the swing came
+back to 343 mV pp, and with every device of the delay line, edge combiner
+and tail drive at nominal to 434 mV pp; the rest comes from the gate
+buffers inside the drawn units. The swing follows the overlap at about
+5 % a picosecond, because the source's drain starts each pulse at VSS and
+its current reaches the plateau only at the end of the overlap (9.6 mA at
+tt after about 40 ps), so a few picoseconds of timing mismatch between
+units become a step error. The steps compare units whose gate buffers
+mismatch on their own, which is why one step misses while the swing of
+the top code still meets its row.
 
-Not mended. The next step is a starving mirror of four times the area, and
-a pulse bench run under mismatch that prints the width of every sample.
+Attempts, each on that sample's deck (swing and the three steps) and,
+where it passed there, on the pulse bench:
+
+1. Starved-stage switches four times wider (8 um and 4 um, with a wider
+   input inverter), halving their threshold spread. The end tap moved
+   89 to 410 ps later at tt with the starving current scaled by 1 to 2,
+   so more than twice the present starving current would be needed.
+   Not kept.
+2. Overlap 5 ps wider (starving devices 3 % narrower). Sample 20 gave
+   step_12_18 = 4.36 dB. Not kept.
+3. Overlap 10 ps wider (starving devices 6 % narrower). Sample 20 gave
+   4.83, 5.72 and 5.60 dB, but the pulse bench at ff_hot gave a width of
+   100.9 to 102.4 ps against the 100 ps limit (``signoff sim
+   signoff/tx.toml pulse --corner ff_hot``). Not kept.
+
+Best figure: 3.69 dB in sample 20 (CI run of the README). The remedy lies
+in the unit: a current that reaches its plateau early in the pulse (the
+source's drain held near its pulse level between pulses without static
+current, or the switches moved below the source) makes the swing follow
+the width weakly. That changes the drawn unit, and is not done here.
 
 1.21 Dead group read as a good 0 dB step at ff_hot
 --------------------------------------------------
@@ -667,11 +694,19 @@ pass with AMP[3] held low, which shows the -6 dB code at the 0 dB step,
 read 1 at 209.6 mV (dead_group_errors = 1). It read 0 at tt, at ss_cold and
 in the 8 mismatch samples.
 
-Cause: at ff_hot the hold node still rises after the 5 settling pulses
-(0.80 mV of settling in the same run, against 0.5 mV, and 2.11 mV after
-5 pulses in the detect bench, 1.10), so the level seen in the dead-group
-pass, which comes after the whole -6 dB search, stands more than 2.5 mV
-above the level at which the search found the trip. The -6 dB rise at
-ff_hot is 5.46 mV, which leaves little room between the codes.
+Cause, read afterwards from the same run's waveforms (VDET, VTH and
+CMP_OUT at each strobe): the hold node had settled. Over the last five
+strobes of the -6 dB search VDET rose by 0.07 mV only, and at the
+dead-group strobe it stood at 207.61 mV with VTH at 209.60 mV, yet the
+comparator read 1. After a decision of 1 the comparator read 0 with VDET
+up to 0.5 mV above VTH, and after a decision of 0 it read 1 with VDET
+2.0 mV below VTH, so its trip moves by about 2.5 mV with its previous
+decision. The dead-group strobe is the only one of the procedure that
+follows a 0 with a threshold set 2.5 mV above the level last searched.
+During each decision VDET is kicked by 4 to 11 mV (its 0.5 pF hold
+capacitor against the 22 pF on VTH), so the history most likely enters
+through the comparator's sampling front end. This replaces the cause first
+written here (the hold node's settling), which the waveforms do not show.
 
-Not mended. The hold node must settle within 5 pulses at ff_hot (1.10).
+Not mended. The comparator's kickback and its memory of the last decision
+belong to the kickback budget (0.3 mV) of the test path.
