@@ -708,5 +708,14 @@ capacitor against the 22 pF on VTH), so the history most likely enters
 through the comparator's sampling front end. This replaces the cause first
 written here (the hold node's settling), which the waveforms do not show.
 
-Not mended. The comparator's kickback and its memory of the last decision
-belong to the kickback budget (0.3 mV) of the test path.
+Fix: a comparator-only deck (ff_hot, VDET through 1 kohm, VTH through
+50 ohm and 22 pF, a 5 mV decision before each small one) showed the same
+memory, 0.6 mV after a 1 and -0.55 mV after a 0, with every internal node
+of the StrongARM reset to VSS in both cases and the sampled inputs equal to
+VDET - VTH. Only the set-reset latch kept state, and its input devices load
+OP and ON by an amount that depends on it. Reset devices four times wider
+cut the memory to 0.35 mV; two inverters between each of OP and ON and the
+latch removed it (trip within 0.1 mV after either decision). Kept: the
+buffers (xschem/comparator.sch). The testmode bench at ff_hot then gave
+dead_group_errors = 0 with the -6 dB trip at 207.7 mV (``signoff sim
+signoff/tx.toml testmode --corner ff_hot``, nominal run, extracted driver).

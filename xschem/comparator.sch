@@ -287,7 +287,7 @@ C {lab_pin.sym} 1980 1250 0 1 {name=l102 lab=VSS}
 T {reset of every internal node} 1500 1320 0 0 0.2 0.2 {}
 T {Set-reset latch} 200 1400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MPQA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1500 0 0 {name=l103 lab=OP}
+C {lab_pin.sym} 280 1500 0 0 {name=l103 lab=OPD}
 C {lab_pin.sym} 320 1470 0 1 {name=l104 lab=VDD}
 C {lab_pin.sym} 320 1500 0 1 {name=l105 lab=VDD}
 N 320 1530 320 1560 {lab=QPA}
@@ -312,7 +312,7 @@ N 640 1820 640 1850 {lab=Q}
 N 640 1820 760 1820 {lab=Q}
 C {lab_pin.sym} 760 1820 0 1 {name=l110 lab=Q}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1880 0 0 {name=MNQA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1880 0 0 {name=l111 lab=OP}
+C {lab_pin.sym} 280 1880 0 0 {name=l111 lab=OPD}
 C {lab_pin.sym} 320 1910 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 320 1880 0 1 {name=l113 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 1880 0 0 {name=MNQB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 600 1880 0 0 {name=l117 lab=ENB}
 C {lab_pin.sym} 640 1910 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 640 1880 0 1 {name=l119 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=MPBA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1500 0 0 {name=l120 lab=ON}
+C {lab_pin.sym} 980 1500 0 0 {name=l120 lab=OND}
 C {lab_pin.sym} 1020 1470 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1020 1500 0 1 {name=l122 lab=VDD}
 T {same load as the set side} 860 1440 0 0 0.2 0.2 {}
@@ -347,7 +347,7 @@ N 1180 1820 1180 1850 {lab=QB}
 N 1180 1820 1300 1820 {lab=QB}
 C {lab_pin.sym} 1300 1820 0 1 {name=l127 lab=QB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1880 0 0 {name=MNBA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1880 0 0 {name=l128 lab=ON}
+C {lab_pin.sym} 980 1880 0 0 {name=l128 lab=OND}
 C {lab_pin.sym} 1020 1910 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 1020 1880 0 1 {name=l130 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1880 0 0 {name=MNBB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -384,3 +384,65 @@ C {lab_pin.sym} 1720 1680 0 1 {name=l142 lab=VSS}
 N 1720 1590 1720 1620 {lab=OUT}
 N 1720 1620 1720 1650 {lab=OUT}
 N 1720 1620 1840 1620 {lab=OUT}
+T {Latch input buffers} 2120 1440 0 0 0.3 0.3 {}
+T {the latch's state must not load OP and ON} 2120 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1620 0 0 {name=l143 lab=OP}
+N 2120 1620 2160 1620 {lab=OP}
+N 2180 1560 2160 1560 {lab=OP}
+N 2160 1560 2160 1620 {lab=OP}
+N 2160 1620 2160 1680 {lab=OP}
+N 2160 1680 2180 1680 {lab=OP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1560 0 0 {name=MPSB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1530 0 1 {name=l144 lab=VDD}
+C {lab_pin.sym} 2220 1560 0 1 {name=l145 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1680 0 0 {name=MNSB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1710 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 2220 1680 0 1 {name=l147 lab=VSS}
+N 2220 1590 2220 1620 {lab=OPI}
+N 2220 1620 2220 1650 {lab=OPI}
+N 2220 1620 2360 1620 {lab=OPI}
+C {lab_wire.sym} 2300 1620 0 0 {name=p23 sig_type=std_logic lab=OPI}
+N 2380 1560 2360 1560 {lab=OPI}
+N 2360 1560 2360 1620 {lab=OPI}
+N 2360 1620 2360 1680 {lab=OPI}
+N 2360 1680 2380 1680 {lab=OPI}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=MPSB2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1530 0 1 {name=l148 lab=VDD}
+C {lab_pin.sym} 2420 1560 0 1 {name=l149 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1680 0 0 {name=MNSB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1710 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 2420 1680 0 1 {name=l151 lab=VSS}
+N 2420 1590 2420 1620 {lab=OPD}
+N 2420 1620 2420 1650 {lab=OPD}
+N 2420 1620 2540 1620 {lab=OPD}
+C {lab_pin.sym} 2540 1620 0 1 {name=l152 lab=OPD}
+C {lab_pin.sym} 2120 1920 0 0 {name=l153 lab=ON}
+N 2120 1920 2160 1920 {lab=ON}
+N 2180 1860 2160 1860 {lab=ON}
+N 2160 1860 2160 1920 {lab=ON}
+N 2160 1920 2160 1980 {lab=ON}
+N 2160 1980 2180 1980 {lab=ON}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1860 0 0 {name=MPRB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1830 0 1 {name=l154 lab=VDD}
+C {lab_pin.sym} 2220 1860 0 1 {name=l155 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1980 0 0 {name=MNRB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 2010 0 1 {name=l156 lab=VSS}
+C {lab_pin.sym} 2220 1980 0 1 {name=l157 lab=VSS}
+N 2220 1890 2220 1920 {lab=ONI}
+N 2220 1920 2220 1950 {lab=ONI}
+N 2220 1920 2360 1920 {lab=ONI}
+C {lab_wire.sym} 2300 1920 0 0 {name=p24 sig_type=std_logic lab=ONI}
+N 2380 1860 2360 1860 {lab=ONI}
+N 2360 1860 2360 1920 {lab=ONI}
+N 2360 1920 2360 1980 {lab=ONI}
+N 2360 1980 2380 1980 {lab=ONI}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1860 0 0 {name=MPRB2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1830 0 1 {name=l158 lab=VDD}
+C {lab_pin.sym} 2420 1860 0 1 {name=l159 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1980 0 0 {name=MNRB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2010 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 2420 1980 0 1 {name=l161 lab=VSS}
+N 2420 1890 2420 1920 {lab=OND}
+N 2420 1920 2420 1950 {lab=OND}
+N 2420 1920 2540 1920 {lab=OND}
+C {lab_pin.sym} 2540 1920 0 1 {name=l162 lab=OND}
