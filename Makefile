@@ -101,3 +101,16 @@ crossings: netlist extracted
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Test sequencer: Icarus benches and the OpenROAD flow
+# ----------------------------------------------------------------------------
+
+.PHONY: logic flow
+
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) -m bobsled.logic
+
+flow:
+	flow/run.sh
