@@ -675,3 +675,21 @@ above the level at which the search found the trip. The -6 dB rise at
 ff_hot is 5.46 mV, which leaves little room between the codes.
 
 Not mended. The hold node must settle within 5 pulses at ff_hot (1.10).
+
+1.22 Sequencer bench skipped its die checks
+-------------------------------------------
+
+Run: the sequencer's bench (``tb/tb_test_sequencer.sv``) in Icarus 13
+against a stand-in of the model's interface, before the model existed.
+Both dies ran their searches and passes and printed no failure, but no die
+line came out and the pass with AMP 0111 at the third step never ran.
+
+Cause: the bench left a die early when its pass bits were unknown, tested
+with ``$isunknown({low, high})``. Icarus 13 returns 1 for that
+concatenation of two known 3-bit values, so every die was left before its
+checks, and the bench would have passed any sequencer.
+
+Fix: the test is written as a reduction, ``(^{low, high}) === 1'bx``,
+which Icarus evaluates correctly. The bench now prints a line for each die
+and catches a strobe one pulse early (the planted fault
+``tests/faults/early_strobe.patch``).

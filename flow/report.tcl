@@ -26,6 +26,8 @@ read_spef $results/5_route.spef
 # Slack
 # ----------------------------------------------------------------------------
 
+check_setup -verbose
+
 report_checks -path_delay max -corner slow -format full_clock_expanded -digits 3
 report_checks -path_delay min -corner fast -format full_clock_expanded -digits 3
 

@@ -52,7 +52,8 @@ setup_fast=$(figure fast setup) || exit 1
 hold_fast=$(figure fast hold) || exit 1
 
 # CPU time of the flow's tools, from the shell's record of its children
-cpu=$(times | tail -n 1 | awk '{ total = 0
+times > "$work/times.txt"
+cpu=$(tail -n 1 "$work/times.txt" | awk '{ total = 0
   for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] }
   printf "%.0f", total }')
 echo "flow time: CPU $cpu s, wall $(( $(date +%s) - start )) s"
