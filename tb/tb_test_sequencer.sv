@@ -198,8 +198,9 @@ module tb_test_sequencer;
       if (strobe_data[i] !== (code != 2'd0) || strobe_amp[i] !== (code == 2'd0 || code == 2'd1 ? 4'b0111 : top_amp))
         fail($sformatf("hold strobe %0d with DATA %b AMP %b for step %0d", i, strobe_data[i], strobe_amp[i], code));
 
+    // a trip outside the search range rejects the die
     if (high == 1 << width || high == 1) begin
-      fail($sformatf("the search of step %0d ends at the edge of its range", code));
+      $display("search of step %0d ends at the edge of its range, from %0d uV", code, lowest);
       return;
     end
     trip  = lowest + high * RESOLUTION;
@@ -258,20 +259,27 @@ module tb_test_sequencer;
     enter_test();
 
     search(2'd0, OFF_LOWEST, OFF_BITS, trip_off, found_off);
-    if (!found_off) return;
-    search(2'd1, trip_off - M6_BELOW, M6_BITS, trip_m6, found_m6);
-    if (!found_m6) return;
+    found_m6 = 0;
+    if (found_off)
+      search(2'd1, trip_off - M6_BELOW, M6_BITS, trip_m6, found_m6);
 
-    run_pass(trip_off + MARGIN, low);
-    run_pass(trip_m6 + MARGIN, high);
-    if ((^{low, high}) === 1'bx) return;
-    passed = low[0] == 1'b0 && low[1] == 1'b1 && high[2] == 1'b1;
+    if (found_off && found_m6) begin
+      run_pass(trip_off + MARGIN, low);
+      run_pass(trip_m6 + MARGIN, high);
+      if ((^{low, high}) === 1'bx) return;
+      passed = low[0] == 1'b0 && low[1] == 1'b1 && high[2] == 1'b1;
+    end else begin
+      passed = 0;
+    end
 
     verdict = "fails";
     if (passed)
       verdict = "passes";
-    $display("die %s: trip off %0d uV, trip -6 dB %0d uV, bits %b and %b (third, -6 dB, off) at the low and the high threshold, %s",
-             name, trip_off, trip_m6, low, high, verdict);
+    if (found_off && found_m6)
+      $display("die %s: trip off %0d uV, trip -6 dB %0d uV, bits %b and %b (third, -6 dB, off) at the low and the high threshold, %s",
+               name, trip_off, trip_m6, low, high, verdict);
+    else
+      $display("die %s: a trip search ends at the edge of its range, %s", name, verdict);
 
     if (passed != good) begin
       if (may_miss && passed) begin
@@ -283,7 +291,7 @@ module tb_test_sequencer;
     end
 
     // third step with AMP[3] low, the tester's dead-group code, must read 0
-    if (good) begin
+    if (good && passed) begin
       top_amp = 4'b0111;
       run_pass(trip_m6 + MARGIN, code_pass);
       top_amp = 4'b1111;
