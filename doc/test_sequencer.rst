@@ -135,3 +135,95 @@ and -6 dB (must be 1), and one pass at the -6 dB trip plus 2.5 mV and
 keeps the bit of the third step (must be 1). The same pass with
 ``top_amp`` at 0111 shows the code of a die whose group of four never
 switches, and its third bit must be 0.
+
+The transistor testmode bench (``bobsled/tester.py``) changes each code at
+the CLK fall of the previous strobe, so its strobes come after 6 pulses of
+the new code. The sequencer strobes after exactly WAIT pulses, 5 with the
+default, and gives the detector's hold node one pulse less to settle than
+that bench.
+
+6 Verification
+--------------
+
+The self-checking bench ``tb/tb_test_sequencer.sv`` joins the sequencer to
+the real-number model ``bobsled_tx_model`` and runs the test procedure of
+section 5 on three dies. The good die uses the parameter file as it is.
+The dead-group die is the same model with AMP[3] held low between the
+sequencer and the model. The third die has OUTN held at the supply
+(``outn_held 1`` in the board part of the parameter file). The bench
+checks the following at every strobe and pass:
+
+* DATA and AMP change only while CLK is low.
+* Each strobe comes exactly WAIT pulses after a code change, or one period
+  after the last strobe in hold mode, or WAIT + 1 periods after it in a
+  pass whose third step keeps the -6 dB code.
+* The code at each strobe is the one asked: pulses-off with DATA 0,
+  -6 dB and the third step with DATA 1.
+* Each pass bit, and each decision in hold mode, equals CMP_OUT of the
+  model sampled after its strobe.
+* The good die passes, and reads 0 at the third step with ``top_amp`` at
+  0111. The dead-group die fails. A die whose trip search ends at the edge
+  of its range fails.
+
+Every check that does not hold counts one failure, and the bench prints
+``bench_failures``. The die with OUTN held must fail too. When it passes,
+the bench prints a known miss of the test, which is not counted, because
+the detector's follower pair on OUTP and OUTN does not see that die on
+transistors either (row weak_outn_caught in ``signoff/pending``).
+
+The reset test ``tb/tb_reset.sv`` drives every input unknown, asserts the
+reset with CLK stopped and then running, releases it with ``start`` and
+``hold`` low and CMP_OUT still unknown, and checks every output bit for X
+or Z after each CLK edge. It prints ``reset_unknowns``, the number of
+output bits found unknown. Both run in Icarus through ``python3 -m
+bobsled.logic``, which is the ``logic`` bench of ``signoff/tx.toml`` (rows
+logic_bench and logic_reset).
+
+7 Implementation
+----------------
+
+``flow/run.sh`` takes the sequencer through the kit's stock OpenROAD flow
+for ihp-sg13g2 up to detailed routing, with synthesis through
+``read_slang``. Timing is driven at the slow (1.08 V, 125 C) and the fast
+(1.32 V, -40 C) corner of the standard cells, with a 50 MHz CLK, 0.1 ns of
+clock uncertainty, 5 % derates early and late on cells and nets, and
+inputs and outputs budgeted 4 ns of the period outside the block. The
+slack is then taken from parasitics that OpenRCX extracts from the routed
+nets with the platform's one rules file, at both corners. The script is
+the ``flow`` bench of ``signoff/tx.toml`` (rows flow_route and
+flow_setup_slow to flow_hold_fast), and it works in ``build/flow/``.
+
+The flow bench (``signoff sim signoff/tx.toml flow --corner tt``, on the
+sequencer of commit bdb620f) gave the figures below. The die is 110 um
+square with a 70 um square core. Synthesis gave 127 cells (2197 um2, 24 of
+them registers), and 138 instances were placed at 55 % utilization after
+the clock tree and two hold buffers. The run took 77 s of CPU and 66 s of
+wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12
+
+   * - Figure
+     - Value
+     - Limit
+   * - route violations after detailed routing
+     - 0
+     - at most 0
+   * - setup slack, slow corner
+     - 4.954 ns
+     - at least 0
+   * - hold slack, slow corner
+     - 0.229 ns
+     - at least 0
+   * - setup slack, fast corner
+     - 5.512 ns
+     - at least 0
+   * - hold slack, fast corner
+     - 0.097 ns
+     - at least 0
+
+The worst setup path at the slow corner runs from the strobe toggle,
+launched on the CLK fall, to the CMP_CLK port. The worst hold path at the
+fast corner is the shift of the pass bits, between two registers on the
+same clock branch.

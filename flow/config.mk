@@ -36,8 +36,7 @@ export PLACE_DENSITY      = 0.45
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
-# Tracks on the cells' grid, and a lighter layer adjustment, for a third of
-# the routing time.
+# Tracks on the cells' grid, since the platform's miss it
 export MAKE_TRACKS        = $(SEQUENCER_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL      = $(SEQUENCER_ROOT)/flow/fastroute.tcl
 
