@@ -179,6 +179,53 @@ output bits found unknown. Both run in Icarus through ``python3 -m
 bobsled.logic``, which is the ``logic`` bench of ``signoff/tx.toml`` (rows
 logic_bench and logic_reset).
 
+The parameter file of the bench, ``tb/model_tt.params``, is the one that
+the model bench wrote at tt (``signoff sim signoff/tx.toml model --corner
+tt`` on commit eebfb97 of the model, chain with the extracted driver). The
+logic bench (``signoff sim signoff/tx.toml logic --corner tt``) was run on
+commit e802d88 joined to the model of commit eebfb97, and gave the results
+below from the model. It took about 7 s of Icarus CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 22 14
+
+   * - Die
+     - Pulses-off trip
+     - -6 dB trip
+     - Bits, pulses-off, -6 dB, third
+     - Test
+   * - good
+     - 176.3 mV
+     - 180.3 mV
+     - 0, 1, 1
+     - passes
+   * - AMP[3] held low
+     - 176.0 mV
+     - 180.0 mV
+     - 0, 1, 0
+     - fails
+   * - OUTN held
+     - 176.3 mV
+     - 195.9 mV
+     - 0, 1, 1
+     - passes
+
+The good die read 0 at the third step with ``top_amp`` at 0111, and every
+check held (``bench_failures = 0``, ``reset_unknowns = 0``). The die with
+OUTN held passes the test in the model, as it does on transistors, and is
+printed as a known miss. The test compares the third step with the -6 dB
+code of the same die, and with OUTN held the detector in the model still
+rises by more than 2.5 mV from the -6 dB code to the 0 dB code.
+
+The planted fault ``tests/faults/early_strobe.patch`` ends the settling
+count one tick short. Applied to a scratch copy, it made the same bench
+report 27 failures, so the row logic_bench is missed. Each of the 26
+strobes that follow a code change came 4 pulses after it, and the third
+strobe of the pass with ``top_amp`` at 0111 came 5 periods after the one
+before. The dies gave the same pass bits as without the fault, so only the
+check of the strobe times catches it.
+
 7 Implementation
 ----------------
 
