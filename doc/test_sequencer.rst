@@ -34,7 +34,8 @@ outputs 0. TEST_EN is driven by the tester, not by the sequencer.
 -------
 
 The ports of the sequencer are listed below. Inputs are sampled on the
-rising edge of CLK.
+rising edge of CLK, except ``top_amp``, which goes straight to the AMP
+register on the falling edge and must be held during a pass.
 
 .. list-table::
    :header-rows: 1
