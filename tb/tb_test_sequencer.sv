@@ -75,6 +75,8 @@ module tb_test_sequencer;
   logic [3:0] strobe_amp  [$];
   logic       decisions   [$];
   logic       bits        [$];
+  int         bit_edges   [$];    // CLK rise of each pass bit
+  int         rises        = 0;
 
   always @(posedge clk) begin
     edges++;
@@ -110,9 +112,12 @@ module tb_test_sequencer;
   end
 
   always @(posedge clk) begin
+    rises++;
     #1000;
-    if (pass_valid === 1'b1)
+    if (pass_valid === 1'b1) begin
       bits.push_back(pass_out);
+      bit_edges.push_back(rises);
+    end
     else if (pass_valid !== 1'b0)
       fail("PASS_VALID unknown");
   end
@@ -122,6 +127,7 @@ module tb_test_sequencer;
     strobe_amp.delete();
     decisions.delete();
     bits.delete();
+    bit_edges.delete();
   endtask
 
   // Every pass bit must be the comparator's decision at its strobe.
@@ -208,6 +214,49 @@ module tb_test_sequencer;
   endtask
 
   // --------------------------------------------------------------------------
+  // Change of the held code
+  // --------------------------------------------------------------------------
+
+  // Pulses-off held for two decisions, then the third step for two; the
+  // strobe monitor checks the wait after the change.
+  task automatic hold_change();
+    int decided = 0;
+    bit third, seen_third = 0;
+
+    clear();
+    hold_step = 2'd0;
+    @(negedge clk);
+    hold    = 1'b1;
+    holding = 1;
+    repeat (WAIT + 2 + TIMEOUT) begin
+      @(posedge clk);
+      #2000;
+      if (pass_valid === 1'b1) decided++;
+      if (decided == 2 && hold_step == 2'd0) hold_step = 2'd2;
+      if (decided == 4) break;
+    end
+    @(negedge clk);
+    hold = 1'b0;
+    repeat (3) @(negedge clk);
+    holding = 0;
+
+    compare_bits("hold change");
+    if (strobe_amp.size() < 4) begin
+      fail($sformatf("%0d strobes over a change of the held code", strobe_amp.size()));
+      return;
+    end
+    foreach (strobe_amp[i]) begin
+      third = strobe_data[i] === 1'b1 && strobe_amp[i] === top_amp;
+      if (!third && (strobe_data[i] !== 1'b0 || strobe_amp[i] !== 4'b0111 || seen_third))
+        fail($sformatf("strobe %0d of a change of the held code has DATA %b AMP %b",
+                       i, strobe_data[i], strobe_amp[i]));
+      seen_third |= third;
+    end
+    if (!seen_third)
+      fail("no strobe of the third step after a change of the held code");
+  endtask
+
+  // --------------------------------------------------------------------------
   // One pass of the three steps
   // --------------------------------------------------------------------------
 
@@ -233,6 +282,8 @@ module tb_test_sequencer;
       fail($sformatf("a pass gave %0d strobes and %0d bits", strobe_data.size(), bits.size()));
       return;
     end
+    if (bit_edges[2] - bit_edges[0] != 2)
+      fail("the three pass bits are not on consecutive CLK periods");
     if (strobe_data[0] !== 1'b0 || strobe_amp[0] !== 4'b0111)
       fail($sformatf("pulses-off strobe with DATA %b AMP %b", strobe_data[0], strobe_amp[0]));
     if (strobe_data[1] !== 1'b1 || strobe_amp[1] !== 4'b0111)
@@ -289,6 +340,9 @@ module tb_test_sequencer;
         fail($sformatf("die %s %s the test", name, verdict));
       end
     end
+
+    if (good)
+      hold_change();
 
     // third step with AMP[3] low, the tester's dead-group code, must read 0
     if (good && passed) begin
