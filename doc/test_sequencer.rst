@@ -157,7 +157,9 @@ checks the following at every strobe and pass:
 * DATA and AMP change only while CLK is low.
 * Each strobe comes exactly WAIT pulses after a code change, or one period
   after the last strobe in hold mode, or WAIT + 1 periods after it in a
-  pass whose third step keeps the -6 dB code.
+  pass whose third step keeps the -6 dB code. A change of the held code
+  is made once, from pulses-off to the third step.
+* The three pass bits come on consecutive CLK periods.
 * The code at each strobe is the one asked: pulses-off with DATA 0,
   -6 dB and the third step with DATA 1.
 * Each pass bit, and each decision in hold mode, equals CMP_OUT of the
@@ -184,8 +186,8 @@ The parameter file of the bench, ``tb/model_tt.params``, is the one that
 the model bench wrote at tt (``signoff sim signoff/tx.toml model --corner
 tt`` on commit eebfb97 of the model, chain with the extracted driver). The
 logic bench (``signoff sim signoff/tx.toml logic --corner tt``) was run on
-commit e802d88 joined to the model of commit eebfb97, and gave the results
-below from the model. It took about 7 s of Icarus CPU time.
+commit 500e77d joined to the model of commit eebfb97, and gave the results
+below from the model. It took 9.2 s of Icarus CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +204,8 @@ below from the model. It took about 7 s of Icarus CPU time.
      - 0, 1, 1
      - passes
    * - AMP[3] held low
-     - 176.0 mV
-     - 180.0 mV
+     - 176.3 mV
+     - 180.4 mV
      - 0, 1, 0
      - fails
    * - OUTN held
@@ -212,8 +214,8 @@ below from the model. It took about 7 s of Icarus CPU time.
      - 0, 1, 1
      - passes
 
-The good die read 0 at the third step with ``top_amp`` at 0111, and every
-check held (``bench_failures = 0``, ``reset_unknowns = 0``). The die with
+The good die read 0 at the third step with ``top_amp`` at 0111, kept the
+wait after a change of the held code, and every check held (``bench_failures = 0``, ``reset_unknowns = 0``). The die with
 OUTN held passes the test in the model, as it does on transistors, and is
 printed as a known miss. The test compares the third step with the -6 dB
 code of the same die, and with OUTN held the detector in the model still
@@ -221,7 +223,7 @@ rises by more than 2.5 mV from the -6 dB code to the 0 dB code.
 
 The planted fault ``tests/faults/early_strobe.patch`` ends the settling
 count one tick short. Applied to a scratch copy, it made the same bench
-report 27 failures, so the row logic_bench is missed. Each of the 26
+report 29 failures, so the row logic_bench is missed. Each of the 28
 strobes that follow a code change came 4 pulses after it, and the third
 strobe of the pass with ``top_amp`` at 0111 came 5 periods after the one
 before. The dies gave the same pass bits as without the fault, so only the
