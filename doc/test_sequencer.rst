@@ -244,11 +244,11 @@ the ``flow`` bench of ``signoff/tx.toml`` (rows flow_route and
 flow_setup_slow to flow_hold_fast), and it works in ``build/flow/``.
 
 The flow bench (``signoff sim signoff/tx.toml flow --corner tt``, run on
-commit 7fa0b8b) gave the figures below. The die is 110 um
-square with a 70 um square core. Synthesis gave 127 cells (2197 um2, 24 of
-them registers), and 138 instances were placed at 55 % utilization after
-the clock tree and two hold buffers. The run took 77 s of CPU and 66 s of
-wall time.
+commit d8cda85) gave the figures below. The die is 110 um square with a
+70 um square core. Synthesis gave 127 cells (2197 um2, 24 of them
+registers), and 138 instances were placed at 55 % utilization after the
+clock tree and two hold buffers. The run took 57 s of CPU and 46 s of wall
+time. An earlier run on commit 7fa0b8b gave the same figures.
 
 .. list-table::
    :header-rows: 1
