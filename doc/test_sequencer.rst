@@ -26,9 +26,9 @@ toggle register on the falling edge and its copy on the next rising edge.
 It is therefore a register-driven, glitch-free strobe that is high from a
 CLK fall to the next CLK rise, after the pulse of the period and its
 detector window. CMP_OUT is sampled on that CLK rise, 10 ns after the
-comparator's decision. Every register is cleared by the asynchronous
-reset ``rst_n``, which leaves DATA 0, AMP 0000, CMP_CLK 0 and both pass
-outputs 0. TEST_EN is driven by the tester, not by the sequencer.
+strobe. Every register is cleared by the asynchronous reset ``rst_n``,
+which leaves DATA 0, AMP 0000, CMP_CLK 0 and both pass outputs 0. TEST_EN
+is driven by the tester, not by the sequencer.
 
 2 Ports
 -------
