@@ -719,3 +719,21 @@ latch removed it (trip within 0.1 mV after either decision). Kept: the
 buffers (xschem/comparator.sch). The testmode bench at ff_hot then gave
 dead_group_errors = 0 with the -6 dB trip at 207.7 mV (``signoff sim
 signoff/tx.toml testmode --corner ff_hot``, nominal run, extracted driver).
+
+1.22 Sequencer bench skipped its die checks
+-------------------------------------------
+
+Run: the sequencer's bench (``tb/tb_test_sequencer.sv``) in Icarus 13
+against a stand-in of the model's interface, before the model existed.
+Both dies ran their searches and passes and printed no failure, but no die
+line came out and the pass with AMP 0111 at the third step never ran.
+
+Cause: the bench left a die early when its pass bits were unknown, tested
+with ``$isunknown({low, high})``. Icarus 13 returns 1 for that
+concatenation of two known 3-bit values, so every die was left before its
+checks, and the bench would have passed any sequencer.
+
+Fix: the test is written as a reduction, ``(^{low, high}) === 1'bx``,
+which Icarus evaluates correctly. The bench now prints a line for each die
+and catches a strobe one pulse early (the planted fault
+``tests/faults/early_strobe.patch``).
