@@ -101,3 +101,14 @@ crossings: netlist extracted
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Typical curves of the datasheet from a CI build folder
+# ----------------------------------------------------------------------------
+
+CURVES_BUILD ?= build
+
+.PHONY: datasheet-curves
+
+datasheet-curves:
+	$(PYTHON) -m bobsled.curves $(CURVES_BUILD) doc
