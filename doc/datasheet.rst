@@ -21,7 +21,7 @@ schematic.
 The IP has the following features:
 
 - bi-phase doublet with no charge at DC, 2.0 to 2.4 GHz of -10 dB band
-  near 6.2 to 6.5 GHz
+  with its peak at 5.91 GHz (ss_cold), 6.24 GHz (tt) and 6.48 GHz (ff_hot)
 - edge-combining pulse generator, whose width is set by a starved
   delay-line tap and formed by two series switches in every unit
 - four amplitude codes in 6 dB steps (tail groups of 1, 1, 2 and 4 units)
@@ -81,49 +81,51 @@ The amplitude codes are cumulative, as the following table gives.
 The table below gives every row of the specification and of the project
 over tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff,
 1.32 V, 85 C), 0 dB code unless stated. Minimum and maximum are the least
-and greatest values of the run, typical is the tt value. Every figure is
+and greatest values of the run. Typical is the tt value, or the range of
+the tt values where a bench gives several, and for the rows under
+mismatch it is the nominal tt value of the steps bench. Every figure is
 from the CI run of the README. "Chain, extracted driver" means a chain
 bench with the extracted driver and every other block on its schematic.
 No figure of this table comes from the model, which is not built yet.
 
 .. table::
 
-   ==============================  ======================  ========  ========  ========  =============  ===========================  =========
-   Parameter                       Condition               Min       Typ       Max       Limit          Source                       Status
-   ==============================  ======================  ========  ========  ========  =============  ===========================  =========
-   -10 dB band, MHz                3 corners               1996.4    2199.7    2360.7    at least 500   pulse bench, chain,          met
-                                                                                                        extracted driver
-   lower -10 dB edge, GHz          3 corners               4.889     5.426     5.426     at least 3.1   pulse bench, same            met
-   upper -10 dB edge, GHz          3 corners               6.922     7.628     7.629     at most 10.6   pulse bench, same            met
-   rejection 960 to 1610 MHz, dB   3 corners               28.49     31.93     36.51     at least 24    pulse bench, same            met
-   same, stretch row, dB           3 corners               28.49     31.93     36.51     at least 30    pulse bench, same            missed
-   output swing, mV pp             3 corners               457.3     570.8     602.6     at least 300   pulse bench, same            met
-   output swing, driver alone,     3 corners               620.8     655.2     756.2     at least 300   driver bench, extracted      met
-   mV pp                                                                                                driver alone
-   tail pulse width (FWHM), ps     3 corners, 4 groups     84.23     88.08     92.83     70 to 100      pulse bench, chain,          met
-                                                                                                        extracted driver
-   pulse errors, chain             3 corners               0         0         0         0              pulse bench, same            met
-   pulse errors, 10-bit frame      tt                      0         0         0         0              frame bench, same            met
-   0 dB to -6 dB step, dB          tt, 20 samples          4.588     5.312     6.113     4.5 to 7.5     steps bench, same            met
-   -6 to -12 dB step, dB           tt, 20 samples          4.883     5.372     7.052     4.5 to 7.5     steps bench, same            met
-   -12 to -18 dB step, dB          tt, 20 samples          3.691     5.690     6.655     4.5 to 7.5     steps bench, same            missed
-   steps, nominal, dB              3 corners               4.715     5.312     6.343     4.5 to 7.5     steps bench, same            met
-   ripple peak shift, dB           50 mVpp 20 MHz, 3       1.584     1.584     3.372     at most 1      ripple bench, same           missed
-                                   corners
-   same, stretch row, dB           3 corners               1.584     1.584     3.372     at most 0.5    ripple bench, same           missed
-   detector rise, off to -6 dB,    50 MHz, 3 corners       5.458     8.455     10.167    at least 5     testmode bench, same         met
-   mV
-   detector rise, -6 dB to 0 dB,   50 MHz, 3 corners       13.388    14.502    14.948    at least 5     testmode bench, same         met
-   mV
-   decision errors                 3 corners, 8 samples    0         0         0         0              testmode bench, same         met
-   dead group of four read 0       3 corners               0         0         1         0              testmode bench, same         missed
-   OUTN held at supply read 0      3 corners               1         1         1         0              testmode bench, same         missed
-   OUTP share of pulse charge      3 corners, 4 groups     0.374     0.479     0.563     0.4 to 0.6     pulse bench, same            missed
-   pair charge outside pulse       3 corners               0.0001    0.0001    0.0634    at most 0.1    pulse bench, same            met
-   mean VDD current, uA            500 kHz, tt             126.22    126.22    126.22    at most 200    supply bench, same           met
-   pulse peak, model against       tt                      none      none      none      at most 1 dB   no run, model not built      not run
-   transistors
-   ==============================  ======================  ========  ========  ========  =============  ===========================  =========
+   ==============================  ======================  ========  ==========  ========  =============  ===========================  =========
+   Parameter                       Condition               Min       Typ         Max       Limit          Source                       Status
+   ==============================  ======================  ========  ==========  ========  =============  ===========================  =========
+   -10 dB band, MHz                3 corners               1996.4    2199.7      2360.7    at least 500   pulse bench, chain,          met
+                                                                                                          extracted driver
+   lower -10 dB edge, GHz          3 corners               4.889     5.426       5.426     at least 3.1   pulse bench, same            met
+   upper -10 dB edge, GHz          3 corners               6.922     7.628       7.629     at most 10.6   pulse bench, same            met
+   rejection 960 to 1610 MHz, dB   3 corners               28.49     31.93       36.51     at least 24    pulse bench, same            met
+   same, stretch row, dB           3 corners               28.49     31.93       36.51     at least 30    pulse bench, same            missed
+   output swing, mV pp             3 corners               457.3     570.8       602.6     at least 300   pulse bench, same            met
+   output swing, driver alone,     3 corners               620.8     655.2       756.2     at least 300   driver bench, extracted      met
+   mV pp                                                                                                  driver alone
+   tail pulse width (FWHM), ps     3 corners, 4 groups     84.23     88.1-90.5   92.83     70 to 100      pulse bench, chain,          met
+                                                                                                          extracted driver
+   pulse errors, chain             3 corners               0         0           0         0              pulse bench, same            met
+   pulse errors, 10-bit frame      tt                      0         0           0         0              frame bench, same            met
+   0 dB to -6 dB step, dB          tt, 20 samples          4.588     5.312       6.113     4.5 to 7.5     steps bench, same            met
+   -6 to -12 dB step, dB           tt, 20 samples          4.883     5.372       7.052     4.5 to 7.5     steps bench, same            met
+   -12 to -18 dB step, dB          tt, 20 samples          3.691     5.690       6.655     4.5 to 7.5     steps bench, same            missed
+   steps, nominal, dB              3 corners, 3 steps      4.715     5.31-5.69   6.343     4.5 to 7.5     steps bench, same            met
+   ripple peak shift, dB           50 mVpp 20 MHz, 3       1.584     1.584       3.372     at most 1      ripple bench, same           missed
+                                   corners                                      
+   same, stretch row, dB           3 corners               1.584     1.584       3.372     at most 0.5    ripple bench, same           missed
+   detector rise, off to -6 dB,    50 MHz, 3 corners       5.458     8.455       10.167    at least 5     testmode bench, same         met
+   mV                                                                           
+   detector rise, -6 dB to 0 dB,   50 MHz, 3 corners       13.388    14.502      14.948    at least 5     testmode bench, same         met
+   mV                                                                           
+   decision errors                 3 corners, 8 samples    0         0           0         0              testmode bench, same         met
+   dead group of four read 0       3 corners               0         0           1         0              testmode bench, same         missed
+   OUTN held at supply read 0      3 corners               1         1           1         0              testmode bench, same         missed
+   OUTP share of pulse charge      3 corners, 4 groups     0.374     0.47-0.50   0.563     0.4 to 0.6     pulse bench, same            missed
+   pair charge outside pulse       3 corners               0.0001    0.0001      0.0634    at most 0.1    pulse bench, same            met
+   mean VDD current, uA            500 kHz, tt             126.22    126.22      126.22    at most 200    supply bench, same           met
+   pulse peak, model against       tt                      none      none        none      at most 1 dB   no run, model not built      not run
+   transistors                                                                  
+   ==============================  ======================  ========  ==========  ========  =============  ===========================  =========
 
 The rows marked missed stand in the project's pending list. The ripple
 shift is 1.58 dB at tt, 3.37 dB at ss_cold and 2.15 dB at ff_hot, because
