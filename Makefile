@@ -114,3 +114,14 @@ logic:
 
 flow:
 	flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Typical curves of the datasheet from a CI build folder
+# ----------------------------------------------------------------------------
+
+CURVES_BUILD ?= build
+
+.PHONY: datasheet-curves
+
+datasheet-curves:
+	$(PYTHON) -m bobsled.curves $(CURVES_BUILD) doc
