@@ -19,8 +19,7 @@ from bobsled.rawfile import RawFileError, read_raw
 
 PERIOD        = 20e-9       # 50 MHz pulse rate
 EDGE          = 50e-12
-STROBE_DELAY  = 10e-9       # CMP_CLK rises half a period after CLK
-STROBE_WIDTH  = 5e-9
+STROBE_DELAY  = 10e-9       # the sequencer raises CMP_CLK at the CLK fall
 READ_DELAY    = 18e-9       # CMP_OUT is read just before the next CLK edge
 UPDATE        = (18.3e-9, 19.3e-9)   # VTH moves right after the read
 ENTRY_SETTLE  = 6           # pulses after TEST_EN before the first strobe
@@ -34,13 +33,21 @@ SERVO_C       = 1e-12
 VTH_TOLERANCE = 20e-6
 CLAMP         = 1.0         # weak OUTN case: OUTN pin to the bench supply
 
-# code: (DATA, AMP[3:0], OUTN clamped)
-CODES = {"off": (0, "0111", 0), "-6dB": (1, "0111", 0), "0dB": (1, "1111", 0),
-         "0dB_dead4": (1, "0111", 0), "0dB_weak": (1, "1111", 1)}
+# code: (sequencer hold step, its top AMP[3:0], OUTN clamped). A die whose
+# group of four never switches shows the -6 dB code at the 0 dB step, so
+# that pass holds the -6 dB step, the same DATA and AMP on the pins.
+CODES = {"off": (0, "1111", 0), "-6dB": (1, "1111", 0), "0dB": (2, "1111", 0),
+         "0dB_dead4": (1, "1111", 0), "0dB_weak": (2, "1111", 1)}
 
-OUT  = "v(cmp_out)"
-VDET = "v(xb.xip.vdet)"
-VTH  = "v(xb.vth)"
+SEQUENCER = "rtl/test_sequencer.sv"
+PASS_READ = 5e-9            # the sequencer's pass bit is read 5 ns after the next CLK edge
+
+OUT    = "v(cmp_out)"
+VDET   = "v(xb.xip.vdet)"
+VTH    = "v(xb.vth)"
+STROBE = "v(cmpclk_src)"
+PASS   = "v(seq_pass)"
+VALID  = "v(seq_valid)"
 
 
 class ProcedureError(RuntimeError):
@@ -202,26 +209,36 @@ def board_with_outn(root):
     return text[:start] + ".subckt board_outn " + header.group(1) + " OUTN" + text[end:]
 
 
-def deck(name, vdd, header, netlist, root):
-    """Whole chain entering test mode after one CLK period, with the tester's servo on VTH."""
-    codes, strobes, moves = plan()
-    data, clamp = [(0.0, 0)], [(0.0, 0)]
-    amp = {bit: [(0.0, 0)] for bit in range(4)}
+def controls(codes):
+    """Sequencer inputs by time, each set half a period before the CLK edge
+    at which the sequencer takes it.
+
+    The sequencer changes its code at the next CLK fall and strobes after
+    CODE_SETTLE pulses of the new code, and every period after that while
+    the hold step stays. Hold rises so that the entry wait matches.
+    """
+    hold = [(0.0, 0), (edge_time(1 + ENTRY_SETTLE - CODE_SETTLE) - PERIOD / 2, 1)]
+    steps = {bit: [(0.0, 0)] for bit in range(2)}
+    top = {bit: [(0.0, 1)] for bit in range(4)}
+    clamp = [(0.0, 0)]
     for period, code in codes:
-        data_level, amp_code, clamped = CODES[code]
+        step, top_code, clamped = CODES[code]
         change = edge_time(period) - PERIOD / 2
-        data.append((change, data_level))
         clamp.append((change, clamped))
+        for bit in range(2):
+            steps[bit].append((change, (step >> bit) & 1))
         for bit in range(4):
-            amp[bit].append((change, int(amp_code[3 - bit])))
+            top[bit].append((change, int(top_code[3 - bit])))
+    return hold, steps, top, clamp
 
-    strobe_points = [(0.0, 0)]
-    for period, _, _ in strobes:
-        rise = edge_time(period) + STROBE_DELAY
-        strobe_points += [(rise, 1), (rise + STROBE_WIDTH, 0)]
 
+def deck(name, vdd, header, netlist, root):
+    """Whole chain entering test mode after one CLK period, the test sequencer
+    running in Icarus through d_cosim, and the tester's servo on VTH."""
+    codes, strobes, moves = plan()
+    hold, steps, top, clamp = controls(codes)
     current, base = servo_sources(moves, OFF_SEARCH[0] + 2 ** (OFF_SEARCH[1] - 1) * RESOLUTION)
-    stop = edge_time(strobes[-1][0]) + PERIOD
+    stop = edge_time(strobes[-1][0] + 1) + PASS_READ + 1e-9
     return f"""bobsled-pulse test mode, {name}
 .include {header}
 
@@ -236,14 +253,34 @@ vbench  vbench  0  {vdd}
 xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
 +  cmpclk_src cmp_out outn  board_outn
 
+* tester clock, test enable and sequencer controls; the reset falls after
+* time 0 so that the sequencer's asynchronous reset sees an edge
 vclk    clk_src    0  pulse(0 {vdd} {PERIOD:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
 vten    ten_src    0  pwl(0 0 {1.5 * PERIOD:.6g} 0 {1.5 * PERIOD + EDGE:.6g} {vdd})
-vdata   data_src   0  pwl({pwl(data, vdd)})
-vamp3   amp3_src   0  pwl({pwl(amp[3], vdd)})
-vamp2   amp2_src   0  pwl({pwl(amp[2], vdd)})
-vamp1   amp1_src   0  pwl({pwl(amp[1], vdd)})
-vamp0   amp0_src   0  pwl({pwl(amp[0], vdd)})
-vcmpclk cmpclk_src 0  pwl({pwl(strobe_points, vdd)})
+vrst    rst_src    0  pwl(0 {vdd} 2n {vdd} {2e-9 + EDGE:.6g} 0 {PERIOD / 2:.6g} 0 {PERIOD / 2 + EDGE:.6g} {vdd})
+vstart  start_src  0  0
+vhold   hold_src   0  pwl({pwl(hold, vdd)})
+vstep1  step1_src  0  pwl({pwl(steps[1], vdd)})
+vstep0  step0_src  0  pwl({pwl(steps[0], vdd)})
+vtop3   top3_src   0  pwl({pwl(top[3], vdd)})
+vtop2   top2_src   0  pwl({pwl(top[2], vdd)})
+vtop1   top1_src   0  pwl({pwl(top[1], vdd)})
+vtop0   top0_src   0  pwl({pwl(top[0], vdd)})
+
+* test sequencer: the compiled RTL in Icarus, bridged with real edges; its
+* DATA, AMP and CMP_CLK reach the pins through the board's 50 ohm. The input
+* bridges switch at VDD/2 alone, because a level between two thresholds
+* reads X, and a clock passing X makes two edges in the RTL.
+aseqin  [clk_src rst_src start_src hold_src step1_src step0_src top3_src top2_src top1_src top0_src cmp_out]
++       [d_clk d_rst d_start d_hold d_step1 d_step0 d_top3 d_top2 d_top1 d_top0 d_cmp]  to_logic
+aseq    [d_clk d_rst d_start d_hold d_step1 d_step0 d_top3 d_top2 d_top1 d_top0 d_cmp]
++       [d_data d_amp3 d_amp2 d_amp1 d_amp0 d_cmpclk d_pass d_valid]  sequencer
+aseqout [d_data d_amp3 d_amp2 d_amp1 d_amp0 d_cmpclk d_pass d_valid]
++       [data_src amp3_src amp2_src amp1_src amp0_src cmpclk_src seq_pass seq_valid]  to_pins
+.model  to_logic   adc_bridge  in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12
+.model  sequencer  d_cosim     simulation="ivlng" sim_args=["test_sequencer.vvp"]
+.model  to_pins    dac_bridge  out_low=0 out_high={vdd} t_rise={EDGE} t_fall={EDGE}
+cseqin  cmp_out  0  5f
 
 * weak OUTN case: the OUTN pin held at the bench supply
 vclamp  clamp  0  pwl({pwl(clamp, 1.0)})
@@ -260,13 +297,27 @@ bvth    vth_src 0  v = v(base) + v(servo)
 
 .control
 set num_threads=1
-save {OUT} {VDET} {VTH}
+save {OUT} {VDET} {VTH} {STROBE} {PASS} {VALID}
 tran 100p {stop:.6g} 0 1n
 rusage totaltime tranpoints traniter trantime
-write {name}.raw {OUT} {VDET} {VTH}
+write {name}.raw {OUT} {VDET} {VTH} {STROBE} {PASS} {VALID}
 .endc
 .end
 """, strobes, stop
+
+
+def compile_sequencer(root, folder):
+    """The sequencer's RTL compiled for Icarus, beside the deck that runs it."""
+    source = os.path.join(root, SEQUENCER)
+    if not os.path.isfile(source):
+        raise ProcedureError(f"{source} is missing")
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-o", "test_sequencer.vvp", source],
+                                cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise ProcedureError(f"iverilog cannot run ({error.strerror})") from error
+    if result.returncode != 0:
+        raise ProcedureError(f"iverilog failed on {SEQUENCER}: {result.stderr.strip()}")
 
 
 # ----------------------------------------------------------------------------
@@ -307,9 +358,23 @@ def sample(vectors, name, time):
 
 
 def decisions(vectors, strobes, vdd):
-    """Decisions read from the recorded run, one for each strobe period."""
-    return [decide(sample(vectors, OUT, edge_time(period) + READ_DELAY), vdd, period)
-            for period in strobes]
+    """Decisions as the sequencer reports them, one for each strobe period.
+
+    The sequencer must have strobed in that period, flagged its pass bit
+    valid after the next CLK edge, and reported what CMP_OUT held.
+    """
+    bits = []
+    for period in strobes:
+        if decide(sample(vectors, STROBE, edge_time(period) + STROBE_DELAY + 2e-9), vdd, f"{period} (CMP_CLK)") != 1:
+            raise ProcedureError(f"the sequencer gave no strobe in period {period}")
+        read = edge_time(period + 1) + PASS_READ
+        if decide(sample(vectors, VALID, read), vdd, f"{period} (pass valid)") != 1:
+            raise ProcedureError(f"the sequencer's pass bit of period {period} is not valid")
+        bit = decide(sample(vectors, PASS, read), vdd, f"{period} (pass bit)")
+        if bit != decide(sample(vectors, OUT, edge_time(period) + READ_DELAY), vdd, period):
+            raise ProcedureError(f"the sequencer's pass bit of period {period} differs from CMP_OUT")
+        bits.append(bit)
+    return bits
 
 
 def analyse(vectors, strobes, vdd):
@@ -359,6 +424,7 @@ def procedure(folder, vdd, header, netlist, root):
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise ProcedureError(f"{path} is missing")
+    compile_sequencer(root, folder)
     text, strobes, stop = deck("testmode", vdd, header, netlist, root)
     vectors = simulate("testmode", text, folder)
     if vectors["time"][-1] < stop - EDGE:

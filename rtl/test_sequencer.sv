@@ -2,6 +2,9 @@
 // test_sequencer.sv    Amplitude test sequencer of the transmitter
 // ----------------------------------------------------------------------------
 
+// Icarus inside ngspice (d_cosim) needs a timescale on the module
+`timescale 1ns / 1ps
+
 module test_sequencer #(
   parameter int WAIT = 5
 ) (

@@ -74,11 +74,36 @@ def test_undecided_output_fails():
     assert tester.decide(0.1, 1.2, 3) == 0
 
 
+def sequencer_run(bits, strobe=None, passes=None):
+    """Recorded vectors of a sequencer that strobes every period and reports CMP_OUT."""
+    time = np.linspace(0, tester.edge_time(len(bits) + 1), 20001)
+    period = np.floor(time / tester.PERIOD).astype(int) - 1
+    inside = time - tester.edge_time(0) - period * tester.PERIOD
+    out = np.array([bits[p] if 0 <= p < len(bits) and s >= tester.STROBE_DELAY else
+                    (bits[p - 1] if 1 <= p <= len(bits) else 0) for p, s in zip(period, inside)])
+    reported = np.array([(passes or bits)[p - 1] if 1 <= p <= len(bits) else 0 for p in period])
+    high = (inside >= tester.STROBE_DELAY) & (period < len(bits))
+    if strobe is not None:
+        high &= period != strobe
+    return {"time": time, tester.OUT: 1.2 * out, tester.STROBE: 1.2 * high,
+            tester.PASS: 1.2 * reported, tester.VALID: 1.2 + 0 * time}
+
+
 def test_decisions_read_each_strobe():
-    time = np.linspace(0, 100e-9, 10001)
-    level = np.where(time < tester.edge_time(2), 1.2, 0.0)
-    vectors = {"time": time, tester.OUT: level}
+    vectors = sequencer_run([1, 1, 0, 0])
     assert tester.decisions(vectors, [0, 1, 2, 3], 1.2) == [1, 1, 0, 0]
+
+
+def test_missing_strobe_fails():
+    vectors = sequencer_run([1, 1, 0, 0], strobe=2)
+    with pytest.raises(ProcedureError, match="no strobe in period 2"):
+        tester.decisions(vectors, [0, 1, 2, 3], 1.2)
+
+
+def test_pass_bit_unlike_cmp_out_fails():
+    vectors = sequencer_run([1, 1, 0, 0], passes=[1, 0, 0, 0])
+    with pytest.raises(ProcedureError, match="differs from CMP_OUT"):
+        tester.decisions(vectors, [0, 1, 2, 3], 1.2)
 
 
 def test_only_the_matching_code_is_judged():
@@ -131,13 +156,24 @@ def test_threshold_is_constant_during_each_pass():
             assert not (min(periods) <= move_period < max(periods)), (name, move_period)
 
 
-def test_dead_group_code_holds_amp3_low():
-    assert tester.CODES["0dB_dead4"] == (1, "0111", 0)
-    assert tester.CODES["0dB"] == (1, "1111", 0)
+def test_dead_group_code_shows_the_minus_6_db_code():
+    assert tester.CODES["0dB_dead4"][:2] == tester.CODES["-6dB"][:2]
+    assert tester.CODES["0dB"] == (2, "1111", 0)
+
+
+def test_controls_meet_the_sequencer_wait():
+    codes, strobes, _ = tester.plan()
+    hold, steps, _, _ = tester.controls(codes)
+    first_hold_edge = hold[1][0] + tester.PERIOD / 2
+    assert first_hold_edge == pytest.approx(tester.edge_time(strobes[0][0] - tester.CODE_SETTLE))
+    minus6 = next(period for period, code in codes if code == "-6dB")
+    change = next(time for time, level in steps[0] if time > 0 and level == 1)
+    assert change == pytest.approx(tester.edge_time(minus6) - tester.PERIOD / 2)
+    assert (minus6 + tester.CODE_SETTLE, "pass_low", "-6dB") in strobes
 
 
 def test_weak_outn_case_clamps_only_its_own_code():
-    assert tester.CODES["0dB_weak"] == (1, "1111", 1)
+    assert tester.CODES["0dB_weak"] == (2, "1111", 1)
     assert [code for code, (_, _, clamped) in tester.CODES.items() if clamped] == ["0dB_weak"]
     assert tester.expected((0, "pass_weak", "0dB_weak")) == 0
     codes, strobes, _ = tester.plan()
@@ -174,7 +210,8 @@ def test_deck_enters_test_mode_after_one_clock_period():
     values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
     assert values[2] == pytest.approx(1.5 * tester.PERIOD)
     assert values[-1] == 1.2
-    assert stop == pytest.approx(tester.edge_time(strobes[-1][0]) + tester.PERIOD)
+    assert stop > tester.edge_time(strobes[-1][0] + 1) + tester.PASS_READ
+    assert 'sim_args=["test_sequencer.vvp"]' in text
 
 
 def test_servo_steps_add_up_to_the_search():
@@ -193,7 +230,8 @@ def test_replay_rejects_a_threshold_off_the_search():
     _, strobes, _ = tester.plan()
     time = np.linspace(0, tester.edge_time(strobes[-1][0]) + tester.PERIOD, 200001)
     vectors = {"time": time, tester.OUT: 0 * time, tester.VTH: 0 * time + 0.2548,
-               tester.VDET: 0 * time}
+               tester.VDET: 0 * time, tester.STROBE: 0 * time + 1.2, tester.PASS: 0 * time,
+               tester.VALID: 0 * time + 1.2}
     with pytest.raises(ProcedureError, match="VTH at strobe"):
         tester.analyse(vectors, strobes, 1.2)
 
@@ -213,3 +251,15 @@ def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ProcedureError, match="missing"):
         tester.procedure(str(tmp_path), 1.2, str(tmp_path / "missing.spice"),
                          str(tmp_path / "missing.spice"), str(tmp_path))
+
+
+def test_missing_sequencer_fails(tmp_path):
+    with pytest.raises(ProcedureError, match="is missing"):
+        tester.compile_sequencer(str(tmp_path), str(tmp_path))
+
+
+def test_broken_sequencer_fails(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "test_sequencer.sv").write_text("module test_sequencer(input logic clk;\n")
+    with pytest.raises(ProcedureError, match="iverilog failed"):
+        tester.compile_sequencer(str(tmp_path), str(tmp_path))
