@@ -1,0 +1,33 @@
+// ----------------------------------------------------------------------------
+// edge_bench.sv    One 0 dB pulse through the model
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module edge_bench;
+
+  logic       clk = 0, data = 1, test_en = 0, cmp_clk = 0;
+  logic [3:0] amp = 4'b1111;
+  integer     vth_uv = 0;
+  logic       cmp_out;
+  integer     v_out_uv;
+
+  integer highest = 0, lowest = 0;
+
+  bobsled_tx_model dut (.*);
+
+  always @(v_out_uv) begin
+    if (v_out_uv > highest) highest = v_out_uv;
+    if (v_out_uv < lowest) lowest = v_out_uv;
+  end
+
+  // one rising edge, ring followed for 6 ns as in the transistor run
+  initial begin
+    #1000 clk = 1;
+    #6000;
+    $display("peak_uv = %0d", highest > -lowest ? highest : -lowest);
+    $display("vpp_uv = %0d", highest - lowest);
+    $finish;
+  end
+
+endmodule
