@@ -101,3 +101,19 @@ crossings: netlist extracted
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Long random frame through the model, against the FCC mask (outside CI)
+# ----------------------------------------------------------------------------
+
+.PHONY: longframe
+
+MODEL_RUN    := build/signoff/tx.sim.model/spec/model/tt
+MODEL_PARAMS := $(MODEL_RUN)/model.params
+
+# The model's parameters come from the model bench at tt.
+$(MODEL_PARAMS): $(NETLISTS) build/extracted/driver_merged.spice bobsled/model.py model/bobsled_tx.sv
+	signoff sim signoff/tx.toml model --corner tt
+
+longframe: $(MODEL_PARAMS) model/frame_bench.sv bobsled/longframe.py
+	$(PYTHON) -m bobsled.longframe $(MODEL_PARAMS) build/longframe doc/longframe.png

@@ -228,7 +228,7 @@ def offset_pwl():
 
 def test_path_deck(vdd, header, netlist, f0, q, delay):
     amplitude, periods = amplitude_pwl()
-    stop = (periods + 0.9) * PERIOD
+    stop = (periods + 1) * PERIOD
     return f"""bobsled-pulse model parameters, test path
 .include {header}
 .include {netlist}
@@ -465,8 +465,9 @@ def test_path_figures(vectors, periods):
     def level(period):
         return float(np.interp((period + 1) * PERIOD - 0.5e-9, time, vdet))
 
-    off = level(OFF_PERIODS)
-    rises, settles, first = [], [], OFF_PERIODS + 1
+    # windows open at every CLK edge from the second; level(n) follows edge n
+    off = level(OFF_PERIODS + 1)
+    rises, settles, first = [], [], OFF_PERIODS + 2
     before = off
     for amplitude in AMPLITUDES:
         last = first + STEP_PERIODS - 1
@@ -497,10 +498,14 @@ def test_path_figures(vectors, periods):
             raise ModelError(f"comparator: CMP_OUT at {value:.3f} V in period {step + 2} is undecided")
         bits.append(int(value > vdd / 2))
         levels.append(float(np.interp(read - 8e-9, time, stair)))
+    # Near the trip a decision can go either way; the trip is taken in the
+    # middle of that stretch, which must stay within four steps.
     zeros = [k for k, bit in enumerate(bits) if bit == 0]
-    if not zeros or zeros[0] == 0 or any(bits[k] for k in range(zeros[0], len(bits))):
+    ones = [k for k, bit in enumerate(bits) if bit == 1]
+    if not zeros or not ones or zeros[0] == 0 or ones[-1] == len(bits) - 1 \
+            or ones[-1] - zeros[0] > 3:
         raise ModelError(f"comparator: no single trip in the staircase (decisions {bits})")
-    trip = (levels[zeros[0] - 1] + levels[zeros[0]]) / 2
+    trip = (levels[zeros[0] - 1] + levels[ones[-1] + 1]) / 2
     offset = float(np.interp(read, time, inp)) - trip
     return off, np.array(rises), float(np.median(settles)), closed - opened, offset
 
@@ -536,7 +541,7 @@ def fit_detector(amplitudes, rises):
 # Model run
 # ----------------------------------------------------------------------------
 
-def run_model(root, folder, params, bench="edge_bench"):
+def run_model(root, folder, params, bench="edge_bench", extra=()):
     """Compile the model with its bench, run it on a parameter file, return its printed figures."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -547,7 +552,7 @@ def run_model(root, folder, params, bench="edge_bench"):
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed: {result.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", binary, f"+params={params}"],
+    result = subprocess.run(["vvp", "-n", binary, f"+params={params}", *extra],
                             cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, f"{bench}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
