@@ -675,3 +675,23 @@ above the level at which the search found the trip. The -6 dB rise at
 ff_hot is 5.46 mV, which leaves little room between the codes.
 
 Not mended. The hold node must settle within 5 pulses at ff_hot (1.10).
+
+1.22 Model pulse peak 1.67 dB above the chain
+---------------------------------------------
+
+Run: model bench at tt (``signoff sim signoff/tx.toml model --corner tt``)
+on its first cut, in which the model drove the tank with the whole source
+current of the eight units, split by the OUTP share. The model's peak was
+371.6 mV against 306.6 mV in the chain's one-edge run, 1.67 dB high,
+against at most 1 dB.
+
+Cause: only 0.777 of the source's pulse charge leaves through the pair at
+tt (6.34 pC of 8.20 pC in the one-edge run). The pair current lags the
+source by about 10 ps at the start and runs at about 0.75 of it through the
+hand-over, while the tail node takes the rest. The pair currents of the
+same run, fed through the model's tank recursion offline, gave a peak of
+286.2 mV, so the tank was not the cause.
+
+Fix: the model carries pair_share, the pair charge over the source charge
+from the one-edge run, and scales the pair current by it. The error is now
+0.524 dB at tt, 0.119 dB at ss_cold and 0.343 dB at ff_hot.

@@ -1,0 +1,245 @@
+..  --------------------------------------------------------------------------
+..  model.rst    Real-number model of the transmitter
+..  --------------------------------------------------------------------------
+
+Real-number model
+=================
+
+``model/bobsled_tx.sv`` holds ``bobsled_tx_model``, a real-number
+SystemVerilog model of the transmitter for Icarus (``iverilog -g2012``,
+timescale 1ps/1fs). A rising CLK edge with DATA at 1 starts one tail pulse
+whose current is tabulated at the edge. A fixed-step recursion of the tank
+then gives OUTP - OUTN at the antenna. In test mode the detector's held
+level and the comparator follow fitted block figures. Every parameter is
+read at time 0 from the text file named by ``+params=FILE`` (lines
+``name value``, SI units), so one compiled model serves every corner. A
+missing, unknown, repeated or garbled line stops the run with
+``$fatal``.
+
+1 Ports
+-------
+
+The model's ports are listed in the following table.
+
+======== ===== ============= ==================================================
+Port     Dir   Type          Function
+======== ===== ============= ==================================================
+clk      in    logic         CLK, a pulse starts on its rising edge when data is 1
+data     in    logic         DATA
+amp      in    logic [3:0]   AMP[3:0], groups of 1, 1, 2 and 4 units
+test_en  in    logic         TEST_EN
+cmp_clk  in    logic         CMP_CLK, the comparator decides on its rising edge
+vth_uv   in    integer       VTH in microvolts
+cmp_out  out   logic         CMP_OUT, 1 when the held level exceeds VTH
+v_out_uv out   integer       OUTP - OUTN at the antenna in microvolts
+======== ===== ============= ==================================================
+
+2 Equations
+-----------
+
+2.1 Tail current
+~~~~~~~~~~~~~~~~
+
+The tail current is the unit current times the units on,
+I(t) = n · I_unit · s(t), with n = AMP0 + AMP1 + 2·AMP2 + 4·AMP3 sampled at
+the CLK edge. Only the share k_pair of the source's charge leaves through
+the pair, and the rest charges the unit's tail node and keeper, so the pair
+carries k_pair · I(t).
+
+2.2 Pulse
+~~~~~~~~~
+
+The shape s(t) is counted from the half-maximum point of the rising edge,
+which lies t_d after the CLK edge. The rise is a raised cosine whose full
+span is the 20-80 % rise time over 0.4097. The fall is the exponential
+discharge of the tail node, exp(-(t - t_f)/tau) with tau equal to the
+20-80 % fall time over ln 4, and t_f = W - tau·ln 2 puts the half maximum
+of the fall at the width W. The source current of the chain shows this
+exponential tail from its peak down to 7 % (tau about 50 ps at tt).
+
+2.3 Split
+~~~~~~~~~
+
+The OUTP side carries p(t) = 1 - r(t - t_s) of the pair current, where r is
+a raised-cosine step over the measured 20-80 % hand-over time. The split
+time t_s is found once, by bisection, so that the share of the pulse charge
+in OUTP equals p_share.
+
+2.4 Tank discretisation
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The differential tank is the band-pass
+Z(s) = R·(w0/Q)·s / (s² + (w0/Q)·s + w0²) from the differential current
+(i_N - i_P)/2 to OUTP - OUTN. It is discretised by the bilinear transform
+at a fixed step of 1 ps, with the frequency prewarped at w0, so the
+discrete resonance stays at f0. The tank's own loss (tank_rp, tank_qu at
+tank_f0) comes from the tank in place with the antenna taken out. The
+recursion runs from each pulse for ten envelope time constants
+(2·Q/w0 each, -87 dB), and then the model reads 0.
+
+2.5 Load
+~~~~~~~~
+
+The antenna load_ohm lies in parallel with the tank loss, so
+R = tank_rp·load/(tank_rp + load) and the loaded Q = tank_qu·R/tank_rp.
+Each output carries half of the differential ring. With ``outn_held 1``
+(the board setting of the weak-OUTN case) OUTN reads 0, the OUTN current is
+lost into the clamp, and OUTP rings on a single-ended band-pass of its own
+(held_f0, held_rp, held_qu), measured with OUTN tied to the bench supply
+through 1 ohm. That measure takes the antenna as 101 ohm to ground, which
+neglects the rest of the OUTN node against the clamp.
+
+2.6 Test path
+~~~~~~~~~~~~~
+
+A window of det_window opens at every CLK edge while TEST_EN is 1. Over it
+the model keeps the highest level a_P of OUTP and a_N of OUTN above VDD.
+When it closes, the hold level moves by det_settle of the way to
+det_vdet0 + h(a_P, a_N), with
+
+h = nUT·ln(1 + d·((I0(a_P/nUT) + I0(a_N/nUT))/2 - 1)),
+
+the averaged response of a follower pair that shares its source node. The
+curve follows the transistor detector (xschem/detector.sch), so a ring on
+OUTP alone raises the level too. nUT and d are fit constants of the block
+run (least squares over four amplitudes), not device figures. The hold
+level is 0 while TEST_EN is 0. At a CMP_CLK edge CMP_OUT is 1 when
+VDET - VTH + e exceeds cmp_offset, where e is drawn from a normal
+distribution of cmp_noise (fixed seed). cmp_noise is an estimate from
+``.noise`` of the comparator tracking (CMP_CLK low), integrated over 1 kHz
+to 100 GHz on the two hold capacitors. It holds the sampling noise of the
+track switches and capacitors, not the noise of the input pair during a
+decision.
+
+3 Parameters
+------------
+
+The model bench (``python3 -m bobsled.model``, bench ``model`` of
+``signoff/tx.toml``) runs four block decks at its corner through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the driver from its merged
+extraction and every other block on its schematic, and writes
+``model.params`` in $SIGNOFF_DIR. The following table gives each parameter,
+the run that gives it, and its value in the run of
+``signoff sim signoff/tx.toml model --corner tt``.
+
+============ ================================================ ==============
+Parameter    Block run                                         tt
+============ ================================================ ==============
+unit_current one edge: peak of the eight sources / 8           9.583 mA
+pair_share   one edge: pair charge over source charge          0.777
+pulse_delay  one edge: CLK pin at VDD/2 to half maximum        556.1 ps
+pulse_width  one edge: full width at half maximum              91.72 ps
+pulse_rise   one edge: 20-80 % rise                            21.95 ps
+pulse_fall   one edge: 20-80 % fall                            71.90 ps
+p_share      one edge: OUTP share of the pair charge           0.482
+split_edge   one edge: OUTP fraction from 0.8 to 0.2           26.57 ps
+tank_f0      tank AC, IP idle, antenna taken out               6.315 GHz
+tank_rp      tank AC, parallel loss at f0                      126.9 ohm
+tank_qu      tank AC, Q without the antenna                    21.52
+held_f0      tank AC, OUTN held through 1 ohm                  6.688 GHz
+held_rp      tank AC, OUTN held                                96.88 ohm
+held_qu      tank AC, OUTN held                                17.34
+load_ohm     board setting                                     100 ohm
+outn_held    board setting                                     0
+det_vdet0    test path: held level, pulses off                 176.5 mV
+det_nut      test path: fit constant                           127.3 mV
+det_duty     test path: fit constant                           0.386
+det_settle   test path: step of the first window               0.369
+det_window   test path: WIN at VDD/2                           1.683 ns
+cmp_offset   test path: VDET - VTH at the trip                 0.101 mV
+cmp_noise    comparator .noise, estimate                       233.7 uV rms
+============ ================================================ ==============
+
+The one-edge run is the whole chain on the bench board with one CLK edge
+at 0.5 us, DATA high and the 0 dB code, with the source and pair currents
+of one unit of every group saved (units u0, u1, u2 and u4, weighted 1, 1,
+2 and 4). The tank AC run drives a test current into the antenna
+terminals of the idle chain, and the antenna's admittance is taken out of
+the result, so the tank carries the driver's and the detector's loading.
+The test-path run holds the bias block, the window, the detector and a
+comparator at 50 MHz, with a ring of f0 and the loaded Q per side on VDD
+through 5 ohm, stepped over 0, 40, 80, 120 and 160 mV per side for 8
+windows each. A second comparator in the same run sees a fixed INP of
+0.25 V and a VTH staircase of 0.2 mV a period, which gives its trip.
+
+4 Agreement with the transistors
+--------------------------------
+
+The model runs ``model/edge_bench.sv``, the same one-edge stimulus, and the
+bench prints ``model.peak_err_db``, |20·log10(model peak / chain peak)| of
+OUTP - OUTN over 5.5 ns from the edge, and ``model.vpp_mv``, the model's
+0 dB swing. The figures below come from
+``signoff sim signoff/tx.toml model --corner tt`` and
+``signoff sim signoff/tx.toml model --corner ss_cold,ff_hot``, with the
+chain on the extracted driver (signoff marks the rows "on the schematic").
+The CPU time is that of the bench's ngspice and Icarus runs, as it prints
+it.
+
+========= ========== ========== ======== ========== ========== ========
+Corner    Chain peak Model peak Error    Chain swing Model swing CPU
+========= ========== ========== ======== ========== ========== ========
+tt        306.6 mV   288.7 mV   0.524 dB 570.9 mV   569.5 mV   173.5 s
+ss_cold   237.1 mV   240.4 mV   0.119 dB 457.5 mV   475.2 mV   171.4 s
+ff_hot    318.7 mV   306.4 mV   0.343 dB 603.1 mV   596.7 mV   158.2 s
+========= ========== ========== ======== ========== ========== ========
+
+The rows model_agreement (at most 1 dB) and model_swing (at least 300 mV)
+were met at all three corners. The model leaves out the ring that the
+chain shows before its pulse (about ±49 mV differential at tt from 0.40 to
+0.56 ns after the CLK edge, in the one-edge run), which adds to or takes
+from the chain's peak depending on its phase. The first cut of the model
+drove the tank with the whole source current and read 1.67 dB high at tt
+(``doc/failures.rst`` 1.22).
+
+5 Planted circuit fault
+-----------------------
+
+``tests/faults/narrow_tail_mirror.patch`` draws the bias block's tail
+mirror MPT 0.4 um wide instead of 4 um. It was applied to a scratch copy of
+the tree, built with ``make netlist``, and run with
+``signoff sim signoff/tx.toml model --corner tt``. The unit current fell
+from 9.583 to 1.773 mA, the pulse widened to 241.95 ps, and the model's
+swing fell to 99.0 mV, so model_swing was missed (at least 300 mV), which
+is the row that the fault names. model_agreement was missed as well
+(7.519 dB), because the starved pulse is far from the shapes of
+section 2.2.
+
+6 Long random frame
+-------------------
+
+``make longframe`` sends a random frame (Python's ``random`` with seed 1,
+4096 slots at 500 kHz, 0 dB) through the model (``model/frame_bench.sv``)
+and writes each pulse's 6 ns at 1 ps. The antenna gain is taken as 0 dBi,
+so the EIRP equals the conducted power into 100 ohm. The pulses sit on a
+2 us grid, so over a 1 MHz resolution bandwidth, which holds two lines of
+the 500 kHz comb, the average power density is the sum of the pulses'
+energy spectra over the averaging time. It is given for the whole frame
+and for its busiest 1 ms, the averaging time of the limit. The average
+limits of indoor UWB systems in 1 MHz are those of 47 CFR 15.517(c), the
+tighter one at each band edge: -75.3 dBm at 0.96 to 1.61 GHz, -53.3 dBm at
+1.61 to 1.99 GHz, -51.3 dBm at 1.99 to 3.1 GHz, -41.3 dBm at 3.1 to
+10.6 GHz and -51.3 dBm above 10.6 GHz. The peak limit is 0 dBm EIRP in
+50 MHz (47 CFR 15.517(e)), taken as the highest envelope power of one pulse
+through a rectangular 50 MHz filter centred on 3 to 10.6 GHz in steps of
+10 MHz.
+
+The parameters came from the model bench's run at tt
+(``signoff sim signoff/tx.toml model --corner tt``, made by ``make longframe``,
+chain on the extracted driver). The frame held 2059 pulses, 270 of them in
+its busiest 1 ms. The following table gives the result, and every limit was
+met.
+
+========================================================= =========================== ===============
+Quantity                                                  Model, tt                   Limit
+========================================================= =========================== ===============
+highest average EIRP, 3.1 to 10.6 GHz, busiest 1 ms       -74.0 dBm/MHz at 6.31 GHz   -41.3 dBm/MHz
+highest average EIRP, 3.1 to 10.6 GHz, whole frame        -74.3 dBm/MHz               -41.3 dBm/MHz
+highest average EIRP, 0.96 to 1.61 GHz, busiest 1 ms      -108.1 dBm/MHz              -75.3 dBm/MHz
+least margin to the mask                                  32.7 dB at 6.31 GHz         at least 0 dB
+peak EIRP in 50 MHz                                       -33.7 dBm at 6.30 GHz       0 dBm
+========================================================= =========================== ===============
+
+.. image:: longframe.png
+
+The plot above is made by ``python3 -m bobsled.longframe`` (generated
+file).
