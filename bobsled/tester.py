@@ -297,6 +297,10 @@ bvth    vth_src 0  v = v(base) + v(servo)
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present, which doubled
+* the CPU; trtol 7 (the analog default) moved VDET by 0.02 mV at most over
+* the first nine periods at tt
+set xtrtol=7
 save {OUT} {VDET} {VTH} {STROBE} {PASS} {VALID}
 tran 100p {stop:.6g} 0 1n
 rusage totaltime tranpoints traniter trantime

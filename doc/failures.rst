@@ -757,3 +757,23 @@ same run, fed through the model's tank recursion offline, gave a peak of
 Fix: the model carries pair_share, the pair charge over the source charge
 from the one-edge run, and scales the pair current by it. The error is now
 0.524 dB at tt, 0.119 dB at ss_cold and 0.343 dB at ff_hot.
+
+1.24 Test sequencer in ngspice: doubled clock edges and halved time step
+------------------------------------------------------------------------
+
+Runs: the sequencer's RTL alone in ngspice through d_cosim with the bridges
+of the testmode bench, and the testmode deck cut to nine periods at tt.
+
+- With the input bridges at 0.3 and 0.7 VDD the sequencer strobed after two
+  periods instead of five and never raised CMP_CLK. A level between the two
+  thresholds reads X, and each CLK edge passed 0, X and 1, which the RTL
+  takes as two edges. Fix: both thresholds at VDD/2.
+- The RTL held every register at X when the bench's reset was low from
+  time 0, because an asynchronous reset needs an edge and the first CLK
+  edge came after its release. Fix: the bench starts with the reset high
+  and pulls it low after 2 ns, as a tester would.
+- ngspice lowers trtol to 1 when XSPICE devices are present. The whole
+  testmode run at tt then took 1045.5 CPU seconds against about 550 before
+  (``signoff sim signoff/tx.toml testmode --corner tt --samples 0``). With
+  ``xtrtol`` at 7, the analog default, the nine periods took 49.6 s
+  against 93.4 s and VDET moved by 0.02 mV at most. Kept.

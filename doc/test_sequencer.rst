@@ -137,11 +137,15 @@ keeps the bit of the third step (must be 1). The same pass with
 ``top_amp`` at 0111 shows the code of a die whose group of four never
 switches, and its third bit must be 0.
 
-The transistor testmode bench (``bobsled/tester.py``) changes each code at
-the CLK fall of the previous strobe, so its strobes come after 6 pulses of
-the new code. The sequencer strobes after exactly WAIT pulses, 5 with the
-default, and gives the detector's hold node one pulse less to settle than
-that bench.
+The transistor testmode bench (``bobsled/tester.py``) runs this sequencer's
+RTL in Icarus inside ngspice (d_cosim), with its DATA, AMP and CMP_CLK
+bridged to the pins through 50 ohm with 50 ps edges. The bench holds the
+sequencer in hold mode and moves ``hold_step``, ``top_amp`` and the
+threshold, and reads each decision from ``pass_out``, which must equal
+CMP_OUT. Its strobes therefore come after exactly WAIT pulses of each new
+code, as in production. The dead-group pass there holds the -6 dB step,
+which puts the same code (0111, DATA 1) on the pins as the third step with
+``top_amp`` at 0111, and avoids a second settling wait.
 
 6 Verification
 --------------
