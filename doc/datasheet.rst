@@ -84,9 +84,12 @@ over tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff,
 and greatest values of the run. Typical is the tt value, or the range of
 the tt values where a bench gives several, and for the rows under
 mismatch it is the nominal tt value of the steps bench. Every figure is
-from the CI run of the README. "Chain, extracted driver" means a chain
-bench with the extracted driver and every other block on its schematic.
-No figure of this table comes from the model, which is not built yet.
+from the CI run of commit 51fa58c, except the rows whose source names the
+CI run of the README, which comes after the comparator's output latch was
+buffered and the model and the test sequencer were added. "Chain,
+extracted driver" means a chain bench with the extracted driver and every
+other block on its schematic. The two model rows come from the model
+against its own one-edge run of the chain at the same corner.
 
 .. table::
 
@@ -118,21 +121,35 @@ No figure of this table comes from the model, which is not built yet.
    detector rise, -6 dB to 0 dB,   50 MHz, 3 corners       13.388    14.502      14.948    at least 5     testmode bench, same         met
    mV                                                                           
    decision errors                 3 corners, 8 samples    0         0           0         0              testmode bench, same         met
-   dead group of four read 0       3 corners               0         0           1         0              testmode bench, same         missed
+   dead group of four read 0       3 corners               0         0           0         0              testmode bench with the      met
+                                                                                                          sequencer, CI run of the
+                                                                                                          README
    OUTN held at supply read 0      3 corners               1         1           1         0              testmode bench, same         missed
    OUTP share of pulse charge      3 corners, 4 groups     0.374     0.47-0.50   0.563     0.4 to 0.6     pulse bench, same            missed
    pair charge outside pulse       3 corners               0.0001    0.0001      0.0634    at most 0.1    pulse bench, same            met
    mean VDD current, uA            500 kHz, tt             126.22    126.22      126.22    at most 200    supply bench, same           met
-   pulse peak, model against       tt                      none      none        none      at most 1 dB   no run, model not built      not run
-   transistors                                                                  
+   pulse peak, model against       3 corners               0.119     0.524       0.524     at most 1 dB   model bench, model against   met
+   transistors, dB                                                                                        its chain run, CI run of
+                                                                                                          the README
+   swing of the model, mV pp       3 corners               475.2     569.5       596.7     at least 300   model bench, model, same     met
+   sequencer bench failures        RTL, on the model       0         0           0         0              logic bench, CI run of the   met
+                                                                                                          README
+   sequencer outputs unknown       RTL, Icarus             0         0           0         0              logic bench, same            met
+   after reset                                                                  
+   sequencer route violations      OpenROAD flow           0         0           0         0              flow bench, same             met
+   sequencer setup slack, ns       slow / fast, 5 %        4.954     5.512       5.512     at least 0     flow bench, same             met
+                                   derate                                       
+   sequencer hold slack, ns        slow / fast, 5 %        0.097     0.229       0.229     at least 0     flow bench, same             met
+                                   derate                                       
    ==============================  ======================  ========  ==========  ========  =============  ===========================  =========
 
 The rows marked missed stand in the project's pending list. The ripple
 shift is 1.58 dB at tt, 3.37 dB at ss_cold and 2.15 dB at ff_hot, because
 the unit's current source works below saturation. The -12 to -18 dB step
 is 3.69 dB in one mismatch sample (sample 20), where every code halves.
-The dead group of four reads 1 at ff_hot only, where the hold node still
-rises after 5 pulses. The OUTN-held case reads 1 at every corner. The
+The dead group of four read 1 at ff_hot in the run of commit 51fa58c,
+because the comparator's output latch moved its next decision by about
+2.5 mV; with the latch buffered it reads 0 everywhere. The OUTN-held case reads 1 at every corner. The
 OUTP share falls to 0.374 in some pulses at ss_cold and stays within
 0.47 to 0.50 at tt and ff_hot. The sequencer's bench, its reset test and
 its OpenROAD rows have no run yet.
@@ -170,8 +187,13 @@ strobe of each pass of the tester procedure, at the three corners
 .. image:: curve_detector.png
 
 The spectrum of a long random frame against the FCC indoor mask is
-drawn from the model by ``make longframe`` into ``doc/longframe.png``.
-That figure comes from the model, and it is not part of this CI run.
+drawn from the model by ``make longframe`` into ``doc/longframe.png``,
+with the model's parameters from its bench at tt. It comes from the model,
+outside CI, and its figures are in ``doc/model.rst`` and the README: the
+highest average EIRP is -74.0 dBm/MHz against -41.3 dBm/MHz, and the peak
+EIRP in 50 MHz -33.7 dBm against 0 dBm.
+
+.. image:: longframe.png
 
 5 Test mode and tester procedure
 --------------------------------

@@ -114,16 +114,16 @@ is taken from the CI run recorded in the README.
      - The tester finds the -6 dB trip too and sets the 0 dB threshold
        2.5 mV above it. A pass with AMP[3] held low must read 0.
      - ``testmode`` bench, figure ``dead_group_errors``
-     - Open at ff_hot: a pass with AMP[3] held low reads 0 at tt, ss_cold and the 8 samples and 1 at ff_hot (dead_group_errors, testmode bench, extracted driver, CI run of the README; 1.21, pending).
+     - Gone: a pass with AMP[3] held low reads 0 at the three corners and in the 8 samples (dead_group_errors, testmode bench driven by the sequencer, extracted driver, CI run of the README). The miss at ff_hot in the run before came from the comparator's memory of its last decision, removed by buffering its output latch (1.21).
    * - 13
      - A sequencer that steps all three codes in one pass gives the tester
        no time to move VTH between codes.
      - medium
      - VTH is constant during a pass. The tester repeats the pass for each
        threshold and keeps only the bit of the matching code.
-     - ``testmode`` bench runs its passes this way; the sequencer is not
-       built yet (pending)
-     - The tester follows it (constant VTH a pass, only the matching bit judged); the sequencer is not built (pending).
+     - ``testmode`` bench runs its passes this way; the sequencer's
+       bench on the model
+     - Gone: the sequencer strobes once for each code of a pass while the tester holds VTH, and shifts out three bits; its bench on the model checks codes, strobe times and pass bits (logic_bench), and the testmode bench on transistors runs with the sequencer's RTL through d_cosim (CI run of the README).
 
 2 Review of the first chain and of its revision
 ===============================================

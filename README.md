@@ -144,7 +144,25 @@ The driver is drawn by one Magic Tcl script, `layout/driver.tcl`, as a 2 x 4 arr
 
 `signoff/driver.toml` checks the drawn driver alone: DRC with the kit's KLayout deck, LVS with Magic and netgen, and its bench on Magic's extraction, which drives the driver's gate inputs from bench sources and prints the 0 dB swing. The chain's configuration takes the same extraction with the fingers of each device merged into one device (`make extracted`, `bobsled/fingers.py`), because Magic writes one device a finger and the chain would run about 20 times slower. On the first drawn driver the merged netlist swung 2.2 % less than the unmerged one at tt (`doc/failures.rst` 1.19).
 
-## 4 Use
+## 4 Model, test sequencer and datasheet
+
+`model/bobsled_tx.sv` is a real-number SystemVerilog model of the transmitter for Icarus. It carries the tail current of each group, the pulse shape, the split of the doublet, the tank as a fixed-step second-order band-pass and the test path, and takes every parameter from block runs of the chain at the same corner. The model bench (`bobsled/model.py`) makes those runs, runs the model, and compares its pulse peak with its own one-edge run of the chain on transistors (row model_agreement). `doc/model.rst` gives its equations and parameters.
+
+`make longframe` sends a random frame of 2059 pulses at 500 kHz through the model with the parameters of the model bench at tt, and compares the antenna's average power spectral density with the FCC indoor UWB mask, with the antenna's gain taken as 0 dBi. It is outside CI. Its run during development (model at tt, parameters from `signoff sim signoff/tx.toml model --corner tt` on the model's own branch, before the merge) gave the figures below, and all met.
+
+| Figure | Model, tt | Limit |
+|---|---|---|
+| highest average EIRP, 3.1 to 10.6 GHz, busiest 1 ms | -74.0 dBm/MHz at 6.31 GHz | -41.3 dBm/MHz |
+| highest average EIRP, 0.96 to 1.61 GHz, busiest 1 ms | -108.1 dBm/MHz | -75.3 dBm/MHz |
+| peak EIRP in 50 MHz | -33.7 dBm at 6.30 GHz | 0 dBm |
+
+The mask's figures between 1.61 and 3.1 GHz are those of the indoor rule (-53.3 and -51.3 dBm/MHz), which `doc/model.rst` cites.
+
+`rtl/test_sequencer.sv` is the synthesisable test sequencer: it steps pulses-off, -6 dB and 0 dB, waits 5 pulses after each code change, strobes the comparator and shifts out three pass bits, and has a hold mode for the tester's trip search. `doc/test_sequencer.rst` describes it. The logic bench runs its self-checking bench around the model and its reset test in Icarus, and the flow bench runs it through the kit's stock OpenROAD flow (`flow/run.sh`). The testmode bench on transistors runs the same RTL in Icarus inside ngspice (d_cosim), with its outputs bridged to the IP's pins through the board's 50 ohm with 50 ps edges.
+
+`doc/datasheet.rst` is the datasheet, with the source and run of each figure. Its curves are drawn from a CI build folder by `make datasheet-curves CURVES_BUILD=BUILD` (`bobsled/curves.py`, generated PNG files in `doc/`).
+
+## 5 Use
 
 The project needs the tools below on the machine. `signoff` is the project's sign-off command, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
@@ -155,7 +173,9 @@ The project needs the tools below on the machine. `signoff` is the project's sig
 | xschem | netlists of the leaf schematics |
 | Magic, netgen and KLayout | layout, extraction, LVS and DRC of the driver |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, models, xschem symbols and Magic technology |
-| Python 3 with numpy, scipy, matplotlib and pytest | spectrum code, tester procedure, netlist merge, plots, tests |
+| Icarus Verilog 13, built with libvvp | the model, the sequencer's benches, and the sequencer inside ngspice (d_cosim, `ivlng`) |
+| Yosys (with read_slang) and OpenROAD with the flow scripts under `$FLOW_HOME` | the sequencer's flow |
+| Python 3 with numpy, scipy, matplotlib and pytest | spectrum code, tester procedure, model bench, netlist merge, plots, tests |
 
 Two commands do all the set-up themselves. The first runs the main job, the 10-bit frame at typical, prints its figures and writes `build/frame_tt.png` with the output and the spectrum of its first pulse. The second runs the tests.
 
@@ -164,19 +184,21 @@ make frame
 make test
 ```
 
-`make all` writes the netlists, the driver's GDS and its merged extraction. `make signoff` runs the whole sign-off, as CI does in `.ci/run`. `make crossings` runs the pulse bench and the detector block bench at the crossings of the ranges, outside CI (section 2.2). `python3 -m bobsled.results BUILD` copies the row tables of a whole sign-off run into section 2.
+`make all` writes the netlists, the driver's GDS and its merged extraction. `make logic` and `make flow` run the sequencer's benches and flow, and `make longframe` the long frame through the model (section 4). `make signoff` runs the whole sign-off, as CI does in `.ci/run`. `make crossings` runs the pulse bench and the detector block bench at the crossings of the ranges, outside CI (section 2.2). `python3 -m bobsled.results BUILD` copies the row tables of a whole sign-off run into section 2.
 
-## 5 Files
+## 6 Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cell schematics |
+| `rtl/`, `tb/`, `flow/` | the test sequencer, its benches on the model, and its OpenROAD flow script |
+| `model/` | the real-number model and its benches |
 | `layout/driver.tcl` | Magic script that draws the driver |
 | `spice/bobsled_tx.spice` | top level with supply decoupling |
 | `models/tank_inductor.spice` | the tank inductor, which the kit does not model |
 | `benches/` | whole-chain benches and the bench board, the drawn driver's bench, the detector block bench in `benches/blocks/` |
-| `bobsled/` | spectrum, step, tail and chain figures, tester procedure, extraction merge, plots, the README's results table |
+| `bobsled/` | spectrum, step, tail and chain figures, tester procedure, model bench and long frame, logic runner, datasheet curves, extraction merge, plots, the README's results table |
 | `tools/` | the GDS fix-up of the kit's rppd and the layout plot |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | design review table, design failures, the driver's layout |
+| `doc/` | datasheet and its curves, the model, the sequencer, design review table, design failures, the driver's layout |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/`, and the planted faults in `tests/faults/` |
