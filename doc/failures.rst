@@ -777,3 +777,28 @@ of the testmode bench, and the testmode deck cut to nine periods at tt.
   (``signoff sim signoff/tx.toml testmode --corner tt --samples 0``). With
   ``xtrtol`` at 7, the analog default, the nine periods took 49.6 s
   against 93.4 s and VDET moved by 0.02 mV at most. Kept.
+
+1.25 Planted bias fault not caught by the model bench
+-----------------------------------------------------
+
+Runs: the first whole CI run of the merged model (``.ci/run`` on a fresh
+clone of commit e4209e8), and ``signoff sim signoff/tx.toml model --corner
+tt,ss_cold,ff_hot`` on a copy with the fault patched in.
+
+With the bias block's tail mirror at a tenth of its width (0.4 um in two
+fingers) the model bench stopped at ss_cold, because the starved source
+current never fell to half of its peak on one side, and signoff counted
+the fault as not caught (a bench that stops is no catch). At a quarter of
+the width (1 um in one finger) the model's swing fell to 203 mV pp at tt
+and 212 mV pp at ff_hot, below the 300 mV of model_swing, and
+model_agreement read 3.79 and 3.92 dB, but the bench stopped again at
+ss_cold, now with no falling 20 % crossing of the source current.
+
+Cause: the model bench takes the pulse's width and edges from crossings of
+the source current at 20, 50 and 80 % of its peak, and a starved tail at
+ss_cold gives a current that does not return below those levels within
+the window the bench reads.
+
+Not mended: the fault stays planted at a quarter width and is listed in
+``signoff/pending`` as not caught. The measure must either read the shape
+over a longer window or report a starved pulse as a figure of its own.
