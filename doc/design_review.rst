@@ -105,7 +105,7 @@ is taken from the CI run recorded in the README.
      - Trip search as staircases, the ripple loop, the pulse bench timed
        first.
      - CPU times in the README
-     - Open: the steps and ripple benches are over their CPU budgets, the testmode bench fits its 10 minutes, and the whole CI took 38.8 minutes against the aim of 30 (README, section 2.3).
+     - Open: the steps and ripple benches are over their CPU budgets, the testmode bench fits its 10 minutes, and the whole CI took 43.3 minutes against the aim of 30 (README, section 2.3).
    * - 12
      - With the group of four dead, code 1111 drives four units and still
        clears a 0 dB threshold of the trip plus 7.5 mV, so a die 6 dB low
