@@ -116,15 +116,19 @@ flow:
 	flow/run.sh
 
 # ----------------------------------------------------------------------------
-# Typical curves of the datasheet from a CI build folder
+# Typical curves and table of the datasheet from a CI build folder
 # ----------------------------------------------------------------------------
 
 CURVES_BUILD ?= build
+SHEET_RUN    ?= the sign-off run in $(CURVES_BUILD)
 
-.PHONY: datasheet-curves
+.PHONY: datasheet-curves datasheet-table
 
 datasheet-curves:
 	$(PYTHON) -m bobsled.curves $(CURVES_BUILD) doc
+
+datasheet-table:
+	$(PYTHON) -m bobsled.sheet $(CURVES_BUILD) --run "$(SHEET_RUN)"
 
 # ----------------------------------------------------------------------------
 # Long random frame through the model, against the FCC mask (outside CI)
@@ -141,3 +145,12 @@ $(MODEL_PARAMS): $(NETLISTS) build/extracted/driver_merged.spice bobsled/model.p
 
 longframe: $(MODEL_PARAMS) model/frame_bench.sv bobsled/longframe.py
 	$(PYTHON) -m bobsled.longframe $(MODEL_PARAMS) build/longframe doc/longframe.png
+
+# ----------------------------------------------------------------------------
+# Tester procedure on the model with a slow threshold source (outside CI)
+# ----------------------------------------------------------------------------
+
+.PHONY: procedure
+
+procedure:
+	$(PYTHON) -m bobsled.procedure tb/model_tt.params build/procedure

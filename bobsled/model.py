@@ -13,8 +13,10 @@ import sys
 
 import numpy as np
 
+from bobsled.chain import TAIL_WINDOW_S
 from bobsled.rawfile import RawFileError, read_raw
 from bobsled.tail import TailError, full_width, steering
+from bobsled.tester import ProcedureError, board_with_nets
 
 # ----------------------------------------------------------------------------
 # Stimulus and measurement settings
@@ -100,17 +102,10 @@ def read_params(path):
 
 def board_with_ports(root):
     """The bench board with its OUTP and OUTN nets brought out."""
-    path = os.path.join(root, "benches", "board.spice")
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ModelError(f"{path} is missing") from error
-    header = re.search(r"^\.subckt board (.*(?:\n\+.*)*)", text, re.M | re.I)
-    if header is None or not re.search(r"^\s*xip\b.*(?:\n\+.*)*\bOUTP OUTN\b", text, re.M | re.I):
-        raise ModelError(f"{path} has no board subcircuit with the IP's OUTP and OUTN")
-    start, end = header.span()
-    return text[:start] + ".subckt board_out " + header.group(1) + " OUTP OUTN" + text[end:]
+        return board_with_nets(root, "board_out", ["OUTP", "OUTN"])
+    except ProcedureError as error:
+        raise ModelError(str(error)) from error
 
 
 def chain_head(name, vdd, header, netlist, root):
@@ -377,7 +372,7 @@ def edge_figures(vectors, vdd):
     """Pulse parameters and the transistor peak from the one-edge run."""
     time = np.real(vector(vectors, "time"))
     clock = crossing(time, np.real(vector(vectors, "v(xb.clk)")), vdd / 2, CLOCK_RISE - 1e-9)
-    start, stop = clock, clock + 1e-9
+    start, stop = clock, clock + TAIL_WINDOW_S
 
     source = sum(weight * np.real(vector(vectors, f"cs_{unit}")) for unit, weight in UNITS.items())
     outp = sum(weight * np.real(vector(vectors, f"pp_{unit}")) for unit, weight in UNITS.items())
@@ -600,6 +595,7 @@ def measure(folder, vdd, header, netlist, root):
 
 def main(argv=None):
     argparse.ArgumentParser(description="parameters and agreement of the real-number model").parse_args(argv)
+    from bobsled.procedure import ProcedureError, figures as procedure_figures
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -621,7 +617,10 @@ def main(argv=None):
         model = run_model(root, folder, params)
         if "peak_uv" not in model or "vpp_uv" not in model or model["peak_uv"] <= 0:
             raise ModelError("the model bench printed no pulse peak")
-    except ModelError as error:
+
+        # tester procedure, slow threshold source, on the parameters just written
+        procedure, _ = procedure_figures(params, os.path.join(folder, "procedure"), root)
+    except (ModelError, ProcedureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -639,6 +638,9 @@ def main(argv=None):
     print(f"det_fit_err_mv = {fit_error * 1e3:.3f}")
     print(f"cmp_offset_mv = {values['cmp_offset'] * 1e3:.3f}")
     print(f"cmp_noise_uv = {values['cmp_noise'] * 1e6:.1f}")
+    print(f"procedure_errors = {procedure['procedure_errors']}")
+    print(f"procedure_passes = {procedure['procedure_passes']}")
+    print(f"procedure_trip_err_uv = {procedure['procedure_trip_err_uv']:.1f}")
     print(f"ngspice and model CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
     return 0
 

@@ -33,11 +33,11 @@ SERVO_C       = 1e-12
 VTH_TOLERANCE = 20e-6
 CLAMP         = 1.0         # weak OUTN case: OUTN pin to the bench supply
 
-# code: (sequencer hold step, its top AMP[3:0], OUTN clamped). A die whose
-# group of four never switches shows the -6 dB code at the 0 dB step, so
-# that pass holds the -6 dB step, the same DATA and AMP on the pins.
-CODES = {"off": (0, "1111", 0), "-6dB": (1, "1111", 0), "0dB": (2, "1111", 0),
-         "0dB_dead4": (1, "1111", 0), "0dB_weak": (2, "1111", 1)}
+# code: (sequencer hold step, OUTN clamped). A die whose group of four never
+# switches shows the -6 dB code at the 0 dB step, so that pass holds the
+# -6 dB step, the same DATA and AMP on the pins. The sequencer's top code
+# stays 1111.
+CODES = {"off": (0, 0), "-6dB": (1, 0), "0dB": (2, 0), "0dB_dead4": (1, 0), "0dB_weak": (2, 1)}
 
 SEQUENCER = "rtl/test_sequencer.sv"
 PASS_READ = 5e-9            # the sequencer's pass bit is read 5 ns after the next CLK edge
@@ -194,8 +194,8 @@ def servo_sources(moves, start):
     return " ".join(current), " ".join(base)
 
 
-def board_with_outn(root):
-    """The bench board with its OUTN net brought out, for the weak OUTN case."""
+def board_with_nets(root, name, nets):
+    """The bench board as subcircuit `name`, with the IP's `nets` brought out as ports."""
     path = os.path.join(root, "benches", "board.spice")
     try:
         with open(path) as handle:
@@ -203,10 +203,16 @@ def board_with_outn(root):
     except OSError as error:
         raise ProcedureError(f"{path} is missing") from error
     header = re.search(r"^\.subckt board (.*(?:\n\+.*)*)", text, re.M | re.I)
-    if header is None or not re.search(r"^\s*xip\b.*(?:\n\+.*)*\bOUTN\b", text, re.M | re.I):
-        raise ProcedureError(f"{path} has no board subcircuit with the IP's OUTN")
+    if header is None or not all(re.search(rf"^\s*xip\b.*(?:\n\+.*)*\b{net}\b", text, re.M | re.I)
+                                 for net in nets):
+        raise ProcedureError(f"{path} has no board subcircuit with the IP's {' and '.join(nets)}")
     start, end = header.span()
-    return text[:start] + ".subckt board_outn " + header.group(1) + " OUTN" + text[end:]
+    return text[:start] + f".subckt {name} " + header.group(1) + " " + " ".join(nets) + text[end:]
+
+
+def board_with_outn(root):
+    """The bench board with its OUTN net brought out, for the weak OUTN case."""
+    return board_with_nets(root, "board_outn", ["OUTN"])
 
 
 def controls(codes):
@@ -219,33 +225,37 @@ def controls(codes):
     """
     hold = [(0.0, 0), (edge_time(1 + ENTRY_SETTLE - CODE_SETTLE) - PERIOD / 2, 1)]
     steps = {bit: [(0.0, 0)] for bit in range(2)}
-    top = {bit: [(0.0, 1)] for bit in range(4)}
     clamp = [(0.0, 0)]
     for period, code in codes:
-        step, top_code, clamped = CODES[code]
+        step, clamped = CODES[code]
         change = edge_time(period) - PERIOD / 2
         clamp.append((change, clamped))
         for bit in range(2):
             steps[bit].append((change, (step >> bit) & 1))
-        for bit in range(4):
-            top[bit].append((change, int(top_code[3 - bit])))
-    return hold, steps, top, clamp
+    return hold, steps, clamp
 
 
-def deck(name, vdd, header, netlist, root):
+SHUNT = 1e-17   # F from every node to ground in the second run, far below any node's own
+
+
+def deck(name, vdd, header, netlist, root, shunt=False):
     """Whole chain entering test mode after one CLK period, the test sequencer
-    running in Icarus through d_cosim, and the tester's servo on VTH."""
+    running in Icarus through d_cosim, and the tester's servo on VTH; shunt
+    adds SHUNT from every node to ground."""
     codes, strobes, moves = plan()
-    hold, steps, top, clamp = controls(codes)
+    hold, steps, clamp = controls(codes)
     current, base = servo_sources(moves, OFF_SEARCH[0] + 2 ** (OFF_SEARCH[1] - 1) * RESOLUTION)
     stop = edge_time(strobes[-1][0] + 1) + PASS_READ + 1e-9
+    shunt_text = (f"\n* second run: {SHUNT:g} F from every node to ground, because the first\n"
+                  f"* stopped with a time step too small\n.options cshunt={SHUNT:g}\n") if shunt else ""
     return f"""bobsled-pulse test mode, {name}
 .include {header}
 
-* KLU instead of the default sparse solver, same tolerances: 14 % less CPU
-* over the first seven periods at ss_cold
-.options klu
-
+* the default sparse solver: with KLU the run stopped with a time step too
+* small as the comparator's latch began to regenerate (at ff_hot 2.2 ns
+* after the strobe at 190 ns, and at ss_cold after other strobes at other
+* trtol values)
+{shunt_text}
 .include {netlist}
 .include {root}/spice/bobsled_tx.spice
 {board_with_outn(root)}
@@ -262,10 +272,10 @@ vstart  start_src  0  0
 vhold   hold_src   0  pwl({pwl(hold, vdd)})
 vstep1  step1_src  0  pwl({pwl(steps[1], vdd)})
 vstep0  step0_src  0  pwl({pwl(steps[0], vdd)})
-vtop3   top3_src   0  pwl({pwl(top[3], vdd)})
-vtop2   top2_src   0  pwl({pwl(top[2], vdd)})
-vtop1   top1_src   0  pwl({pwl(top[1], vdd)})
-vtop0   top0_src   0  pwl({pwl(top[0], vdd)})
+vtop3   top3_src   0  {vdd}
+vtop2   top2_src   0  {vdd}
+vtop1   top1_src   0  {vdd}
+vtop0   top0_src   0  {vdd}
 
 * test sequencer: the compiled RTL in Icarus, bridged with real edges; its
 * DATA, AMP and CMP_CLK reach the pins through the board's 50 ohm. The input
@@ -429,8 +439,20 @@ def procedure(folder, vdd, header, netlist, root):
         if not os.path.isfile(path):
             raise ProcedureError(f"{path} is missing")
     compile_sequencer(root, folder)
+    # A run that stops with a time step too small is run once more with a
+    # small capacitance on every node, which moves the stop elsewhere; a
+    # change of solver or tolerance also moved it (doc/failures.rst 1.35
+    # and 1.36).
     text, strobes, stop = deck("testmode", vdd, header, netlist, root)
-    vectors = simulate("testmode", text, folder)
+    try:
+        vectors = simulate("testmode", text, folder)
+    except ProcedureError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"testmode stopped with a time step too small; run again with {SHUNT:g} F "
+              f"from every node to ground (testmode_shunt.sp)")
+        text, strobes, stop = deck("testmode_shunt", vdd, header, netlist, root, shunt=True)
+        vectors = simulate("testmode_shunt", text, folder)
     if vectors["time"][-1] < stop - EDGE:
         raise ProcedureError(f"the run ends at {vectors['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     trips, bits, levels = analyse(vectors, strobes, vdd)

@@ -29,7 +29,7 @@ is taken from the CI run recorded in the README.
      - A slice of the pair in every unit cell, both gates low between
        pulses.
      - ``steps`` bench, each code after 20 ns and after 2 us of idle
-     - Gone at the corners, open under mismatch: every step lies between 4.72 and 6.34 dB at tt, ss_cold and ff_hot, and between 4.59 and 7.05 dB over the 20 mismatch samples at tt except one, where the last step reads 3.69 dB (steps bench, extracted driver, CI run of the README; 1.20, pending).
+     - Gone at the corners, open under mismatch: every step lies between 4.69 and 6.34 dB at tt, ss_cold and ff_hot, and between 4.62 and 7.05 dB over the 20 mismatch samples at tt except one, where the last step reads 3.74 dB (steps bench, extracted driver, CI run of the README; 1.20, pending).
    * - 2
      - A one-sided current pulse keeps its charge at DC and leaves 23.6 to
        26.5 dB of rejection in 960 to 1610 MHz, and the supply scaling of
@@ -46,35 +46,35 @@ is taken from the CI run recorded in the README.
      - Budget from 4·I·X·k with k of 0.66, 360 mV pp at ss_cold on the
        schematic.
      - ``pulse`` bench, vpp at ss_cold
-     - Gone: 457 mV pp at ss_cold (pulse bench, extracted driver, CI run of the README), against the budget's 360 mV.
+     - Gone: 456 mV pp at ss_cold (pulse bench, extracted driver, CI run of the README), against the budget's 360 mV.
    * - 4
      - 40 pF of decoupling droops the rails by 130 to 180 mV during a pulse.
      - high
      - 151 pF of MOS decoupling in the top level, damping only in a separate
        R-C branch.
      - ``pulse`` bench prints ``droop_mv``
-     - Open: droop of 58 mV at tt, 51 mV at ss_cold and 67 mV at ff_hot (pulse bench, extracted driver, CI run of the README), against the budget's 40 mV. No row judges it.
+     - Open: droop of 58 mV at tt, 51 mV at ss_cold and 67 mV at ff_hot (pulse bench, extracted driver, CI run of the README), against the budget's 40 mV. No row judges it; it stands in ``signoff/pending`` (supply_droop).
    * - 5
      - 50 mV of current-source headroom at ss_cold is less than the ripple
        low and the droop together.
      - medium
      - Pair slices of 150 um a unit and the larger decoupling.
      - ``ripple`` bench at ss_cold
-     - Open at every corner: the ripple moves the peak by 2.15, 3.37 and 1.58 dB at tt, ss_cold and ff_hot (ripple bench, extracted driver, CI run of the README); the current source works below saturation. Pending.
+     - Open at every corner: the ripple moves the peak by 1.56, 3.39 and 2.15 dB at tt, ss_cold and ff_hot (ripple bench, extracted driver, CI run of the README); the current source works below saturation. Pending.
    * - 6
      - VDET up to 0.65 V starves the PMOS input pair of the comparator at
        ss_cold, so decisions take microseconds.
      - high
      - VDET with pulses off at 0.15 to 0.25 V, below 0.35 V at 0 dB.
      - ``testmode`` bench at ss_cold (undecided outputs fail the run)
-     - Gone for the decisions: VDET with pulses off is 146, 178 and 201 mV at ss_cold, tt and ff_hot, and every strobe decided (testmode bench, extracted driver, CI run of the README). VDET at ss_cold is 4 mV under the 0.15 V budget, and the decision time at ss_cold is not recorded yet (pending).
+     - Gone: VDET with pulses off is 174, 205 and 225 mV at ss_cold, tt and ff_hot, and at most 250 mV at 0 dB, and every strobe decided (testmode bench, extracted driver, CI run of the README). The comparator decides within 5.08 ns at ss_cold with 0.1 mV of overdrive (comparator_decision, comparator bench, schematic, same run).
    * - 7
      - At ff_hot a 3 ns window gives only 5.6 mV of detector rise.
      - medium
      - Window of 1.5 to 2 ns, coupling of at least 0.85, rise budget at
        ff_hot.
      - ``testmode`` bench at ff_hot, ``detect`` block bench
-     - Gone for the rows: the rise off to -6 dB is 10.2, 8.5 and 5.5 mV at ss_cold, tt and ff_hot (testmode bench, extracted driver, CI run of the README). The window misses its 1.5 to 2 ns budget at ss_cold (2.25 ns) and ff_hot (1.47 ns) in the detect block bench (pending).
+     - Gone: the rise off to -6 dB is 11.9, 9.5 and 11.2 mV at ss_cold, tt and ff_hot (testmode bench, extracted driver, CI run of the README), and the window is 1.58 to 1.84 ns wide over the corners (detect block bench, schematic, same run).
    * - 8
      - The hold node starts high after the operating point, and a trip
        search started early brackets the wrong level.
@@ -105,7 +105,7 @@ is taken from the CI run recorded in the README.
      - Trip search as staircases, the ripple loop, the pulse bench timed
        first.
      - CPU times in the README
-     - Open: the steps and ripple benches are over their CPU budgets, the testmode bench fits its 10 minutes, and the whole CI took 43.3 minutes against the aim of 30 (README, section 2.3).
+     - Open: the steps, ripple and testmode benches are over their CPU budgets, and the whole CI took 57.4 minutes against the aim of 30 (README, section 2.3).
    * - 12
      - With the group of four dead, code 1111 drives four units and still
        clears a 0 dB threshold of the trip plus 7.5 mV, so a die 6 dB low
@@ -156,7 +156,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        follows the STOP edge. The P share and the charge outside the pulse
        are printed for a unit of every group.
      - ``pulse`` bench, rows ``pulse_p_share`` and ``pulse_outside``
-     - Partly open. The OUTP share is 0.47 to 0.50 at tt and ff_hot and 0.37 to 0.56 at ss_cold, against 0.4 to 0.6, and the charge outside the pulse is at most 0.063 (pulse bench, extracted driver, CI run of the README). The share row is pending at ss_cold.
+     - Partly open. The OUTP share is 0.47 to 0.50 at tt and ff_hot and 0.37 to 0.56 at ss_cold, against 0.4 to 0.6, and the charge outside the pulse is at most 0.061 (pulse bench, extracted driver, CI run of the README). The share row is pending at ss_cold.
    * - 15
      - The current source worked in triode at ss_cold (drain at 120 mV),
        so the swing followed supply and process and the ripple moved the
@@ -167,7 +167,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        parameters), 300 um switches and a 200 um pair, and a local VB
        filter in every unit.
      - ``pulse`` bench (``drain_margin_mv``), ``ripple`` bench at ss_cold
-     - Open. The source's drain sits 103 to 129 mV below saturation at every corner (pulse bench, extracted driver, CI run), and the ripple moves the peak by 2.15, 3.37 and 1.58 dB at tt, ss_cold and ff_hot (ripple bench, same run). Pending.
+     - Open. The source's drain sits 104 to 129 mV below saturation at every corner (pulse bench, extracted driver, CI run), and the ripple moves the peak by 1.56, 3.39 and 2.15 dB at tt, ss_cold and ff_hot (ripple bench, same run). Pending.
    * - 16
      - The steps ran at tt only, the top step read 5.07 to 5.80 dB, and
        the group of four had a narrower gate window than the others.
@@ -176,7 +176,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        mismatch rows at tt. Each group drives pre-drivers in proportion
        to its units, and the four groups agree within 0.6 ps of width.
      - ``steps`` bench, rows ``steps_corners_*`` and the locked step rows
-     - Gone at the corners: 4.72 to 6.34 dB over the three steps at tt, ss_cold and ff_hot (steps bench, extracted driver, CI run). Open under mismatch: one of 20 samples reads 3.69 dB for the last step (1.20, pending).
+     - Gone at the corners: 4.69 to 6.34 dB over the three steps at tt, ss_cold and ff_hot (steps bench, extracted driver, CI run). Open under mismatch: one of 20 samples reads 3.74 dB for the last step (1.20, pending).
    * - 17
      - The width row read the overlap of two switch gates, while the
        source current's width at half maximum was 68.5 ps at ff_hot.
@@ -199,9 +199,11 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
      - The testmode bench took 27 CPU minutes a run, and CI 61 minutes.
      - medium
      - 49 clock periods (entry 6, searches of 11 and 10 bits, 5 pulses of
-       settling for each code), the KLU solver, three saved vectors.
+       settling for each code), three saved vectors, and the default sparse
+       solver (1.35); a run that still stops with a time step too small runs
+       once more with 10 aF on every node (1.36).
      - CPU table and CI wall time in the README
-     - Gone for the bench: 549 to 596 s of wall time a testmode run, eight runs sharing eight cores (CI run). Open for CI: 38.8 minutes against the aim of 30 (README, section 2.3).
+     - Open: 744 to 870 s of CPU a testmode run on one deck, and 826 to 969 s for the three samples that ran the second deck (CI run), against the 10 minutes; the bench went over with the comparator of 1.32 to 1.34. CI took 57.4 minutes against the aim of 30 (README, section 2.3).
    * - 20
      - A switched gate on the current-defining device would collapse its
        rail in test mode and compress the steps.
@@ -209,7 +211,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
      - The source keeps a static gate. Its drain kick stays on its own
        filtered gate (1 kohm into 17 pF in every unit).
      - ``steps`` bench at three corners, ``testmode`` bench
-     - Gone: the steps hold at the three corners (4.72 to 6.34 dB), and the test mode decides without error at every corner and sample (steps and testmode benches, extracted driver, CI run).
+     - Gone: the steps hold at the three corners (4.69 to 6.34 dB), and the test mode decides without error at every corner and sample (steps and testmode benches, extracted driver, CI run).
    * - 21
      - With a coupled inductor each output carries half of the ring, and
        the -6 dB rise would fall to 1 to 4 mV at ff_hot.
@@ -217,7 +219,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
      - The detector takes both outputs through a follower pair on one
        source.
      - ``testmode`` bench at ff_hot
-     - Gone for the row, barely: the -6 dB rise is 5.46 mV at ff_hot against 5 mV (testmode bench, extracted driver, CI run). The 85 mV at the follower gate was not measured, and the dead-group pass fails at ff_hot (1.21, pending).
+     - Gone: the -6 dB rise is 11.2 mV at ff_hot against 5 mV (testmode bench, extracted driver, CI run), the -6 dB ring of ff_hot reaches 92.0 mV at the follower gate against 85 mV (detect bench, schematic, same run), and the dead-group pass reads 0 at every corner and sample.
    * - 22
      - STOP formed as not(CLKD·DATA) lets both switches conduct when DATA
        rises while CLK is high.
@@ -234,7 +236,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        gates are high at the crossing. The keeper holds the tail node, and
        the recharge after STOP is counted by ``pulse.outside_frac``.
      - ``pulse`` bench, P share and charge outside
-     - Gone for the charge outside (at most 0.063, pulse bench, extracted driver, CI run). The crossing itself follows the STOP edge, and its place at ss_cold is what row 14 leaves open.
+     - Gone for the charge outside (at most 0.061, pulse bench, extracted driver, CI run). The crossing itself follows the STOP edge, and its place at ss_cold is what row 14 leaves open.
    * - 24
      - Ten CPU minutes at 24 s a period buy 25 periods, against the 32 to
        72 that the procedure needed.
@@ -242,4 +244,4 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
      - Hold node at 5 pulses of settling, 49 periods, about 13 to 22 CPU s
        a pulses-on period.
      - CPU table in the README
-     - Gone: 49 periods in 549 to 596 s a run (testmode bench, CI run), within the 10 minutes.
+     - Open: 49 periods in 744 to 870 s of CPU a run on one deck (testmode bench, CI run), over the 10 minutes since the comparator of 1.32 to 1.34 joined the chain.

@@ -223,9 +223,9 @@ tighter one at each band edge: -75.3 dBm at 0.96 to 1.61 GHz, -53.3 dBm at
 through a rectangular 50 MHz filter centred on 3 to 10.6 GHz in steps of
 10 MHz.
 
-The parameters came from the model bench's run at tt
-(``signoff sim signoff/tx.toml model --corner tt``, made by ``make longframe``,
-chain on the extracted driver). The frame held 2059 pulses, 270 of them in
+The run is ``make longframe`` on commit eca5573. Its parameters came from
+the model bench's run at tt on the same commit (``signoff sim
+signoff/tx.toml model --corner tt``, chain on the extracted driver). The frame held 2059 pulses, 270 of them in
 its busiest 1 ms. The following table gives the result, and every limit was
 met.
 
@@ -236,7 +236,7 @@ highest average EIRP, 3.1 to 10.6 GHz, busiest 1 ms       -74.0 dBm/MHz at 6.31 
 highest average EIRP, 3.1 to 10.6 GHz, whole frame        -74.3 dBm/MHz               -41.3 dBm/MHz
 highest average EIRP, 0.96 to 1.61 GHz, busiest 1 ms      -108.1 dBm/MHz              -75.3 dBm/MHz
 least margin to the mask                                  32.7 dB at 6.31 GHz         at least 0 dB
-peak EIRP in 50 MHz                                       -33.7 dBm at 6.30 GHz       0 dBm
+peak EIRP in 50 MHz                                       -33.8 dBm at 6.30 GHz       0 dBm
 ========================================================= =========================== ===============
 
 .. image:: longframe.png

@@ -131,20 +131,35 @@ module bobsled_tx_model (
   endtask
 
   // split point that leaves p_share of the pulse charge in OUTP
+  localparam int  GRID      = 65536;       // split search points
+  localparam real GRID_STEP = 0.1e-12;
+
+  real    shape_at [GRID];
+  real    charge_to [GRID];                // running sum of shape_at
+  integer split_points;
+
+  // The pulse is sampled once. Each bisection sums only across the split's
+  // ramp, since steer is exactly 1 before it and 0 after it.
   function automatic real find_split();
-    real low, high, middle, total, outp, t;
+    real low, high, middle, outp;
+    integer first, last;
+    for (int k = 0; k < split_points; k++) begin
+      shape_at[k]  = shape(-rise_span + k * GRID_STEP);
+      charge_to[k] = (k > 0 ? charge_to[k - 1] : 0.0) + shape_at[k];
+    end
     low  = -rise_span;
     high = width + 10.0 * fall_tau;
     repeat (40) begin
-      middle = (low + high) / 2.0;
+      middle   = (low + high) / 2.0;
       split_at = middle;
-      total = 0.0;
-      outp  = 0.0;
-      for (t = -rise_span; t <= width + 10.0 * fall_tau; t += 0.1e-12) begin
-        total += shape(t);
-        outp  += shape(t) * steer(t);
-      end
-      if (outp / total < param("p_share")) low = middle;
+      first = $rtoi($floor((middle - split_span / 2.0 + rise_span) / GRID_STEP));
+      last  = $rtoi($ceil((middle + split_span / 2.0 + rise_span) / GRID_STEP));
+      if (first < 0) first = 0;
+      if (last > split_points - 1) last = split_points - 1;
+      outp = first > 0 ? charge_to[first - 1] : 0.0;
+      for (int k = first; k <= last; k++)
+        outp += shape_at[k] * steer(-rise_span + k * GRID_STEP);
+      if (outp / charge_to[split_points - 1] < param("p_share")) low = middle;
       else high = middle;
     end
     return (low + high) / 2.0;
@@ -171,6 +186,8 @@ module bobsled_tx_model (
     if (fall_start < rise_span / 2.0)
       fail("pulse width too short for its edges");
     if (param("p_share") <= 0 || param("p_share") >= 1) fail("p_share must lie between 0 and 1");
+    split_points = $rtoi((width + 10.0 * fall_tau + rise_span) / GRID_STEP) + 1;
+    if (split_points > GRID) fail("pulse too long for the split search");
     split_at = find_split();
 
     loaded(param("tank_rp"), param("tank_qu"), r_tank, q_tank);

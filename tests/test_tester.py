@@ -157,13 +157,13 @@ def test_threshold_is_constant_during_each_pass():
 
 
 def test_dead_group_code_shows_the_minus_6_db_code():
-    assert tester.CODES["0dB_dead4"][:2] == tester.CODES["-6dB"][:2]
-    assert tester.CODES["0dB"] == (2, "1111", 0)
+    assert tester.CODES["0dB_dead4"] == tester.CODES["-6dB"]
+    assert tester.CODES["0dB"] == (2, 0)
 
 
 def test_controls_meet_the_sequencer_wait():
     codes, strobes, _ = tester.plan()
-    hold, steps, _, _ = tester.controls(codes)
+    hold, steps, _ = tester.controls(codes)
     first_hold_edge = hold[1][0] + tester.PERIOD / 2
     assert first_hold_edge == pytest.approx(tester.edge_time(strobes[0][0] - tester.CODE_SETTLE))
     minus6 = next(period for period, code in codes if code == "-6dB")
@@ -173,8 +173,8 @@ def test_controls_meet_the_sequencer_wait():
 
 
 def test_weak_outn_case_clamps_only_its_own_code():
-    assert tester.CODES["0dB_weak"] == (2, "1111", 1)
-    assert [code for code, (_, _, clamped) in tester.CODES.items() if clamped] == ["0dB_weak"]
+    assert tester.CODES["0dB_weak"] == (2, 1)
+    assert [code for code, (_, clamped) in tester.CODES.items() if clamped] == ["0dB_weak"]
     assert tester.expected((0, "pass_weak", "0dB_weak")) == 0
     codes, strobes, _ = tester.plan()
     weak = next(period for period, code in codes if code == "0dB_weak")
@@ -263,3 +263,46 @@ def test_broken_sequencer_fails(tmp_path):
     (tmp_path / "rtl" / "test_sequencer.sv").write_text("module test_sequencer(input logic clk;\n")
     with pytest.raises(ProcedureError, match="iverilog failed"):
         tester.compile_sequencer(str(tmp_path), str(tmp_path))
+
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """procedure() with simulate() replaced: each call takes the next outcome."""
+    for name in ("h.spice", "n.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    calls = []
+
+    def simulate(name, text, folder):
+        calls.append((name, text))
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        raise ProcedureError("stand-in run ends here")
+
+    monkeypatch.setattr(tester, "compile_sequencer", lambda root, folder: None)
+    monkeypatch.setattr(tester, "simulate", simulate)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with pytest.raises(ProcedureError) as raised:
+        tester.procedure(str(tmp_path), 1.2, str(tmp_path / "h.spice"), str(tmp_path / "n.spice"), root)
+    return calls, str(raised.value)
+
+
+def test_time_step_too_small_runs_once_more_with_the_shunt(monkeypatch, tmp_path):
+    stop = ProcedureError("testmode: ngspice failed (Timestep too small), see testmode.log")
+    calls, message = fake_runs(monkeypatch, tmp_path, [stop, None])
+    assert [name for name, _ in calls] == ["testmode", "testmode_shunt"]
+    assert ".options cshunt" not in calls[0][1]
+    assert f".options cshunt={tester.SHUNT:g}" in calls[1][1]
+    assert message == "stand-in run ends here"
+
+
+def test_second_stop_fails(monkeypatch, tmp_path):
+    stop = ProcedureError("testmode: ngspice failed (Timestep too small), see testmode.log")
+    again = ProcedureError("testmode_shunt: ngspice failed (Timestep too small), see testmode_shunt.log")
+    calls, message = fake_runs(monkeypatch, tmp_path, [stop, again])
+    assert len(calls) == 2 and "testmode_shunt" in message
+
+
+def test_other_failure_is_not_run_again(monkeypatch, tmp_path):
+    crash = ProcedureError("testmode: ngspice failed (exit 1), see testmode.log")
+    calls, message = fake_runs(monkeypatch, tmp_path, [crash])
+    assert len(calls) == 1 and "exit 1" in message

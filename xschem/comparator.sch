@@ -161,6 +161,7 @@ C {lab_pin.sym} 780 400 0 0 {name=l49 lab=CLKI}
 C {lab_pin.sym} 820 370 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 820 400 0 1 {name=l51 lab=VDD}
 T {track only after the reset} 760 340 0 0 0.2 0.2 {}
+T {MNTA 2u: TRK falls fast, in step with DUMG} 560 740 0 0 0.2 0.2 {}
 N 820 430 820 460 {lab=TRKP}
 N 820 460 820 490 {lab=TRKP}
 C {lab_wire.sym} 820 460 0 0 {name=p14 sig_type=std_logic lab=TRKP}
@@ -171,7 +172,7 @@ N 820 550 820 600 {lab=TRK}
 N 820 600 820 650 {lab=TRK}
 N 820 600 980 600 {lab=TRK}
 N 980 600 980 650 {lab=TRK}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 680 0 0 {name=MNTA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 680 0 0 {name=MNTA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 680 0 0 {name=l54 lab=CLKI}
 C {lab_pin.sym} 820 710 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 820 680 0 1 {name=l56 lab=VSS}
@@ -181,6 +182,24 @@ C {lab_pin.sym} 980 710 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 980 680 0 1 {name=l59 lab=VSS}
 N 980 600 1100 600 {lab=TRK}
 C {lab_pin.sym} 1100 600 0 1 {name=l60 lab=TRK}
+T {Dummy drive} 1160 380 0 0 0.3 0.3 {}
+T {weak pull-up (0.45u long), so that DUMG rises as TRK falls} 1160 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 540 0 0 {name=l167 lab=CLKA}
+N 1160 540 1200 540 {lab=CLKA}
+N 1220 480 1200 480 {lab=CLKA}
+N 1200 480 1200 540 {lab=CLKA}
+N 1200 540 1200 600 {lab=CLKA}
+N 1200 600 1220 600 {lab=CLKA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 480 0 0 {name=MPDG l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 450 0 1 {name=l168 lab=VDD}
+C {lab_pin.sym} 1260 480 0 1 {name=l169 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 600 0 0 {name=MNDG l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 630 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 1260 600 0 1 {name=l171 lab=VSS}
+N 1260 510 1260 540 {lab=DUMG}
+N 1260 540 1260 570 {lab=DUMG}
+N 1260 540 1340 540 {lab=DUMG}
+C {lab_pin.sym} 1340 540 0 1 {name=l172 lab=DUMG}
 T {Input isolation} 200 800 0 0 0.3 0.3 {}
 N 160 900 320 900 {lab=INP}
 N 320 900 320 930 {lab=INP}
@@ -193,6 +212,25 @@ C {lab_pin.sym} 320 1020 0 1 {name=l63 lab=GP}
 C {sg13g2_pr/cap_cmim.sym} 320 1070 0 0 {name=CSP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1100 0 0 {name=l64 lab=VSS}
 T {sample cap, kT/C and kickback} 360 1140 0 0 0.2 0.2 {}
+N 320 900 440 900 {lab=INP}
+N 440 900 440 930 {lab=INP}
+N 440 900 520 900 {lab=INP}
+N 520 900 520 1010 {lab=INP}
+N 440 990 440 1010 {lab=INP}
+N 440 1010 520 1010 {lab=INP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 960 0 0 {name=MNDP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 960 0 0 {name=l163 lab=DUMG}
+C {lab_pin.sym} 440 960 0 1 {name=l164 lab=VSS}
+T {half-width dummies take back the switches' charge} 380 1040 0 0 0.2 0.2 {}
+N 720 900 840 900 {lab=INN}
+N 840 900 840 930 {lab=INN}
+N 840 900 920 900 {lab=INN}
+N 920 900 920 1010 {lab=INN}
+N 840 990 840 1010 {lab=INN}
+N 840 1010 920 1010 {lab=INN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 960 0 0 {name=MNDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 960 0 0 {name=l165 lab=DUMG}
+C {lab_pin.sym} 840 960 0 1 {name=l166 lab=VSS}
 N 560 900 720 900 {lab=INN}
 N 720 900 720 930 {lab=INN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 960 0 0 {name=MNSN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -218,13 +256,13 @@ C {lab_pin.sym} 1620 990 0 1 {name=l74 lab=VSS}
 T {tail parked at VSS in reset} 1660 1040 0 0 0.2 0.2 {}
 N 1460 960 1460 990 {lab=TAIL}
 N 1820 960 1820 990 {lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1020 0 0 {name=MPIP l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1020 0 0 {name=MPIP l=0.4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1020 0 0 {name=l75 lab=GP}
 C {lab_pin.sym} 1460 1020 0 1 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1020 0 0 {name=MPIN l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1020 0 0 {name=MPIN l=0.4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1020 0 0 {name=l77 lab=GN}
 C {lab_pin.sym} 1820 1020 0 1 {name=l78 lab=VDD}
-T {PMOS pair, VDET near VSS} 1860 990 0 0 0.2 0.2 {}
+T {PMOS pair, VDET near VSS, 8u x 0.4u for low flicker noise} 1860 990 0 0 0.2 0.2 {}
 N 1460 1050 1460 1100 {lab=XP}
 N 1820 1050 1820 1100 {lab=XN}
 N 1340 1100 1460 1100 {lab=XP}
@@ -233,10 +271,10 @@ C {lab_wire.sym} 1400 1100 0 0 {name=p16 sig_type=std_logic lab=XP}
 N 1820 1100 1940 1100 {lab=XN}
 N 1940 1100 2060 1100 {lab=XN}
 C {lab_wire.sym} 1880 1100 0 0 {name=p17 sig_type=std_logic lab=XN}
-C {sg13g2_pr/cap_cmim.sym} 1340 1130 0 0 {name=CXP model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1340 1130 0 0 {name=CXP model=cap_cmim w=10.4u l=10.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1340 1160 0 0 {name=l79 lab=VSS}
-T {slows integration, lowers noise} 1100 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1940 1130 0 0 {name=CXN model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+T {10.4u x 10.4u: slows integration for noise, decision by 8 ns at ss_cold} 1100 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1940 1130 0 0 {name=CXN model=cap_cmim w=10.4u l=10.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1940 1160 0 0 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1130 0 0 {name=MNRXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1130 0 0 {name=l81 lab=EVB}

@@ -85,7 +85,7 @@ T {current density of the follower pair} 840 80 0 0 0.2 0.2 {}
 N 820 90 820 110 {lab=REPS}
 N 820 110 820 130 {lab=REPS}
 C {lab_wire.sym} 820 110 0 0 {name=p10 sig_type=std_logic lab=REPS}
-C {sg13g2_pr/rppd.sym} 820 160 0 0 {name=RREP w=0.5u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 160 0 0 {name=RREP w=0.5u l=17.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 190 0 1 {name=l22 lab=VSS}
 T {sets VDET with pulses off} 840 150 0 0 0.2 0.2 {}
 N 820 0 1200 0 {lab=BIAS}
@@ -93,8 +93,8 @@ C {lab_wire.sym} 1000 0 0 0 {name=p11 sig_type=std_logic lab=BIAS}
 T {Coupling and follower pair} 1060 -320 0 0 0.3 0.3 {}
 N 1100 -260 1200 -260 {lab=INP}
 N 1200 -260 1200 -230 {lab=INP}
-C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=CCPP model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-T {coupling near 0.88 to the gate} 1220 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=CCPP model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+T {coupling near 0.92 to the gate} 1220 -230 0 0 0.2 0.2 {}
 N 1200 -170 1200 -140 {lab=GATEP}
 N 1200 -140 1300 -140 {lab=GATEP}
 N 1120 -140 1200 -140 {lab=GATEP}
@@ -114,17 +114,17 @@ N 1200 140 1200 170 {lab=GATEN}
 C {capa.sym} 1120 170 0 0 {name=CWGATN m=1 value=1f}
 C {lab_wire.sym} 1120 140 0 0 {name=p15 sig_type=std_logic lab=GATEN}
 C {lab_pin.sym} 1120 200 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CCPN model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CCPN model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 N 1200 230 1200 260 {lab=INN}
 N 1200 260 1100 260 {lab=INN}
 T {same as the INP side, so both outputs see one load} 1220 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -140 0 0 {name=MNFP l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -140 0 0 {name=MNFP l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 -170 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 1340 -140 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 140 0 0 {name=MNFN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 140 0 0 {name=MNFN l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 110 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1340 140 0 1 {name=l28 lab=VSS}
-T {5 uA each at rest, deep subthreshold} 1360 -200 0 0 0.2 0.2 {}
+T {10 uA each at rest, deep subthreshold} 1360 -200 0 0 0.2 0.2 {}
 N 1340 -110 1400 -110 {lab=SRC}
 N 1400 -110 1400 0 {lab=SRC}
 N 1340 170 1400 170 {lab=SRC}
@@ -155,17 +155,17 @@ T {Sink} 1500 240 0 0 0.3 0.3 {}
 T {on through the test mode, so the source} 1600 20 0 0 0.2 0.2 {}
 T {does not float up between windows} 1600 40 0 0 0.2 0.2 {}
 N 1580 0 1580 30 {lab=SRC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=MNSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=MNSS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 60 0 0 {name=l35 lab=TEST_EN}
 C {lab_pin.sym} 1580 60 0 1 {name=l36 lab=VSS}
 N 1580 90 1580 120 {lab=SINK}
 N 1580 120 1580 150 {lab=SINK}
 C {lab_wire.sym} 1580 120 0 0 {name=p13 sig_type=std_logic lab=SINK}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 180 0 0 {name=MNSK l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 180 0 0 {name=MNSK l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 180 0 0 {name=l37 lab=IDET}
 C {lab_pin.sym} 1580 210 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1580 180 0 1 {name=l39 lab=VSS}
-T {1:1 copy of IDET} 1600 200 0 0 0.2 0.2 {}
+T {20 uA, twice IDET} 1600 200 0 0 0.2 0.2 {}
 T {Hold} 1760 -240 0 0 0.3 0.3 {}
 N 1580 0 1580 -120 {lab=SRC}
 N 1580 -120 1720 -120 {lab=SRC}

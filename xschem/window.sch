@@ -113,11 +113,11 @@ C {lab_pin.sym} 920 120 0 1 {name=l29 lab=VSS}
 N 920 150 920 180 {lab=STARVE}
 N 920 180 920 210 {lab=STARVE}
 C {lab_wire.sym} 920 180 0 0 {name=p10 sig_type=std_logic lab=STARVE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=MNMI l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=MNMI l=1u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 240 0 0 {name=l30 lab=IWIN}
 C {lab_pin.sym} 920 270 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 240 0 1 {name=l32 lab=VSS}
-T {1:1 copy of IWIN} 940 260 0 0 0.2 0.2 {}
+T {13 uA, 1.3 times IWIN} 940 260 0 0 0.2 0.2 {}
 N 920 60 1080 60 {lab=RAMP}
 N 1080 60 1080 90 {lab=RAMP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 120 0 0 {name=MNRL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1080 120 0 1 {name=l35 lab=VSS}
 T {CLKD held high in mission mode} 1000 180 0 0 0.2 0.2 {}
 N 1080 60 1200 60 {lab=RAMP}
 C {lab_wire.sym} 1140 60 0 0 {name=p11 sig_type=std_logic lab=RAMP}
-C {sg13g2_pr/cap_cmim.sym} 1200 90 0 0 {name=CRAMP model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 90 0 0 {name=CRAMP model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 120 0 0 {name=l36 lab=VSS}
 T {sets the window width} 1140 140 0 0 0.2 0.2 {}
 T {Delayed clock} 1300 -160 0 0 0.3 0.3 {}
@@ -139,7 +139,9 @@ N 1320 120 1340 120 {lab=RAMP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MPD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1380 0 0 1 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 120 0 0 {name=MND1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 120 0 0 {name=MND1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trip near VTN, so the ramp swing} 1300 200 0 0 0.2 0.2 {}
+T {grows with VDD and falls with VTN} 1300 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 150 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1380 120 0 1 {name=l40 lab=VSS}
 N 1380 30 1380 60 {lab=DLY1}
