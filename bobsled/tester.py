@@ -54,6 +54,10 @@ class ProcedureError(RuntimeError):
     pass
 
 
+class TimeStepError(ProcedureError):
+    """ngspice stopped with a time step too small."""
+
+
 # ----------------------------------------------------------------------------
 # Threshold search
 # ----------------------------------------------------------------------------
@@ -340,6 +344,7 @@ def compile_sequencer(root, folder):
 
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
                    r"|no such vector|unknown (model|subckt)", re.I | re.M)
+STOPPED = re.compile(r"timestep too small", re.I)
 
 
 def simulate(name, text, folder):
@@ -353,7 +358,8 @@ def simulate(name, text, folder):
     found = FATAL.search(log)
     if result.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit {result.returncode}"
-        raise ProcedureError(f"{name}: ngspice failed ({reason}), see {name}.log")
+        failure = TimeStepError if STOPPED.search(log) else ProcedureError
+        raise failure(f"{name}: ngspice failed ({reason}), see {name}.log")
     try:
         return read_raw(os.path.join(folder, f"{name}.raw"))
     except RawFileError as error:
@@ -446,9 +452,7 @@ def procedure(folder, vdd, header, netlist, root):
     text, strobes, stop = deck("testmode", vdd, header, netlist, root)
     try:
         vectors = simulate("testmode", text, folder)
-    except ProcedureError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
+    except TimeStepError:
         print(f"testmode stopped with a time step too small; run again with {SHUNT:g} F "
               f"from every node to ground (testmode_shunt.sp)")
         text, strobes, stop = deck("testmode_shunt", vdd, header, netlist, root, shunt=True)

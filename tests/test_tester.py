@@ -287,7 +287,7 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
 
 
 def test_time_step_too_small_runs_once_more_with_the_shunt(monkeypatch, tmp_path):
-    stop = ProcedureError("testmode: ngspice failed (Timestep too small), see testmode.log")
+    stop = tester.TimeStepError("testmode: ngspice failed (Timestep too small), see testmode.log")
     calls, message = fake_runs(monkeypatch, tmp_path, [stop, None])
     assert [name for name, _ in calls] == ["testmode", "testmode_shunt"]
     assert ".options cshunt" not in calls[0][1]
@@ -296,8 +296,8 @@ def test_time_step_too_small_runs_once_more_with_the_shunt(monkeypatch, tmp_path
 
 
 def test_second_stop_fails(monkeypatch, tmp_path):
-    stop = ProcedureError("testmode: ngspice failed (Timestep too small), see testmode.log")
-    again = ProcedureError("testmode_shunt: ngspice failed (Timestep too small), see testmode_shunt.log")
+    stop = tester.TimeStepError("testmode: ngspice failed (Timestep too small), see testmode.log")
+    again = tester.TimeStepError("testmode_shunt: ngspice failed (Timestep too small), see testmode_shunt.log")
     calls, message = fake_runs(monkeypatch, tmp_path, [stop, again])
     assert len(calls) == 2 and "testmode_shunt" in message
 
@@ -306,3 +306,16 @@ def test_other_failure_is_not_run_again(monkeypatch, tmp_path):
     crash = ProcedureError("testmode: ngspice failed (exit 1), see testmode.log")
     calls, message = fake_runs(monkeypatch, tmp_path, [crash])
     assert len(calls) == 1 and "exit 1" in message
+
+
+@pytest.mark.parametrize("case, stop", [
+    ("ngspice_timestep.txt", True),
+    ("ngspice_unknown_subckt.txt", False),
+])
+def test_simulate_tells_a_time_step_stop_from_other_failures(monkeypatch, tmp_path, case, stop):
+    cases = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+    monkeypatch.setenv("PATH", os.path.join(cases, "fake_ngspice") + os.pathsep + os.environ["PATH"])
+    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", os.path.join(cases, case))
+    with pytest.raises(ProcedureError) as raised:
+        tester.simulate("testmode", "* deck\n", str(tmp_path))
+    assert isinstance(raised.value, tester.TimeStepError) == stop
