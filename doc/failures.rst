@@ -1158,3 +1158,61 @@ was not followed further. A wider
 fit of the held-rise curve (nUT free up to 0.6 V, where the fit had stopped
 at 0.127 V at ss_cold and ff_hot) moved the rise at 60 mV by 0.06 mV.
 Not mended; the row stands in ``signoff/pending``.
+
+1.38 Comparator input noise at ff_hot
+-------------------------------------
+
+Runs: ``signoff sim signoff/tx.toml comparator --corner C`` at tt, ss_cold
+and ff_hot, and ``signoff sim signoff/tx.toml detect --corner ss_cold``, on
+the schematic, before and after each change. The bench's noise copies of
+tail and pair were changed with the comparator's sizes. The sizes were chosen
+with a plain ngspice deck that held the noise copies of tail and pair at
+several sizes and gave their operating points and ``.noise`` at each
+corner, with t_int scaled by the tail current.
+
+Before the change the bench gave 449.5 uV at ff_hot (pair 357.4 uV over
+t_int = 359 ps, sampled 272.7 uV) against 400 uV, and 351.7 uV at tt and
+278.2 uV at ss_cold.
+
+Cause: t_int is the drain capacitance times the threshold voltage over the
+current, so the pair's white noise over its band of 1/(2 t_int) goes as
+kT/C times Id/gm of the pair over its threshold voltage, whatever the
+current. The 4 um by 0.13 um tail acted as a switch, and the pair set its
+own current with 0.9 V from gate to source at ff_hot. In the plain deck the
+tail carried 445 uA at a gm/Id of 3.2 at ff_hot, against 177 uA at 6.1 at
+ss_cold. At ff_hot the pair therefore has both the lowest threshold voltage
+and the strongest inversion.
+
+Fix: a pair twice as wide (16 um by 0.4 um) raises gm/Id at a given
+current, and a longer tail keeps the current at ss_cold where it was and
+limits it at ff_hot. In the plain deck a 4 um by 0.2 um tail gives 177 uA
+at ss_cold, 275 uA at tt and 405 uA at ff_hot, with gm/Id of 8.3, 6.2 and
+4.8. The sampled part is unchanged (237.0, 207.5 and 272.7 uV at tt,
+ss_cold and ff_hot). The table below gives the comparator bench's figures
+for the old sizes and the two attempts, each with the 16 um pair.
+
+================ ========== ========= ========== ============= ============== =============
+Tail, corner     noise (uV) pair (uV) t_int (ps) decision (ns) kick_vdet (uV) kick_vth (uV)
+================ ========== ========= ========== ============= ============== =============
+old, tt          351.7      259.9     676        2.89          218.0          5.6
+old, ss_cold     278.2      185.3     1313       5.08          211            9.1
+old, ff_hot      449.5      357.4     359        1.91          375.0          7.0
+0.25 um, tt      300.8      185.3     969        3.37          218.0          6.1
+0.25 um, ss_cold 249.7      139.0     1706       5.75          211            9.2
+0.25 um, ff_hot  363.0      239.6     579        2.27          375.3          7.1
+0.2 um, tt       303.4      189.5     846        3.12          218.1          6.9
+0.2 um, ss_cold  251.7      142.5     1526       5.37          211            9.2
+0.2 um, ff_hot   375.0      257.4     493        2.10          375.3          7.1
+================ ========== ========= ========== ============= ============== =============
+
+The 0.25 um tail left the most margin on the noise but slowed the decision
+at ss_cold by 0.67 ns. The 0.2 um tail is kept. It meets the noise at every
+corner and slows the decision at ss_cold by 0.29 ns, although the tail
+current there is unchanged. The wider pair's own drain capacitance would
+explain that, but this was not checked. The move of VDET is 0.3 uV higher at
+ff_hot with either tail, so the change follows the pair, and 0.1 uV higher
+at tt with the 0.2 um tail. That row stays missed at ff_hot by the window's
+share (1.32). The detect bench at ss_cold gave 75.1 uV of settling
+(77.3 uV before), a window of 1.844 ns (1.844 ns), VDET of 185.68 mV with
+pulses off (185.66 mV) and 95.47 mV at the gate (95.51 mV). The testmode
+bench was not run with these sizes.
