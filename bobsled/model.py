@@ -23,7 +23,8 @@ from bobsled.tester import ProcedureError, board_with_nets
 # ----------------------------------------------------------------------------
 
 EDGE          = 50e-12
-CLOCK_RISE    = 0.5e-6      # one edge, after the bias has settled
+CLOCK_RISE    = 0.5e-6      # first edge, after the bias has settled
+SECOND_EDGE   = 20e-9       # -6 dB edge after the first, one test period
 RING_AFTER    = 6e-9        # run and window kept after the edge
 LOAD_OHM      = 100.0
 CLAMP_OHM     = 1.0         # weak OUTN board setting: OUTN to the bench supply
@@ -42,7 +43,7 @@ OFFSET_SPAN   = (-3e-3, 38)                # lowest VTH below INP, and steps
 # units probed in the one-edge run, one of every group, and their weights
 UNITS = {"u0": 1, "u1": 1, "u2": 2, "u4": 4}
 
-PARAMETERS = ("unit_current", "pulse_delay", "pulse_width", "pulse_rise", "pulse_fall",
+PARAMETERS = ("unit_current", "unit_current_half", "pulse_delay", "pulse_width", "pulse_rise", "pulse_fall",
               "pair_share", "p_share", "split_edge",
               "tank_f0", "tank_rp", "tank_qu", "held_f0", "held_rp", "held_qu",
               "load_ohm", "outn_held",
@@ -127,15 +128,18 @@ def edge_deck(vdd, header, netlist, root):
             saved.append(f"@n.xb.xip.xdriver.x{unit}_{device}.nsg13_lv_nmos[ids]")
             probes.append(f"let {device[2:]}_{unit} = {saved[-1]}")
     kept = " ".join(saved[:3] + [line.split()[1] for line in probes])
-    stop = CLOCK_RISE + RING_AFTER
+    second = CLOCK_RISE + SECOND_EDGE
+    fall, change = CLOCK_RISE + SECOND_EDGE / 2, CLOCK_RISE + 0.6 * SECOND_EDGE
+    stop = second + RING_AFTER
     return chain_head("one edge", vdd, header, netlist, root) + f"""
 * KLU instead of the default sparse solver, same tolerances
 .options klu
 
-* one rising CLK edge with DATA high, 0 dB code
-vclk    clk_src    0  pwl(0 0 {CLOCK_RISE:.6g} 0 {CLOCK_RISE + EDGE:.6g} {vdd})
+* a rising CLK edge with DATA high at the 0 dB code, then one at the -6 dB code
+vclk    clk_src    0  pwl(0 0 {CLOCK_RISE:.6g} 0 {CLOCK_RISE + EDGE:.6g} {vdd} {fall:.6g} {vdd}
++                     {fall + EDGE:.6g} 0 {second:.6g} 0 {second + EDGE:.6g} {vdd})
 vdata   data_src   0  {vdd}
-vamp3   amp3_src   0  {vdd}
+vamp3   amp3_src   0  pwl(0 {vdd} {change:.6g} {vdd} {change + EDGE:.6g} 0)
 vamp2   amp2_src   0  {vdd}
 vamp1   amp1_src   0  {vdd}
 vamp0   amp0_src   0  {vdd}
@@ -410,8 +414,20 @@ def edge_figures(vectors, vdd):
     base = float(np.interp(clock - 0.1e-9, time, differential))
     ring = (time >= clock) & (time <= clock + RING_AFTER - 0.5e-9)
     swing = differential[ring] - base
+
+    # second edge, -6 dB code: the group of four is off
+    second = crossing(time, np.real(vector(vectors, "v(xb.clk)")), vdd / 2, CLOCK_RISE + SECOND_EDGE - 1e-9)
+    base_half = float(np.interp(second - 0.1e-9, time, differential))
+    ring_half = (time >= second) & (time <= second + RING_AFTER - 0.5e-9)
+    peak_m6 = float(np.max(np.abs(differential[ring_half] - base_half)))
+
+    # The -6 dB ring 20 ns after a 0 dB pulse is more than half the 0 dB
+    # ring, so the four-unit current is the one that gives the -6 dB ring
+    # at the same agreement as the 0 dB ring; the model's tank is linear.
+    unit = peak / sum(UNITS.values())
     return {
-        "unit_current": peak / sum(UNITS.values()),
+        "unit_current": unit,
+        "unit_current_half": unit * 2.0 * peak_m6 / float(np.max(np.abs(swing))),
         "pulse_delay": rise[1] - clock,
         "pulse_width": width,
         "pulse_rise": rise[2] - rise[0],
@@ -419,7 +435,7 @@ def edge_figures(vectors, vdd):
         "pair_share": float(pair_share),
         "p_share": share,
         "split_edge": split_20 - split_80,
-    }, float(np.max(np.abs(swing))), float(np.max(swing) - np.min(swing))
+    }, float(np.max(np.abs(swing))), float(np.max(swing) - np.min(swing)), peak_m6
 
 
 def read_impedance(path):
@@ -565,7 +581,7 @@ def measure(folder, vdd, header, netlist, root):
     values = {"load_ohm": LOAD_OHM, "outn_held": 0.0}
 
     edge = simulate("edge", edge_deck(vdd, header, netlist, root), folder)
-    pulse, peak, swing = edge_figures(edge, vdd)
+    pulse, peak, swing, peak_m6 = edge_figures(edge, vdd)
     values.update(pulse)
 
     simulate("tank", tank_deck(vdd, header, netlist, root, held=False), folder, raw=False)
@@ -590,7 +606,7 @@ def measure(folder, vdd, header, netlist, root):
     if found is None:
         raise ModelError("noise: no integrated noise printed, see noise.log")
     values["cmp_noise"] = float(found.group(1))
-    return values, peak, swing, rises, fit_error, loaded_q
+    return values, peak, swing, peak_m6, rises, fit_error, loaded_q
 
 
 def main(argv=None):
@@ -611,11 +627,11 @@ def main(argv=None):
         for path in (header, netlist):
             if not os.path.isfile(path):
                 raise ModelError(f"{path} is missing")
-        values, peak, swing, rises, fit_error, loaded_q = measure(folder, vdd, header, netlist, root)
+        values, peak, swing, peak_m6, rises, fit_error, loaded_q = measure(folder, vdd, header, netlist, root)
         params = os.path.join(folder, "model.params")
         write_params(params, values, f"model bench, corner {corner}, chain with the extracted driver")
         model = run_model(root, folder, params)
-        if "peak_uv" not in model or "vpp_uv" not in model or model["peak_uv"] <= 0:
+        if any(model.get(name, 0) <= 0 for name in ("peak_uv", "vpp_uv", "peak_m6_uv")):
             raise ModelError("the model bench printed no pulse peak")
 
         # tester procedure, slow threshold source, on the parameters just written
@@ -630,7 +646,11 @@ def main(argv=None):
     print(f"peak_model_mv = {model['peak_uv'] * 1e-3:.2f}")
     print(f"peak_chain_mv = {peak * 1e3:.2f}")
     print(f"vpp_chain_mv = {swing * 1e3:.2f}")
+    print(f"peak_m6_model_mv = {model['peak_m6_uv'] * 1e-3:.2f}")
+    print(f"peak_m6_chain_mv = {peak_m6 * 1e3:.2f}")
+    print(f"step_chain_db = {20 * math.log10(peak / peak_m6):.3f}")
     print(f"unit_current_ma = {values['unit_current'] * 1e3:.3f}")
+    print(f"unit_current_half_ma = {values['unit_current_half'] * 1e3:.3f}")
     print(f"pulse_width_ps = {values['pulse_width'] * 1e12:.2f}")
     print(f"p_share = {values['p_share']:.4f}")
     print(f"tank_f0_ghz = {values['tank_f0'] * 1e-9:.4f}")

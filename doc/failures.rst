@@ -324,7 +324,7 @@ shared the machine with up to twelve other ngspice processes (load near
 first run, so the 10 CPU minutes a run are not shown met.
 
 1.12 Steering windows lost at the pair gates
--------------------------------------------
+--------------------------------------------
 
 Runs: one-edge debug decks at tt and ss_cold after the STOP switch was
 qualified by DATA. P was opened by START . P and N closed by STOP . N in the
@@ -347,7 +347,7 @@ charge before the pulse. After the pulse the open N side still recharges T,
 which is the charge that the outside figure counts.
 
 1.13 Drain kick on the long source
----------------------------------
+----------------------------------
 
 Run: one-edge debug decks at tt and ss_cold with the source at 1000 um by
 1 um and a shared VBN. VBN rose from 0.44 V to 0.54 V during the pulse at
@@ -947,9 +947,8 @@ the worst distance from the settled level 5 pulses after a code change
 (pulses off to -6 dB, -6 dB to 0 dB and 0 dB back to pulses off), and the
 gate figure is the first peak at the follower gate of a -6 dB pulse.
 
-The table below lists the figures of the detect bench.
-
-=============================== ======= ======= ======= =========
+The detect bench's figures at each corner stand in the README's results
+table, from the CI run that it names.
 
 1.32 Comparator kickback onto the hold node at the strobe
 ---------------------------------------------------------
@@ -1157,7 +1156,56 @@ gap therefore lies between the one-edge run and the testmode chain: the
 was not followed further. A wider
 fit of the held-rise curve (nUT free up to 0.6 V, where the fit had stopped
 at 0.127 V at ss_cold and ff_hot) moved the rise at 60 mV by 0.06 mV.
-Not mended; the row stands in ``signoff/pending``.
+Further runs, at ss_cold on commit dedb992 with the chain on the extracted
+driver: a plain ngspice run of the whole chain in test mode with the codes
+held by sources instead of the sequencer (10 periods pulses off, 12 at
+-6 dB and 12 at 0 dB, CMP_CLK low, one thread), and four plain runs of the
+bias block, window, detector and comparator alone, driven by that run's
+OUTP and OUTN and, in two of them, by its on-chip VDD and VSS as PWL
+sources. The chain run gave a rise of 10.88 mV at -6 dB and 14.9 mV more
+at 0 dB, as the testmode bench does. Its -6 dB ring was 300 mV
+peak-to-peak differential, against 534 mV at 0 dB, while the model took
+half the 0 dB ring of its one-edge run (456 mV). The table below gives the
+-6 dB rise of the detector runs.
+
+=========================================== ==================
+Detector inputs and rails                   -6 dB rise (mV)
+=========================================== ==================
+chain's OUTP, OUTN, VDD and VSS             10.88
+chain's OUTP and OUTN, quiet rails          7.23
+ring alone (OUTP and OUTN less VDD)         6.07
+chain's VDD and VSS, inputs on VDD          7.58
+=========================================== ==================
+
+Cause: two effects add up. The chain's -6 dB ring is larger than half its
+0 dB ring of the one-edge run, and the supply's droop and rebound after a
+pulse (down 54 mV and up 25 mV at -6 dB, the rebound late in the window)
+reaches the detector as a common-mode input on both followers. The model
+has neither.
+
+Attempts:
+
+1. The one-edge run gets a second edge 20 ns after the first at the -6 dB
+   code, and the model takes a unit's current at four units from the source
+   current of that edge (8.59 mA against 8.19 mA at eight units at
+   ss_cold), linear in the units between four and eight. The model's -6 dB
+   peak was 126.7 mV against the chain's 156.5 mV (a step of 5.61 dB
+   against 3.58 dB), and procedure_errors stayed 1 at ss_cold
+   (``signoff sim signoff/tx.toml model --corner ss_cold``).
+2. The four-unit current is set from the -6 dB ring instead, so that the
+   model's -6 dB peak has the agreement of its 0 dB peak (10.85 mA at
+   ss_cold). The procedure alone on that run's parameters with this
+   current (``python3 -m bobsled.procedure``) gave no decision error, with
+   the -6 dB trip 4.2 mV above the pulses-off trip (178.5 and 174.3 mV).
+   ``signoff sim signoff/tx.toml model --corner tt,ss_cold,ff_hot`` then
+   met model_procedure at all three corners (0 errors), with -6 dB peaks
+   of 201.2, 160.0 and 202.7 mV against the chain's 214.3, 156.5 and
+   211.4 mV, and model_agreement of 0.545, 0.192 and 0.364 dB.
+
+Fix: attempt 2. The model still leaves out the supply's share of the
+detector's rise, so its -6 dB trip lies closer to the pulses-off trip than
+on transistors (4.2 mV against 14.2 mV at ss_cold), which errs on the side
+of reading a working die as failed.
 
 1.38 Comparator input noise at ff_hot
 -------------------------------------

@@ -41,10 +41,26 @@ v_out_uv out   integer       OUTP - OUTN at the antenna in microvolts
 ~~~~~~~~~~~~~~~~
 
 The tail current is the unit current times the units on,
-I(t) = n · I_unit · s(t), with n = AMP0 + AMP1 + 2·AMP2 + 4·AMP3 sampled at
-the CLK edge. Only the share k_pair of the source's charge leaves through
+I(t) = n · I_unit(n) · s(t), with n = AMP0 + AMP1 + 2·AMP2 + 4·AMP3 sampled
+at the CLK edge. Only the share k_pair of the source's charge leaves through
 the pair, and the rest charges the unit's tail node and keeper, so the pair
 carries k_pair · I(t).
+
+The chain's ring does not follow the code alone. In the one-edge run
+(section 3) the -6 dB edge, 20 ns after the 0 dB edge, rings only 3.10 dB
+(tt), 3.58 dB (ss_cold) and 3.56 dB (ff_hot) below it, where the steps
+bench gives 4.6 dB or more between codes that each had 2 us or 20 ns of
+the same code before them. A pulse that closely follows another rings
+larger than one after a long idle. The test mode sends a pulse every 20 ns,
+and at ss_cold a test-mode chain run (``doc/failures.rst`` 1.37) gave the
+same -6 dB swing as the one-edge run's second edge (300 mV). The model's
+tank is linear, so I_unit(8) is the unit current of the 0 dB edge and
+I_unit(4) is the current that gives the -6 dB ring of the second edge at
+the model's agreement of the 0 dB edge, I_unit(4) = 2 · I_unit(8) ·
+a(-6 dB) / a(0 dB), from the two peaks of OUTP - OUTN. Between four and
+eight units I_unit is linear in n, and below four units it is I_unit(4).
+The model's 0 dB ring is that of a pulse after a long idle, which is below
+the chain's 0 dB ring in test mode (456 against 534 mV at ss_cold).
 
 2.2 Pulse
 ~~~~~~~~~
@@ -120,38 +136,41 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the driver from its merged
 extraction and every other block on its schematic, and writes
 ``model.params`` in $SIGNOFF_DIR. The following table gives each parameter,
 the run that gives it, and its value in the run of
-``signoff sim signoff/tx.toml model --corner tt``.
+``signoff sim signoff/tx.toml model --corner tt`` (unit_current_half in the
+run that brought it in, ``doc/failures.rst`` 1.37).
 
-============ ================================================ ==============
-Parameter    Block run                                         tt
-============ ================================================ ==============
-unit_current one edge: peak of the eight sources / 8           9.583 mA
-pair_share   one edge: pair charge over source charge          0.777
-pulse_delay  one edge: CLK pin at VDD/2 to half maximum        556.1 ps
-pulse_width  one edge: full width at half maximum              91.72 ps
-pulse_rise   one edge: 20-80 % rise                            21.95 ps
-pulse_fall   one edge: 20-80 % fall                            71.90 ps
-p_share      one edge: OUTP share of the pair charge           0.482
-split_edge   one edge: OUTP fraction from 0.8 to 0.2           26.57 ps
-tank_f0      tank AC, IP idle, antenna taken out               6.315 GHz
-tank_rp      tank AC, parallel loss at f0                      126.9 ohm
-tank_qu      tank AC, Q without the antenna                    21.52
-held_f0      tank AC, OUTN held through 1 ohm                  6.688 GHz
-held_rp      tank AC, OUTN held                                96.88 ohm
-held_qu      tank AC, OUTN held                                17.34
-load_ohm     board setting                                     100 ohm
-outn_held    board setting                                     0
-det_vdet0    test path: held level, pulses off                 176.5 mV
-det_nut      test path: fit constant                           127.3 mV
-det_duty     test path: fit constant                           0.386
-det_settle   test path: step of the first window               0.369
-det_window   test path: WIN at VDD/2                           1.683 ns
-cmp_offset   test path: VDET - VTH at the trip                 0.101 mV
-cmp_noise    comparator .noise, estimate                       233.7 uV rms
-============ ================================================ ==============
+================= =========================================== ==============
+Parameter         Block run                                   tt
+================= =========================================== ==============
+unit_current      one edge: peak of the eight sources / 8     9.583 mA
+unit_current_half one edge: from the -6 dB ring (section 2.1) 13.41 mA
+pair_share        one edge: pair charge over source charge    0.777
+pulse_delay       one edge: CLK pin at VDD/2 to half maximum  556.1 ps
+pulse_width       one edge: full width at half maximum        91.72 ps
+pulse_rise        one edge: 20-80 % rise                      21.95 ps
+pulse_fall        one edge: 20-80 % fall                      71.90 ps
+p_share           one edge: OUTP share of the pair charge     0.482
+split_edge        one edge: OUTP fraction from 0.8 to 0.2     26.57 ps
+tank_f0           tank AC, IP idle, antenna taken out         6.315 GHz
+tank_rp           tank AC, parallel loss at f0                126.9 ohm
+tank_qu           tank AC, Q without the antenna              21.52
+held_f0           tank AC, OUTN held through 1 ohm            6.688 GHz
+held_rp           tank AC, OUTN held                          96.88 ohm
+held_qu           tank AC, OUTN held                          17.34
+load_ohm          board setting                               100 ohm
+outn_held         board setting                               0
+det_vdet0         test path: held level, pulses off           176.5 mV
+det_nut           test path: fit constant                     127.3 mV
+det_duty          test path: fit constant                     0.386
+det_settle        test path: step of the first window         0.369
+det_window        test path: WIN at VDD/2                     1.683 ns
+cmp_offset        test path: VDET - VTH at the trip           0.101 mV
+cmp_noise         comparator .noise, estimate                 233.7 uV rms
+================= =========================================== ==============
 
 The one-edge run is the whole chain on the bench board with one CLK edge
-at 0.5 us, DATA high and the 0 dB code, with the source and pair currents
+at 0.5 us, DATA high and the 0 dB code, and a second edge 20 ns later at
+the -6 dB code (AMP3 low), with the source and pair currents
 of one unit of every group saved (units u0, u1, u2 and u4, weighted 1, 1,
 2 and 4). The tank AC run drives a test current into the antenna
 terminals of the idle chain, and the antenna's admittance is taken out of
@@ -166,22 +185,24 @@ windows each. A second comparator in the same run sees a fixed INP of
 --------------------------------
 
 The model runs ``model/edge_bench.sv``, the same one-edge stimulus, and the
-bench prints ``model.peak_err_db``, |20·log10(model peak / chain peak)| of
+bench prints ``model.peak_err_db``, the magnitude of 20·log10(model peak / chain peak) of
 OUTP - OUTN over 5.5 ns from the edge, and ``model.vpp_mv``, the model's
-0 dB swing. The figures below come from
-``signoff sim signoff/tx.toml model --corner tt`` and
-``signoff sim signoff/tx.toml model --corner ss_cold,ff_hot``, with the
-chain on the extracted driver (signoff marks the rows "on the schematic").
-The CPU time is that of the bench's ngspice and Icarus runs, as it prints
-it.
+0 dB swing. A second edge at the -6 dB code follows 20 ns later, as in the
+one-edge run, and the bench prints both -6 dB peaks. The figures below come
+from ``signoff sim signoff/tx.toml model --corner tt,ss_cold,ff_hot``, the
+run that brought in the four-unit current (``doc/failures.rst`` 1.37), with
+the chain on the extracted driver (signoff marks the rows "on the
+schematic"). The CPU time is that of the bench's ngspice and Icarus runs,
+the tester procedure on the model included, as it prints it.
 
-========= ========== ========== ======== ========== ========== ========
-Corner    Chain peak Model peak Error    Chain swing Model swing CPU
-========= ========== ========== ======== ========== ========== ========
-tt        306.6 mV   288.7 mV   0.524 dB 570.9 mV   569.5 mV   173.5 s
-ss_cold   237.1 mV   240.4 mV   0.119 dB 457.5 mV   475.2 mV   171.4 s
-ff_hot    318.7 mV   306.4 mV   0.343 dB 603.1 mV   596.7 mV   158.2 s
-========= ========== ========== ======== ========== ========== ========
+========= ======== ======== ======== ======== ======== ======== ======== =======
+Corner    Chain    Model    Error    Chain    Model    Chain    Model    CPU
+          peak     peak              swing    swing    -6 dB    -6 dB
+========= ======== ======== ======== ======== ======== ======== ======== =======
+tt        306.3 mV 287.6 mV 0.545 dB 570.2 mV 567.5 mV 214.3 mV 201.2 mV 388.9 s
+ss_cold   236.3 mV 241.6 mV 0.192 dB 456.0 mV 481.3 mV 156.5 mV 160.0 mV 409.6 s
+ff_hot    318.4 mV 305.4 mV 0.364 dB 602.7 mV 594.7 mV 211.4 mV 202.7 mV 376.8 s
+========= ======== ======== ======== ======== ======== ======== ======== =======
 
 The rows model_agreement (at most 1 dB) and model_swing (at least 300 mV)
 were met at all three corners. The model leaves out the ring that the

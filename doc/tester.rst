@@ -62,16 +62,16 @@ testmode bench on transistors, so that their figures compare. Their own
 searches are not run. The following table lists the steps of one
 procedure.
 
-====================== ======== ================ ==================== ========
-Step                   Mode     VTH              Bits kept            Passes
-====================== ======== ================ ==================== ========
-pulses-off trip        hold, 0  search           decision               11
--6 dB trip             hold, 1  search           decision               10
-working die, low       full     low threshold    pulses-off 0, -6 dB 1   1
-working die, high      full     high threshold   0 dB 1                  1
-dead group of four     full     high threshold   0 dB 0                  1
-OUTN held              full     high threshold   0 dB 0                  1
-====================== ======== ================ ==================== ========
+====================== ======== ================ ===================== ======
+Step                   Mode     VTH              Bits kept             Passes
+====================== ======== ================ ===================== ======
+pulses-off trip        hold, 0  search           decision                  11
+-6 dB trip             hold, 1  search           decision                  10
+working die, low       full     low threshold    pulses-off 0, -6 dB 1      1
+working die, high      full     high threshold   0 dB 1                     1
+dead group of four     full     high threshold   0 dB 0                     1
+OUTN held              full     high threshold   0 dB 0                     1
+====================== ======== ================ ===================== ======
 
 The procedure returns the two trips, the two thresholds, the kept bits of
 each die, the decision errors of each die against the bits of the table,
@@ -104,56 +104,54 @@ known-answer cases, whose comparator has no noise.
 ---------
 
 All figures below come from the model (``model/bobsled_tx.sv`` with the
-sequencer's RTL in Icarus 13.0). The following table gives three runs:
-``make procedure`` on ``tb/model_tt.params``, the same command on the two
-parameter files of the known-answer tests (``tests/cases``, the tt
-parameters with cmp_offset set to +1.234 mV and -1.234 mV and cmp_noise
-set to 0), and the model bench's own run in
-``signoff sim signoff/tx.toml model --corner tt`` (chain with the
-extracted driver, parameters written by that run).
+sequencer's RTL in Icarus 13.0). The following table gives three runs of
+``python3 -m bobsled.procedure``, the command of ``make procedure``: on
+``tb/model_tt.params``, which the model bench wrote in
+``signoff sim signoff/tx.toml model --corner tt`` (chain with the extracted
+driver, ``doc/failures.rst`` 1.37), and on the two parameter files of the
+known-answer tests (``tests/cases``, the same parameters with cmp_offset
+set to +1.234 mV and -1.234 mV and cmp_noise set to 0). The model bench's
+own procedure at tt ran on the same parameters and gave the figures of the
+first column.
 
-=========================== ============= ============ ============ ==============
-Figure                      model_tt      +1.234 mV    -1.234 mV    model bench tt
-=========================== ============= ============ ============ ==============
-det_vdet0                   176.484 mV    176.484 mV   176.484 mV   176.492 mV
-cmp_offset                  0.101 mV      1.234 mV     -1.234 mV    -0.099 mV
-cmp_noise                   233.7 uV      0            0            233.7 uV
-pulses-off trip             176.3 mV      175.3 mV     177.8 mV     176.7 mV
-trip error                  82.4 uV       50.5 uV      82.5 uV      109.0 uV
--6 dB trip                  180.3 mV      179.2 mV     181.6 mV     180.5 mV
-low threshold               178.8 mV      177.8 mV     180.3 mV     179.2 mV
-high threshold              182.8 mV      181.7 mV     184.1 mV     183.0 mV
-working die, kept bits      0, 1, 1       0, 1, 1      0, 1, 1      0, 1, 1
-dead group, 0 dB            0             0            0            0
-OUTN held, 0 dB             1             1            1            1
-passes                      25            25           25           25
-source settling             198.3 ms      198.3 ms     198.1 ms     198.1 ms
-vvp CPU                     47.2 s        48.8 s       47.5 s       not split
-=========================== ============= ============ ============ ==============
+=========================== ============= ============ ============
+Figure                      model_tt      +1.234 mV    -1.234 mV
+=========================== ============= ============ ============
+det_vdet0                   205.608 mV    205.608 mV   205.608 mV
+cmp_offset                  -0.106 mV     1.234 mV     -1.234 mV
+cmp_noise                   228.2 uV      0            0
+pulses-off trip             205.9 mV      204.4 mV     206.9 mV
+trip error                  185.5 uV      25.7 uV      57.7 uV
+-6 dB trip                  212.7 mV      211.4 mV     213.9 mV
+low threshold               208.4 mV      206.9 mV     209.4 mV
+high threshold              215.2 mV      213.9 mV     216.4 mV
+working die, kept bits      0, 1, 1       0, 1, 1      0, 1, 1
+dead group, 0 dB            0             0            0
+OUTN held, 0 dB             1             1            1
+passes                      25            25           25
+source settling             199.9 ms      200.0 ms     200.0 ms
+vvp CPU                     53.2 s        54.9 s       53.2 s
+=========================== ============= ============ ============
 
-With the noise off, both known answers land within one step above
+With the noise off, both known answers land within one step of
 det_vdet0 minus cmp_offset, and the two offsets move the trip in opposite
 directions by their own size. The working die reads 0, 1, 1 and the
 dead-group die reads 0 at 0 dB in every run. The OUTN-held die reads 1 at
 0 dB in every run, the known miss of row weak_outn_caught.
 
-The model bench at tt met model_procedure (0 errors), and its trip came
-out 109.0 uV above det_vdet0 minus cmp_offset. Its true trip lies
-9 uV below the level of 176.6 mV, which read 1 in 12 of its 15 strobes,
-so the search ended one step higher. The pulses-off search alone
-(``find_trip``) on a copy of that run's parameters with cmp_noise set to
-0 gives 176.6 mV. The whole bench took 239.3 s of ngspice and vvp CPU,
-against 173.5 s without the procedure (Real-number model, section 4).
-The ss_cold and ff_hot corners were not run then. In the CI runs of
-commits 60f560b and c452bdc the model bench met model_procedure at tt and
-ff_hot and missed it at ss_cold, where the working die's -6 dB pass reads
-0 because the model's -6 dB trip lies only 2.4 mV above its pulses-off
-trip (``doc/failures.rst`` 1.37, pending).
+With comparator noise the tt trip came out 185.5 uV above det_vdet0 minus
+cmp_offset, which is within two steps. In
+``signoff sim signoff/tx.toml model --corner tt,ss_cold,ff_hot`` the model
+bench met model_procedure at all three corners (0 errors, trip errors of
+185.5, 158.2 and 227.1 uV), after the model took the four-unit current
+from the chain's -6 dB ring (``doc/failures.rst`` 1.37). Before that
+change it missed the row at ss_cold, where the model's -6 dB trip lay only
+2.4 mV above its pulses-off trip.
 
 The model's start first searched its split point over the whole pulse
 at every bisection, 1.2 s of CPU a run. It now samples the pulse once and
 sums only across the split's ramp, which gives the same split and the
-same pulse (peak 288678 uV and swing 569539 uV on ``tb/model_tt.params``,
-before and after) in 0.24 s. ``make procedure`` on ``tb/model_tt.params``
-then took 39.8 s of vvp CPU for its 25 passes, against 47.2 s, with the
-same figures as in the table.
+same pulse (peak 288678 uV and swing 569539 uV on the
+``tb/model_tt.params`` of that time, before and after) in 0.24 s.
+``make procedure`` on that file then took 39.8 s of vvp CPU for its 25
+passes, against 47.2 s, with the same trips and bits.

@@ -19,10 +19,10 @@ module bobsled_tx_model (
   // Parameters, read from +params=FILE at time 0
   // --------------------------------------------------------------------------
 
-  localparam int COUNT = 23;
+  localparam int COUNT = 24;
 
   string names [COUNT] = '{
-    "unit_current", "pulse_delay", "pulse_width", "pulse_rise", "pulse_fall",
+    "unit_current", "unit_current_half", "pulse_delay", "pulse_width", "pulse_rise", "pulse_fall",
     "pair_share", "p_share", "split_edge",
     "tank_f0", "tank_rp", "tank_qu", "held_f0", "held_rp", "held_qu",
     "load_ohm", "outn_held",
@@ -85,7 +85,7 @@ module bobsled_tx_model (
   localparam real STEP = 1e-12;            // fixed step of the tank, 1 ps
   localparam real EDGE_SPAN = 0.4097;      // 20-80 % of a raised-cosine edge over its full span
 
-  real i_unit, pair_share, delay, width, rise_span, fall_tau, fall_start, split_span, split_at;
+  real i_unit, i_half, pair_share, delay, width, rise_span, fall_tau, fall_start, split_span, split_at;
   real ring_span, window;
   real b0, a1, a2;                         // differential tank
   real held_b0, held_a1, held_a2;          // OUTP half with OUTN held
@@ -172,6 +172,7 @@ module bobsled_tx_model (
     read_params();
 
     i_unit     = param("unit_current");
+    i_half     = param("unit_current_half");
     pair_share = param("pair_share");
     delay      = param("pulse_delay");
     width      = param("pulse_width");
@@ -180,6 +181,7 @@ module bobsled_tx_model (
     split_span = param("split_edge") / EDGE_SPAN;
     window     = param("det_window");
     outn_held  = param("outn_held") != 0.0;
+    if (i_unit <= 0 || i_half <= 0) fail("unit currents must be positive");
     if (width <= 0 || rise_span <= 0 || fall_tau <= 0 || split_span <= 0)
       fail("pulse width, edges and split edge must be positive");
     fall_start = width - fall_tau * $ln(2.0);
@@ -220,6 +222,15 @@ module bobsled_tx_model (
          + (code[2] === 1'b1 ? 2 : 0) + (code[3] === 1'b1 ? 4 : 0);
   endfunction
 
+  // The chain's -6 dB ring, 20 ns after a 0 dB pulse, lies only 3 to
+  // 3.6 dB below it. A unit's current is therefore taken at eight units
+  // and, from the -6 dB ring, at four, and is linear in between; fewer
+  // than four units draw the four-unit current each.
+  function automatic real unit_current(integer units);
+    if (units <= 4) return i_half;
+    return i_half + (i_unit - i_half) * (units - 4) / 4.0;
+  endfunction
+
   // The pulse is tabulated once at its clock edge, on the steps that follow
   // it, so the stepping loop does no more than the tank's recursion.
   task fill_table(input real now, input integer units);
@@ -229,7 +240,7 @@ module bobsled_tx_model (
     if (table_length > SPAN) fail("pulse longer than its table");
     for (int k = 0; k < table_length; k++) begin
       t = now + (k + 1) * STEP - origin;
-      i = units * i_unit * pair_share * shape(t);
+      i = units * unit_current(units) * pair_share * shape(t);
       table_p[k] = i * steer(t);
       table_n[k] = i - table_p[k];
     end

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// edge_bench.sv    One 0 dB pulse through the model
+// edge_bench.sv    One 0 dB and one -6 dB pulse through the model
 // ----------------------------------------------------------------------------
 
 `timescale 1ps/1fs
@@ -21,12 +21,21 @@ module edge_bench;
     if (v_out_uv < lowest) lowest = v_out_uv;
   end
 
-  // one rising edge, ring followed for 6 ns as in the transistor run
+  // a 0 dB edge, then a -6 dB edge 20 ns later, each ring followed for
+  // 6 ns as in the transistor run
   initial begin
     #1000 clk = 1;
     #6000;
     $display("peak_uv = %0d", highest > -lowest ? highest : -lowest);
     $display("vpp_uv = %0d", highest - lowest);
+
+    #4000 clk = 0;
+    #2000 amp = 4'b0111;
+    highest = 0;
+    lowest  = 0;
+    #8000 clk = 1;
+    #6000;
+    $display("peak_m6_uv = %0d", highest > -lowest ? highest : -lowest);
     $finish;
   end
 

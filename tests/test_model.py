@@ -19,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ----------------------------------------------------------------------------
 
 GOOD = {
-    "unit_current": 6e-3, "pair_share": 0.8, "pulse_delay": 0.5e-9, "pulse_width": 90e-12,
+    "unit_current": 6e-3, "unit_current_half": 7e-3, "pair_share": 0.8, "pulse_delay": 0.5e-9, "pulse_width": 90e-12,
     "pulse_rise": 22e-12, "pulse_fall": 70e-12, "p_share": 0.5, "split_edge": 25e-12,
     "tank_f0": 6.5e9, "tank_rp": 150.0, "tank_qu": 25.0,
     "held_f0": 6.7e9, "held_rp": 100.0, "held_qu": 17.0,
@@ -104,6 +104,12 @@ def test_model_run_gives_figures(tmp_path):
     figures = run_model(ROOT, str(tmp_path), params_file(tmp_path))
     assert figures["peak_uv"] > 0
     assert figures["vpp_uv"] > figures["peak_uv"]
+
+
+def test_minus_6_db_ring_follows_the_four_unit_current(tmp_path):
+    figures = run_model(ROOT, str(tmp_path), params_file(tmp_path))
+    expected = 4 * GOOD["unit_current_half"] / (8 * GOOD["unit_current"])
+    assert figures["peak_m6_uv"] / figures["peak_uv"] == pytest.approx(expected, rel=0.01)
 
 
 @pytest.mark.parametrize("line", ["", "tank_f0 six\n", "tank_f0 6e9\ntank_f0 6e9\n", "surplus 1\n"])
