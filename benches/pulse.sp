@@ -31,7 +31,8 @@ vten    ten_src   0  0
 vvth    vth_src   0  0
 vcmpclk cmpclk_src 0 0
 
-.tran 1n 7.8u
+* 10 ns steps at most through the idle stretches; every edge is a breakpoint
+.tran 1n 7.8u 0 10n
 
 .control
 

@@ -34,7 +34,8 @@ vten    ten_src   0  0
 vvth    vth_src   0  0
 vcmpclk cmpclk_src 0 0
 
-.tran 1n 8.15u
+* 10 ns steps at most through the idle stretches; every edge is a breakpoint
+.tran 1n 8.15u 0 10n
 
 .control
 run
