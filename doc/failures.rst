@@ -1093,7 +1093,9 @@ each corner; the OUTN case still reads 1 (pending).
 1.36 Time step too small in three mismatch samples of the testmode run
 ----------------------------------------------------------------------
 
-Runs: the CI run of commit 60f560b (``.ci/run`` on a fresh clone), then
+Runs: the CI run of commit 60f560b (``.ci/run`` on a fresh clone; that
+commit and c452bdc were states of this tree that entered its history
+together as commit a028efa), then
 ``signoff sim signoff/tx.toml testmode`` (3 corners and 8 samples at tt) on a
 copy with ``.options cshunt=1e-17`` in the deck, and plain ngspice runs of
 the deck of tt sample 2 cut at 330 ns (one thread each).
@@ -1126,7 +1128,8 @@ bring back the kickback of 1.32.
 1.37 Tester procedure on the model at ss_cold
 ---------------------------------------------
 
-Run: the CI run of commit 60f560b, model bench at ss_cold (the first run
+Run: the CI run of commit 60f560b (a state of the tree that entered its
+history within commit a028efa), model bench at ss_cold (the first run
 of model_procedure at ss_cold and ff_hot; 1.26 ran tt alone).
 
 The working die's -6 dB pass read 0 at the pulses-off trip plus 2.5 mV
@@ -1207,8 +1210,8 @@ detector's rise, so its -6 dB trip lies closer to the pulses-off trip than
 on transistors (4.2 mV against 14.2 mV at ss_cold), which errs on the side
 of reading a working die as failed.
 
-1.38 Comparator input noise at ff_hot
--------------------------------------
+1.38 Comparator input noise at ff_hot, second try
+-------------------------------------------------
 
 Runs: ``signoff sim signoff/tx.toml comparator --corner C`` at tt, ss_cold
 and ff_hot, and ``signoff sim signoff/tx.toml detect --corner ss_cold``, on
@@ -1231,7 +1234,7 @@ tail carried 445 uA at a gm/Id of 3.2 at ff_hot, against 177 uA at 6.1 at
 ss_cold. At ff_hot the pair therefore has both the lowest threshold voltage
 and the strongest inversion.
 
-Fix: a pair twice as wide (16 um by 0.4 um) raises gm/Id at a given
+Attempt: a pair twice as wide (16 um by 0.4 um) raises gm/Id at a given
 current, and a longer tail keeps the current at ss_cold where it was and
 limits it at ff_hot. In the plain deck a 4 um by 0.2 um tail gives 177 uA
 at ss_cold, 275 uA at tt and 405 uA at ff_hot, with gm/Id of 8.3, 6.2 and
@@ -1254,7 +1257,7 @@ old, ff_hot      449.5      357.4     359        1.91          375.0          7.
 ================ ========== ========= ========== ============= ============== =============
 
 The 0.25 um tail left the most margin on the noise but slowed the decision
-at ss_cold by 0.67 ns. The 0.2 um tail is kept. It meets the noise at every
+at ss_cold by 0.67 ns. The 0.2 um tail was taken further. It meets the noise at every
 corner and slows the decision at ss_cold by 0.29 ns, although the tail
 current there is unchanged. The wider pair's own drain capacitance would
 explain that, but this was not checked. The move of VDET is 0.3 uV higher at
@@ -1262,5 +1265,133 @@ ff_hot with either tail, so the change follows the pair, and 0.1 uV higher
 at tt with the 0.2 um tail. That row stays missed at ff_hot by the window's
 share (1.32). The detect bench at ss_cold gave 75.1 uV of settling
 (77.3 uV before), a window of 1.844 ns (1.844 ns), VDET of 185.68 mV with
-pulses off (185.66 mV) and 95.47 mV at the gate (95.51 mV). The testmode
-bench was not run with these sizes.
+pulses off (185.66 mV) and 95.47 mV at the gate (95.51 mV).
+
+The testmode bench with these sizes and the window of 1.39
+(``signoff sim signoff/tx.toml testmode --corner tt,ss_cold,ff_hot
+--samples 0``) failed at ss_cold with "the sequencer's pass bit of period
+17 differs from CMP_OUT". At that strobe of the pulses-off search VDET lay
+118.6 uV below VTH, and CMP_OUT fell 8.71 ns after the strobe, after the
+sequencer had sampled it, where the strobes before it had decided in 6.2
+to 6.5 ns. ff_hot met every figure (decision_errors 0, dead group caught)
+in 1208 s of CPU, and tt stopped with a time step too small and was
+stopped by hand during its second deck. Not kept: the comparator went back
+to the 8 um pair and the 0.13 um tail, and comparator_noise stays missed
+at ff_hot. A third attempt must keep the decision within the tester's
+8 ns at the smallest overdrives of the search at ss_cold, not only at the
+bench's 0.1 mV.
+
+1.39 Hold node kicked by the window at the CLK fall
+---------------------------------------------------
+
+Runs: ``signoff sim signoff/tx.toml comparator --corner ff_hot`` and
+``signoff sim -j 2 signoff/tx.toml detect --corner tt,ss_cold,ff_hot``
+before the change, and with each attempt the same detect run and the
+comparator bench at tt, ss_cold and ff_hot (``signoff sim -j 2
+signoff/tx.toml comparator --corner tt,ss_cold,ff_hot``), all on the
+schematics of the bias cell, window, detector and comparator. Debug decks of the
+comparator bench at ff_hot were cut at 186 ns, after the CLK fall at 175 ns
+that has no strobe, and at 196 ns, after the strobe at 195 ns. Before the
+change comparator_kickback_vdet was 375 uV at ff_hot, against 300 uV.
+
+Cause: the window's output NOR held WIN low at the CLK fall while both of
+its inputs switched. CLKB rose, and the XNOR of CLK and CLKD fell for about
+0.3 ns, because CLKD follows CLK down only after the ramp's precharge and
+three gates. The falling XNOR turned on the pull-up next to WIN, whose
+upper node still sat at VDD. That charge and the overlap of the 6 um
+pull-ups lifted WIN by 25 mV against 1.5 um pull-downs. The 12 um hold
+switch carried the glitch onto the 0.5 pF hold node, and VDET rose by up to
+352 uV 0.33 ns after the fall. The detector's dummy does not cancel it,
+because WINB does not move for a glitch that small. VSS bounced by 10 mV at
+the edge, but the hold capacitor returns to VSS and VDET moved with it.
+
+The debug deck of the CLK fall with only the window's output stage changed
+gave the largest moves of VDET in the table below, with the window width at
+VDD/2 in the same deck.
+
+========================================= =============== ==========
+Output stage                              VDET move (uV)  width (ns)
+========================================= =============== ==========
+NOR as drawn                              +352, -91       1.49
+NOR with its two pull-ups swapped         +322, -72       1.50
+NOR of CLKB and CLKD                      +183, -184      1.49
+NOR followed by two inverters             +5, -11         1.49
+NAND of CLKI and DLY2, one inverter       +24, -33        1.46
+NAND of CLK, TEST_EN and DLY2, inverter   +43, -42        1.51
+========================================= =============== ==========
+
+With the pull-ups swapped, the one next to WIN turns off as CLKB rises and
+puts its channel charge on WIN instead. An output stage helps only when the
+gate that drives WIN has no input that moves at the CLK fall.
+
+Attempts:
+
+1. The NOR drives WIN through two inverters (2 and 1 um, then 4 and 2 um).
+   kick_vdet_uv was 152.3 uV at tt, 183.6 uV at ss_cold and 305.8 uV at
+   ff_hot, with the window's share at 10.9 uV at ff_hot and 4.2 uV at
+   ss_cold. The window opened about 40 ps later, which lowered the -6 dB
+   rise of the detect bench at ss_cold from 4.13 to 3.68 mV.
+2. WIN is CLK and DLY2, formed by a three-input NAND of CLK, TEST_EN and
+   DLY2 (node SHUT) and one inverter of 4 and 2 um. The XNOR, the NOR and
+   the CLKD inverter are gone. At the CLK fall DLY2 is already low, so SHUT
+   stays high, and CLK sits next to SHUT in the pull-down stack, so the
+   stack shares no charge with it when DLY2 rises after the fall. WIN again
+   changes two gates after CLK and two gates after DLY2. Taken further
+   (see below).
+
+The comparator bench with the window of attempt 2 gave the figures below.
+
+=============================== ======= ======= =======
+Figure (uV)                     tt      ss_cold ff_hot
+=============================== ======= ======= =======
+kick_vdet_uv                    153.6   188.5   307.8
+kick_window_uv                  40.0    36.8    43.1
+kick_vth_uv                     5.8     9.1     6.9
+=============================== ======= ======= =======
+
+The detect bench gave the figures below, before the change and with the
+window of attempt 2, and every row is met.
+
+=============================== ================= ================= =================
+Figure                          tt                ss_cold           ff_hot
+=============================== ================= ================= =================
+settle (uV)                     227.0, 234.2      77.3, 81.4        224.3, 179.7
+window (ns)                     1.575, 1.583      1.844, 1.850      1.607, 1.607
+VDET, pulses off (mV)           202.0, 202.4      185.7, 186.2      212.5, 213.1
+gate (mV)                       93.0, 95.5        95.5, 93.2        92.0, 92.2
+rise at -6 dB (mV)              6.44, 6.76        4.13, 5.57        5.61, 5.86
+rise at 0 dB (mV)               15.53, 16.13      10.33, 13.36      14.00, 14.59
+=============================== ================= ================= =================
+
+Settling is 7 uV worse at tt and 45 uV better at ff_hot. In the debug
+deck at ff_hot the window opened 65 ps earlier than before, nearer the
+start of the stand-in ring, which is the likely reason the rises grew.
+
+What is left at ff_hot is the comparator's own spike at the strobe. In the
+debug deck of the strobe TRK fell in about 30 ps while DUMG was still
+below 0.8 V, and VDET dipped by 0.29 mV 0.13 ns after the strobe. VDD,
+VSS, WIN, WINB and the follower's source stayed within 0.5 mV, so the
+spike comes through the sampling switch and its dummy alone. With this
+window comparator_kickback_vdet would be missed at ff_hot by 7.8 uV. It
+needs a dummy
+drive that keeps its timing at ff_hot. On the detector's side only a larger
+hold capacitor would lower the spike, and it would slow the hold node
+(1.27, 1.30), so it was not tried.
+
+The testmode bench with this window and the comparator of 1.33
+(``signoff sim signoff/tx.toml testmode --corner tt,ss_cold,ff_hot
+--samples 0``) failed at tt with "the sequencer's pass bit of period 16
+differs from CMP_OUT". At that strobe of the pulses-off search VDET lay
+97.9 uV below VTH and CMP_OUT fell 9.81 ns after the strobe, after the
+sequencer had sampled it. ss_cold and ff_hot decided without error, but
+took 1326 and 1223 s of CPU, against 921 and 871 s with the old window
+(1.35). Not kept: the window went back to the XNOR and NOR of 1.31, and
+comparator_kickback_vdet stays missed at ff_hot.
+
+Both this run and the one of 1.38 show that a strobe of the tester's trip
+search can land so close to the comparator's trip that the decision takes
+longer than the 8 ns before the sequencer samples CMP_OUT. The comparator
+bench's decision row is judged at 0.1 mV of overdrive and does not cover
+it. The circuits that CI runs decided every strobe in time at every corner
+and sample, but a change that moves VDET or the trip can bring such a
+strobe back; it stands in ``signoff/pending`` as search_metastability.

@@ -241,11 +241,10 @@ C {lab_pin.sym} 720 1020 0 1 {name=l67 lab=GN}
 C {sg13g2_pr/cap_cmim.sym} 720 1070 0 0 {name=CSN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1100 0 0 {name=l68 lab=VSS}
 T {StrongARM core} 1340 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MPTL l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MPTL l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l69 lab=EVB}
 C {lab_pin.sym} 1620 870 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 1620 900 0 1 {name=l71 lab=VDD}
-T {0.2u long: limits the current at ff_hot for noise} 1680 880 0 0 0.2 0.2 {}
 N 1620 930 1620 960 {lab=TAIL}
 N 1460 960 1620 960 {lab=TAIL}
 N 1620 960 1820 960 {lab=TAIL}
@@ -257,13 +256,13 @@ C {lab_pin.sym} 1620 990 0 1 {name=l74 lab=VSS}
 T {tail parked at VSS in reset} 1660 1040 0 0 0.2 0.2 {}
 N 1460 960 1460 990 {lab=TAIL}
 N 1820 960 1820 990 {lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1020 0 0 {name=MPIP l=0.4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1020 0 0 {name=MPIP l=0.4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1020 0 0 {name=l75 lab=GP}
 C {lab_pin.sym} 1460 1020 0 1 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1020 0 0 {name=MPIN l=0.4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1020 0 0 {name=MPIN l=0.4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1020 0 0 {name=l77 lab=GN}
 C {lab_pin.sym} 1820 1020 0 1 {name=l78 lab=VDD}
-T {PMOS pair, VDET near VSS, 16u x 0.4u for low flicker and white noise} 1860 990 0 0 0.2 0.2 {}
+T {PMOS pair, VDET near VSS, 8u x 0.4u for low flicker noise} 1860 990 0 0 0.2 0.2 {}
 N 1460 1050 1460 1100 {lab=XP}
 N 1820 1050 1820 1100 {lab=XN}
 N 1340 1100 1460 1100 {lab=XP}

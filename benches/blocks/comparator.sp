@@ -113,9 +113,9 @@ xncp     nsp    0  cap_cmim  w=10u  l=10u
 xncn     nsn    0  cap_cmim  w=10u  l=10u
 
 * input pair, integrating
-xntail   ntail  0     nvdd   nvdd  sg13_lv_pmos  w=4u  l=0.2u
-xnpp     nxp    ngp   ntail  nvdd  sg13_lv_pmos  w=16u  l=0.4u
-xnpn     nxn    ngn   ntail  nvdd  sg13_lv_pmos  w=16u  l=0.4u
+xntail   ntail  0     nvdd   nvdd  sg13_lv_pmos  w=4u  l=0.13u
+xnpp     nxp    ngp   ntail  nvdd  sg13_lv_pmos  w=8u  l=0.4u
+xnpn     nxn    ngn   ntail  nvdd  sg13_lv_pmos  w=8u  l=0.4u
 Vngp     ngp    0  DC 0.17 AC 1
 Vngn     ngn    0  DC 0.17
 Vnxp     nxp    0  DC 0.2
