@@ -29,7 +29,7 @@ is taken from the CI run recorded in the README.
      - A slice of the pair in every unit cell, both gates low between
        pulses.
      - ``steps`` bench, each code after 20 ns and after 2 us of idle
-     - Gone at the corners, open under mismatch: every step lies between 4.69 and 6.34 dB at tt, ss_cold and ff_hot, and between 4.62 and 7.05 dB over the 20 mismatch samples at tt except one, where the last step reads 3.74 dB (steps bench, extracted driver, CI run of the README; 1.20, pending).
+     - Gone at the corners, open under mismatch: every step lies between 4.69 and 6.34 dB at tt, ss_cold and ff_hot, and between 4.60 and 7.00 dB over the 20 mismatch samples at tt except one, where the last step reads 3.69 dB (steps bench, extracted driver, CI run of the README; 1.20, pending).
    * - 2
      - A one-sided current pulse keeps its charge at DC and leaves 23.6 to
        26.5 dB of rejection in 960 to 1610 MHz, and the supply scaling of
@@ -105,7 +105,7 @@ is taken from the CI run recorded in the README.
      - Trip search as staircases, the ripple loop, the pulse bench timed
        first.
      - CPU times in the README
-     - Open: the steps, ripple and testmode benches are over their CPU budgets, and the whole CI took 57.4 minutes against the aim of 30 (README, section 2.3).
+     - Open: the steps, ripple and testmode benches are over their CPU budgets, and the whole CI took 120.6 minutes against the aim of 30, on a machine about twice as slow as that of the run before (README, section 2.3).
    * - 12
      - With the group of four dead, code 1111 drives four units and still
        clears a 0 dB threshold of the trip plus 7.5 mV, so a die 6 dB low
@@ -176,7 +176,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        mismatch rows at tt. Each group drives pre-drivers in proportion
        to its units, and the four groups agree within 0.6 ps of width.
      - ``steps`` bench, rows ``steps_corners_*`` and the locked step rows
-     - Gone at the corners: 4.69 to 6.34 dB over the three steps at tt, ss_cold and ff_hot (steps bench, extracted driver, CI run). Open under mismatch: one of 20 samples reads 3.74 dB for the last step (1.20, pending).
+     - Gone at the corners: 4.69 to 6.34 dB over the three steps at tt, ss_cold and ff_hot (steps bench, extracted driver, CI run). Open under mismatch: one of 20 samples reads 3.69 dB for the last step (1.20, pending).
    * - 17
      - The width row read the overlap of two switch gates, while the
        source current's width at half maximum was 68.5 ps at ff_hot.
@@ -203,7 +203,7 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        solver (1.35); a run that still stops with a time step too small runs
        once more with 10 aF on every node (1.36).
      - CPU table and CI wall time in the README
-     - Open: 744 to 870 s of CPU a testmode run on one deck, and 826 to 969 s for the three samples that ran the second deck (CI run), against the 10 minutes; the bench went over with the comparator of 1.32 to 1.34. CI took 57.4 minutes against the aim of 30 (README, section 2.3).
+     - Open: 1570 to 2030 s of CPU a testmode run on one deck, and 2046 to 2390 s for the three samples that ran the second deck (CI run, on a machine about twice as slow as that of the run before, which gave 744 to 870 s), against the 10 minutes; the bench went over with the comparator of 1.32 to 1.34. CI took 120.6 minutes against the aim of 30 (README, section 2.3).
    * - 20
      - A switched gate on the current-defining device would collapse its
        rail in test mode and compress the steps.

@@ -1064,7 +1064,7 @@ sign at every corner, and the bench prints the overdrives it reached.
 --------------------------------------------
 
 Runs: ``signoff sim signoff/tx.toml testmode --corner ff_hot --samples 0``
-and ``--corner tt,ss_cold,ff_hot`` on commit d235148 and on a copy with
+and ``--corner tt,ss_cold,ff_hot`` on commit d235148 (a state of this tree before commit a028efa) and on a copy with
 ``xtrtol`` at 5, and plain ngspice runs of the decks that signoff wrote,
 whole or cut at 230 ns, one thread each.
 

@@ -244,9 +244,9 @@ tighter one at each band edge: -75.3 dBm at 0.96 to 1.61 GHz, -53.3 dBm at
 through a rectangular 50 MHz filter centred on 3 to 10.6 GHz in steps of
 10 MHz.
 
-The run is ``make longframe`` on commit eca5573. Its parameters came from
-the model bench's run at tt on the same commit (``signoff sim
-signoff/tx.toml model --corner tt``, chain on the extracted driver). The frame held 2059 pulses, 270 of them in
+The run is ``python3 -m bobsled.longframe``, the command of ``make
+longframe``, on commit a441970. Its parameters came from the model bench's
+run at tt in the CI run of the README (chain on the extracted driver). The frame held 2059 pulses, 270 of them in
 its busiest 1 ms. The following table gives the result, and every limit was
 met.
 
