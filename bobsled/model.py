@@ -411,15 +411,18 @@ def edge_figures(vectors, vdd):
         raise ModelError(f"one-edge run: the OUTP share never hands over ({error})") from error
 
     differential = np.real(vector(vectors, "v(outp)")) - np.real(vector(vectors, "v(outn)"))
-    base = float(np.interp(clock - 0.1e-9, time, differential))
-    ring = (time >= clock) & (time <= clock + RING_AFTER - 0.5e-9)
-    swing = differential[ring] - base
+
+    def ring_after(edge):
+        base = float(np.interp(edge - 0.1e-9, time, differential))
+        ring = (time >= edge) & (time <= edge + RING_AFTER - 0.5e-9)
+        return differential[ring] - base
+
+    swing = ring_after(clock)
+    peak_0 = float(np.max(np.abs(swing)))
 
     # second edge, -6 dB code: the group of four is off
     second = crossing(time, np.real(vector(vectors, "v(xb.clk)")), vdd / 2, CLOCK_RISE + SECOND_EDGE - 1e-9)
-    base_half = float(np.interp(second - 0.1e-9, time, differential))
-    ring_half = (time >= second) & (time <= second + RING_AFTER - 0.5e-9)
-    peak_m6 = float(np.max(np.abs(differential[ring_half] - base_half)))
+    peak_m6 = float(np.max(np.abs(ring_after(second))))
 
     # The -6 dB ring 20 ns after a 0 dB pulse is more than half the 0 dB
     # ring, so the four-unit current is the one that gives the -6 dB ring
@@ -427,7 +430,7 @@ def edge_figures(vectors, vdd):
     unit = peak / sum(UNITS.values())
     return {
         "unit_current": unit,
-        "unit_current_half": unit * 2.0 * peak_m6 / float(np.max(np.abs(swing))),
+        "unit_current_half": unit * 2.0 * peak_m6 / peak_0,
         "pulse_delay": rise[1] - clock,
         "pulse_width": width,
         "pulse_rise": rise[2] - rise[0],
@@ -435,7 +438,7 @@ def edge_figures(vectors, vdd):
         "pair_share": float(pair_share),
         "p_share": share,
         "split_edge": split_20 - split_80,
-    }, float(np.max(np.abs(swing))), float(np.max(swing) - np.min(swing)), peak_m6
+    }, peak_0, float(np.max(swing) - np.min(swing)), peak_m6
 
 
 def read_impedance(path):

@@ -234,13 +234,14 @@ module bobsled_tx_model (
   // The pulse is tabulated once at its clock edge, on the steps that follow
   // it, so the stepping loop does no more than the tank's recursion.
   task fill_table(input real now, input integer units);
-    real t, i;
+    real t, i, pair_peak;
     table_start  = now;
     table_length = $rtoi((delay + width + 10.0 * fall_tau) / STEP) + 2;
     if (table_length > SPAN) fail("pulse longer than its table");
+    pair_peak = units * unit_current(units) * pair_share;
     for (int k = 0; k < table_length; k++) begin
       t = now + (k + 1) * STEP - origin;
-      i = units * unit_current(units) * pair_share * shape(t);
+      i = pair_peak * shape(t);
       table_p[k] = i * steer(t);
       table_n[k] = i - table_p[k];
     end
