@@ -73,7 +73,7 @@ test: deps
 
 FRAME_RUN := build/signoff/tx.sim.frame/spec/frame/tt
 
-frame: deps netlist
+frame: deps netlist extracted
 	signoff sim signoff/tx.toml frame --corner tt
 	$(PYTHON) -m bobsled.plot $(FRAME_RUN)/frame.raw build/frame_tt.png \
 	  --title "frame 0110001011, LSB first, tt, schematic"

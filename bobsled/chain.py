@@ -14,8 +14,10 @@ from bobsled.rawfile import RawFileError, read_raw
 # a slot holds a pulse above a third of the 300 mV floor
 PRESENT_V = 0.1
 
-# tail figures are taken from the clock edge to this time after it
+# tail figures are taken from the clock edge to this time after it, and the
+# rails at rest this long before it
 TAIL_WINDOW_S = 1.8e-9
+IDLE_LEAD_S   = 0.1e-9
 
 
 def differential(vectors):
@@ -76,25 +78,28 @@ def _named(vectors, name):
 
 
 def unit_figures(vectors, unit, edges):
-    """Width, OUTP share, charge outside and drain margin of one unit, for every pulse.
+    """Width, OUTP share, charge outside, drain margin, crossing and rail loss of one unit.
 
     The bench writes cs_UNIT (current in the current-defining device), pp_UNIT and
     pn_UNIT (pair currents), vds_UNIT and vdsat_UNIT (its drain and saturation
-    voltages) for each unit it names.
+    voltages), and vdd_UNIT and vss_UNIT (the unit's rails) for each unit it names.
     """
     if "time" not in vectors:
         raise RawFileError("raw file lacks vector 'time'")
     time = vectors["time"]
-    source, outp, outn, vds, vdsat = (_named(vectors, f"{name}_{unit}")
-                                      for name in ("cs", "pp", "pn", "vds", "vdsat"))
+    source, outp, outn, vds, vdsat, vdd, vss = (
+        _named(vectors, f"{name}_{unit}") for name in ("cs", "pp", "pn", "vds", "vdsat", "vdd", "vss"))
     figures = []
     for edge in edges:
         start, stop = edge, edge + TAIL_WINDOW_S
         _, width = tail.full_width(time, source, start, stop)
         share, outside = tail.steering(time, source, outp, outn, start, stop)
         margin = tail.drain_margin(time, source, vds, vdsat, start, stop)
+        crossing = tail.crossing_offset(time, source, outp, outn, start, stop)
+        loss = tail.rail_loss(time, source, vdd, vss, start, stop, edge - IDLE_LEAD_S)
         figures.append({"width_ps": width * 1e12, "p_share": share,
-                        "outside_frac": outside, "drain_margin_mv": margin * 1e3})
+                        "outside_frac": outside, "drain_margin_mv": margin * 1e3,
+                        "crossing_ps": crossing * 1e12, "rail_loss_mv": loss * 1e3})
     return figures
 
 
@@ -126,12 +131,14 @@ def main(argv=None):
     for width in widths:
         print(f"gate_overlap_ps = {width * 1e12:.2f}")
     if units:
-        print("unit  pulse  width ps  OUTP share  outside  drain margin mV")
+        print("unit  pulse  width ps  OUTP share  outside  drain margin mV  crossing ps  rail loss mV")
     for unit, rows in units.items():
         for number, row in enumerate(rows, 1):
             print(f"{unit:5s} {number:5d}  {row['width_ps']:8.1f}  {row['p_share']:10.3f}"
-                  f"  {row['outside_frac']:7.3f}  {row['drain_margin_mv']:15.1f}")
-    for name in ("width_ps", "p_share", "outside_frac", "drain_margin_mv"):
+                  f"  {row['outside_frac']:7.3f}  {row['drain_margin_mv']:15.1f}"
+                  f"  {row['crossing_ps']:11.1f}  {row['rail_loss_mv']:12.1f}")
+    for name in ("width_ps", "p_share", "outside_frac", "drain_margin_mv", "crossing_ps",
+                 "rail_loss_mv"):
         for rows in units.values():
             for row in rows:
                 print(f"{name} = {row[name]:.4f}")

@@ -85,3 +85,48 @@ def drain_margin(time, current, vds, vdsat, start, stop):
         raise TailError("no positive current pulse in the window")
     inside = current >= peak / 2
     return float(np.min(vds[inside] - vdsat[inside]))
+
+
+def _half_span(time, current):
+    peak_index = int(np.argmax(current))
+    peak = current[peak_index]
+    if peak <= 0:
+        raise TailError("no positive current pulse in the window")
+    rise = _crossing(time, current, peak / 2, peak_index, -1)
+    fall = _crossing(time, current, peak / 2, peak_index, +1)
+    return peak_index, rise, fall
+
+
+def crossing_offset(time, source, outp, outn, start, stop):
+    """Time of the OUTP-to-OUTN crossing of the pair currents, from the middle of the source pulse.
+
+    The middle is halfway between the half-maximum crossings of the source
+    current. The crossing is the first fall of outp - outn through zero inside
+    that span; a pulse whose halves never cross fails.
+    """
+    time, (source, outp, outn) = _cut(time, [source, outp, outn], start, stop)
+    _, rise, fall = _half_span(time, source)
+    difference = outp - outn
+    inside = np.flatnonzero((time >= rise) & (time <= fall))
+    if inside.size < 2:
+        raise TailError("the source pulse holds fewer than two samples")
+    for index in range(max(inside[0] - 1, 0), inside[-1] + 1):
+        if difference[index] > 0 >= difference[index + 1]:
+            share = difference[index] / (difference[index] - difference[index + 1])
+            crossing = time[index] + share * (time[index + 1] - time[index])
+            if rise <= crossing <= fall:
+                return crossing - (rise + fall) / 2
+    raise TailError("the pair currents never cross from OUTP to OUTN inside the pulse")
+
+
+def rail_loss(time, source, vdd, vss, start, stop, idle):
+    """Fall of the unit's rail difference VDD - VSS at the source's current peak, against idle.
+
+    `idle` is a time before the pulse at which the rails are at rest.
+    """
+    if not time[0] <= idle <= time[-1]:
+        raise TailError(f"idle time {idle:.4g} s is outside the run")
+    rest = np.interp(idle, time, np.asarray(vdd, dtype=float) - np.asarray(vss, dtype=float))
+    time, (source, vdd, vss) = _cut(time, [source, vdd, vss], start, stop)
+    peak_index, _, _ = _half_span(time, source)
+    return float(rest - (vdd[peak_index] - vss[peak_index]))

@@ -245,3 +245,179 @@ chain with the drawn driver, extracted by Magic with its fingers merged.
        a pulses-on period.
      - CPU table in the README
      - Open: 49 periods in 744 to 870 s of CPU a run on one deck (testmode bench, CI run), over the 10 minutes since the comparator of 1.32 to 1.34 joined the chain.
+
+2 Review of the drawn chain
+===========================
+
+A second review measured the tail stack of the drawn chain during a 0 dB
+pulse, on the schematic chain with one edge, and the test path in block
+runs. Its faults are listed below. The status column names the run that
+shows each fault gone or still open. Rows 34 to 36 and 43 belong to the
+test path and stay open in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 24 15 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 25
+     - Every device of the tail stack works in triode. At the ss_cold peak
+       (8.1 mA a unit) the source has 136 mV against 201 mV of saturation
+       voltage, and a 25 mV supply step moves the peak by about 1.8 dB.
+     - high
+     - Stack sum closed at ss and 1.08 V at -20 and 85 C with at least
+       50 mV of margin, by less current for the same antenna swing, one
+       switch, a wider pair and local decoupling.
+     - ``pulse.drain_margin_mv`` (row drain_margin) at every corner,
+       ``ripple`` bench
+     - Open: the unit is not restacked yet. The drain margin row and the
+       ripple row stand in ``signoff/pending`` with their figures.
+   * - 26
+     - At ss, 1.08 V and 85 C the swing is 212 mV pp, inside the range
+       but outside the three corners.
+     - high
+     - Locked rows output_swing_low_hot and gps_rejection_low_hot at
+       1.08 V and 85 C for each corner's process.
+     - ``pulse`` bench at 1.08 V and 85 C
+     - Open: both rows run in sign-off; the swing row stands in
+       ``signoff/pending`` with its figure.
+   * - 27
+     - The units' own gate drivers collapse the local rails (53 mV of
+       droop and 39 mV of VSS bounce at ss_cold).
+     - high
+     - Local decoupling sized from a charge count of each gate edge, rail
+       loss at the peak at most 40 mV.
+     - ``pulse.rail_loss_mv`` (row rail_loss)
+     - Open: no local decoupling is drawn yet; the row stands in
+       ``signoff/pending``.
+   * - 28
+     - At ss_cold both steering windows are open for most of the pulse, so
+       the OUTP share is 0.37.
+     - high
+     - P fall and N rise from one edge of the mid tap through matched
+       gates, crossing at the middle of the current within 8 ps.
+     - ``pulse.crossing_ps``, ``pulse.p_share``
+     - Open: the crossing offset is printed by the pulse bench; the tail
+       drive is unchanged.
+   * - 29
+     - 150 fF on one START gate takes 32 % of that unit's 6.5 GHz drive,
+       and 12 ps of timing mismatch gives the 3.69 dB step of sample 20.
+     - high
+     - The source sets the current, so the swing follows the doublet's own
+       1.6 % a picosecond.
+     - ``steps`` bench, 20 samples
+     - Open with row 25.
+   * - 30
+     - About 77 mA peak on output trees of about 11 ohm a side, VSS on
+       Metal1 only, single-cut stacks to the unit drivers, and no
+       resistance in the extraction.
+     - high
+     - TopMetal or wide Metal5 with via arrays, at most 1 ohm to the
+       farthest unit and 0.1 ohm on each supply, lumped at the driver's
+       pins in the top level.
+     - layout document, ``pulse`` bench with the resistors
+     - Open: the driver is not redrawn yet.
+   * - 31
+     - A drive track couples 29.3 fF to OUTN and 5.9 fF to OUTP.
+     - medium
+     - Shield tracks on both sides of the output band, imbalance at most
+       2 fF.
+     - extracted netlist
+     - Open with row 30.
+   * - 32
+     - Each single unit sits 75 um off the array centre, the end dummies
+       are 25 um from the matched devices, and the layout script carries
+       a device library, a generator and a router.
+     - medium
+     - Split single units or a document that gives the distances, dummies
+       beside the matched devices, a literal script.
+     - layout document, GDS
+     - Open with row 30.
+   * - 33
+     - The extracted driver swings -4.5 to +13.6 % against its schematic
+       with no recorded cause, and the tank is not retuned for it.
+     - medium
+     - Trace the difference and retune the tank to within 2 % of 6.5 GHz
+       at tt.
+     - ``driver`` bench, ``pulse`` bench
+     - Open.
+   * - 34
+     - The follower pair sums the ring power of both halves, so a die with
+       OUTN held at the supply reads twice a good die's rise and passes.
+     - high
+     - Half select in the detector and the sequencer, a 0 dB pass for
+       each half.
+     - ``testmode`` bench, weak_outn_caught
+     - Open (test path).
+   * - 35
+     - After 6 entry pulses the hold node is 11.1 mV short at the first
+       strobe at ss_cold, so the pulses-off trip can come out 2.4 mV low.
+     - medium
+     - A 12-pulse entry wait, separate from the 5-pulse code wait.
+     - ``testmode`` bench, ``detect`` bench
+     - Open (test path).
+   * - 36
+     - Decisions after 8 ns came from the bench's own read of CMP_OUT,
+       while the sequencer samples about 10 ns after the strobe.
+     - low
+     - The bench reads the sequencer's pass bit.
+     - ``testmode`` bench
+     - Open (test path).
+   * - 37
+     - ``make frame`` on a fresh clone stops at once, because the frame
+       target does not build the extraction that the configuration lists.
+     - medium
+     - The frame target builds the merged extraction.
+     - a fresh-clone run of ``make frame``
+     - Gone in the Makefile; the fresh-clone run is recorded in the README.
+   * - 38
+     - CI took 71.5 minutes and 24,073 CPU seconds, and three testmode
+       samples ran a second deck.
+     - medium
+     - CI at 45 minutes, no run above 15 CPU minutes, no retry deck.
+     - CPU table in the README
+     - Open: the testmode, steps and ripple benches are not cut yet.
+   * - 39
+     - With the switches below the source, the source's own source node
+       floats between pulses and kicks VB at each pulse, so a test-rate
+       pulse comes out about 0.8 dB above a mission pulse.
+     - high
+     - That stack is ruled out. Peaks after 20 ns and 2 us of idle, and at
+       50 MHz and 500 kHz, must agree within 0.3 dB.
+     - ``pulse`` bench memory figures
+     - Open: the stack is not used; the memory figures are not printed
+       yet.
+   * - 40
+     - In the same stack STOP no longer ends the current, and about 28 %
+       of a half's charge reaches OUTN during the lag.
+     - high
+     - Ruled out with row 39.
+     - ``pulse`` bench share
+     - Gone: that stack is not used.
+   * - 41
+     - A pair slice of 400 to 600 um still takes 0.64 to 0.67 V of Vgs,
+       and 900 um adds four and a half times the drain capacitance.
+     - high
+     - Close the stack sum at both temperatures first, with less current
+       for the same antenna swing as the first lever.
+     - ``pulse`` bench at 1.08 V and 85 C
+     - Open with row 25.
+   * - 42
+     - A 0.5 ohm supply limit alone drops 38.5 mV at 77 mA.
+     - high
+     - Supplies at most 0.1 ohm, local decoupling from a charge count.
+     - layout document, row rail_loss
+     - Open with row 30.
+   * - 43
+     - A half select that turns one follower off lowers the pulses-off
+       level by 20 to 28 mV, so each half would need its own trip search.
+     - high
+     - The select grounds the deselected follower's gate ring to its bias,
+       so one pulses-off trip serves both halves.
+     - ``testmode`` bench CPU time
+     - Open (test path).

@@ -109,6 +109,34 @@ def test_drain_margin_is_the_least_inside_the_pulse():
     assert tail.drain_margin(TIME, source, vds - 0.1, vdsat, 0, 2e-9) == pytest.approx(-0.04, abs=1e-4)
 
 
+def test_crossing_offset_of_a_late_split():
+    source = gaussian(1e-9, 85e-12)
+    for split in (1.012e-9, 0.995e-9):
+        outp = source * (1 - step(split))
+        outn = source * step(split)
+        offset = tail.crossing_offset(TIME, source, outp, outn, 0, 2e-9)
+        assert offset == pytest.approx(split - 1e-9, abs=0.2e-12)
+
+
+def test_crossing_offset_fails_when_the_halves_never_cross():
+    source = gaussian(1e-9, 85e-12)
+    with pytest.raises(TailError):
+        tail.crossing_offset(TIME, source, source, 0 * source, 0, 2e-9)
+    with pytest.raises(TailError):
+        tail.crossing_offset(TIME, source, 0 * source, source, 0, 2e-9)
+
+
+def test_rail_loss_adds_droop_and_bounce_at_the_peak():
+    source = gaussian(1e-9, 85e-12)
+    vdd = 1.2 - 0.030 * source / 6e-3
+    vss = 0.012 * source / 6e-3
+    assert tail.rail_loss(TIME, source, vdd, vss, 0.5e-9, 2e-9, 0.1e-9) == pytest.approx(0.042, abs=1e-5)
+    # a rail that rises at the peak counts as a negative loss
+    assert tail.rail_loss(TIME, source, 2.4 - vdd, 0 * TIME, 0.5e-9, 2e-9, 0.1e-9) == pytest.approx(-0.030, abs=1e-5)
+    with pytest.raises(TailError):
+        tail.rail_loss(TIME, source, vdd, vss, 0.5e-9, 2e-9, 3e-9)
+
+
 # ----------------------------------------------------------------------------
 # Figures of a unit from raw vectors
 # ----------------------------------------------------------------------------
@@ -116,11 +144,14 @@ def test_drain_margin_is_the_least_inside_the_pulse():
 def test_unit_figures_need_every_vector():
     source = gaussian(1e-9, 85e-12)
     vectors = {"time": TIME, "cs_u0": source, "pp_u0": source * (1 - step(1e-9)),
-               "pn_u0": source * step(1e-9), "vds_u0": 0.4 + 0 * TIME, "vdsat_u0": 0.2 + 0 * TIME}
+               "pn_u0": source * step(1e-9), "vds_u0": 0.4 + 0 * TIME, "vdsat_u0": 0.2 + 0 * TIME,
+               "vdd_u0": 1.2 - 0.02 * source / 6e-3, "vss_u0": 0 * TIME}
     rows = unit_figures(vectors, "u0", [0.1e-9])
     assert rows[0]["width_ps"] == pytest.approx(85, rel=0.002)
     assert rows[0]["p_share"] == pytest.approx(0.5, abs=0.002)
     assert rows[0]["drain_margin_mv"] == pytest.approx(200, abs=0.1)
+    assert rows[0]["crossing_ps"] == pytest.approx(0, abs=0.2)
+    assert rows[0]["rail_loss_mv"] == pytest.approx(20, abs=0.01)
     del vectors["pn_u0"]
     with pytest.raises(ValueError):
         unit_figures(vectors, "u0", [0.1e-9])
