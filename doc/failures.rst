@@ -1395,3 +1395,45 @@ bench's decision row is judged at 0.1 mV of overdrive and does not cover
 it. The circuits that CI runs decided every strobe in time at every corner
 and sample, but a change that moves VDET or the trip can bring such a
 strobe back; it stands in ``signoff/pending`` as search_metastability.
+
+1.40 Main job on a fresh clone
+------------------------------
+
+Run: ``make frame`` on a fresh clone of commit 7e70fe4 with an empty HOME,
+as recorded by the review of the drawn chain.
+
+The frame target built the netlists only, while ``signoff/tx.toml`` takes
+the driver from its merged extraction, so signoff stopped at once on the
+missing ``build/extracted/driver_merged.spice``. The target now depends on
+``extracted`` as well, which draws the driver, extracts it with Magic and
+merges its fingers before the frame bench runs.
+
+1.41 Tail stack at 1.08 V and 85 C, extracted driver
+----------------------------------------------------
+
+Run: ``signoff sim signoff/tx.toml pulse --corner tt,ss_cold,ff_hot --at
+vdd=1.08 --at temp=85`` on the circuits of commit 7e70fe4 with the
+extracted driver, and the same bench at the three corners.
+
+The new rows at 1.08 V and 85 C gave the table below. The swing misses
+its 300 mV for every process, while the rejection meets its 24 dB. The
+source sits about 150 mV below saturation there, against 104 to 129 mV
+at the three corners, and the OUTP share falls to 0.11 to 0.31 because
+the P window still closes only after STOP while the current has already
+fallen. The rail difference at the current peak loses 67 to 109 mV over
+all five points, so the droop of the package and decoupling is joined by
+a VSS bounce of about the same size. No circuit was changed in this run.
+The cause is the triode stack of the design review's row 25, and the fix
+is the restack that the review describes.
+
+================= ======= ========= ============ ============ ===========
+Point              Swing   Rejection Drain margin Rail loss    Crossing
+                   mV pp   dB        mV           mV           ps
+================= ======= ========= ============ ============ ===========
+tt, 1.08 V, 85 C   298.7   32.1      -156 to -148 70 to 90     -17 to -5
+ss, 1.08 V, 85 C   228.1   29.1      -167 to -158 67 to 90     -21 to -2
+ff, 1.08 V, 85 C   268.7   32.0      -157 to -148 73 to 91     -15 to -9
+tt                 570.0   31.9      -115 to -112 83 to 103    1 to 7
+ss_cold            456.2   28.5      -112 to -104 72 to 96     4 to 23
+ff_hot             602.4   36.5      -129 to -118 94 to 109    -8 to -6
+================= ======= ========= ============ ============ ===========

@@ -100,6 +100,8 @@ Verdict: `SIGNOFF PASS driver: 6 passed; not applicable: lef, rebuilt, goals`
 
 <!-- results end -->
 
+The tables above come from the CI run of commit a441970 and do not yet hold the rows added since. The configuration now also runs the pulse bench at 1.08 V and 85 C for each corner's process (locked rows output_swing_low_hot and gps_rejection_low_hot), and holds the tail stack in four project rows: drain_margin (at least 50 mV), rail_loss (at most 40 mV), crossing_offset (within 8 ps) and pulse_width_design (80 to 90 ps). On the circuits of that run, `signoff sim signoff/tx.toml pulse` at the three corners and at 1.08 V and 85 C gave a swing of 298.7, 228.1 and 268.7 mV pp at 1.08 V and 85 C (tt, ss and ff process), a rejection of 29.1 to 32.1 dB there, a drain margin of -104 to -167 mV and a rail loss of 67 to 109 mV over all six points, and a crossing offset of up to 22.6 ps at ss_cold (`doc/failures.rst` 1.41, extracted driver). Every one of those rows but gps_rejection_low_hot is missed and stands in `signoff/pending`, with the restack of the driver unit, the redraw of the driver and the tank's retune that would mend them.
+
 The chain's run ended in SIGNOFF OPEN: every row that it missed stands in `signoff/pending` with its figure. model_procedure has left that list: the model takes a unit's current at four units from the chain's -6 dB ring, and the model bench met the row at the three corners (`doc/failures.rst` 1.37). Three testmode mismatch samples (2, 7 and 8) stopped with a time step too small, as in the runs before, and ran through on the second deck with 10 aF on every node (`doc/failures.rst` 1.36). A wider comparator pair that met comparator_noise, and a window that brought comparator_kickback_vdet to 307.8 uV at ff_hot, each made the testmode bench fail on a late decision near a trip and were not kept (`doc/failures.rst` 1.38 and 1.39).
 
 The plot below shows the frame at tt from the frame bench of that run: the output for the whole frame, the first pulse, and the energy spectrum of the first pulse with the UWB band (green) and the 960 to 1610 MHz band (red). It was made by `python3 -m bobsled.plot` (generated file) from the chain with the extracted driver.
