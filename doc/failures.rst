@@ -1437,3 +1437,48 @@ tt                 570.0   31.9      -115 to -112 83 to 103    1 to 7
 ss_cold            456.2   28.5      -112 to -104 72 to 96     4 to 23
 ff_hot             602.4   36.5      -129 to -118 94 to 109    -8 to -6
 ================= ======= ========= ============ ============ ===========
+
+1.42 Capacitive tap in the tank, first lever on the tail stack
+---------------------------------------------------------------
+
+Runs: ``signoff sim`` of the pulse bench at ss_cold and tt, each with its
+1.08 V and 85 C point, from scratch configurations outside the project
+whose tank presents twice (2:1) or four times (4:1) the antenna's
+resistance to the driver through series and shunt MIM capacitors, with
+ITAIL lowered from 20 to 14 uA. The driver is the merged extraction, the
+swing and the spectrum are read across the antenna. Nothing of this
+attempt is in the project.
+
+The stack sum was first closed by hand at ss and 1.08 V. Today's stack
+lacks 115 mV at -20 C and 143 mV at 85 C to reach Vdsat plus 50 mV at the
+current peak. A 2:1 tap with the same antenna swing would leave 19 and
+27 mV short, and a 4:1 tap that keeps 300 mV at ss hot about 4 mV short.
+The table below gives the runs.
+
+=================== ================ ======= ============ ========= =============== =========
+Tank                Point            Swing   Width        Rejection Drain margin    Peak
+                                     mV pp   ps           dB        mV              GHz
+=================== ================ ======= ============ ========= =============== =========
+as drawn            ss_cold          456.2   84.2 to 90.6 28.55     -112 to -104    5.91
+as drawn            ss, 1.08 V, 85 C 228.1   77.4 to 82.9 29.06     -167 to -158    5.88
+as drawn            tt               570.0   88.1 to 90.5 31.95     -115 to -112    6.23
+2:1 tap, retuned    ss_cold          554.0   91.4 to 99.3 27.29     -97 to -82      6.19
+2:1 tap, retuned    ss, 1.08 V, 85 C 262.8   86.3 to 93.8 26.76     -132 to -130    6.09
+2:1 tap, retuned    tt               692.9   100.2 to 102.5 31.93   -98 to -95      6.48
+4:1 tap             ss_cold          743.9   91.7 to 99.8 28.99     -93 to -85      6.83
+4:1 tap             ss, 1.08 V, 85 C 302.1   86.3 to 94.0 23.80     -140 to -126    6.86
+=================== ================ ======= ============ ========= =============== =========
+
+Neither tap was kept. At 2:1 the drain margin improved by only 15 to
+37 mV and stayed near -130 mV hot, the swing at ss hot stayed below
+300 mV, and the width at tt rose over the 100 ps of pulse_width because
+the current pulse flattened. At 4:1 the swing at ss hot reached 302 mV,
+but the rejection fell below 24 dB and the driver's own 1.5 pF a side
+became 76 % of the tank's capacitance. The runs also showed that at tt
+with the 2:1 tap the source is saturated at the current peak (Vds 320 to
+340 mV against 208 mV) while the margin over the span above half the
+peak is still -95 mV. The margin is lost on the edges of the current,
+while the switch gates ramp, which less current cannot mend. The next
+levers are one switch with its pulse formed at its gate, and local
+decoupling beside the gate drivers (rail loss 70 to 97 mV at the peak).
+Both change the driver unit, so they come with the redraw.
