@@ -1426,17 +1426,17 @@ a VSS bounce of about the same size. No circuit was changed in this run.
 The cause is the triode stack of the design review's row 25, and the fix
 is the restack that the review describes.
 
-================= ======= ========= ============ ============ ===========
-Point              Swing   Rejection Drain margin Rail loss    Crossing
-                   mV pp   dB        mV           mV           ps
-================= ======= ========= ============ ============ ===========
-tt, 1.08 V, 85 C   298.7   32.1      -156 to -148 70 to 90     -17 to -5
-ss, 1.08 V, 85 C   228.1   29.1      -167 to -158 67 to 90     -21 to -2
-ff, 1.08 V, 85 C   268.7   32.0      -157 to -148 73 to 91     -15 to -9
-tt                 570.0   31.9      -115 to -112 83 to 103    1 to 7
-ss_cold            456.2   28.5      -112 to -104 72 to 96     4 to 23
-ff_hot             602.4   36.5      -129 to -118 94 to 109    -8 to -6
-================= ======= ========= ============ ============ ===========
+================ ===== ========= ============ ========= =========
+Point            Swing Rejection Drain margin Rail loss Crossing
+                 mV pp dB        mV           mV        ps
+================ ===== ========= ============ ========= =========
+tt, 1.08 V, 85 C 298.7 32.1      -156 to -148 70 to 90  -17 to -5
+ss, 1.08 V, 85 C 228.1 29.1      -167 to -158 67 to 90  -21 to -2
+ff, 1.08 V, 85 C 268.7 32.0      -157 to -148 73 to 91  -15 to -9
+tt               570.0 31.9      -115 to -112 83 to 103 1 to 7
+ss_cold          456.2 28.5      -112 to -104 72 to 96  4 to 23
+ff_hot           602.4 36.5      -129 to -118 94 to 109 -8 to -6
+================ ===== ========= ============ ========= =========
 
 1.42 Capacitive tap in the tank, first lever on the tail stack
 ---------------------------------------------------------------
@@ -1455,19 +1455,19 @@ current peak. A 2:1 tap with the same antenna swing would leave 19 and
 27 mV short, and a 4:1 tap that keeps 300 mV at ss hot about 4 mV short.
 The table below gives the runs.
 
-=================== ================ ======= ============ ========= =============== =========
-Tank                Point            Swing   Width        Rejection Drain margin    Peak
-                                     mV pp   ps           dB        mV              GHz
-=================== ================ ======= ============ ========= =============== =========
-as drawn            ss_cold          456.2   84.2 to 90.6 28.55     -112 to -104    5.91
-as drawn            ss, 1.08 V, 85 C 228.1   77.4 to 82.9 29.06     -167 to -158    5.88
-as drawn            tt               570.0   88.1 to 90.5 31.95     -115 to -112    6.23
-2:1 tap, retuned    ss_cold          554.0   91.4 to 99.3 27.29     -97 to -82      6.19
-2:1 tap, retuned    ss, 1.08 V, 85 C 262.8   86.3 to 93.8 26.76     -132 to -130    6.09
-2:1 tap, retuned    tt               692.9   100.2 to 102.5 31.93   -98 to -95      6.48
-4:1 tap             ss_cold          743.9   91.7 to 99.8 28.99     -93 to -85      6.83
-4:1 tap             ss, 1.08 V, 85 C 302.1   86.3 to 94.0 23.80     -140 to -126    6.86
-=================== ================ ======= ============ ========= =============== =========
+================ ================ ===== ============== ========= ============ ====
+Tank             Point            Swing Width          Rejection Drain margin Peak
+                                  mV pp ps             dB        mV           GHz
+================ ================ ===== ============== ========= ============ ====
+as drawn         ss_cold          456.2 84.2 to 90.6   28.55     -112 to -104 5.91
+as drawn         ss, 1.08 V, 85 C 228.1 77.4 to 82.9   29.06     -167 to -158 5.88
+as drawn         tt               570.0 88.1 to 90.5   31.95     -115 to -112 6.23
+2:1 tap, retuned ss_cold          554.0 91.4 to 99.3   27.29     -97 to -82   6.19
+2:1 tap, retuned ss, 1.08 V, 85 C 262.8 86.3 to 93.8   26.76     -132 to -130 6.09
+2:1 tap, retuned tt               692.9 100.2 to 102.5 31.93     -98 to -95   6.48
+4:1 tap          ss_cold          743.9 91.7 to 99.8   28.99     -93 to -85   6.83
+4:1 tap          ss, 1.08 V, 85 C 302.1 86.3 to 94.0   23.80     -140 to -126 6.86
+================ ================ ===== ============== ========= ============ ====
 
 Neither tap was kept. At 2:1 the drain margin improved by only 15 to
 37 mV and stayed near -130 mV hot, the swing at ss hot stayed below
