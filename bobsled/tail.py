@@ -47,13 +47,8 @@ def _crossing(time, value, level, index, direction):
 def full_width(time, current, start, stop):
     """Peak and full width at half maximum of one current pulse in [start, stop]."""
     time, (current,) = _cut(time, [current], start, stop)
-    peak_index = int(np.argmax(current))
-    peak = current[peak_index]
-    if peak <= 0:
-        raise TailError("no positive current pulse in the window")
-    rise = _crossing(time, current, peak / 2, peak_index, -1)
-    fall = _crossing(time, current, peak / 2, peak_index, +1)
-    return peak, fall - rise
+    peak_index, rise, fall = _half_span(time, current)
+    return current[peak_index], fall - rise
 
 
 def steering(time, source, outp, outn, start, stop):
