@@ -153,8 +153,8 @@ T {pair slice, on} -940 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 450 0 0 {name=MRA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {both switches, on} -940 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 600 0 0 {name=MRB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 750 0 0 {name=MRC l=1u w=3.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source, 2.3 % of unit current at 1 sigma (2.1 mV of Vth spread at gm/I of 10.8, ss_cold)} -940 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 750 0 0 {name=MRC l=1u w=6.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source, matched to the unit source MCS at 1:300} -940 740 0 0 0.2 0.2 {}
 N -1200 240 -1100 240 {lab=ITAIL}
 N -1100 240 -980 240 {lab=ITAIL}
 N -980 240 -980 270 {lab=ITAIL}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 520 780 0 1 {name=ld6c lab=VSS}
 T {Keeper level VR, the cut-off of a pair slice with its gate at VDD} 760 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MRF l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower, 0.03 uA/um like an open pair at cut-off} 840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=MRS l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=MRS l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {6 uA sink from VBN} 840 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 270 0 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 780 300 0 0 {name=l13 lab=VDD}

@@ -112,11 +112,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=MPP l=0.13u w=200u ng=40 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -900 0 0 {name=MPN l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {tail node near 0.45 V at ss_cold} 240 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=MSA l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {START switch} 40 -720 0 0 0.2 0.2 {}
+T {START switch, triode; its gate ramp shapes the current} 40 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSB l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {STOP switch; the pulse is the overlap of the two} 40 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MCS l=1u w=1000u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {300 x replica; L of 1 um keeps replica mismatch near 2 %} 40 -420 0 0 0.2 0.2 {}
+T {STOP switch, triode; the pulse is the overlap of the two ramps} 40 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MCS l=1u w=2000u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {300 x replica, L of 1 um for 2 % mismatch; 0.17 V of Vdsat at the peak, still in triode there} 40 -420 0 0 0.2 0.2 {}
 N 20 -1000 20 -930 {lab=OUTP}
 N 220 -1000 220 -930 {lab=OUTN}
 N 20 -870 220 -870 {lab=T}
@@ -238,3 +238,10 @@ C {lab_pin.sym} 20 -670 0 1 {name=l93 lab=Y}
 C {lab_pin.sym} 20 -520 0 1 {name=l94 lab=X}
 C {lab_pin.sym} -200 -400 0 0 {name=l95 lab=VB}
 C {lab_pin.sym} 920 -750 0 1 {name=l96 lab=KS}
+T {Local supply decoupling} -1040 440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 560 0 0 {name=MDD l=2u w=2400u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 50 pF for the pulse and gate charge drawn before the current peak} -760 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} -820 560 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} -780 530 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} -780 560 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} -780 590 0 1 {name=l100 lab=VSS}
