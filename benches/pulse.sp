@@ -20,8 +20,18 @@ xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
 
 * clock rises at 0.5, 2.5, 4.5 and 6.5 us; data 1101 changes 0.5 us after a
 * rise, while the clock is high, falling at 3 us and rising at 5 us, so the
-* pulse at 6.5 us follows a change in each direction
-vclk    clk_src   0  pulse(0 {vdd} 0.5u 50p 50p 1u 2u)
+* pulse at 6.5 us follows a change in each direction. A burst of six pulses at
+* the 50 MHz test rate follows from 6.52 us, for the memory figures.
+vclk    clk_src   0  pwl(0 0  0.5u 0  0.50005u {vdd}  1.5u {vdd}  1.50005u 0
++                      2.5u 0  2.50005u {vdd}  3.5u {vdd}  3.50005u 0
++                      4.5u 0  4.50005u {vdd}  5.5u {vdd}  5.50005u 0
++                      6.5u 0  6.50005u {vdd}  6.51u {vdd}  6.51005u 0
++                      6.52u 0  6.52005u {vdd}  6.53u {vdd}  6.53005u 0
++                      6.54u 0  6.54005u {vdd}  6.55u {vdd}  6.55005u 0
++                      6.56u 0  6.56005u {vdd}  6.57u {vdd}  6.57005u 0
++                      6.58u 0  6.58005u {vdd}  6.59u {vdd}  6.59005u 0
++                      6.60u 0  6.60005u {vdd}  6.61u {vdd}  6.61005u 0
++                      6.62u 0  6.62005u {vdd}  6.63u {vdd}  6.63005u 0)
 vdata   data_src  0  pwl(0 {vdd}  3u {vdd}  3.00005u 0  5u 0  5.00005u {vdd})
 vamp3   amp3_src  0  {vdd}
 vamp2   amp2_src  0  {vdd}
@@ -32,7 +42,7 @@ vvth    vth_src   0  0
 vcmpclk cmpclk_src 0 0
 
 * 10 ns steps at most through the idle stretches; every edge is a breakpoint
-.tran 1n 7.8u 0 10n
+.tran 1n 6.64u 0 10n
 
 .control
 

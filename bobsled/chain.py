@@ -27,20 +27,47 @@ def differential(vectors):
         raise RawFileError(f"raw file lacks vector {error}") from error
 
 
-def chain_figures(source, bits, vdd):
-    """Pulse errors, and the figures of every pulse that was sent and came out.
+def chain_figures(source, bits, vdd, train=0):
+    """Pulse errors, and the figures of every pulse of the pattern that was sent and came out.
 
-    `source` is a raw file's path or the vectors already read from one.
+    `source` is a raw file's path or the vectors already read from one. The
+    last `train` clock edges follow the pattern as a burst of 0 dB pulses,
+    which count in the errors and not in the spectrum.
     """
     vectors = source if isinstance(source, dict) else read_raw(source)
     time, output, clock = differential(vectors)
     rising = spectrum.rising_edges(time, clock, vdd / 2)
     falling = spectrum.falling_edges(time, clock, vdd / 2)
-    errors = spectrum.pulse_errors(time, output, rising, falling, bits, PRESENT_V)
+    errors = spectrum.pulse_errors(time, output, rising, falling, list(bits) + [1] * train, PRESENT_V)
     pulses = [spectrum.pulse_figures(time, output, edge)
               for edge, bit in zip(rising, bits)
               if bit and spectrum.slot_swing(time, output, edge) > PRESENT_V]
     return errors, pulses
+
+
+def memory_figures(source, bits, vdd, train):
+    """Swing of the burst's first and last pulses against a pattern pulse at 500 kHz, in dB.
+
+    The reference is the first pulse of the pattern whose slot before also held
+    one, so it follows 2 us of idle. The burst's first pulse follows its
+    pattern pulse by one burst period, and its last shows the burst's rate.
+    """
+    vectors = source if isinstance(source, dict) else read_raw(source)
+    time, output, clock = differential(vectors)
+    rising = spectrum.rising_edges(time, clock, vdd / 2)
+    if train < 2 or len(rising) != len(bits) + train:
+        raise spectrum.SpectrumError(f"{len(rising)} rising clock edges for {len(bits)} bits "
+                                     f"and a burst of {train}")
+    after = [index for index in range(1, len(bits)) if bits[index] and bits[index - 1]]
+    if not after:
+        raise spectrum.SpectrumError("no pattern pulse follows another one slot before")
+    reference = spectrum.slot_swing(time, output, rising[after[0]])
+    first = spectrum.slot_swing(time, output, rising[len(bits)])
+    last = spectrum.slot_swing(time, output, rising[-1])
+    if min(reference, first, last) <= PRESENT_V:
+        raise spectrum.SpectrumError("a pulse of the memory figures is missing")
+    return {"memory_idle_db": 20 * np.log10(first / reference),
+            "memory_rate_db": 20 * np.log10(last / reference)}
 
 
 def gate_widths(vectors, start, stop, vdd):
@@ -111,6 +138,8 @@ def main(argv=None):
                         help="series switch gates whose overlap is printed as gate_overlap_ps")
     parser.add_argument("--units", nargs="+", default=[],
                         help="units whose tail figures are printed, one of every group")
+    parser.add_argument("--train", type=int, default=0,
+                        help="0 dB pulses of a burst after the pattern, for the memory figures")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -119,7 +148,8 @@ def main(argv=None):
     path = os.path.join(folder, arguments.raw)
     try:
         vectors = read_raw(path)
-        errors, pulses = chain_figures(vectors, bits, vdd)
+        errors, pulses = chain_figures(vectors, bits, vdd, arguments.train)
+        memory = memory_figures(vectors, bits, vdd, arguments.train) if arguments.train else {}
         widths = gate_widths(vectors, *arguments.gates, vdd) if arguments.gates else []
         sent = [edge for edge, bit in zip(spectrum.rising_edges(vectors["time"], vectors["v(xb.clk)"],
                                                                  vdd / 2), bits) if bit]
@@ -128,6 +158,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"pulse_errors = {errors}")
+    for name, value in memory.items():
+        print(f"{name} = {value:.4f}")
     for width in widths:
         print(f"gate_overlap_ps = {width * 1e12:.2f}")
     if units:

@@ -1482,3 +1482,142 @@ while the switch gates ramp, which less current cannot mend. The next
 levers are one switch with its pulse formed at its gate, and local
 decoupling beside the gate drivers (rail loss 70 to 97 mV at the peak).
 Both change the driver unit, so they come with the redraw.
+
+1.43 One switch with its pulse formed by a NOR gate in each unit
+------------------------------------------------------------------
+
+Runs: ``signoff sim`` of a one-edge chain bench (one 0 dB pulse, the
+schematic driver) at tt, ss_cold and ff_hot, from scratch configurations
+outside the project. The unit's two switches were replaced by one 450 um
+switch whose gate is a NOR of GB and EB (series PMOS of 340 um each,
+NMOS of 60 um each), with the keeper's NAND reduced to an inverter of
+that gate. Nothing of this attempt is in the project.
+
+The START and STOP edges reach the units only 28 to 32 ps apart (tt,
+ss_cold and ff_hot), and the pulse of the present driver is the overlap
+of two slow gate ramps (53 to 78 ps from 10 to 90 %). A fast switch gate
+turns that spacing into a pulse of about 30 ps, so STOP must come 55 to
+65 ps later. With one more starved stage or one more inverter pair in the
+CLKD path of the delay line, and the unit's first inverters widened to
+120 and 60 um to drive the NOR, the switch gate stayed high for 142 ps
+at ff_hot, 185 ps at tt and 285 ps at ss_cold (GB fall to EB rise 136,
+181 and 276 ps). The added delay follows the gate delays of each corner,
+while the present pulse width comes from the difference of two matched
+paths and stays at 80 to 93 ps. A width inside 80 to 90 ps at every
+corner with one fast switch needs a STOP delay that does not follow the
+process, such as a starved stage biased for a delay of a fixed RC, which
+the delay line does not have. The attempt was stopped there.
+
+1.44 Levers on the two-switch stack, one edge at ss and 1.08 V
+----------------------------------------------------------------
+
+Runs: ``signoff sim`` of the same one-edge bench on the schematic driver
+at ss_cold and at ss with 1.08 V and 85 C, from scratch configurations
+outside the project, each lever alone and then together. The replica in
+the driver scales with every unit device. The table below gives the
+worst unit of u0 and u4 for each figure.
+
+=================================== ================ ===== ============ =========== ===========
+Lever                               Point            Swing Drain margin Rail loss   OUTP share
+                                                     mV pp mV           mV
+=================================== ================ ===== ============ =========== ===========
+none                                ss_cold          324.6 -112 to -105 75 to 85    0.29 to 0.38
+none                                ss, 1.08 V, 85 C 213.8 -165 to -159 77 to 83    0.13 to 0.21
+decoupling, 1500 um by 2 um a unit  ss_cold          396.7 -125 to -122 35 to 39    0.28 to 0.37
+decoupling, 1500 um by 2 um a unit  ss, 1.08 V, 85 C 282.1 -179 to -176 35 to 38    0.13 to 0.20
+source 2000 um by 1 um              ss_cold          371.9 -90 to -86   81 to 93    0.31 to 0.41
+source 2000 um by 1 um              ss, 1.08 V, 85 C 256.1 -135 to -132 79 to 86    0.14 to 0.23
+source 1000 um by 0.5 um            ss_cold          308.4 -88 to -82   71 to 77    0.26 to 0.35
+source 1000 um by 0.5 um            ss, 1.08 V, 85 C 198.7 -120 to -117 72 to 77    0.11 to 0.18
+switches 450 um                     ss_cold          355.6 -105 to -102 81 to 89    0.18 to 0.26
+switches 450 um                     ss, 1.08 V, 85 C 292.5 -156 to -152 82 to 90    0.06 to 0.13
+pair 400 um                         ss_cold          356.7 -110 to -100 77 to 85    0.26 to 0.33
+pair 400 um                         ss, 1.08 V, 85 C 236.4 -159 to -153 79 to 86    0.10 to 0.16
+source 2000 um, decoupling 2000 um  ss_cold          463.2 -108 to -105 32 to 36    0.30 to 0.39
+source 2000 um, decoupling 2000 um  ss, 1.08 V, 85 C 340.3 -154 to -153 31 to 34    0.14 to 0.22
+=================================== ================ ===== ============ =========== ===========
+
+No lever brought the source into saturation over the span above half its
+peak. Every lever that lowers the stack's drops raises the current by
+about as much, because the two switches' gate ramps set the current and
+the source only limits it near the peak. The decoupling meets the rail
+loss and gives the largest gain in swing, and the wider source the
+second largest, without the loss of OUTP share that wider switches or a
+wider pair bring. The kept unit has the 2000 um source (100 fingers) and
+2400 um by 2 um of decoupling in each unit. With 200 fingers the
+source's drain junctions added 5 to 9 ps of width at tt and ff_hot, so
+100 fingers were kept. On the schematic with one edge it swings 682.6 mV
+pp at tt, 463.2 at ss_cold, 850.8 at ff_hot and 330.5 at ss, 1.08 V and
+85 C, with a width of 81 to 90 ps and a rail loss of 32 to 40 mV. The
+drain margin stays at -105 to -155 mV, and the row stays pending with
+attempts 1.42, 1.43 and this one.
+
+1.45 Pulse memory through the keeper level VR
+-----------------------------------------------
+
+Runs: ``signoff sim`` of the pulse bench with its 50 MHz burst, and of a
+bench with two 0 dB pulses 20 ns apart, both on the schematic driver of
+the kept unit at tt, from scratch configurations outside the project.
+
+The pulse after 20 ns of idle swings 1.79 dB more than the one after 2 us,
+and the sixth pulse of the 50 MHz burst 1.80 dB more. The cause is the
+keeper level VR. After each pulse the keepers recharge every unit's tail
+node T from VR, which falls from 0.869 V to about 0.70 V. Its follower
+MRF, which carries only the 6 uA of MRS, recovers in subthreshold and is
+still 97 mV low 20 ns later, and the next pulse starts from a lower T. The
+unit's VB and the shared ITAIL line kick up by about 30 mV during each
+pulse and are back within 2 ns, so they add no memory. The table below
+gives three attempts on the pair of pulses 20 ns apart.
+
+==================================== ========== ================= ==========
+Attempt                              VR dip, mV Swing after 2 us  Memory
+                                     at 20 ns   mV pp             dB
+==================================== ========== ================= ==========
+as kept                              97         684.9             1.79
+VR decoupling 8 times (136 pF)       41         689.8             1.10
+MRS 5 times (30 uA)                  48         764.6             0.94
+both                                 31         776.2             0.75
+==================================== ========== ================= ==========
+
+None meets 0.3 dB, and the memory falls more slowly than the dip, about
+2.4 dB for each 100 mV by which T starts lower. At the 50 MHz rate the
+keepers draw about 160 uA from VR on average, which a follower of a few
+microamperes cannot supply without sagging by about 130 mV. A keeper
+level that holds at the test rate needs a buffer with a low output
+impedance at no more static current than the supply_current row leaves,
+or a unit whose pulse does not depend on T's starting level. Neither was
+built, and the kept unit has the VR network as drawn.
+
+1.46 Why the drawn driver swings more than its schematic
+---------------------------------------------------------
+
+Runs: ``signoff sim`` of a one-edge chain bench at ss_cold on the driver
+of commit deba1f4, once with the schematic driver and then with its
+merged extraction edited in scratch copies outside the project. The
+table below gives the swing, the OUTP share of the four probed units and
+the spectrum's peak.
+
+============================================================ ===== ============ =====
+Driver                                                       Swing OUTP share   Peak
+                                                             mV pp              GHz
+============================================================ ===== ============ =====
+schematic                                                    324.5 0.29 to 0.37 6.00
+merged extraction                                            456.2 0.37 to 0.55 5.91
+extraction without the capacitors on PB, NB, PG and NG       445.0 0.20 to 0.45 5.92
+extraction without the capacitors on OUTP and OUTN           460.9 0.40 to 0.55 6.09
+extraction without the capacitors on the switch gates and T  504.5 0.59 to 0.71 5.95
+extraction, kit's estimate of junctions on every device      280.3 0.04 to 0.19 5.80
+extraction, kit's estimate on the tail stack only            441.7 0.34 to 0.53 5.87
+extraction, kit's estimate on every device but the stack     300.2 0.04 to 0.22 5.84
+============================================================ ===== ============ =====
+
+The drawn wiring moves the swing by a few percent, and the junctions of
+the gate drivers move it by 40 %. The kit's wrappers estimate each
+device's drain and source junctions from its width and finger count when
+no areas are given, as in the schematic's netlist, and that estimate is
+larger than the drawn diffusion of the pre-drivers. The schematic's P and
+N steering gates are therefore slower, the pair hands over later in the
+pulse, less of the charge leaves through OUTP, and the doublet's
+6.5 GHz content falls. The drawn driver is the one that signs off, so
+its figures stand. The schematic runs of 1.43 to 1.45 compare levers with
+each other, and their absolute swings are low by about this much.

@@ -264,6 +264,43 @@ def test_chain_figures_of_a_known_frame(tmp_path):
     assert errors == 1
 
 
+def burst_raw(path, amplitudes):
+    time = np.linspace(0, 64e-9, 64001)
+    period = 10e-9
+    clock = 1.2 * ((time % period) >= period / 2)
+    rising = spectrum.rising_edges(time, clock, 0.6)
+    wave = np.zeros_like(time)
+    for edge, amplitude in zip(rising, amplitudes):
+        wave += amplitude * gaussian_cosine(time, edge + 1.0e-9)
+    write_binary_raw(path, {"time": time, "v(xb.outp)": 0.6 + wave / 2,
+                            "v(xb.outn)": 0.6 - wave / 2, "v(xb.clk)": clock})
+
+
+def test_memory_figures_of_a_known_burst(tmp_path):
+    from bobsled.chain import chain_figures, memory_figures
+    path = tmp_path / "pulse.raw"
+    burst_raw(path, [0.2, 0.2, 0.22, 0.2, 0.2, 0.25])
+    errors, pulses = chain_figures(path, [1, 1], 1.2, train=4)
+    assert errors == 0 and len(pulses) == 2
+    memory = memory_figures(path, [1, 1], 1.2, 4)
+    assert memory["memory_idle_db"] == pytest.approx(20 * math.log10(1.1), abs=0.05)
+    assert memory["memory_rate_db"] == pytest.approx(20 * math.log10(1.25), abs=0.05)
+
+
+def test_memory_figures_need_their_pulses(tmp_path):
+    from bobsled.chain import chain_figures, memory_figures
+    path = tmp_path / "pulse.raw"
+    burst_raw(path, [0.2, 0.2, 0.2, 0.2, 0.2, 0.0])
+    errors, _ = chain_figures(path, [1, 1], 1.2, train=4)
+    assert errors == 1
+    with pytest.raises(SpectrumError, match="missing"):
+        memory_figures(path, [1, 1], 1.2, 4)
+    with pytest.raises(SpectrumError, match="follows another"):
+        memory_figures(path, [1, 0], 1.2, 4)
+    with pytest.raises(SpectrumError, match="burst of 3"):
+        memory_figures(path, [1, 1], 1.2, 3)
+
+
 def test_chain_without_its_vectors_fails(tmp_path):
     from bobsled.chain import chain_figures
     path = tmp_path / "bare.raw"
