@@ -2,39 +2,40 @@
 # driver.tcl    Driver unit and common-centroid driver array
 # ----------------------------------------------------------------------------
 
-# Device sizes as in xschem/driver_unit.sch and driver.sch: total width
-# (um), length (um), fingers
+# Coordinates are in um. A device is placed by the left edge x of its
+# diffusion and its top; its fingers' columns sit at x + 0.15 + k * (l + 0.38)
+# and its gate strap runs on Metal1 and Metal2 from top + 0.14 to top + 0.44.
+
+# ----------------------------------------------------------------------------
+# Sizes: total width (um), length (um), fingers
+# ----------------------------------------------------------------------------
+
 array set size {
     MG1P {40   0.13 8}
     MG1N {16   0.13 4}
-    MG2P {170  0.13 34}
-    MG2N {60   0.13 12}
     ME1P {40   0.13 8}
     ME1N {16   0.13 4}
-    ME2P {150  0.13 30}
-    ME2N {120  0.13 24}
-    MP1P {30   0.13 6}
-    MP1N {12   0.13 3}
-    MP2P {120  0.13 24}
-    MP2N {48   0.13 10}
-    MN1P {30   0.13 6}
-    MN1N {12   0.13 3}
-    MN2P {120  0.13 24}
-    MN2N {48   0.13 10}
+    MWP1 {340  0.13 34}
+    MWP2 {340  0.13 34}
+    MWN1 {60   0.13 12}
+    MWN2 {60   0.13 12}
+    MS   {450  0.13 90}
+    X1P  {30   0.13 6}
+    X1N  {12   0.13 3}
+    X2P  {120  0.13 24}
+    X2N  {48   0.13 10}
     MPP  {200  0.13 40}
     MPN  {200  0.13 40}
-    MSA  {300  0.13 60}
-    MSB  {300  0.13 60}
-    MCS  {1000 1    100}
-    MKP0 {8    0.13 2}
-    MKP1 {8    0.13 2}
-    MKN0 {12   0.13 3}
-    MKN1 {12   0.13 3}
+    MCS0 {500  0.5  50}
+    MCS1 {500  0.5  50}
+    MDL  {100  4    10}
     MK   {40   0.13 8}
     MKB  {160  0.13 32}
+    MKP0 {8    0.13 2}
+    MKN0 {12   0.13 3}
     MKIP {24   0.13 5}
     MKIN {12   0.13 3}
-    MDL  {100  4    22}
+    MDD  {500  2    50}
     RB   {1    4}
     MRP  {0.67 0.13 1}
     MRA  {1    0.13 1}
@@ -42,23 +43,20 @@ array set size {
     MRC  {3.33 1    1}
     MRF  {200  0.13 40}
     MRS  {0.5  1    1}
-    MDC  {100  4    22}
-    MDR  {100  4    22}
+    MDC  {100  4    10}
+    MDR  {100  4    10}
+    DUM  {10   0.13 2}
 }
-set mcs_rows   2                 ;# current source folded into rows
-set mdl_count  4                 ;# MDL devices of the unit's VB filter
-set mdc_count  7                 ;# MDC devices of VBN decoupling
-set mdr_count  4                 ;# MDR devices of VR decoupling
-set out_dir    [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
 # ----------------------------------------------------------------------------
-# Drawing primitives
+# Helpers
 # ----------------------------------------------------------------------------
-
-proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    set s {}
+    foreach v [list $x1 $y1 $x2 $y2] { lappend s [format %.3fum [expr {round($v / 0.005) * 0.005}]] }
+    box {*}$s
     paint $layer
 }
 
@@ -68,87 +66,53 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-proc pitch {l} { return [expr {$l + 0.38}] }
-
-proc diff_width {nf l} { return [expr {$nf * [pitch $l] + 0.3}] }
-
-# Place a MOS with its diffusion's left edge at x and its top at top.
-# Returns a dict: left right top bottom gl gr (gate strap ends) cols.
-proc mos {name type w l nf x top} {
-    set wf [snap [expr {double($w) / $nf}]]
-    set dw [diff_width $nf $l]
+# MOS of the size table under a name, with its gate strap
+proc mos {name kind type x top} {
+    global size dev
+    lassign $size($kind) w l nf
+    set wf [expr {double($w) / $nf}]
     set bottom [expr {$top - $wf}]
     if {$type eq "pmos"} {
-        box [snap [expr {$x - 0.31}]]um [snap [expr {$bottom - 0.31}]]um \
-            [snap [expr {$x - 0.31}]]um [snap [expr {$bottom - 0.31}]]um
+        set ox [expr {$x - 0.31}]; set oy [expr {$bottom - 0.31}]
     } else {
-        box [snap $x]um [snap [expr {$bottom - 0.18}]]um [snap $x]um [snap [expr {$bottom - 0.18}]]um
+        set ox $x; set oy [expr {$bottom - 0.18}]
     }
-    magic::gencell sg13g2::sg13_lv_$type $name w $wf l $l nf $nf conn_gates 1 \
+    box [format %.3fum $ox] [format %.3fum $oy] [format %.3fum $ox] [format %.3fum $oy]
+    magic::gencell sg13g2::sg13_lv_$type $name w [format %.3f $wf] l $l nf $nf conn_gates 1 \
         topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
-    set cols {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend cols [expr {$x + 0.15 + $k * [pitch $l]}]
-    }
-    return [dict create left $x right [expr {$x + $dw}] top $top bottom $bottom \
-        gl [lindex $cols 0] gr [lindex $cols end] cols $cols]
-}
-
-# Columns of one parity (0 even, 1 odd)
-proc parity {dev p} {
-    set out {}
-    set k 0
-    foreach c [dict get $dev cols] {
-        if {$k % 2 == $p} { lappend out $c }
-        incr k
-    }
-    return $out
-}
-
-# M2 strap over one parity of columns, in a band of the diffusion
-proc strap {dev p y1 y2} {
-    set cols [parity $dev $p]
-    rect metal2 [expr {[lindex $cols 0] - 0.13}] $y1 [expr {[lindex $cols end] + 0.13}] $y2
-    foreach c $cols {
-        rect via1 [expr {$c - 0.1}] [expr {$y1 + 0.05}] [expr {$c + 0.1}] [expr {$y2 - 0.05}]
-    }
-}
-
-proc upper {dev p} {
-    set t [dict get $dev top]
-    strap $dev $p [expr {$t - 1.3}] [expr {$t - 0.2}]
-}
-
-proc lower {dev p} {
-    set b [dict get $dev bottom]
-    strap $dev $p [expr {$b + 0.2}] [expr {$b + 1.3}]
-}
-
-# Gate strap brought up to an M2 track above the diffusion
-proc gate {dev} {
-    set t [dict get $dev top]
-    set x1 [expr {[dict get $dev gl] - 0.13}]
-    set x2 [expr {[dict get $dev gr] + 0.13}]
-    rect metal1 $x1 [expr {$t + 0.14}] $x2 [expr {$t + 0.44}]
-    rect metal2 $x1 [expr {$t + 0.14}] $x2 [expr {$t + 0.44}]
-    rect via1 [expr {$x1 + 0.06}] [expr {$t + 0.19}] [expr {$x2 - 0.06}] [expr {$t + 0.39}]
-}
-
-# M2 gate track between two x at a device row's top
-proc track {top x1 x2} {
+    set p [expr {$l + 0.38}]
+    set dev($name) [list $x $bottom $top $p $nf]
+    set x1 [expr {$x + 0.02}]
+    set x2 [expr {$x + 0.28 + $nf * $p}]
+    rect metal1 $x1 [expr {$top + 0.14}] $x2 [expr {$top + 0.44}]
     rect metal2 $x1 [expr {$top + 0.14}] $x2 [expr {$top + 0.44}]
+    rect via1 [expr {$x1 + 0.06}] [expr {$top + 0.19}] [expr {$x2 - 0.06}] [expr {$top + 0.39}]
 }
 
-# Supply columns carried down in M1 to the tap strip
-proc drop {dev p ybot} {
-    foreach c [parity $dev $p] {
-        rect metal1 [expr {$c - 0.13}] $ybot [expr {$c + 0.13}] [expr {[dict get $dev bottom] + 0.1}]
+# Columns of one parity: strapped on Metal2 in the upper (u) or lower (l)
+# band, or dropped (d) on Metal1 to the tap strip at y
+proc wire {name parity how {a ""} {b ""}} {
+    lassign $::dev($name) x bottom top p nf
+    if {$how eq "u"} { set y1 [expr {$top - 1.3}]; set y2 [expr {$top - 0.2}] }
+    if {$how eq "l"} { set y1 [expr {$bottom + 0.2}]; set y2 [expr {$bottom + 1.3}] }
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set c [expr {$x + 0.15 + $k * $p}]
+        if {$how eq "d"} {
+            rect metal1 [expr {$c - 0.13}] [expr {$a + 0.1}] [expr {$c + 0.13}] [expr {$bottom + 0.1}]
+        } else {
+            rect via1 [expr {$c - 0.1}] [expr {$y1 + 0.05}] [expr {$c + 0.1}] [expr {$y2 - 0.05}]
+        }
+    }
+    if {$how ne "d"} {
+        set c0 [expr {$x + 0.15 + $parity * $p - 0.13}]
+        set c1 [expr {$x + 0.15 + ($nf - ($nf - $parity) % 2) * $p + 0.13}]
+        if {$a ne ""} { set c0 [expr {min($c0, $a)}] }
+        if {$b ne ""} { set c1 [expr {max($c1, $b)}] }
+        rect metal2 $c0 $y1 $c1 $y2
     }
 }
 
-proc via2 {x1 y1 x2 y2} { rect via2 $x1 $y1 $x2 $y2 }
-
-# Tap strip: substrate (psd) or well (nsd), with M1 over it
+# Substrate (p) or well (n) tap strip with Metal1 over it
 proc tap {kind x1 x2 yb} {
     if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
     rect $d $x1 $yb $x2 [expr {$yb + 0.5}]
@@ -156,447 +120,327 @@ proc tap {kind x1 x2 yb} {
     rect $c [expr {$x1 + 0.1}] [expr {$yb + 0.17}] [expr {$x2 - 0.1}] [expr {$yb + 0.33}]
 }
 
-# Stack of vias from M1 to M5 on a square
-proc stack {x y} {
-    foreach v {via1 via2 via3 via4} m {metal1 metal2 metal3 metal4} {
-        rect $m [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+# Metals a to b over one rectangle, joined by via arrays
+proc stack {a b x1 y1 x2 y2} {
+    for {set m $a} {$m <= $b} {incr m} {
+        set e [expr {$m == 6 ? 0.35 : 0}]
+        rect metal$m [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
     }
-    rect metal5 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    foreach v {via1 via2 via3 via4} {
-        rect $v [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    for {set m $a} {$m < $b} {incr m} {
+        set i [expr {$m == 6 ? 0.6 : ($m == 5 ? 0 : 0.05)}]
+        rect via$m [expr {$x1 + $i}] [expr {$y1 + $i}] [expr {$x2 - $i}] [expr {$y2 - $i}]
     }
 }
 
-proc dim {name} {
-    global size
-    return $size($name)
-}
+# ----------------------------------------------------------------------------
+# Pre-driver: two inverters from a steering input to a pair gate
+# ----------------------------------------------------------------------------
 
-proc wf {name} {
-    lassign [dim $name] w l nf
-    return [expr {double($w) / $nf}]
-}
+# Drawn for the P side, its output at the right edge (x = 0), and placed
+# mirrored for the N side. Tap strip at y = 0, row top at 5.95.
+proc predriver {} {
+    load driver_predriver
+    cellname writeable driver_predriver true
+    set top 5.95
 
-proc dwidth {name} {
-    lassign [dim $name] w l nf
-    return [diff_width $nf $l]
-}
+    # name  size  type  x
+    foreach {name kind type x} {
+        X1N  X1N  nmos  -28.03
+        X1P  X1P  pmos  -25.00
+        X2P  X2P  pmos  -20.64
+        X2N  X2N  nmos  -6.90
+    } { mos $name $kind $type $x $top }
 
-proc place {name type x top {label ""}} {
-    lassign [dim $name] w l nf
-    if {$label eq ""} { set label $name }
-    return [mos $label $type $w $l $nf $x $top]
+    # sources to the taps, drains on the upper band
+    foreach name {X1N X1P X2P X2N} { wire $name 0 d 0 }
+    wire X1N 1 u "" -24.3
+    wire X1P 1 u "" -21.9
+    wire X2P 1 u "" -6.3
+    wire X2N 1 u "" -0.7
+    tap p -28.23 -26.00 0
+    tap n -25.00 -8.10 0
+    tap p -7.10 -1.30 0
+    rect nwell -25.41 -0.41 -7.69 6.36
+
+    # input on the first gates, a Metal3 landing for the lane
+    rect metal2 -26.30 6.09 -24.90 6.39
+    rect via2 -27.20 6.14 -27.00 6.34
+    rect metal3 -27.25 6.09 -26.95 6.39
+
+    # first drains to the second gates
+    rect metal2 -8.20 6.09 -6.80 6.39
+    rect metal3 -22.55 4.70 -20.15 6.39
+    rect via2 -22.45 4.75 -22.15 5.65
+    rect via2 -20.50 6.14 -20.30 6.34
+
+    # second drains out to the pair gate at the edge
+    rect metal3 -1.10 4.70 -0.70 6.39
+    rect via2 -1.00 4.75 -0.80 5.65
+    rect via2 -1.00 6.14 -0.80 6.34
+    rect metal2 -1.20 6.09 0.35 6.39
+    save driver_predriver
 }
 
 # ----------------------------------------------------------------------------
 # Driver unit
 # ----------------------------------------------------------------------------
 
-# One inverter pair of a signal path. Side 1 runs left to right into the
-# stack, side -1 is its mirror on the right. Returns the row's tap ranges.
-proc chain {side n1 p1 p2 n2 top x} {
-    upvar 1 g g
-    if {$side > 0} {
-        set d(n2) [place $n2 nmos [expr {$g(xcr) - [dwidth $n2]}] $top]
-        set d(p2) [place $p2 pmos [expr {$g(xp2) - [dwidth $p2]}] $top]
-        set d(p1) [place $p1 pmos $g(xp1) $top]
-        set d(n1) [place $n1 nmos $g(xn1) $top]
-    } else {
-        set d(n2) [place $n2 nmos $g(xcl) $top]
-        set d(p2) [place $p2 pmos $g(xq2) $top]
-        set d(p1) [place $p1 pmos $g(xq1) $top]
-        set d(n1) [place $n1 nmos $g(xm1) $top]
-    }
-    foreach k {n1 p1 p2 n2} { gate $d($k) }
-
-    # input track from the lane
-    if {$side > 0} {
-        track $top [expr {$x - 0.15}] [dict get $d(p1) gr]
-    } else {
-        track $top [dict get $d(p1) gl] [expr {$x + 0.15}]
-    }
-    via2 [expr {$x - 0.1}] [expr {$top + 0.19}] [expr {$x + 0.1}] [expr {$top + 0.39}]
-
-    # first stage drains and the second stage gates
-    set t1 [expr {$top - 1.3}]
-    set t2 [expr {$top - 0.2}]
-    foreach k {n1 p1 p2 n2} { upper $d($k) 1 }
-    set a [parity $d(n1) 1]
-    set b [parity $d(p1) 1]
-    set xs [lsort -real [concat $a $b]]
-    rect metal2 [expr {[lindex $xs 0] - 0.13}] $t1 [expr {[lindex $xs end] + 0.13}] $t2
-    set xs [lsort -real [concat [parity $d(p2) 1] [parity $d(n2) 1]]]
-    rect metal2 [expr {[lindex $xs 0] - 0.13}] $t1 [expr {[lindex $xs end] + 0.13}] $t2
-    if {$side > 0} {
-        track $top [dict get $d(p2) gl] [dict get $d(n2) gr]
-        set c [lindex $b end]
-        set xg [dict get $d(p2) gl]
-        rect metal3 [expr {$c - 0.2}] [expr {$top - 1.05}] [expr {$xg + 0.25}] [expr {$top + 0.44}]
-        via2 [expr {$xg - 0.05}] [expr {$top + 0.19}] [expr {$xg + 0.15}] [expr {$top + 0.39}]
-    } else {
-        track $top [dict get $d(n2) gl] [dict get $d(p2) gr]
-        set c [lindex $b 0]
-        set xg [dict get $d(p2) gr]
-        rect metal3 [expr {$xg - 0.25}] [expr {$top - 1.05}] [expr {$c + 0.2}] [expr {$top + 0.44}]
-        via2 [expr {$xg - 0.15}] [expr {$top + 0.19}] [expr {$xg + 0.05}] [expr {$top + 0.39}]
-    }
-    via2 [expr {$c - 0.1}] [expr {$top - 1.0}] [expr {$c + 0.1}] [expr {$top - 0.5}]
-
-    # second stage drains to the stack gate
-    if {$side > 0} {
-        set c [lindex [parity $d(n2) 1] end]
-        set xo [expr {[dict get $d(n2) right] + 0.6}]
-        rect metal3 [expr {$c - 0.2}] [expr {$top - 1.05}] [expr {$xo + 0.2}] [expr {$top + 0.44}]
-        track $top [expr {$xo - 0.25}] $g(stackgate)
-    } else {
-        set c [lindex [parity $d(n2) 1] 0]
-        set xo [expr {[dict get $d(n2) left] - 0.6}]
-        rect metal3 [expr {$xo - 0.2}] [expr {$top - 1.05}] [expr {$c + 0.2}] [expr {$top + 0.44}]
-        track $top $g(stackgate) [expr {$xo + 0.25}]
-    }
-    via2 [expr {$c - 0.1}] [expr {$top - 1.0}] [expr {$c + 0.1}] [expr {$top - 0.5}]
-    via2 [expr {$xo - 0.1}] [expr {$top + 0.19}] [expr {$xo + 0.1}] [expr {$top + 0.39}]
-
-    # sources to the taps
-    set tb $g(tb)
-    foreach k {n1 p1 p2 n2} { drop $d($k) 0 [expr {$tb + 0.1}] }
-    set pl [expr {[dict get $d(n1) left] - 0.2}]
-    set pr [expr {[dict get $d(n1) right] + 0.2}]
-    set ql [expr {[dict get $d(n2) left] - 0.2}]
-    set qr [expr {[dict get $d(n2) right] + 0.2}]
-    return [list $pl $pr $ql $qr]
-}
-
-# Vertical M3 jumpers between two strap bands over x1..x2
-proc jumpers {x1 x2 ya1 ya2 yb1 yb2 {skip {}}} {
-    for {set x [expr {$x1 + 0.6}]} {$x <= $x2 - 0.6} {set x [expr {$x + 1.6}]} {
-        if {$skip ne "" && abs($x) < $skip} { continue }
-        rect metal3 [expr {$x - 0.3}] [expr {$ya1 + 0.05}] [expr {$x + 0.3}] [expr {$yb2 - 0.05}]
-        via2 [expr {$x - 0.2}] [expr {$ya1 + 0.15}] [expr {$x + 0.2}] [expr {$ya2 - 0.15}]
-        via2 [expr {$x - 0.2}] [expr {$yb1 + 0.15}] [expr {$x + 0.2}] [expr {$yb2 - 0.15}]
-    }
-}
-
-# one row of an NMOS with its gate on the VB lane and its first diffusion
-# dropped to the row's tap
-proc vb_row {name label below vb uleft uright} {
-    set tb [expr {$below + 0.8}]
-    set top [expr {$tb + 0.95 + [wf $name]}]
-    lappend ::unit(rows) [list $tb $top]
-    set d [place $name nmos [expr {-[dwidth $name] / 2.0}] $top $label]
-    gate $d
-    drop $d 0 [expr {$tb + 0.1}]
-    track $top [expr {$vb - 0.15}] [dict get $d gl]
-    via2 [expr {$vb - 0.1}] [expr {$top + 0.19}] [expr {$vb + 0.1}] [expr {$top + 0.39}]
-    tap p $uleft $uright $tb
-    return [list $d $tb $top]
-}
-
-proc unit_cell {} {
-    global size mcs_rows mdl_count
+# Rows from the bottom: tap strip y, row top
+#   A  0.00  10.95   VB filter, NOR pull-up, source
+#   B 11.75  22.70   VB filter, NOR pull-up, source
+#   C 23.50  29.45   input inverters, NOR pull-down, switch, keeper
+#   D 30.25  36.20   pre-drivers and the pair
+#   E 37.00  47.95   supply decoupling
+#   F 48.75  59.70   supply decoupling
+#   G 60.50  71.45   supply decoupling
+# The top tap strip is at 72.25 and the unit ends at 72.75.
+proc unit {} {
     load driver_unit
     cellname writeable driver_unit true
 
-    # stack columns
-    lassign $size(MCS) w l nf
-    set size(MCS_ROW) [list [expr {double($w) / $mcs_rows}] $l [expr {$nf / $mcs_rows}]]
-    set g(xpp) [expr {-0.4 - [dwidth MPP]}]
-    set g(xpn) 0.4
-    set leftmost  [expr {min($g(xpp), -[dwidth MSA] / 2.0, -[dwidth MSB] / 2.0)}]
-    set rightmost [expr {max($g(xpn) + [dwidth MPN], [dwidth MSA] / 2.0, [dwidth MSB] / 2.0)}]
+    # name  size  type  x  top
+    foreach {name kind type x top} {
+        MDL2 MDL  nmos -86.85 10.95
+        MWP1 MWP1 pmos -41.29 10.95
+        MCS0 MCS0 nmos -22.15 10.95
+        MDL0 MDL  nmos  23.65 10.95
+        MDL3 MDL  nmos -86.85 22.70
+        MWP2 MWP2 pmos -41.29 22.70
+        MCS1 MCS1 nmos -22.15 22.70
+        MDL1 MDL  nmos  23.65 22.70
+        MG1N MG1N nmos -56.68 29.45
+        MG1P MG1P pmos -53.14 29.45
+        ME1P ME1P pmos -47.76 29.45
+        ME1N ME1N nmos -42.18 29.45
+        MWN1 MWN1 nmos -38.64 29.45
+        MWN2 MWN2 nmos -31.02 29.45
+        MS   MS   nmos -23.10 29.45
+        MKN0 MKN0 nmos  24.60 29.45
+        MKP0 MKP0 pmos  27.63 29.45
+        MKIP MKIP pmos  29.95 29.45
+        MKIN MKIN nmos  34.00 29.45
+        MK   MK   nmos  37.03 29.45
+        MKB  MKB  pmos  42.61 29.45
+        MPP  MPP  nmos -21.10 36.20
+        MPN  MPN  nmos   0.40 36.20
+        MDD0 MDD  nmos -59.65 47.95
+        MDD1 MDD  nmos -59.65 59.70
+        MDD2 MDD  nmos -59.65 71.45
+    } { mos $name $kind $type $x $top }
+    getcell driver_predriver child 0 0 parent -21.1um 30.25um
+    getcell driver_predriver h child 0 0 parent 21.1um 30.25um
 
-    # left signal paths, right to left from the stack
-    foreach role {1N 1P 2P 2N} {
-        set most($role) [expr {max([dwidth MG$role], [dwidth ME$role], [dwidth MP$role])}]
-    }
-    set g(xcr) [expr {$leftmost - 2.0}]
-    set g(xp2) [expr {$g(xcr) - $most(2N) - 1.2}]
-    set g(xp1) [expr {$g(xp2) - $most(2P) - 1.0 - $most(1P)}]
-    set g(xn1) [expr {$g(xp1) - 1.2 - $most(1N)}]
-    set lane(P)   [expr {$g(xn1) - 0.8}]
-    set lane(G)   [expr {$lane(P) - 0.8}]
-    set lane(E)   [expr {$lane(G) - 0.8}]
-    set lane(VBN) [expr {$lane(E) - 0.8}]
-    set lane(VB)  [expr {$lane(VBN) - 0.8}]
-    set uleft [expr {min($lane(VB) - 0.9, -[dwidth MCS_ROW] / 2.0 - 0.6, -[dwidth MDL] / 2.0 - 0.6)}]
+    # VB filter resistor between the VBN and VB lanes
+    box -75.000um 38.500um -75.000um 38.500um
+    magic::gencell sg13g2::rppd RB w 1 l 4 guard 0 bar 0 doports 0
 
-    # right signal path, left to right from the stack
-    set g(xcl) [expr {$rightmost + 2.0}]
-    set g(xq2) [expr {$g(xcl) + [dwidth MN2N] + 1.2}]
-    set g(xq1) [expr {$g(xq2) + [dwidth MN2P] + 1.0}]
-    set g(xm1) [expr {$g(xq1) + [dwidth MN1P] + 1.2}]
-    set lane(N)  [expr {$g(xm1) + [dwidth MN1N] + 0.8}]
-    set lane(VR) [expr {$lane(N) + 0.8}]
+    # taps: kind  x1  x2  strip
+    foreach {kind x1 x2 y} {
+        p -88.50 -42.55  0.00    n -41.29 -23.65  0.00    p -22.35  68.50  0.00
+        p -88.50 -42.55 11.75    n -41.29 -23.65 11.75    p -22.35  68.50 11.75
+        p -88.50 -54.14 23.50    n -53.14 -43.38 23.50    p -42.38  26.63 23.50
+        n  27.63  32.80 23.50    p  33.80  41.61 23.50    n  42.61  59.23 23.50
+        p  60.20  68.50 23.50
+        p -88.50 -49.13 30.25    p -21.90  21.90 30.25    p  49.13  68.50 30.25
+        p -88.50  68.50 37.00    p -88.50  68.50 48.75    p -88.50  68.50 60.50
+        p -88.50  68.50 72.25
+    } { tap $kind $x1 $x2 $y }
+    foreach {x1 y1 x2 y2} {
+        -41.70 -0.41 -23.24 23.11
+        -53.55 23.09 -42.97 29.86
+         27.22 23.09  33.21 29.86
+         42.20 23.09  59.64 29.86
+    } { rect nwell $x1 $y1 $x2 $y2 }
+    rect metal1 -88.50 0 -88.10 72.75
+    rect metal1 -22.60 30.35 -21.80 30.65
+    rect metal1  21.80 30.35  22.60 30.65
+    rect metal1  68.10 0  68.50 72.75
 
-    # keeper columns right of the switches: NAND and inverter in the STOP
-    # row, pass gate in the START row
-    set x [expr {[dwidth MSB] / 2.0 + 1.5}]
-    foreach name {MKN1 MKP1 MKP0 MKN0 MKIN MKIP} gap {1.2 1.0 1.2 1.2 1.2 0} {
-        set kx($name) $x
-        set x [expr {$x + [dwidth $name] + $gap}]
-    }
-    set kx(MK)  [expr {[dwidth MSA] / 2.0 + 1.5}]
-    set kx(MKB) [expr {$kx(MK) + [dwidth MK] + 1.5}]
-    set kend [expr {max($x, $kx(MKB) + [dwidth MKB]) + 1.2}]
-    set uright [expr {max($lane(VR) + 0.9, [dwidth MCS_ROW] / 2.0 + 0.6, [dwidth MDL] / 2.0 + 0.6, $kend)}]
+    # drains and sources: device  parity  band (u, l) or drop (d) to strip
+    foreach {name parity how y} {
+        MDL2 0 d 0      MDL2 1 d 0      MDL0 0 d 0      MDL0 1 d 0
+        MDL3 0 d 11.75  MDL3 1 d 11.75  MDL1 0 d 11.75  MDL1 1 d 11.75
+        MWP1 0 d 0      MWP1 1 u ""     MWP2 0 l ""
+        MCS0 0 d 0      MCS0 0 l ""     MCS0 1 u ""
+        MCS1 0 d 11.75  MCS1 0 l ""     MCS1 1 u ""
+        MG1N 0 d 23.50  MG1P 0 d 23.50  ME1P 0 d 23.50  ME1N 0 d 23.50
+        MWN1 0 d 23.50  MWN2 0 d 23.50  MKN0 0 d 23.50  MKP0 0 d 23.50
+        MKIP 0 d 23.50  MKIN 0 d 23.50
+        MS   0 l ""     MS   1 u ""     MK   0 l ""     MKB  0 l ""
+        MPP  0 l ""     MPP  1 u ""     MPN  0 l ""     MPN  1 u ""
+        MDD0 0 d 37.00  MDD0 1 d 37.00  MDD0 0 l ""     MDD0 1 u ""
+        MDD1 0 d 48.75  MDD1 1 d 48.75  MDD1 0 l ""     MDD1 1 u ""
+        MDD2 0 d 60.50  MDD2 1 d 60.50  MDD2 0 l ""     MDD2 1 u ""
+    } { wire $name $parity $how $y }
+    # bands joined past their device: device  parity  band  from  to
+    foreach {name parity how a b} {
+        MWP2 1 u "" -23.70
+        MG1N 1 u "" -52.40    MG1P 1 u "" -48.65
+        ME1P 1 u "" -41.40    ME1N 1 u "" -39.95
+        MWN1 1 u "" -30.30    MWN2 1 u "" -23.70
+        MKN0 1 u "" 29.65     MKP0 1 u ""  ""
+        MKIP 1 u "" 35.90     MKIN 1 u ""  ""
+        MK   1 u "" 43.30     MKB  1 u "" 66.20
+        MPP  0 l "" 0.50
+    } { wire $name $parity $how $a $b }
 
-    # VB filter capacitors at the bottom
-    set top -0.8
-    for {set r 0} {$r < $mdl_count} {incr r} {
-        lassign [vb_row MDL MDL$r $top $lane(VB) $uleft $uright] d tb top
-        drop $d 1 [expr {$tb + 0.1}]
-        if {$r == 0} { set vblow [expr {$top + 0.14}] }
-    }
+    # gate straps joined at the gate level: x1  x2  y (row top + 0.14)
+    foreach {x1 x2 y} {
+         22.00  23.80 11.09    22.00  23.80 22.84
+        -54.50 -53.00 29.59   -43.50 -42.00 29.59
+        -24.20 -23.00 29.59    23.00  28.93 29.59
+         29.25  30.00 29.59    32.70  34.10 29.59
+         35.70  37.10 29.59    41.75  42.70 29.59
+        -39.45 -38.50 29.59
+    } { rect metal2 $x1 $y $x2 [expr {$y + 0.3}] }
 
-    # rows of current source, gates on VB
-    set taps {}
-    for {set r 0} {$r < $mcs_rows} {incr r} {
-        lassign [vb_row MCS_ROW MCS$r $top $lane(VB) $uleft $uright] d tb top
-        upper $d 1
-        lappend xbands [list [expr {$top - 1.3}] [expr {$top - 0.2}]]
-        set rbrow $tb
-    }
-    rect metal3 [expr {$lane(VB) - 0.15}] $vblow [expr {$lane(VB) + 0.15}] [expr {$top + 0.44}]
+    # risers on Metal3: net  x1  y1  x2  y2, with via2 landings
+    foreach {x1 y1 x2 y2} {
+        -76.55 11.09 -76.25 38.88
+        -75.75 42.98 -75.45 72.75
+        -55.65 29.59 -55.35 72.75
+        -40.80 29.59 -40.50 72.75
+         65.85 28.15  66.15 72.75
+        -39.40 11.09 -39.00 29.89
+        -25.40 22.84 -25.00 29.89
+        -24.15 21.45 -23.75 29.89
+         22.75 11.09  23.05 23.14
+         29.30 28.15  29.60 29.89
+         41.80 28.20  42.20 29.89
+         35.40 28.20  42.20 29.10
+        -49.15 26.65 -48.75 29.20
+        -46.20 25.65 -45.80 29.20
+         21.40 26.65  21.80 29.20
+         38.80 24.65  39.20 27.05
+         49.80 24.65  50.20 27.05
+        -48.25 36.09 -47.95 72.75
+         47.95 36.09  48.25 72.75
+    } { rect metal3 $x1 $y1 $x2 $y2 }
+    foreach {x y} {
+        -76.40 11.24  -76.40 22.99  -55.50 29.74  -40.65 29.74  66.00 28.70
+        -39.20 11.24  -39.20 29.74  -25.20 22.99  -25.20 29.74
+        -23.95 21.95  -23.95 28.70  -23.95 29.74  22.90 11.24  22.90 22.99
+         29.45 28.70   29.45 29.74   42.00 29.74  35.60 28.70
+        -48.95 28.70  -46.00 28.70   21.60 28.70  39.00 25.20  50.00 25.20
+    } { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
-    # VB filter resistor beside the VBN lane, in the upper source row
-    lassign $size(RB) w l
-    set xr [expr {$lane(VBN) + 0.6}]
-    set yr [expr {$rbrow + 1.5}]
-    box [snap $xr]um [snap $yr]um [snap $xr]um [snap $yr]um
-    magic::gencell sg13g2::rppd RB w $w l $l guard 0 bar 0 doports 0
-    set yt [expr {$yr + $l + 0.485}]
-    rect metal2 [expr {$lane(VBN) - 0.15}] $yt [expr {$xr + 0.5}] [expr {$yt + 0.37}]
-    via2 [expr {$lane(VBN) - 0.1}] [expr {$yt + 0.085}] [expr {$lane(VBN) + 0.1}] [expr {$yt + 0.285}]
-    set lane0(VBN) $yt
-    rect metal2 [expr {$lane(VB) - 0.15}] [expr {$yr + 0.005}] [expr {$xr + 0.5}] [expr {$yr + 0.375}]
-    via2 [expr {$lane(VB) - 0.1}] [expr {$yr + 0.09}] [expr {$lane(VB) + 0.1}] [expr {$yr + 0.29}]
+    # VB filter resistor heads to the lanes
+    rect metal2 -76.55 38.505 -74.50 38.875
+    rect via2   -76.50 38.59  -76.30 38.79
+    rect metal2 -75.75 42.985 -74.50 43.355
+    rect via2   -75.70 43.07  -75.50 43.27
 
-    # START and STOP switches, each with its path
-    set rows {{MSB MG1N MG1P MG2P MG2N E} {MSA MG1N MG1P MG2P MG2N G}}
-    set bands {}
-    foreach row $rows {
-        lassign $row dev n1 p1 p2 n2 in
-        if {$in eq "E"} { foreach k {n1 p1 p2 n2} { set $k [string map {MG ME} [set $k]] } }
-        set g(tb) [expr {$top + 0.8}]
-        set wmax [expr {max([wf $dev], [wf $n1], [wf $p1], [wf $p2], [wf $n2], [wf MK], [wf MKB], [wf MKP0], [wf MKN0], [wf MKIP], [wf MKIN])}]
-        set top [expr {$g(tb) + 0.95 + $wmax}]
-        lappend ::unit(rows) [list $g(tb) $top]
-        set d [place $dev nmos [expr {-[dwidth $dev] / 2.0}] $top]
-        gate $d
-        lower $d 0
-        upper $d 1
-        set g(stackgate) [dict get $d gl]
-        lassign [chain 1 $n1 $p1 $p2 $n2 $top $lane($in)] pl pr ql qr
-        set lane0($in) [expr {$top + 0.14}]
-        tap p $uleft $pr $g(tb)
-        tap n $g(xp1) $g(xp2) $g(tb)
-        tap p $ql [expr {[dict get $d right] + 1.0}] $g(tb)
-        lappend taps $g(tb)
-        lappend bands [list $d $g(tb) $top]
-        if {$in eq "E"} { set nwbot [expr {$g(tb) - 0.31}] }
-    }
-    lassign [lindex $bands 0] msb tbb topb
-    lassign [lindex $bands 1] msa tba topa
+    # tracks on Metal4: x1  y1  x2  y2, with via3 at the ends
+    foreach {x1 y1 x2 y2} {
+        -76.55 11.09  23.05 11.39
+        -49.15 26.65 -39.00 27.05
+        -46.20 25.65 -25.00 26.05
+         21.40 26.65  50.20 27.05
+    } { rect metal4 $x1 $y1 $x2 $y2 }
+    foreach {x y} {
+        -76.40 11.24  22.90 11.24  -48.95 26.85  -39.20 26.85
+        -46.00 25.85  -25.20 25.85  21.60 26.85  39.00 26.85  50.00 26.85
+    } { rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
-    # keeper in the STOP row: KG = NAND(GSA, GSB), KA its inverse
-    foreach name {MKN1 MKP1 MKP0 MKN0 MKIN MKIP} {
-        set type [expr {[string index $name 2] eq "P" || $name eq "MKIP" ? "pmos" : "nmos"}]
-        set kp($name) [place $name $type $kx($name) $topb]
-        gate $kp($name)
-        upper $kp($name) 1
-    }
-    foreach name {MKN1 MKP1 MKP0 MKIN MKIP} { drop $kp($name) 0 [expr {$tbb + 0.1}] }
-    lower $kp(MKN0) 0
-    set x0 [expr {[dict get $msb right] + 1.0}]
-    tap p $x0 [expr {[dict get $kp(MKN1) right] + 0.2}] $tbb
-    tap n [dict get $kp(MKP1) left] [dict get $kp(MKP0) right] $tbb
-    tap p [expr {[dict get $kp(MKN0) left] - 0.2}] [expr {[dict get $kp(MKIN) right] + 0.2}] $tbb
-    tap n [dict get $kp(MKIP) left] [dict get $kp(MKIP) right] $tbb
-    tap p [expr {[dict get $kp(MKIP) right] + 1.0}] $uright $tbb
-
-    # GSB from the STOP switch, GSA down from the START switch
-    track $topb [dict get $msb gr] [dict get $kp(MKP1) gr]
-    track $topb [dict get $kp(MKP0) gl] [dict get $kp(MKN0) gr]
-    set xa [expr {[dict get $msa right] + 0.6}]
-    track $topa [dict get $msa gr] [expr {$xa + 0.15}]
-    via2 [expr {$xa - 0.1}] [expr {$topa + 0.19}] [expr {$xa + 0.1}] [expr {$topa + 0.39}]
-    set xp [expr {[dict get $kp(MKP0) gl] + 0.2}]
-    rect metal3 [expr {$xa - 0.15}] [expr {$topb + 0.14}] [expr {$xa + 0.15}] [expr {$topa + 0.44}]
-    rect metal3 [expr {$xa - 0.15}] [expr {$topb + 0.14}] [expr {$xp + 0.15}] [expr {$topb + 0.44}]
-    via2 [expr {$xp - 0.1}] [expr {$topb + 0.19}] [expr {$xp + 0.1}] [expr {$topb + 0.39}]
-
-    # KS between the series NMOS, on M3 under the gate level
-    set c1 [parity $kp(MKN1) 1]
-    set xs [expr {([lindex $c1 0] + [lindex $c1 end]) / 2.0}]
-    set c0 [parity $kp(MKN0) 0]
-    set xn [expr {([lindex $c0 0] + [lindex $c0 end]) / 2.0}]
-    set lb [expr {[dict get $kp(MKN0) bottom] + 0.2}]
-    via2 [expr {$xs - 0.1}] [expr {$topb - 1.0}] [expr {$xs + 0.1}] [expr {$topb - 0.5}]
-    rect metal3 [expr {$xs - 0.2}] [expr {$lb + 0.05}] [expr {$xs + 0.2}] [expr {$topb - 0.45}]
-    rect metal3 [expr {$xs - 0.2}] [expr {$lb + 0.05}] [expr {$xn + 0.2}] [expr {$lb + 1.05}]
-    via2 [expr {$xn - 0.1}] [expr {$lb + 0.3}] [expr {$xn + 0.1}] [expr {$lb + 0.8}]
-
-    # KG from the NAND drains to the inverter gates, KA between the inverter drains
-    set xg [expr {[dict get $kp(MKN0) right] + 0.6}]
-    set c [lindex [parity $kp(MKP1) 1] 0]
-    rect metal2 [expr {$c - 0.13}] [expr {$topb - 1.3}] [expr {$xg + 0.15}] [expr {$topb - 0.2}]
-    rect metal2 [expr {$xg - 0.15}] [expr {$topb - 1.3}] [expr {$xg + 0.15}] [expr {$topb + 0.44}]
-    track $topb [expr {$xg - 0.15}] [dict get $kp(MKIP) gr]
-    set c [lindex [parity $kp(MKIN) 1] 0]
-    set e [lindex [parity $kp(MKIP) 1] end]
-    rect metal2 [expr {$c - 0.13}] [expr {$topb - 1.3}] [expr {$e + 0.13}] [expr {$topb - 0.2}]
-
-    # pass gate of T to VR in the START row
-    foreach name {MK MKB} type {nmos pmos} {
-        set kp($name) [place $name $type $kx($name) $topa]
-        gate $kp($name)
-        upper $kp($name) 1
-        lower $kp($name) 0
-    }
-    set c [lindex [parity $msa 1] end]
-    set e [lindex [parity $kp(MKB) 1] end]
-    rect metal2 [expr {$c - 0.13}] [expr {$topa - 1.3}] [expr {$e + 0.13}] [expr {$topa - 0.2}]
-    set lb [expr {[dict get $kp(MK) bottom] + 0.2}]
-    set c [lindex [parity $kp(MK) 0] 0]
-    rect metal2 [expr {$c - 0.13}] $lb [expr {$lane(VR) + 0.15}] [expr {$lb + 1.1}]
-    via2 [expr {$lane(VR) - 0.1}] [expr {$lb + 0.3}] [expr {$lane(VR) + 0.1}] [expr {$lb + 0.8}]
-    set lane0(VR) [expr {$lb + 0.05}]
-    tap p $x0 [expr {[dict get $kp(MKB) left] - 1.0}] $tba
-    tap n [dict get $kp(MKB) left] [dict get $kp(MKB) right] $tba
-    tap p [expr {[dict get $kp(MKB) right] + 1.0}] $uright $tba
-
-    # The keeper's taps split the switch rows' tap strips. The middle
-    # pieces join the pair row's tap on an M1 strap beside MSA, the piece
-    # under MKN0 and MKIN bridges on M2 to the edge piece, and the NAND's
-    # and inverter's well taps rise on M1 to the pass gate's.
-    set xs [expr {[dict get $msa right] + 0.8}]
-    rect metal1 [expr {$xs - 0.2}] [expr {$tbb + 0.1}] [expr {$xs + 0.2}] [expr {$topa + 1.2}]
-    set x1 [expr {[dict get $kp(MKIN) right] - 0.1}]
-    set x2 [expr {[dict get $kp(MKIP) right] + 1.5}]
-    rect metal2 [expr {$x1 - 0.15}] [expr {$tbb + 0.1}] [expr {$x2 + 0.15}] [expr {$tbb + 0.4}]
-    foreach x [list $x1 $x2] {
-        rect via1 [expr {$x - 0.1}] [expr {$tbb + 0.15}] [expr {$x + 0.1}] [expr {$tbb + 0.35}]
-    }
-    foreach name {MKP0 MKIP} {
-        set x1 [dict get $kp($name) right]
-        set x2 [expr {$x1 + ($name eq "MKP0" ? 0.6 : 0.4)}]
-        rect metal1 [expr {$x1 - 0.1}] [expr {$tbb + 0.1}] [expr {$x2 + 0.2}] [expr {$tbb + 0.4}]
-        rect metal1 [expr {$x2 - 0.2}] [expr {$tbb + 0.1}] [expr {$x2 + 0.2}] [expr {$tba + 0.4}]
-    }
-
-    # KG and KA up to the pass gate
-    via2 [expr {$xg - 0.1}] [expr {$topb + 0.19}] [expr {$xg + 0.1}] [expr {$topb + 0.39}]
-    set xm [expr {[dict get $kp(MK) gr] - 0.2}]
-    rect metal3 [expr {$xg - 0.15}] [expr {$topb + 0.14}] [expr {$xg + 0.15}] [expr {$topa + 0.44}]
-    rect metal3 [expr {$xm - 0.15}] [expr {$topa + 0.14}] [expr {$xg + 0.15}] [expr {$topa + 0.44}]
-    via2 [expr {$xm - 0.1}] [expr {$topa + 0.19}] [expr {$xm + 0.1}] [expr {$topa + 0.39}]
-    set xk [lindex [parity $kp(MKIN) 0] 1]
-    if {$xk < [dict get $kp(MKB) gl] + 0.2 || $xk > [dict get $kp(MKB) gr] - 0.2} {
-        error "KA riser misses the MKB gate"
-    }
-    via2 [expr {$xk - 0.1}] [expr {$topb - 1.0}] [expr {$xk + 0.1}] [expr {$topb - 0.5}]
-    rect metal3 [expr {$xk - 0.15}] [expr {$topb - 1.05}] [expr {$xk + 0.15}] [expr {$topa + 0.44}]
-    via2 [expr {$xk - 0.1}] [expr {$topa + 0.19}] [expr {$xk + 0.1}] [expr {$topa + 0.39}]
-
-    # steering pair with the P and N paths
-    set g(tb) [expr {$top + 0.8}]
-    set wmax [expr {max([wf MPP], [wf MPN], [wf MP1N], [wf MP1P], [wf MP2P], [wf MP2N])}]
-    set top [expr {$g(tb) + 0.95 + $wmax}]
-    lappend ::unit(rows) [list $g(tb) $top]
-    set mpp [place MPP nmos $g(xpp) $top]
-    set mpn [place MPN nmos $g(xpn) $top]
-    foreach d [list $mpp $mpn] { gate $d; lower $d 0; upper $d 1 }
-    set g(stackgate) [dict get $mpp gl]
-    lassign [chain 1 MP1N MP1P MP2P MP2N $top $lane(P)] pl pr ql qr
-    set g(stackgate) [dict get $mpn gr]
-    lassign [chain -1 MN1N MN1P MN2P MN2N $top $lane(N)] sl sr rl rr
-    set lane0(P) [expr {$top + 0.14}]
-    set lane0(N) [expr {$top + 0.14}]
-    tap p $uleft $pr $g(tb)
-    tap n $g(xp1) $g(xp2) $g(tb)
-    tap p $ql $rr $g(tb)
-    tap n $g(xq2) [expr {$g(xq1) + [dwidth MN1P]}] $g(tb)
-    tap p $sl $uright $g(tb)
-    set tb4 $g(tb)
-
-    # wells of the signal paths
-    rect nwell [expr {$g(xp1) - 0.41}] [expr {$nwbot - 0.1}] [expr {$g(xp2) + 0.41}] [expr {$top + 0.41}]
-    rect nwell [expr {$g(xq2) - 0.41}] [expr {$tb4 - 0.41}] [expr {$g(xq1) + [dwidth MN1P] + 0.41}] [expr {$top + 0.41}]
-
-    # wells of the keeper, the pass gate's meeting the pair row's
-    rect nwell [expr {[dict get $kp(MKB) left] - 0.41}] [expr {$tba - 0.41}] [expr {[dict get $kp(MKB) right] + 0.41}] [expr {$tb4 - 0.41}]
-    rect nwell [expr {[dict get $kp(MKP1) left] - 0.41}] [expr {$tbb - 0.41}] [expr {[dict get $kp(MKP0) right] + 0.41}] [expr {$tba - 0.41}]
-    rect nwell [expr {[dict get $kp(MKIP) left] - 0.41}] [expr {$tbb - 0.41}] [expr {[dict get $kp(MKIP) right] + 0.41}] [expr {$tba - 0.41}]
-
-    # the pair's row tap reaches VSS only through the top tap
-    foreach x [list [expr {$g(xcr) + 1.0}] [expr {$g(xcl) - 1.0}]] {
-        rect metal1 [expr {$x - 0.2}] [expr {$tb4 + 0.1}] [expr {$x + 0.2}] [expr {$top + 1.2}]
-    }
-
-    # top tap and the unit's outline
-    set tbt [expr {$top + 0.8}]
-    tap p $uleft $uright $tbt
-    set utop [expr {$tbt + 0.5}]
-    rect metal1 $uleft 0 [expr {$uleft + 0.4}] $utop
-    rect metal1 [expr {$uright - 0.4}] 0 $uright $utop
-
-    # tail nodes X, Y and T between the rows
-    set sw [expr {min([dwidth MSB], [dwidth MCS_ROW]) / 2.0}]
-    set mb [dict get $msb bottom]
-    foreach band $xbands {
-        lassign $band xa xb
-        jumpers -$sw $sw $xa $xb [expr {$mb + 0.2}] [expr {$mb + 1.3}]
-    }
-    set sw [expr {[dwidth MSB] / 2.0}]
-    set mt [dict get $msb top]
-    set ab [dict get $msa bottom]
-    jumpers -$sw $sw [expr {$mt - 1.3}] [expr {$mt - 0.2}] [expr {$ab + 0.2}] [expr {$ab + 1.3}]
-    set at [dict get $msa top]
-    set pb [dict get $mpp bottom]
-    set sw [expr {min([dwidth MSA] / 2.0, $rightmost)}]
-    jumpers -$sw $sw [expr {$at - 1.3}] [expr {$at - 0.2}] [expr {$pb + 0.2}] [expr {$pb + 1.3}] 1.0
-
-    # outputs up to the unit's top edge
-    foreach d [list $mpp $mpn] name {OUTP OUTN} {
-        set x1 [dict get $d left]
-        set x2 [dict get $d right]
-        set t [dict get $d top]
-        rect metal3 $x1 [expr {$t - 1.25}] $x2 $utop
-        for {set x [expr {$x1 + 0.5}]} {$x <= $x2 - 0.5} {set x [expr {$x + 1.0}]} {
-            via2 [expr {$x - 0.2}] [expr {$t - 1.15}] [expr {$x + 0.2}] [expr {$t - 0.35}]
+    # X between the source rows and the switch, WM between the pull-ups,
+    # T between the switch and the pair, on Metal3 jumpers
+    for {set x -21.2} {$x < 21} {set x [expr {$x + 1.6}]} {
+        rect metal3 [expr {$x - 0.25}] 9.70 [expr {$x + 0.25}] 25.70
+        foreach y {9.75 21.50 24.70} {
+            rect via2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.95}]
         }
-        pin $name metal3 $x1 [expr {$utop - 0.4}] $x2 $utop
+    }
+    foreach x {-37.8 -36.2 -34.6 -29.4 -27.8 -26.2 -24.6} {
+        rect metal3 [expr {$x - 0.25}] 9.70 [expr {$x + 0.25}] 13.95
+        foreach y {9.75 12.95} {
+            rect via2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.95}]
+        }
+    }
+    foreach x {-20.6 -19.0 -17.4 -15.8 -14.2 -12.6 -11.0 -9.4 -7.8 -6.2 -4.6 -3.0 -1.4
+               1.4 3.0 4.6 6.2 7.8 9.4 11.0 12.6 14.2 15.8 17.4 19.0 20.6} {
+        rect metal3 [expr {$x - 0.25}] 28.20 [expr {$x + 0.25}] 32.45
+        foreach y {28.25 31.45} {
+            rect via2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.95}]
+        }
     }
 
-    # input lanes up to the unit's top edge
-    foreach name {VBN E G P N VR} {
-        set x $lane($name)
-        rect metal3 [expr {$x - 0.15}] $lane0($name) [expr {$x + 0.15}] $utop
-        pin $name metal3 [expr {$x - 0.15}] [expr {$utop - 0.4}] [expr {$x + 0.15}] $utop
+    # VSS of the source: the lower bands up to TopMetal2
+    stack 2 7 -22.00 1.15 22.00 2.25
+    for {set x -20.65} {$x < 21} {set x [expr {$x + 1.6}]} {
+        stack 2 4 $x 12.90 [expr {$x + 0.5}] 14.00
+    }
+    stack 4 6 -22.00 12.90 22.00 14.00
+    rect metal6 -22.35 0.80 22.35 14.35
+    stack 6 7 -22.00 1.15 22.00 14.00
+
+    # supply rails on Metal5, stacked down at the strips and gate straps
+    foreach {x1 x2} {-61.00 -57.60  -47.50 -42.50  -33.70 -30.30  42.50 47.50  61.20 64.60} {
+        rect metal5 $x1 0 $x2 72.75
+    }
+    foreach {x1 y x2} {
+        -60.80  0.10 -57.80   -60.80 11.85 -57.80   -60.80 23.60 -57.80
+        -60.80 30.35 -57.80   -60.80 37.10 -57.80   -60.80 48.85 -57.80
+        -60.80 60.60 -57.80   -60.80 72.35 -57.80
+         61.40  0.10  64.40    61.40 11.85  64.40    61.40 23.60  64.40
+         61.40 30.35  64.40    61.40 37.10  64.40    61.40 48.85  64.40
+         61.40 60.60  64.40    61.40 72.35  64.40
+        -33.30  0.10 -30.70   -33.30 11.85 -30.70   -33.30 30.35 -30.70
+        -47.30 23.60 -44.00   -45.50 30.35 -42.70
+         43.00 23.60  47.30    42.70 30.35  45.50
+         28.00 23.60  32.40
+    } { stack 1 5 $x1 $y $x2 [expr {$y + 0.3}] }
+    rect metal5 28.00 23.45 47.50 24.05
+    foreach y {48.09 59.84 71.59} {
+        foreach {x1 x2} {-47.30 -42.70  -33.30 -30.70  42.70 47.30} {
+            stack 2 5 $x1 $y $x2 [expr {$y + 0.3}]
+        }
     }
 
-    # supplies: VDD on M5 over the wells, VSS on the bottom tap
-    set vl [expr {($g(xp1) + $g(xp2)) / 2.0}]
-    set vr [expr {($g(xq1) + $g(xq2)) / 2.0}]
-    foreach tb [concat $taps $tb4] { stack $vl [expr {$tb + 0.25}] }
-    stack $vr [expr {$tb4 + 0.25}]
-    foreach x [list $vl $vr] {
-        rect metal5 [expr {$x - 0.8}] 0 [expr {$x + 0.8}] [expr {$tb4 + 0.4}]
-    }
-    set xw [expr {([dict get $kp(MKIP) left] + [dict get $kp(MKIP) right]) / 2.0}]
-    stack $xw [expr {$tba + 0.25}]
-    rect metal5 [expr {$xw - 0.8}] 0 [expr {$xw + 0.8}] [expr {$tba + 0.4}]
-    rect metal5 $uleft 0 $uright 0.8
-    pin VDD metal5 $uleft 0 [expr {$uleft + 1.0}] 0.8
-    pin VSS metal1 [expr {$uleft + 1.2}] 0.1 [expr {$uleft + 2.2}] 0.4
+    # VSS of the strips that the wells cut off, on Metal4 to the VSS rails
+    stack 1 4 -38.20 23.60 -36.20 23.90
+    stack 1 4  37.20 23.60  38.60 23.90
+    stack 1 4  -0.80 30.35   0.80 30.65
+    foreach {x1 y1 x2 y2} {
+        -60.80 23.00 -36.20 23.35   -60.80 23.00 -57.80 23.90   -38.20 23.00 -36.20 23.90
+         37.20 23.00  64.40 23.35    61.40 23.00  64.40 23.90    37.20 23.00  38.60 23.90
+        -60.80 29.80   0.80 30.10   -60.80 29.80 -57.80 30.65    -0.80 29.80   0.80 30.65
+    } { rect metal4 $x1 $y1 $x2 $y2 }
 
-    set ::unit(left)  $uleft
-    set ::unit(right) $uright
-    set ::unit(top)   $utop
-    set ::unit(tbt)   $tbt
-    foreach name {VBN E G P N VR} { set ::unit($name) $lane($name) }
-    foreach d [list $mpp $mpn] name {OUTP OUTN} { set ::unit($name) [list [dict get $d left] [dict get $d right]] }
-    select top cell
+    # VSS of the decoupling: its bands on Metal4 to the VSS rails
+    foreach y {38.15 46.65 49.90 58.40 61.65 70.15} {
+        rect metal4 -61.00 $y 64.60 [expr {$y + 1.1}]
+        foreach {x1 x2} {-59.40 -56.20  -54.80 -48.80  -47.40 -42.00  -39.90 47.40  48.80 59.40} {
+            stack 2 4 $x1 $y $x2 [expr {$y + 1.1}]
+        }
+        foreach {x1 x2} {-61.00 -57.60  61.20 64.60} {
+            rect via4 [expr {$x1 + 0.05}] [expr {$y + 0.05}] [expr {$x2 - 0.05}] [expr {$y + 1.05}]
+        }
+    }
+
+    # rails to the TopMetal2 plates
+    foreach {x1 x2} {-61.00 -57.60  61.20 64.60} { stack 5 7 $x1 3.00 $x2 8.00 }
+    foreach {x1 x2} {-47.50 -42.50  -33.70 -30.30  42.50 47.50} {
+        stack 5 7 $x1 40.00 $x2 45.00
+        stack 5 7 $x1 60.00 $x2 65.00
+    }
+    rect metal7 -88.50  0.50 68.50 21.00
+    rect metal7 -88.50 26.00 68.50 47.75
+    rect metal7 -88.50 53.25 68.50 70.75
+
+    # outputs from the pair's drain bands up to TopMetal1 risers
+    stack 2 6 -20.50 34.90 -1.50 36.00
+    stack 2 6   1.50 34.90 20.50 36.00
+    rect metal6 -20.85 34.55 -1.15 72.75
+    rect metal6   1.15 34.55 20.85 72.75
+
+    # pins at the top edge
+    foreach {name x} {VBN -75.60 G -55.50 P -48.10 E -40.65 N 48.10 VR 66.00} {
+        pin $name metal3 [expr {$x - 0.15}] 72.35 [expr {$x + 0.15}] 72.75
+    }
+    pin OUTP metal6 -20.85 71.75 -1.15 72.75
+    pin OUTN metal6   1.15 71.75 20.85 72.75
+    pin VDD  metal7 -88.50 66.00 -84.50 70.75
+    pin VSS  metal7 -88.50  0.50 -84.50  4.50
     save driver_unit
 }
 
@@ -604,263 +448,192 @@ proc unit_cell {} {
 # Dummy column
 # ----------------------------------------------------------------------------
 
-# Shorted devices in every row of the unit, for the array's ends
-proc dummy_cell {} {
-    global unit
+# A shorted device in every row of the unit, at the ends of the array rows
+proc dummy {} {
+    global size
     load driver_dummy
-    set width 3.6
-    foreach row $unit(rows) {
-        lassign $row tb top
-        set d [mos DUM[incr n] nmos 18 0.13 4 0.63 $top]
-        drop $d 0 [expr {$tb + 0.1}]
-        drop $d 1 [expr {$tb + 0.1}]
-        rect metal1 [expr {[dict get $d gl] - 0.13}] [expr {$top + 0.14}] \
-            [expr {[dict get $d gr] + 0.13}] [expr {$top + 0.95}]
-        tap p 0 $width $tb
+    cellname writeable driver_dummy true
+    set size(DUM5)  {10 0.13 2}
+    set size(DUM10) {20 0.13 2}
+    # name  size  strip  top  next strip
+    foreach {name kind tb top next} {
+        DA DUM10  0.00 10.95 11.75    DB DUM10 11.75 22.70 23.50
+        DC DUM5  23.50 29.45 30.25    DD DUM5  30.25 36.20 37.00
+        DE DUM10 37.00 47.95 48.75    DF DUM10 48.75 59.70 60.50
+        DG DUM10 60.50 71.45 72.25
+    } {
+        mos $name $kind nmos 1.14 $top
+        wire $name 0 d $tb
+        wire $name 1 d $tb
+        rect metal1 1.16 [expr {$top + 0.14}] 2.44 [expr {$next + 0.4}]
+        tap p 0 3.6 $tb
     }
-    tap p 0 $width $unit(tbt)
-    rect metal1 0 0 0.4 $unit(top)
-    rect metal1 [expr {$width - 0.4}] 0 $width $unit(top)
-    rect metal5 0 0 $width 0.8
+    tap p 0 3.6 72.25
+    rect metal1 0 0 0.4 72.75
+    rect metal1 3.2 0 3.6 72.75
     save driver_dummy
-    return $width
 }
 
 # ----------------------------------------------------------------------------
 # Driver array
 # ----------------------------------------------------------------------------
 
-# Groups of the 2 x 4 array, top row then bottom row: the group of four on
-# the corners, the two of group 2 and the single units about the centre.
-set plan {{3 0 2 3} {3 2 1 3}}
-
-# Channel tracks from the bottom; each group's four nets, then the outputs
-set order {1 2 out 0 3}
-
-proc array_cell {} {
-    global unit plan order size mdc_count mdr_count
-    set wd [dummy_cell]
+# Two rows of four units, the top row mirrored so that both rows face the
+# channel between them, and a dummy column at each end of each row. Units
+# are placed by their origin; the top row's edge is at y = 117.75.
+#   column      0      1      2      3
+#   top row     G3     G0     G2     G3
+#   bottom row  G3     G2     G1     G3
+proc driver {} {
     load driver
-    set wu [expr {$unit(right) - $unit(left)}]
-    set hu $unit(top)
+    cellname writeable driver true
+    set plan {{3 0 2 3} {3 2 1 3}}
+    set xs {92.1 249.1 406.1 563.1}
 
-    # channel tracks
-    set y [expr {$hu + 0.8}]
-    set tracks(ITAIL) $y
-    set y [expr {$y + 0.7}]
-    set yvr $y
-    set y [expr {$y + 0.7}]
-    foreach g $order {
-        if {$g eq "out"} {
-            set yc [expr {$y + 2.75}]
-            set y [expr {$y + 6.1}]
-            continue
-        }
-        foreach s {G E P N} {
-            set tracks($s$g) $y
-            set y [expr {$y + 0.7}]
-        }
+    # units and dummy columns
+    foreach x {0 631.6} {
+        getcell driver_dummy child 0 0 parent ${x}um 0um
+        getcell driver_dummy v child 0 72.75um parent ${x}um 117.75um
     }
-    # the outputs' centre line sits midway between the rows
-    set hc [expr {2.0 * max($yc - $hu, $y + 0.5 - $yc)}]
-    set ya [expr {$hu + $hc}]
-    set ytop [expr {$ya + $hu}]
+    foreach x $xs {
+        getcell driver_unit child 0 0 parent ${x}um 0um
+        getcell driver_unit v child 0 72.75um parent ${x}um 117.75um
+    }
 
-    # units, dummies and the units' origins
-    set x0 $wd
-    set xend [expr {$x0 + 4 * $wu}]
-    foreach yrow [list $ya 0] flip {v 0} {
-        box 0 [snap $yrow]um 0 [snap $yrow]um
-        getcell driver_dummy $flip
-        box [snap $xend]um [snap $yrow]um [snap $xend]um [snap $yrow]um
-        getcell driver_dummy $flip
+    # channel tracks on Metal4: net  y
+    array set track {
+        ITAIL 73.75  VR 74.45
+        G1 75.15  E1 75.85  P1 76.55  N1 77.25
+        G2 77.95  E2 78.65  P2 79.35  N2 80.05
+        G0 111.55 E0 112.25 P0 112.95 N0 113.65
+        G3 114.35 E3 115.05 P3 115.75 N3 116.45
     }
-    for {set k 0} {$k < 4} {incr k} {
-        set xo($k) [expr {$x0 + $k * $wu - $unit(left)}]
-        set xl [expr {$x0 + $k * $wu}]
-        foreach yrow [list $ya 0] flip {v 0} r {0 1} {
-            set g [lindex $plan $r $k]
-            box [snap $xl]um [snap $yrow]um [snap $xl]um [snap $yrow]um
-            getcell driver_unit $flip
-            # stubs from the unit's pins to the group's tracks
-            foreach s {G E P N} {
-                set x [expr {$xo($k) + $unit($s)}]
-                set yt $tracks($s$g)
-                if {$r == 0} { set y1 $yt; set y2 $ya } else { set y1 $hu; set y2 [expr {$yt + 0.3}] }
-                rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-                rect via3 [expr {$x - 0.1}] [expr {$yt + 0.05}] [expr {$x + 0.1}] [expr {$yt + 0.25}]
-                set reach($s$g) [expr {$x + 0.3}]
+    array set lane {VBN -75.60 G -55.50 P -48.10 E -40.65 N 48.10 VR 66.00}
+
+    # stubs from every unit's lanes to its group's tracks
+    foreach x $xs k {0 1 2 3} {
+        foreach row {0 1} edge {117.75 72.75} {
+            set g [lindex $plan $row $k]
+            foreach name {VBN G P E N VR} {
+                set net [expr {$name eq "VBN" ? "ITAIL" : ($name eq "VR" ? "VR" : "$name$g")}]
+                set xl [expr {$x + $lane($name)}]
+                set yt $track($net)
+                if {$row == 1} { set y1 $edge; set y2 [expr {$yt + 0.3}] } else { set y1 $yt; set y2 $edge }
+                rect metal3 [expr {$xl - 0.15}] $y1 [expr {$xl + 0.15}] $y2
+                rect via3 [expr {$xl - 0.1}] [expr {$yt + 0.05}] [expr {$xl + 0.1}] [expr {$yt + 0.25}]
+                set reach($net) [expr {$xl + 0.3}]
             }
         }
-        set x [expr {$xo($k) + $unit(VBN)}]
-        rect metal3 [expr {$x - 0.15}] $hu [expr {$x + 0.15}] $ya
-        rect via3 [expr {$x - 0.1}] [expr {$tracks(ITAIL) + 0.05}] [expr {$x + 0.1}] [expr {$tracks(ITAIL) + 0.25}]
-        set reach(ITAIL) [expr {$x + 0.3}]
-        set x [expr {$xo($k) + $unit(VR)}]
-        rect metal3 [expr {$x - 0.15}] $hu [expr {$x + 0.15}] $ya
-        rect via3 [expr {$x - 0.1}] [expr {$yvr + 0.05}] [expr {$x + 0.1}] [expr {$yvr + 0.25}]
-        if {$k == 0} { set vrleft [expr {$x - 0.3}] }
-        foreach s {OUTP OUTN} {
-            lassign $unit($s) a b
-            rect metal3 [expr {$xo($k) + $a}] $hu [expr {$xo($k) + $b}] $ya
-            set xm($s$k) [expr {$xo($k) + ($a + $b) / 2.0}]
-        }
     }
-    set xall [expr {$xend + $wd}]
-
-    # signal tracks, each labelled at the left end and ending at its last stub
-    foreach name [array names tracks] {
-        set yt $tracks($name)
-        rect metal4 0 $yt $reach($name) [expr {$yt + 0.3}]
-        pin $name metal4 0 $yt 0.6 [expr {$yt + 0.3}]
-    }
-
-    # output trees: every unit's output meets the channel's centre line,
-    # and the pair and the two pairs join at their midpoints
-    foreach s {OUTP OUTN} sign {1 -1} {
-        set ys [expr {$yc + $sign * 1.75}]
-        for {set k 0} {$k < 4} {incr k} {
-            set x $xm($s$k)
-            rect metal4 [expr {$x - 1.0}] [expr {min($yc - $sign * 0.3, $ys + $sign * 1.0)}] \
-                [expr {$x + 1.0}] [expr {max($yc - $sign * 0.3, $ys + $sign * 1.0)}]
-            rect via3 [expr {$x - 0.8}] [expr {$yc - 0.2}] [expr {$x + 0.8}] [expr {$yc + 0.2}]
-        }
-        set mids {}
-        foreach {a b} {0 1 2 3} {
-            rect metal4 $xm($s$a) [expr {$ys - 1.0}] $xm($s$b) [expr {$ys + 1.0}]
-            set mid [expr {($xm($s$a) + $xm($s$b)) / 2.0}]
-            rect via4 [expr {$mid - 0.8}] [expr {$ys - 0.8}] [expr {$mid + 0.8}] [expr {$ys + 0.8}]
-            lappend mids $mid
-        }
-        lassign $mids ml mr
-        rect metal5 [expr {$ml - 1.0}] [expr {$ys - 1.0}] [expr {$mr + 1.0}] [expr {$ys + 1.0}]
-        set xc [expr {($ml + $mr) / 2.0}]
-        pin $s metal5 [expr {$xc - 1.0}] [expr {$ys - 1.0}] [expr {$xc + 1.0}] [expr {$ys + 1.0}]
-    }
-
-    # decoupling in rows below the array: VR's row first, gates on the
-    # right-hand riser, then VBN's rows, gates on ITAIL at the left
-    set xit 1.75
-    set xvr [expr {$xall - 1.75}]
-    set per [expr {int(($xend - $x0) / ([dwidth MDC] + 1.0))}]
-    set top -0.8
-    foreach name {MDR MDC} count [list $mdr_count $mdc_count] {
-        set placed 0
-        while {$placed < $count} {
-            set tb [expr {$top - 0.95 - [wf $name]}]
-            set n [expr {min($per, $count - $placed)}]
-            set xs [expr {($xall - $n * ([dwidth $name] + 1.0) + 1.0) / 2.0}]
-            for {set i 0} {$i < $n} {incr i} {
-                set d [place $name nmos [expr {$xs + $i * ([dwidth $name] + 1.0)}] $top $name$placed]
-                gate $d
-                drop $d 0 [expr {$tb + 0.1}]
-                drop $d 1 [expr {$tb + 0.1}]
-                if {$i == 0} { set first $d }
-                incr placed
-            }
-            if {$name eq "MDR"} {
-                track $top [dict get $first gl] [expr {$xvr + 0.15}]
-                via2 [expr {$xvr - 0.1}] [expr {$top + 0.19}] [expr {$xvr + 0.1}] [expr {$top + 0.39}]
-                set yvrgate [expr {$top + 0.14}]
-            } else {
-                track $top [expr {$xit - 0.15}] [dict get $d gl]
-                via2 [expr {$xit - 0.1}] [expr {$top + 0.19}] [expr {$xit + 0.1}] [expr {$top + 0.39}]
-                set ygate [expr {$top + 0.14}]
-            }
-            tap p 0 $xall $tb
-            set ylow $tb
-            set top [expr {$tb - 0.8}]
+    foreach net [array names track] {
+        set yt $track($net)
+        if {$net eq "VR"} {
+            rect metal4 60.0 $yt 634.2 [expr {$yt + 0.3}]
+        } else {
+            rect metal4 0 $yt $reach($net) [expr {$yt + 0.3}]
+            pin $net metal4 0 $yt 0.6 [expr {$yt + 0.3}]
         }
     }
 
-    # replica of one unit above the array, at its centre
-    set yr [expr {$ytop + 0.6}]
-    tap p 0 $xall $yr
-    set wmax [expr {max([wf MRP], [wf MRA], [wf MRB], [wf MRC], [wf MRS], [wf MRF])}]
-    set rtop [expr {$yr + 1.75 + $wmax}]
-    set span [expr {[dwidth MRP] + [dwidth MRA] + [dwidth MRB] + [dwidth MRC] + 3 * 1.2}]
-    set x [expr {($xall - $span) / 2.0}]
-    foreach name {MRP MRA MRB MRC} {
-        set rep($name) [place $name nmos $x $rtop]
-        gate $rep($name)
-        set x [expr {[dict get $rep($name) right] + 1.2}]
+    # VSS shields on both sides of the output band, and the VSS links at
+    # the array's ends
+    foreach y {81.05 109.55} {
+        rect metal4 0 $y 635.2 [expr {$y + 1.0}]
+        stack 1 4 0 $y 0.4 [expr {$y + 1.0}]
+        stack 1 4 634.8 $y 635.2 [expr {$y + 1.0}]
     }
-    foreach {a b} {MRP MRA MRA MRB MRB MRC} {
-        set c1 [lindex [dict get $rep($a) cols] 1]
-        set c0 [lindex [dict get $rep($b) cols] 0]
-        rect metal1 [expr {$c1 - 0.13}] [expr {$rtop - 0.37}] [expr {$c0 + 0.13}] [expr {$rtop - 0.07}]
+    rect metal1 0 72.75 0.4 117.75
+    rect metal1 634.8 72.75 635.2 117.75
+
+    # outputs: TopMetal1 risers across the channel, TopMetal2 buses
+    foreach x $xs {
+        rect metal6 [expr {$x - 20.85}] 72.75 [expr {$x - 1.15}] 117.75
+        rect metal6 [expr {$x + 1.15}] 72.75 [expr {$x + 20.85}] 117.75
+        stack 6 7 [expr {$x - 20.85}] 83.05 [expr {$x - 1.15}] 93.05
+        stack 6 7 [expr {$x + 1.15}] 98.55 [expr {$x + 20.85}] 108.55
     }
-    drop $rep(MRC) 1 [expr {$yr + 0.1}]
+    rect metal7 71.25 83.05 561.95 93.05
+    rect metal7 93.25 98.55 583.95 108.55
+    pin OUTP metal7 325.6 83.05 329.6 93.05
+    pin OUTN metal7 325.6 98.55 329.6 108.55
 
-    # replica gates on VDD, brought down to the top rail
-    set xv [expr {[dict get $rep(MRP) gl] - 1.2}]
-    track $rtop [expr {$xv - 0.25}] [expr {[dict get $rep(MRB) gr] + 0.13}]
-    foreach v {via2 via3 via4} m {metal3 metal4 metal5} {
-        rect $m [expr {$xv - 0.25}] [expr {$rtop + 0.14}] [expr {$xv + 0.25}] [expr {$rtop + 0.44}]
+    # supplies: TopMetal1 straps join the rows' TopMetal2 plates
+    foreach x $xs {
+        rect metal6 [expr {$x - 87.0}] 0.5 [expr {$x - 63.5}] 190.0
+        stack 6 7 [expr {$x - 87.0}] 1.0 [expr {$x - 63.5}] 20.5
+        stack 6 7 [expr {$x - 87.0}] 170.0 [expr {$x - 63.5}] 189.5
+        rect metal6 [expr {$x + 23.0}] 26.5 [expr {$x + 40.0}] 164.0
+        foreach {y1 y2} {27.0 47.25  53.75 70.0  120.5 136.75  143.25 163.5} {
+            stack 6 7 [expr {$x + 23.0}] $y1 [expr {$x + 40.0}] $y2
+        }
     }
-    foreach v {via2 via3 via4} {
-        rect $v [expr {$xv - 0.1}] [expr {$rtop + 0.19}] [expr {$xv + 0.1}] [expr {$rtop + 0.39}]
+    pin VDD metal7 325.6 44.0 329.6 48.0
+    pin VSS metal7 325.6 5.0 329.6 9.0
+
+    # decoupling of ITAIL and VR, replica and VR follower, below the array
+    global size
+    for {set k 0} {$k < 7} {incr k} { mos MDC$k MDC nmos [expr {4.0 + 45.6 * $k}] -2.05 }
+    for {set k 0} {$k < 4} {incr k} { mos MDR$k MDR nmos [expr {323.2 + 45.6 * $k}] -2.05 }
+    foreach {name type x} {
+        MRP nmos 507.00  MRA nmos 509.01  MRB nmos 511.02  MRC nmos 513.03
+        MRS nmos 516.50  MRF nmos 520.00
+    } { mos $name $name $type $x -2.05 }
+    for {set k 0} {$k < 7} {incr k} { wire MDC$k 0 d -13.0; wire MDC$k 1 d -13.0 }
+    for {set k 0} {$k < 4} {incr k} { wire MDR$k 0 d -13.0; wire MDR$k 1 d -13.0 }
+    wire MRC 1 d -13.0
+    wire MRS 0 d -13.0
+    wire MRF 0 l
+    wire MRF 1 u
+    tap p 0 635.2 -13.0
+    rect metal1 0 -13.0 0.4 0
+    rect metal1 634.8 -13.0 635.2 0
+
+    # gate levels joined: ITAIL decoupling, VR decoupling, replica's VDD
+    rect metal2 1.5 -1.91 321.68 -1.61
+    rect metal2 323.2 -1.91 504.08 -1.61
+    rect metal2 507.0 -1.91 511.85 -1.61
+
+    # replica chain and the VR follower's source
+    foreach {x1 x2} {507.53 509.29  509.54 511.30  511.55 513.31  517.90 520.28} {
+        rect metal1 $x1 -2.42 $x2 -2.12
     }
-    rect metal5 [expr {$xv - 0.25}] [expr {$ytop - 0.8}] [expr {$xv + 0.25}] [expr {$rtop + 0.44}]
 
-    # ITAIL: replica drain and source gate, decoupling gates, channel track
-    set c [lindex [dict get $rep(MRP) cols] 0]
-    rect metal1 [expr {$c - 0.13}] [expr {$yr + 0.85}] [expr {$c + 0.13}] [expr {[dict get $rep(MRP) bottom] + 0.1}]
-    rect via1 [expr {$c - 0.1}] [expr {$yr + 0.95}] [expr {$c + 0.1}] [expr {$yr + 1.15}]
-    set xr [expr {[dict get $rep(MRC) right] + 0.8}]
-    rect metal2 [expr {$xit - 0.3}] [expr {$yr + 0.9}] $xr [expr {$yr + 1.2}]
-    rect metal2 [expr {$xr - 0.3}] [expr {$yr + 0.9}] $xr [expr {$rtop + 0.44}]
-    set rep(MRS) [place MRS nmos [expr {$xr + 0.8}] $rtop]
-    gate $rep(MRS)
-    track $rtop [dict get $rep(MRC) gr] [dict get $rep(MRS) gr]
-    via2 [expr {$xit - 0.1}] [expr {$yr + 0.95}] [expr {$xit + 0.1}] [expr {$yr + 1.15}]
-    rect metal3 [expr {$xit - 0.15}] $ygate [expr {$xit + 0.15}] [expr {$yr + 1.2}]
-    set yt $tracks(ITAIL)
-    rect via3 [expr {$xit - 0.1}] [expr {$yt + 0.05}] [expr {$xit + 0.1}] [expr {$yt + 0.25}]
+    # ITAIL: Metal4 track from the replica to the riser at the left end
+    rect metal1 507.02 -6.10 507.28 -2.62
+    stack 1 4 506.95 -6.10 507.35 -5.60
+    rect metal4 1.5 -6.0 517.5 -5.7
+    foreach x {514.40 517.30} {
+        rect metal3 [expr {$x - 0.15}] -6.0 [expr {$x + 0.15}] -1.61
+        rect via2 [expr {$x - 0.1}] -1.86 [expr {$x + 0.1}] -1.66
+        rect via3 [expr {$x - 0.1}] -5.95 [expr {$x + 0.1}] -5.75
+    }
+    rect metal3 1.65 -6.0 1.95 74.05
+    rect via2 1.70 -1.86 1.90 -1.66
+    rect via3 1.70 -5.95 1.90 -5.75
+    rect via3 1.70 73.80 1.90 74.00
 
-    # VR generator: MRS sinks its share of ITAIL from the source of MRF
-    drop $rep(MRS) 0 [expr {$yr + 0.1}]
-    set c [lindex [dict get $rep(MRS) cols] 1]
-    rect metal1 [expr {$c - 0.13}] [expr {$yr + 0.85}] [expr {$c + 0.13}] [expr {[dict get $rep(MRS) bottom] + 0.1}]
-    rect via1 [expr {$c - 0.1}] [expr {$yr + 0.95}] [expr {$c + 0.1}] [expr {$yr + 1.15}]
-    rect metal2 [expr {$c - 0.15}] [expr {$yr + 0.9}] [expr {$xvr + 0.3}] [expr {$yr + 1.2}]
-    set rep(MRF) [place MRF nmos [expr {[dict get $rep(MRS) right] + 1.2}] $rtop]
-    set d $rep(MRF)
-    gate $d
-    upper $d 1
-    lower $d 0
-    set c [lindex [parity $d 0] 0]
-    rect metal2 [expr {$c - 0.13}] [expr {$yr + 0.9}] [expr {$c + 0.13}] [expr {[dict get $d bottom] + 1.3}]
-    set xl [expr {[dict get $d right] + 0.45}]
-    set c [lindex [parity $d 1] end]
-    rect metal2 [expr {$c - 0.13}] [expr {$rtop - 1.3}] [expr {$xl + 0.15}] [expr {$rtop - 0.2}]
-    rect metal2 [expr {$xl - 0.15}] [expr {$rtop - 1.3}] [expr {$xl + 0.15}] [expr {$rtop + 0.44}]
-    track $rtop [dict get $d gr] [expr {$xl + 0.15}]
-    set xl [expr {$xl + 0.1}]
-    stack $xl [expr {$rtop + 0.29}]
-    rect metal5 [expr {$xl - 0.25}] [expr {$ytop - 0.8}] [expr {$xl + 0.25}] [expr {$rtop + 0.44}]
+    # VR: Metal4 track from the follower and its decoupling to the riser
+    # at the right end
+    rect metal4 499.85 -9.0 634.2 -8.7
+    rect metal3 499.85 -9.0 500.15 -1.61
+    rect via2 499.90 -1.86 500.10 -1.66
+    rect via3 499.90 -8.95 500.10 -8.75
+    rect metal3 520.85 -9.0 521.15 -5.75
+    rect via2 520.90 -6.75 521.10 -5.85
+    rect via3 520.90 -8.95 521.10 -8.75
+    rect metal3 633.9 -9.0 634.2 74.75
+    rect via3 633.95 -8.95 634.15 -8.75
+    rect via3 633.95 74.50 634.15 74.70
 
-    # VR: riser past the right dummy column to the channel and the decoupling
-    rect metal3 [expr {$xvr - 0.15}] $yvrgate [expr {$xvr + 0.15}] [expr {$yr + 1.2}]
-    via2 [expr {$xvr - 0.1}] [expr {$yr + 0.95}] [expr {$xvr + 0.1}] [expr {$yr + 1.15}]
-    rect metal4 $vrleft $yvr [expr {$xvr + 0.15}] [expr {$yvr + 0.3}]
-    rect via3 [expr {$xvr - 0.1}] [expr {$yvr + 0.05}] [expr {$xvr + 0.1}] [expr {$yvr + 0.25}]
-    set ytop [expr {$rtop + 0.44}]
-
-    # supplies: VSS on M1 at both ends, VDD on M5 at both ends
-    rect metal1 0 $ylow 0.4 [expr {$yr + 0.5}]
-    rect metal1 [expr {$xall - 0.4}] $ylow $xall [expr {$yr + 0.5}]
-    set yv [expr {$ya + $hu}]
-    rect metal5 0 [expr {$yv - 0.8}] $xall $yv
-    rect metal5 0 0 $xall 0.8
-    rect metal5 [expr {$xall - 0.8}] 0 $xall $yv
-    pin VDD metal5 [expr {$xall - 0.8}] [expr {$hu + 1.0}] $xall [expr {$hu + 2.0}]
-    pin VSS metal1 0 [expr {$hu + 1.0}] 0.4 [expr {$hu + 2.0}]
-    set ::array(width) $xall
-    set ::array(height) [expr {$ytop - $ylow}]
-    select top cell
+    # VDD of the replica gates and the follower, to a unit's VDD rail
+    rect metal5 509.0 -1.91 532.8 -1.61
+    rect metal5 529.4 -3.35 532.8 0.5
+    stack 2 5 509.0 -1.91 511.0 -1.61
+    stack 2 5 529.6 -1.91 532.6 -1.61
+    stack 2 5 529.6 -3.35 532.6 -2.25
     save driver
 }
+
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
@@ -869,12 +642,14 @@ set out_dir [file normalize $out_dir]
 file mkdir $out_dir
 cd $out_dir
 foreach f [glob -nocomplain *.mag *.gds] { file delete $f }
-unit_cell
-load driver_unit
-gds write $out_dir/driver_unit.gds
-array_cell
-load driver
-gds write $out_dir/driver.gds
-puts "driver [snap $array(width)] x [snap $array(height)] um"
-puts "unit [snap [expr {$unit(right) - $unit(left)}]] x [snap $unit(top)] um"
+predriver
+unit
+dummy
+driver
+foreach cell {driver_unit driver} {
+    load $cell
+    select top cell
+    puts "$cell [box values]"
+    gds write $out_dir/$cell.gds
+}
 quit -noprompt
