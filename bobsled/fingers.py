@@ -15,7 +15,7 @@ The benches probe one unit of every group (xu0, xu1, xu2 and xu4). Extraction
 names the nets of the units of groups 0 and 1 only, because the units of a
 larger group are interchangeable. The first unit of each group is therefore
 traced from its group's P input (inverter, inverter, pair slice, tail node,
-START switch, STOP switch, source), its nets are named as in the schematic,
+switch, source), its nets are named as in the schematic,
 and its source and pair slices are named xuK_xmcs, xuK_xmpp and xuK_xmpn.
 """
 
@@ -199,13 +199,11 @@ def name_units(lines):
         mpp = single(nmos("OUTP", gate=pg), f"{unit} pair slice on OUTP")
         tail = other(mpp[1], "OUTP")
         mpn = single(nmos("OUTN", tail), f"{unit} pair slice on OUTN")
-        msa = single([(i, w) for i, w in nmos(tail) if other(w, tail) not in ("OUTP", "OUTN", "VR", "vr")],
-                     f"{unit} START switch")
-        y = other(msa[1], tail)
-        msb = single(nmos(y, exclude=(msa[0],)), f"{unit} STOP switch")
-        x = other(msb[1], y)
-        mcs = single(nmos(x, "VSS", exclude=(msb[0],)), f"{unit} source")
-        for net, suffix in ((pb, "pb"), (pg, "pg"), (mpn[1][2], "ng"), (tail, "t"), (y, "y"), (x, "x"),
+        ms = single([(i, w) for i, w in nmos(tail) if other(w, tail) not in ("OUTP", "OUTN", "VR", "vr")],
+                    f"{unit} switch")
+        x = other(ms[1], tail)
+        mcs = single(nmos(x, "VSS", exclude=(ms[0],)), f"{unit} source")
+        for net, suffix in ((pb, "pb"), (pg, "pg"), (mpn[1][2], "ng"), (tail, "t"), (ms[1][2], "gs"), (x, "x"),
                             (mcs[1][2], "vb")):
             renames[net] = f"{unit}_{suffix}"
         for (index, words), (suffix, drain) in ((mcs, ("xmcs", x)), (mpp, ("xmpp", "OUTP")),

@@ -90,11 +90,12 @@ proc mos {name kind type x top} {
 }
 
 # Columns of one parity: strapped on Metal2 in the upper (u) or lower (l)
-# band, or dropped (d) on Metal1 to the tap strip at y
+# band or between two written y, or dropped (d) on Metal1 to the strip at a
 proc wire {name parity how {a ""} {b ""}} {
     lassign $::dev($name) x bottom top p nf
     if {$how eq "u"} { set y1 [expr {$top - 1.3}]; set y2 [expr {$top - 0.2}] }
     if {$how eq "l"} { set y1 [expr {$bottom + 0.2}]; set y2 [expr {$bottom + 1.3}] }
+    if {[llength $how] == 2} { lassign $how y1 y2 }
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set c [expr {$x + 0.15 + $k * $p}]
         if {$how eq "d"} {
@@ -261,13 +262,14 @@ proc unit {} {
         MDL2 0 d 0      MDL2 1 d 0      MDL0 0 d 0      MDL0 1 d 0
         MDL3 0 d 11.75  MDL3 1 d 11.75  MDL1 0 d 11.75  MDL1 1 d 11.75
         MWP1 0 d 0      MWP1 1 u ""     MWP2 0 l ""
-        MCS0 0 d 0      MCS0 0 l ""     MCS0 1 u ""
-        MCS1 0 d 11.75  MCS1 0 l ""     MCS1 1 u ""
+        MCS0 0 d 0      MCS0 0 {1.15 5.95} ""    MCS0 1 u ""
+        MCS1 0 d 11.75  MCS1 0 {12.90 17.70} "" MCS1 1 u ""
         MG1N 0 d 23.50  MG1P 0 d 23.50  ME1P 0 d 23.50  ME1N 0 d 23.50
         MWN1 0 d 23.50  MWN2 0 d 23.50  MKN0 0 d 23.50  MKP0 0 d 23.50
         MKIP 0 d 23.50  MKIN 0 d 23.50
         MS   0 l ""     MS   1 u ""     MK   0 l ""     MKB  0 l ""
-        MPP  0 l ""     MPP  1 u ""     MPN  0 l ""     MPN  1 u ""
+        MPP  0 l ""     MPP  1 {33.90 36.00} ""
+        MPN  0 l ""     MPN  1 {33.90 36.00} ""
         MDD0 0 d 37.00  MDD0 1 d 37.00  MDD0 0 l ""     MDD0 1 u ""
         MDD1 0 d 48.75  MDD1 1 d 48.75  MDD1 0 l ""     MDD1 1 u ""
         MDD2 0 d 60.50  MDD2 1 d 60.50  MDD2 0 l ""     MDD2 1 u ""
@@ -365,13 +367,13 @@ proc unit {} {
     }
 
     # VSS of the source: the lower bands up to TopMetal2
-    stack 2 7 -22.00 1.15 22.00 2.25
+    stack 2 7 -22.00 1.15 22.00 5.95
     for {set x -20.65} {$x < 21} {set x [expr {$x + 1.6}]} {
-        stack 2 4 $x 12.90 [expr {$x + 0.5}] 14.00
+        stack 2 4 $x 12.90 [expr {$x + 0.5}] 17.70
     }
-    stack 4 6 -22.00 12.90 22.00 14.00
-    rect metal6 -22.35 0.80 22.35 14.35
-    stack 6 7 -22.00 1.15 22.00 14.00
+    stack 4 6 -22.00 12.90 22.00 17.70
+    rect metal6 -22.35 0.80 22.35 18.05
+    stack 6 7 -22.00 1.15 22.00 17.70
 
     # supply rails on Metal5, stacked down at the strips and gate straps
     foreach {x1 x2} {-61.00 -57.60  -47.50 -42.50  -33.70 -30.30  42.50 47.50  61.20 64.60} {
@@ -420,6 +422,7 @@ proc unit {} {
     # rails to the TopMetal2 plates
     foreach {x1 x2} {-61.00 -57.60  61.20 64.60} { stack 5 7 $x1 3.00 $x2 8.00 }
     foreach {x1 x2} {-47.50 -42.50  -33.70 -30.30  42.50 47.50} {
+        stack 5 7 $x1 27.00 $x2 32.00
         stack 5 7 $x1 40.00 $x2 45.00
         stack 5 7 $x1 60.00 $x2 65.00
     }
@@ -428,10 +431,10 @@ proc unit {} {
     rect metal7 -88.50 53.25 68.50 70.75
 
     # outputs from the pair's drain bands up to TopMetal1 risers
-    stack 2 6 -20.50 34.90 -1.50 36.00
-    stack 2 6   1.50 34.90 20.50 36.00
-    rect metal6 -20.85 34.55 -1.15 72.75
-    rect metal6   1.15 34.55 20.85 72.75
+    stack 2 6 -20.50 33.90 -1.50 36.00
+    stack 2 6   1.50 33.90 20.50 36.00
+    rect metal6 -20.85 33.55 -1.15 72.75
+    rect metal6   1.15 33.55 20.85 72.75
 
     # pins at the top edge
     foreach {name x} {VBN -75.60 G -55.50 P -48.10 E -40.65 N 48.10 VR 66.00} {
@@ -480,7 +483,7 @@ proc dummy {} {
 
 # Two rows of four units, the top row mirrored so that both rows face the
 # channel between them, and a dummy column at each end of each row. Units
-# are placed by their origin; the top row's edge is at y = 117.75.
+# are placed by their origin; the top row's edge is at y = 125.75.
 #   column      0      1      2      3
 #   top row     G3     G0     G2     G3
 #   bottom row  G3     G2     G1     G3
@@ -493,11 +496,11 @@ proc driver {} {
     # units and dummy columns
     foreach x {0 631.6} {
         getcell driver_dummy child 0 0 parent ${x}um 0um
-        getcell driver_dummy v child 0 72.75um parent ${x}um 117.75um
+        getcell driver_dummy v child 0 72.75um parent ${x}um 125.75um
     }
     foreach x $xs {
         getcell driver_unit child 0 0 parent ${x}um 0um
-        getcell driver_unit v child 0 72.75um parent ${x}um 117.75um
+        getcell driver_unit v child 0 72.75um parent ${x}um 125.75um
     }
 
     # channel tracks on Metal4: net  y
@@ -505,14 +508,14 @@ proc driver {} {
         ITAIL 73.75  VR 74.45
         G1 75.15  E1 75.85  P1 76.55  N1 77.25
         G2 77.95  E2 78.65  P2 79.35  N2 80.05
-        G0 111.55 E0 112.25 P0 112.95 N0 113.65
-        G3 114.35 E3 115.05 P3 115.75 N3 116.45
+        G0 119.55 E0 120.25 P0 120.95 N0 121.65
+        G3 122.35 E3 123.05 P3 123.75 N3 124.45
     }
     array set lane {VBN -75.60 G -55.50 P -48.10 E -40.65 N 48.10 VR 66.00}
 
     # stubs from every unit's lanes to its group's tracks
     foreach x $xs k {0 1 2 3} {
-        foreach row {0 1} edge {117.75 72.75} {
+        foreach row {0 1} edge {125.75 72.75} {
             set g [lindex $plan $row $k]
             foreach name {VBN G P E N VR} {
                 set net [expr {$name eq "VBN" ? "ITAIL" : ($name eq "VR" ? "VR" : "$name$g")}]
@@ -537,37 +540,39 @@ proc driver {} {
 
     # VSS shields on both sides of the output band, and the VSS links at
     # the array's ends
-    foreach y {81.05 109.55} {
+    foreach y {81.05 117.55} {
         rect metal4 0 $y 635.2 [expr {$y + 1.0}]
         stack 1 4 0 $y 0.4 [expr {$y + 1.0}]
         stack 1 4 634.8 $y 635.2 [expr {$y + 1.0}]
     }
-    rect metal1 0 72.75 0.4 117.75
-    rect metal1 634.8 72.75 635.2 117.75
+    rect metal1 0 72.75 0.4 125.75
+    rect metal1 634.8 72.75 635.2 125.75
 
     # outputs: TopMetal1 risers across the channel, TopMetal2 buses
     foreach x $xs {
-        rect metal6 [expr {$x - 20.85}] 72.75 [expr {$x - 1.15}] 117.75
-        rect metal6 [expr {$x + 1.15}] 72.75 [expr {$x + 20.85}] 117.75
-        stack 6 7 [expr {$x - 20.85}] 83.05 [expr {$x - 1.15}] 93.05
-        stack 6 7 [expr {$x + 1.15}] 98.55 [expr {$x + 20.85}] 108.55
+        rect metal6 [expr {$x - 20.85}] 72.75 [expr {$x - 1.15}] 125.75
+        rect metal6 [expr {$x + 1.15}] 72.75 [expr {$x + 20.85}] 125.75
+        stack 6 7 [expr {$x - 20.85}] 83.05 [expr {$x - 1.15}] 97.05
+        stack 6 7 [expr {$x + 1.15}] 102.55 [expr {$x + 20.85}] 116.55
     }
-    rect metal7 71.25 83.05 561.95 93.05
-    rect metal7 93.25 98.55 583.95 108.55
-    pin OUTP metal7 325.6 83.05 329.6 93.05
-    pin OUTN metal7 325.6 98.55 329.6 108.55
+    rect metal7 71.25 83.05 561.95 97.05
+    rect metal7 93.25 102.55 583.95 116.55
+    pin OUTP metal7 325.6 83.05 329.6 97.05
+    pin OUTN metal7 325.6 102.55 329.6 116.55
 
     # supplies: TopMetal1 straps join the rows' TopMetal2 plates
     foreach x $xs {
-        rect metal6 [expr {$x - 87.0}] 0.5 [expr {$x - 63.5}] 190.0
+        rect metal6 [expr {$x - 87.0}] 0.5 [expr {$x - 63.5}] 198.0
         stack 6 7 [expr {$x - 87.0}] 1.0 [expr {$x - 63.5}] 20.5
-        stack 6 7 [expr {$x - 87.0}] 170.0 [expr {$x - 63.5}] 189.5
-        rect metal6 [expr {$x + 23.0}] 26.5 [expr {$x + 40.0}] 164.0
-        foreach {y1 y2} {27.0 47.25  53.75 70.0  120.5 136.75  143.25 163.5} {
+        stack 6 7 [expr {$x - 87.0}] 178.0 [expr {$x - 63.5}] 197.5
+        rect metal6 [expr {$x + 23.0}] 26.5 [expr {$x + 40.0}] 172.0
+        foreach {y1 y2} {27.0 47.25  53.75 70.0  128.25 144.75  151.25 171.5} {
             stack 6 7 [expr {$x + 23.0}] $y1 [expr {$x + 40.0}] $y2
         }
     }
-    pin VDD metal7 325.6 44.0 329.6 48.0
+    rect metal7 3.6 -8.5 631.6 21.0
+    rect metal7 3.6 177.5 631.6 207.0
+    pin VDD metal7 325.6 40.0 329.6 44.0
     pin VSS metal7 325.6 5.0 329.6 9.0
 
     # decoupling of ITAIL and VR, replica and VR follower, below the array

@@ -81,9 +81,8 @@ X2 n_pg n_pb VSS VSS sg13_lv_nmos w=1u l=0.13u
 X3 n_t n_pg OUTP VSS sg13_lv_nmos ad=1p as=2p pd=1u ps=2u w=1u l=0.13u
 X4 OUTN n_ng n_t VSS sg13_lv_nmos w=1u l=0.13u
 X5 VR n_kg n_t VSS sg13_lv_nmos w=1u l=0.13u
-X6 n_t n_gsa n_y VSS sg13_lv_nmos w=1u l=0.13u
-X7 n_x n_gsb n_y VSS sg13_lv_nmos w=1u l=0.13u
-X8 VSS n_vb n_x VSS sg13_lv_nmos w=1u l=1u
+X6 n_t n_gs n_x VSS sg13_lv_nmos w=1u l=0.13u
+X7 VSS n_vb n_x VSS sg13_lv_nmos w=1u l=0.5u
 R1 n_vb VBN 1k
 .ends
 """
@@ -98,6 +97,7 @@ def test_traced_unit_is_named_as_in_the_schematic():
     assert pair[1:4] == ["OUTP", "xu0_pg", "xu0_t"]
     assert params(found["Xxu0_xmpp"])["ad"] == "2e-12"
     assert found["Xxu0_xmpn"].split()[1:4] == ["OUTN", "xu0_ng", "xu0_t"]
+    assert found["X6"].split()[1:4] == ["xu0_t", "xu0_gs", "xu0_x"]
     assert "R1 xu0_vb VBN 1k" in merged
 
 
