@@ -372,8 +372,6 @@ proc unit {} {
         stack 2 4 $x 12.90 [expr {$x + 0.5}] 17.70
     }
     stack 4 6 -22.00 12.90 22.00 17.70
-    rect metal6 -22.35 0.80 22.35 18.05
-    stack 6 7 -22.00 1.15 22.00 17.70
 
     # supply rails on Metal5, stacked down at the strips and gate straps
     foreach {x1 x2} {-61.00 -57.60  -47.50 -42.50  -33.70 -30.30  42.50 47.50  61.20 64.60} {
@@ -419,13 +417,23 @@ proc unit {} {
         }
     }
 
-    # rails to the TopMetal2 plates
-    foreach {x1 x2} {-61.00 -57.60  61.20 64.60} { stack 5 7 $x1 3.00 $x2 8.00 }
+    # TopMetal1 bars on the rails, with via arrays to the TopMetal2 plates
+    rect metal6 -61.35 0.80 64.95 18.05
+    foreach {x1 y1 x2 y2} {
+        -61.50 24.50 66.00 31.80
+        -61.50 36.00 -22.60 47.00    22.60 36.00 66.00 47.00
+        -61.50 54.00 -22.60 70.00    22.60 54.00 66.00 70.00
+    } { rect metal6 $x1 $y1 $x2 $y2 }
+    foreach {x1 x2} {-61.00 -57.60  61.20 64.60} { rect via5 $x1 1.15 $x2 17.70 }
     foreach {x1 x2} {-47.50 -42.50  -33.70 -30.30  42.50 47.50} {
-        stack 5 7 $x1 27.00 $x2 32.00
-        stack 5 7 $x1 40.00 $x2 45.00
-        stack 5 7 $x1 60.00 $x2 65.00
+        foreach {y1 y2} {24.85 31.45  36.35 46.65  54.35 69.65} { rect via5 $x1 $y1 $x2 $y2 }
     }
+    foreach {x1 y1 x2 y2} {
+        -61.00 1.15 64.60 17.70
+        -61.15 26.00 65.65 31.20
+        -61.15 36.35 -22.95 46.65    22.95 36.35 65.65 46.65
+        -61.15 54.35 -22.95 69.65    22.95 54.35 65.65 69.65
+    } { stack 6 7 $x1 $y1 $x2 $y2 }
     rect metal7 -88.50  0.50 68.50 21.00
     rect metal7 -88.50 26.00 68.50 47.75
     rect metal7 -88.50 53.25 68.50 70.75
@@ -552,8 +560,8 @@ proc driver {} {
     foreach x $xs {
         rect metal6 [expr {$x - 20.85}] 72.75 [expr {$x - 1.15}] 125.75
         rect metal6 [expr {$x + 1.15}] 72.75 [expr {$x + 20.85}] 125.75
-        stack 6 7 [expr {$x - 20.85}] 83.05 [expr {$x - 1.15}] 97.05
-        stack 6 7 [expr {$x + 1.15}] 102.55 [expr {$x + 20.85}] 116.55
+        stack 6 7 [expr {$x - 20.50}] 83.05 [expr {$x - 1.50}] 97.05
+        stack 6 7 [expr {$x + 1.50}] 102.55 [expr {$x + 20.50}] 116.55
     }
     rect metal7 71.25 83.05 561.95 97.05
     rect metal7 93.25 102.55 583.95 116.55
@@ -565,10 +573,7 @@ proc driver {} {
         rect metal6 [expr {$x - 87.0}] 0.5 [expr {$x - 63.5}] 198.0
         stack 6 7 [expr {$x - 87.0}] 1.0 [expr {$x - 63.5}] 20.5
         stack 6 7 [expr {$x - 87.0}] 178.0 [expr {$x - 63.5}] 197.5
-        rect metal6 [expr {$x + 23.0}] 26.5 [expr {$x + 40.0}] 172.0
-        foreach {y1 y2} {27.0 47.25  53.75 70.0  128.25 144.75  151.25 171.5} {
-            stack 6 7 [expr {$x + 23.0}] $y1 [expr {$x + 40.0}] $y2
-        }
+        rect metal6 [expr {$x + 22.6}] 26.5 [expr {$x + 40.0}] 172.0
     }
     rect metal7 3.6 -8.5 631.6 21.0
     rect metal7 3.6 177.5 631.6 207.0
