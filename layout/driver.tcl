@@ -261,7 +261,7 @@ proc unit {} {
     foreach {name parity how y} {
         MDL2 0 d 0      MDL2 1 d 0      MDL0 0 d 0      MDL0 1 d 0
         MDL3 0 d 11.75  MDL3 1 d 11.75  MDL1 0 d 11.75  MDL1 1 d 11.75
-        MWP1 0 d 0      MWP1 1 u ""     MWP2 0 l ""
+        MWP1 0 d 0      MWP1 0 {1.15 5.95} ""  MWP1 1 u ""     MWP2 0 l ""
         MCS0 0 d 0      MCS0 0 {1.15 5.95} ""    MCS0 1 u ""
         MCS1 0 d 11.75  MCS1 0 {12.90 17.70} "" MCS1 1 u ""
         MG1N 0 d 23.50  MG1P 0 d 23.50  ME1P 0 d 23.50  ME1N 0 d 23.50
@@ -417,6 +417,10 @@ proc unit {} {
         }
     }
 
+    # VDD of the NOR pull-up on a wide Metal5 into the lowest bar
+    stack 2 5 -41.10 1.15 -23.80 5.95
+    rect metal5 -41.10 0 -23.80 32.00
+
     # TopMetal1 bars on the rails, with via arrays to the TopMetal2 plates
     rect metal6 -61.35 0.80 64.95 18.05
     foreach {x1 y1 x2 y2} {
@@ -428,6 +432,7 @@ proc unit {} {
     foreach {x1 x2} {-47.50 -42.50  -33.70 -30.30  42.50 47.50} {
         foreach {y1 y2} {24.85 31.45  36.35 46.65  54.35 69.65} { rect via5 $x1 $y1 $x2 $y2 }
     }
+    rect via5 -41.10 24.85 -23.80 31.45
     foreach {x1 y1 x2 y2} {
         -61.00 1.15 64.60 17.70
         -61.15 26.00 65.65 31.20
