@@ -19,8 +19,16 @@ xcomb    CLK CLKH CLKD DATA START STOP PSTEER NSTEER VDD VSS        edge_combine
 
 xtail    START STOP PSTEER NSTEER AMP3 AMP2 AMP1 AMP0
 +        G3 G2 G1 G0 E3 E2 E1 E0 P3 P2 P1 P0 N3 N2 N1 N0 VDD VSS     tail_drive
-xdriver  G3 G2 G1 G0 E3 E2 E1 E0 P3 P2 P1 P0 N3 N2 N1 N0 ITAIL OUTP OUTN VDD VSS
-+        driver
+xdriver  G3 G2 G1 G0 E3 E2 E1 E0 P3 P2 P1 P0 N3 N2 N1 N0 ITAIL DRV_OUTP DRV_OUTN
++        DRV_VDD DRV_VSS driver
+
+* drawn metal from each driver pin to its farthest unit, computed from the
+* widths and via cuts of the layout; the supplies' values are the drop at
+* the farthest unit over the whole current, every unit drawing its share
+rdrv_outp  OUTP  DRV_OUTP  0.594
+rdrv_outn  OUTN  DRV_OUTN  0.595
+rdrv_vdd   VDD   DRV_VDD   0.055
+rdrv_vss   VSS   DRV_VSS   0.066
 
 * ----------------------------------------------------------------------------
 * Test mode
