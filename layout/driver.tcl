@@ -396,10 +396,21 @@ proc unit {} {
         }
     }
 
-    # VSS of the strips that the wells cut off, on Metal4 to the VSS rails
-    stack 1 4 -38.20 23.60 -36.20 23.90
+    # VSS of the strips that the wells cut off: the switch row's under the
+    # NOR pull-down on Metal4 to the source's VSS, the pair row's through
+    # stacks between the T jumpers and a Metal5 spine, the keeper's on
+    # Metal4 to the VSS rail
+    stack 1 4 -38.60 23.60 -26.00 23.90
+    rect metal4 -38.60 14.00 -21.00 23.90
     stack 1 4  37.20 23.60  38.60 23.90
-    stack 1 4  -0.80 30.35   0.80 30.65
+    foreach x {-19.8 -18.2 -16.6 -15.0 -13.4 -11.8 -10.2 -8.6 -7.0 -5.4 -3.8 -2.2 0.0
+               2.2 3.8 5.4 7.0 8.6 10.2 11.8 13.4 15.0 16.6 18.2 19.8} {
+        stack 1 3 [expr {$x - 0.3}] 30.35 [expr {$x + 0.3}] 30.65
+        rect via3 [expr {$x - 0.1}] 30.40 [expr {$x + 0.1}] 30.60
+    }
+    rect metal4 -20.10 30.35 20.10 30.65
+    rect via4 -1.75 30.40 1.75 30.60
+    rect metal5 -2.00 13.00 2.00 30.65
     foreach {x1 y1 x2 y2} {
         -60.80 23.00 -36.20 23.35   -60.80 23.00 -57.80 23.90   -38.20 23.00 -36.20 23.90
          37.20 23.00  64.40 23.35    61.40 23.00  64.40 23.90    37.20 23.00  38.60 23.90
