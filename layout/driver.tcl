@@ -13,39 +13,43 @@
 array set size {
     MG1P {40   0.13 8}
     MG1N {16   0.13 4}
+    MG2P {170  0.13 34}
+    MG2N {60   0.13 12}
     ME1P {40   0.13 8}
     ME1N {16   0.13 4}
-    MWP1 {340  0.13 34}
-    MWP2 {340  0.13 34}
-    MWN1 {60   0.13 12}
-    MWN2 {60   0.13 12}
-    MS   {450  0.13 90}
+    ME2P {150  0.13 30}
+    ME2N {120  0.13 24}
     X1P  {30   0.13 6}
     X1N  {12   0.13 3}
     X2P  {120  0.13 24}
     X2N  {48   0.13 10}
     MPP  {200  0.13 40}
     MPN  {200  0.13 40}
-    MCS0 {500  0.5  50}
-    MCS1 {500  0.5  50}
-    MDL  {100  4    10}
+    MSA  {300  0.13 60}
+    MSB  {300  0.13 60}
+    MCS0 {1000 1    50}
+    MCS1 {1000 1    50}
+    MDL  {100  4    5}
     MK   {40   0.13 8}
     MKB  {160  0.13 32}
     MKP0 {8    0.13 2}
+    MKP1 {8    0.13 2}
     MKN0 {12   0.13 3}
+    MKN1 {12   0.13 3}
     MKIP {24   0.13 5}
     MKIN {12   0.13 3}
-    MDD  {500  2    50}
-    RB   {1    4}
+    MDD  {600  2    48}
     MRP  {0.67 0.13 1}
     MRA  {1    0.13 1}
     MRB  {1    0.13 1}
-    MRC  {3.33 1    1}
+    MRC  {6.67 1    1}
     MRF  {200  0.13 40}
-    MRS  {0.5  1    1}
+    MRS  {1    1    1}
     MDC  {100  4    10}
     MDR  {100  4    10}
-    DUM  {10   0.13 2}
+    DUM5  {10  0.13 2}
+    DUM20 {40  0.13 2}
+    DUM12 {25  0.13 2}
 }
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -187,240 +191,193 @@ proc predriver {} {
 # ----------------------------------------------------------------------------
 
 # Rows from the bottom: tap strip y, row top
-#   A  0.00  10.95   VB filter, NOR pull-up, source
-#   B 11.75  22.70   VB filter, NOR pull-up, source
-#   C 23.50  29.45   input inverters, NOR pull-down, switch, keeper
-#   D 30.25  36.20   pre-drivers and the pair
-#   E 37.00  47.95   supply decoupling
-#   F 48.75  59.70   supply decoupling
-#   G 60.50  71.45   supply decoupling
-# The top tap strip is at 72.25 and the unit ends at 72.75.
+#   A   0.00  20.95   VB filter, source (first half)
+#   B  21.75  42.70   VB filter, source (second half)
+#   C1 43.50  49.45   E path, STOP switch, keeper's NAND and inverter
+#   C2 50.25  56.20   G path, START switch, keeper's pass gate
+#   D  57.00  62.95   pre-drivers and the pair
+#   E  63.75  77.20   supply decoupling, and so on to row H at 106.50
+# The top tap strip is at 120.75 and the unit ends at 121.25.
 proc unit {} {
     load driver_unit
     cellname writeable driver_unit true
 
     # name  size  type  x  top
     foreach {name kind type x top} {
-        MDL2 MDL  nmos -86.85 10.95
-        MWP1 MWP1 pmos -41.29 10.95
-        MCS0 MCS0 nmos -22.15 10.95
-        MDL0 MDL  nmos  23.65 10.95
-        MDL3 MDL  nmos -86.85 22.70
-        MWP2 MWP2 pmos -41.29 22.70
-        MCS1 MCS1 nmos -22.15 22.70
-        MDL1 MDL  nmos  23.65 22.70
-        MG1N MG1N nmos -56.68 29.45
-        MG1P MG1P pmos -53.14 29.45
-        ME1P ME1P pmos -47.76 29.45
-        ME1N ME1N nmos -42.18 29.45
-        MWN1 MWN1 nmos -38.64 29.45
-        MWN2 MWN2 nmos -31.02 29.45
-        MS   MS   nmos -23.10 29.45
-        MKN0 MKN0 nmos  24.60 29.45
-        MKP0 MKP0 pmos  27.63 29.45
-        MKIP MKIP pmos  29.95 29.45
-        MKIN MKIN nmos  34.00 29.45
-        MK   MK   nmos  37.03 29.45
-        MKB  MKB  pmos  42.61 29.45
-        MPP  MPP  nmos -21.10 36.20
-        MPN  MPN  nmos   0.40 36.20
-        MDD0 MDD  nmos -59.65 47.95
-        MDD1 MDD  nmos -59.65 59.70
-        MDD2 MDD  nmos -59.65 71.45
+        MDL2 MDL  nmos -58.35 20.95    MCS0 MCS0 nmos -34.65 20.95    MDL0 MDL  nmos  36.15 20.95
+        MDL3 MDL  nmos -58.35 42.70    MCS1 MCS1 nmos -34.65 42.70    MDL1 MDL  nmos  36.15 42.70
+        ME1N ME1N nmos -55.21 49.45    ME1P ME1P pmos -51.67 49.45    ME2P ME2P pmos -46.29 49.45
+        ME2N ME2N nmos -29.49 49.45    MSB  MSB  nmos -15.45 49.45    MKN1 MKN1 nmos  16.95 49.45
+        MKP1 MKP1 pmos  19.98 49.45    MKP0 MKP0 pmos  22.30 49.45    MKN0 MKN0 nmos  24.82 49.45
+        MKIN MKIN nmos  27.85 49.45    MKIP MKIP pmos  30.88 49.45
+        MG1N MG1N nmos -51.13 56.20    MG1P MG1P pmos -47.59 56.20    MG2P MG2P pmos -42.21 56.20
+        MG2N MG2N nmos -23.37 56.20    MSA  MSA  nmos -15.45 56.20    MK   MK   nmos  16.95 56.20
+        MKB  MKB  pmos  22.83 56.20
+        MPP  MPP  nmos -21.10 62.95    MPN  MPN  nmos   0.40 62.95
+        MDD0 MDD  nmos -57.27 77.20    MDD1 MDD  nmos -57.27 91.45
+        MDD2 MDD  nmos -57.27 105.70   MDD3 MDD  nmos -57.27 119.95
     } { mos $name $kind $type $x $top }
-    getcell driver_predriver child 0 0 parent -21.1um 30.25um
-    getcell driver_predriver h child 0 0 parent 21.1um 30.25um
+    getcell driver_predriver child 0 0 parent -21.1um 57.0um
+    getcell driver_predriver h child 0 0 parent 21.1um 57.0um
 
     # VB filter resistor between the VBN and VB lanes
-    box -75.000um 38.500um -75.000um 38.500um
+    box -75.000um 65.250um -75.000um 65.250um
     magic::gencell sg13g2::rppd RB w 1 l 4 guard 0 bar 0 doports 0
 
     # taps: kind  x1  x2  strip
     foreach {kind x1 x2 y} {
-        p -88.50 -42.55  0.00    n -41.29 -23.65  0.00    p -22.35  68.50  0.00
-        p -88.50 -42.55 11.75    n -41.29 -23.65 11.75    p -22.35  68.50 11.75
-        p -88.50 -54.14 23.50    n -53.14 -43.38 23.50    p -42.38  26.63 23.50
-        n  27.63  32.80 23.50    p  33.80  41.61 23.50    n  42.61  59.23 23.50
-        p  60.20  68.50 23.50
-        p -88.50 -49.13 30.25    p -21.90  21.90 30.25    p  49.13  68.50 30.25
-        p -88.50  68.50 37.00    p -88.50  68.50 48.75    p -88.50  68.50 60.50
-        p -88.50  68.50 72.25
+        p -88.50  68.50  0.00    p -88.50  68.50 21.75
+        p -88.50 -52.67 43.50    n -51.67 -30.69 43.50    p -29.69  18.98 43.50
+        n  19.98  23.62 43.50    p  24.62  29.88 43.50    n  30.88  33.73 43.50
+        p  34.73  68.50 43.50
+        p -88.50 -48.59 50.25    n -47.59 -24.57 50.25    p -23.57  21.53 50.25
+        n  22.83  39.45 50.25    p  40.45  68.50 50.25
+        p -88.50 -49.13 57.00    p -21.90  21.90 57.00    p  49.13  68.50 57.00
+        p -88.50  68.50 63.75    p -88.50  68.50 78.00    p -88.50  68.50 92.25
+        p -88.50  68.50 106.50   p -88.50  68.50 120.75
     } { tap $kind $x1 $x2 $y }
     foreach {x1 y1 x2 y2} {
-        -41.70 -0.41 -23.24 23.11
-        -53.55 23.09 -42.97 29.86
-         27.22 23.09  33.21 29.86
-         42.20 23.09  59.64 29.86
+        -52.08 43.09 -30.28 49.86    19.57 43.09 24.03 49.86    30.47 43.09 34.14 49.86
+        -48.00 49.84 -24.16 56.61    22.42 49.84 39.86 56.61
     } { rect nwell $x1 $y1 $x2 $y2 }
-    rect metal1 -88.50 0 -88.10 72.75
-    rect metal1 -22.60 30.35 -21.80 30.65
-    rect metal1  21.80 30.35  22.60 30.65
-    rect metal1  68.10 0  68.50 72.75
+    foreach {x1 y1 x2 y2} {
+        -88.50 0 -88.10 121.25    68.10 0 68.50 121.25
+        -22.60 57.10 -21.80 57.40    21.80 57.10 22.60 57.40
+    } { rect metal1 $x1 $y1 $x2 $y2 }
 
-    # drains and sources: device  parity  band (u, l) or drop (d) to strip
-    foreach {name parity how y} {
-        MDL2 0 d 0      MDL2 1 d 0      MDL0 0 d 0      MDL0 1 d 0
-        MDL3 0 d 11.75  MDL3 1 d 11.75  MDL1 0 d 11.75  MDL1 1 d 11.75
-        MWP1 0 d 0      MWP1 0 {1.15 5.95} ""  MWP1 1 u ""     MWP2 0 l ""
-        MCS0 0 d 0      MCS0 0 {1.15 5.95} ""    MCS0 1 u ""
-        MCS1 0 d 11.75  MCS1 0 {12.90 17.70} "" MCS1 1 u ""
-        MG1N 0 d 23.50  MG1P 0 d 23.50  ME1P 0 d 23.50  ME1N 0 d 23.50
-        MWN1 0 d 23.50  MWN2 0 d 23.50  MKN0 0 d 23.50  MKP0 0 d 23.50
-        MKIP 0 d 23.50  MKIN 0 d 23.50
-        MS   0 l ""     MS   1 u ""     MK   0 l ""     MKB  0 l ""
-        MPP  0 l ""     MPP  1 {33.90 36.00} ""
-        MPN  0 l ""     MPN  1 {33.90 36.00} ""
-        MDD0 0 d 37.00  MDD0 1 d 37.00  MDD0 0 l ""     MDD0 1 u ""
-        MDD1 0 d 48.75  MDD1 1 d 48.75  MDD1 0 l ""     MDD1 1 u ""
-        MDD2 0 d 60.50  MDD2 1 d 60.50  MDD2 0 l ""     MDD2 1 u ""
-    } { wire $name $parity $how $y }
-    # bands joined past their device: device  parity  band  from  to
+    # drains and sources: device  parity  drop (d) to strip, band (u, l or
+    # written y), and where a band runs on past its device
     foreach {name parity how a b} {
-        MWP2 1 u "" -23.70
-        MG1N 1 u "" -52.40    MG1P 1 u "" -48.65
-        ME1P 1 u "" -41.40    ME1N 1 u "" -39.95
-        MWN1 1 u "" -30.30    MWN2 1 u "" -23.70
-        MKN0 1 u "" 29.65     MKP0 1 u ""  ""
-        MKIP 1 u "" 35.90     MKIN 1 u ""  ""
-        MK   1 u "" 43.30     MKB  1 u "" 66.20
-        MPP  0 l "" 0.50
+        MDL2 0 d 0 ""      MDL2 1 d 0 ""      MDL0 0 d 0 ""      MDL0 1 d 0 ""
+        MDL3 0 d 21.75 ""  MDL3 1 d 21.75 ""  MDL1 0 d 21.75 ""  MDL1 1 d 21.75 ""
+        MCS0 0 d 0 ""      MCS0 0 {1.15 9.95} "" ""     MCS0 1 u "" ""
+        MCS1 0 d 21.75 ""  MCS1 0 {22.90 29.65} "" ""   MCS1 1 u "" ""
+        ME1N 0 d 43.50 ""  ME1P 0 d 43.50 ""  ME2P 0 d 43.50 ""  ME2N 0 d 43.50 ""
+        MKN1 0 d 43.50 ""  MKP1 0 d 43.50 ""  MKP0 0 d 43.50 ""  MKIN 0 d 43.50 ""
+        MKIP 0 d 43.50 ""
+        ME1N 1 u "" -51.00   ME1P 1 u "" -47.55   ME2P 1 u "" -28.80   ME2N 1 u "" -16.20
+        MSB  0 l "" ""       MSB  1 u "" ""       MKN0 0 l "" ""       MKN1 1 u "" ""
+        MKP1 1 u "" 27.40    MKP0 1 u "" ""       MKN0 1 u "" ""
+        MKIN 1 u "" 33.71    MKIP 1 u "" ""
+        MG1N 0 d 50.25 ""  MG1P 0 d 50.25 ""  MG2P 0 d 50.25 ""  MG2N 0 d 50.25 ""
+        MG1N 1 u "" -46.90   MG1P 1 u "" -43.47   MG2P 1 u "" -22.70   MG2N 1 u "" -16.20
+        MSA  0 l "" ""       MSA  1 u "" 38.92    MK   1 u "" ""       MKB  1 u "" ""
+        MK   0 l "" 23.00    MKB  0 l "" 66.20
+        MPP  0 l "" 0.50     MPP  1 {60.65 62.75} "" ""
+        MPN  0 l "" ""       MPN  1 {60.65 62.75} "" ""
     } { wire $name $parity $how $a $b }
+    foreach {name tb} {MDD0 63.75 MDD1 78.00 MDD2 92.25 MDD3 106.50} {
+        wire $name 0 d $tb
+        wire $name 1 d $tb
+        wire $name 0 l
+        wire $name 1 u
+    }
 
     # gate straps joined at the gate level: x1  x2  y (row top + 0.14)
     foreach {x1 x2 y} {
-         22.00  23.80 11.09    22.00  23.80 22.84
-        -54.50 -53.00 29.59   -43.50 -42.00 29.59
-        -24.20 -23.00 29.59    23.00  28.93 29.59
-         29.25  30.00 29.59    32.70  34.10 29.59
-         35.70  37.10 29.59    41.75  42.70 29.59
-        -39.45 -38.50 29.59
+        -76.55  58.33 21.09    -76.55  58.33 42.84
+        -53.00 -51.50 49.59    -30.80 -29.40 49.59    -16.60 -15.30 49.59
+         15.30  21.30 49.59     22.30  26.65 49.59     27.10  33.71 49.59
+        -48.90 -47.40 56.34    -24.60 -23.30 56.34    -16.60 -15.30 56.34
+         15.30  16.20 56.34
     } { rect metal2 $x1 $y $x2 [expr {$y + 0.3}] }
+    rect metal2 27.10 48.15 27.40 49.89
 
-    # risers on Metal3: net  x1  y1  x2  y2, with via2 landings
+    # lanes, hops and risers on Metal3, with via2 landings
     foreach {x1 y1 x2 y2} {
-        -76.55 11.09 -76.25 38.88
-        -75.75 42.98 -75.45 72.75
-        -55.65 29.59 -55.35 72.75
-        -40.80 29.59 -40.50 72.75
-         65.85 28.15  66.15 72.75
-        -39.40 11.09 -39.00 29.89
-        -25.40 22.84 -25.00 29.89
-        -24.15 21.45 -23.75 29.89
-         22.75 11.09  23.05 23.14
-         29.30 28.15  29.60 29.89
-         41.80 28.20  42.20 29.89
-         35.40 28.20  42.20 29.10
-        -49.15 26.65 -48.75 29.20
-        -46.20 25.65 -45.80 29.20
-         21.40 26.65  21.80 29.20
-         38.80 24.65  39.20 27.05
-         49.80 24.65  50.20 27.05
-        -48.25 36.09 -47.95 72.75
-         47.95 36.09  48.25 72.75
+        -76.55  21.09 -76.25  65.63    -75.75  69.73 -75.45 121.25
+        -54.15  49.59 -53.85 121.25    -50.15  56.34 -49.85 121.25
+        -48.25  63.09 -47.95 121.25     47.95  63.09  48.25 121.25
+         65.85  51.40  66.15 121.25
+        -48.20  48.20 -45.80  49.89    -44.12  54.95 -41.72  56.64
+        -16.55  48.15 -16.25  49.89    -16.55  54.90 -16.25  56.64
+         15.90  49.59  16.20  56.64     15.90  49.59  22.62  49.89
+         17.92  45.70  18.32  49.20     17.92  45.70  25.68  46.70
+         27.10  49.59  27.40  56.64     20.83  56.34  27.40  56.64
+         28.87  48.20  29.17  56.64
     } { rect metal3 $x1 $y1 $x2 $y2 }
     foreach {x y} {
-        -76.40 11.24  -76.40 22.99  -55.50 29.74  -40.65 29.74  66.00 28.70
-        -39.20 11.24  -39.20 29.74  -25.20 22.99  -25.20 29.74
-        -23.95 21.95  -23.95 28.70  -23.95 29.74  22.90 11.24  22.90 22.99
-         29.45 28.70   29.45 29.74   42.00 29.74  35.60 28.70
-        -48.95 28.70  -46.00 28.70   21.60 28.70  39.00 25.20  50.00 25.20
+        -76.40 21.24  -76.40 42.99  -54.00 49.74  -50.00 56.49  66.00 51.95
+        -46.05 49.74  -41.97 56.49  -16.40 49.74  -16.40 56.49
+         16.05 56.49   22.47 49.74   25.48 46.20   27.25 49.74  20.98 56.49  29.02 56.49
     } { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+    foreach {x y} {-47.95 48.70  -43.87 55.45  -16.40 48.70  -16.40 55.45  18.12 48.70  29.02 48.70} {
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.45}] [expr {$x + 0.1}] [expr {$y + 0.45}]
+    }
 
     # VB filter resistor heads to the lanes
-    rect metal2 -76.55 38.505 -74.50 38.875
-    rect via2   -76.50 38.59  -76.30 38.79
-    rect metal2 -75.75 42.985 -74.50 43.355
-    rect via2   -75.70 43.07  -75.50 43.27
+    rect metal2 -76.55 65.255 -74.50 65.625
+    rect via2   -76.50 65.34  -76.30 65.54
+    rect metal2 -75.75 69.735 -74.50 70.105
+    rect via2   -75.70 69.82  -75.50 70.02
 
-    # tracks on Metal4: x1  y1  x2  y2, with via3 at the ends
+    # X between the source rows and the STOP switch, Y between the
+    # switches, T between the START switch and the pair, on Metal3 jumpers
+    for {set x -32.8} {$x < 33} {set x [expr {$x + 1.6}]} {
+        set top [expr {abs($x) < 14.8 ? 45.70 : 42.45}]
+        rect metal3 [expr {$x - 0.25}] 19.70 [expr {$x + 0.25}] $top
+        foreach y {19.75 41.50 44.70} {
+            if {$y < $top} { rect via2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.95}] }
+        }
+        stack 2 4 [expr {$x + 0.55}] 22.90 [expr {$x + 1.05}] 29.65
+    }
+    for {set x -14.4} {$x < 14.5} {set x [expr {$x + 1.6}]} {
+        rect metal3 [expr {$x - 0.25}] 48.20 [expr {$x + 0.25}] 52.45
+        foreach y {48.25 51.45} { rect via2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.95}] }
+    }
+    foreach x {-14.2 -12.6 -11.0 -9.4 -7.8 -6.2 -4.6 -3.0 -1.4 1.4 3.0 4.6 6.2 7.8 9.4 11.0 12.6 14.2} {
+        rect metal3 [expr {$x - 0.25}] 54.95 [expr {$x + 0.25}] 59.20
+        foreach y {55.00 58.20} { rect via2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.95}] }
+    }
+
+    # VSS of the source: its lower bands up to TopMetal2
+    stack 2 7 -34.00 1.15 34.00 9.95
+    stack 4 6 -34.00 22.90 34.00 29.65
+    rect metal6 -61.35 0.80 64.95 30.00
+    foreach {x1 x2} {-61.00 -57.60  61.20 64.60} { rect via5 $x1 1.15 $x2 29.65 }
+    stack 6 7 -61.00 1.15 64.60 29.65
+
+    # VSS of the strips that the wells cut off: on Metal4 to the source's
+    # VSS, the pair row's through stacks between the T jumpers and a Metal5
+    # spine, the keeper's on Metal4 to the VSS rail
+    stack 1 4 -29.00 43.60 -17.00 43.90
+    stack 1 4 -23.20 50.35 -17.00 50.65
+    stack 1 4  25.00 43.60  29.50 43.90
     foreach {x1 y1 x2 y2} {
-        -76.55 11.09  23.05 11.39
-        -49.15 26.65 -39.00 27.05
-        -46.20 25.65 -25.00 26.05
-         21.40 26.65  50.20 27.05
+        -29.00 22.90 -17.00 43.90    -23.20 43.60 -17.00 50.65
+         25.00 43.00  64.40 43.35    25.00 43.00  29.50 43.90    61.40 43.00  64.40 43.90
+        -20.10 57.10  20.10 57.40
     } { rect metal4 $x1 $y1 $x2 $y2 }
-    foreach {x y} {
-        -76.40 11.24  22.90 11.24  -48.95 26.85  -39.20 26.85
-        -46.00 25.85  -25.20 25.85  21.60 26.85  39.00 26.85  50.00 26.85
-    } { rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-
-    # X between the source rows and the switch, WM between the pull-ups,
-    # T between the switch and the pair, on Metal3 jumpers
-    for {set x -21.2} {$x < 21} {set x [expr {$x + 1.6}]} {
-        rect metal3 [expr {$x - 0.25}] 9.70 [expr {$x + 0.25}] 25.70
-        foreach y {9.75 21.50 24.70} {
-            rect via2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.95}]
-        }
-    }
-    foreach x {-37.8 -36.2 -34.6 -29.4 -27.8 -26.2 -24.6} {
-        rect metal3 [expr {$x - 0.25}] 9.70 [expr {$x + 0.25}] 13.95
-        foreach y {9.75 12.95} {
-            rect via2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.95}]
-        }
-    }
-    foreach x {-20.6 -19.0 -17.4 -15.8 -14.2 -12.6 -11.0 -9.4 -7.8 -6.2 -4.6 -3.0 -1.4
-               1.4 3.0 4.6 6.2 7.8 9.4 11.0 12.6 14.2 15.8 17.4 19.0 20.6} {
-        rect metal3 [expr {$x - 0.25}] 28.20 [expr {$x + 0.25}] 32.45
-        foreach y {28.25 31.45} {
-            rect via2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.95}]
-        }
-    }
-
-    # VSS of the source: the lower bands up to TopMetal2
-    stack 2 7 -22.00 1.15 22.00 5.95
-    for {set x -20.65} {$x < 21} {set x [expr {$x + 1.6}]} {
-        stack 2 4 $x 12.90 [expr {$x + 0.5}] 17.70
-    }
-    stack 4 6 -22.00 12.90 22.00 17.70
-
-    # supply rails on Metal5, stacked down at the strips and gate straps
-    foreach {x1 x2} {-61.00 -57.60  -47.50 -42.50  -33.70 -30.30  42.50 47.50  61.20 64.60} {
-        rect metal5 $x1 0 $x2 72.75
-    }
-    foreach {x1 y x2} {
-        -60.80  0.10 -57.80   -60.80 11.85 -57.80   -60.80 23.60 -57.80
-        -60.80 30.35 -57.80   -60.80 37.10 -57.80   -60.80 48.85 -57.80
-        -60.80 60.60 -57.80   -60.80 72.35 -57.80
-         61.40  0.10  64.40    61.40 11.85  64.40    61.40 23.60  64.40
-         61.40 30.35  64.40    61.40 37.10  64.40    61.40 48.85  64.40
-         61.40 60.60  64.40    61.40 72.35  64.40
-        -33.30  0.10 -30.70   -33.30 11.85 -30.70   -33.30 30.35 -30.70
-        -47.30 23.60 -44.00   -45.50 30.35 -42.70
-         43.00 23.60  47.30    42.70 30.35  45.50
-         28.00 23.60  32.40
-    } { stack 1 5 $x1 $y $x2 [expr {$y + 0.3}] }
-    rect metal5 28.00 23.45 47.50 24.05
-    foreach y {48.09 59.84 71.59} {
-        foreach {x1 x2} {-47.30 -42.70  -33.30 -30.70  42.70 47.30} {
-            stack 2 5 $x1 $y $x2 [expr {$y + 0.3}]
-        }
-    }
-
-    # VSS of the strips that the wells cut off: the switch row's under the
-    # NOR pull-down on Metal4 to the source's VSS, the pair row's through
-    # stacks between the T jumpers and a Metal5 spine, the keeper's on
-    # Metal4 to the VSS rail
-    stack 1 4 -38.60 23.60 -26.00 23.90
-    rect metal4 -38.60 14.00 -21.00 23.90
-    stack 1 4  37.20 23.60  38.60 23.90
     foreach x {-19.8 -18.2 -16.6 -15.0 -13.4 -11.8 -10.2 -8.6 -7.0 -5.4 -3.8 -2.2 0.0
                2.2 3.8 5.4 7.0 8.6 10.2 11.8 13.4 15.0 16.6 18.2 19.8} {
-        stack 1 3 [expr {$x - 0.3}] 30.35 [expr {$x + 0.3}] 30.65
-        rect via3 [expr {$x - 0.1}] 30.40 [expr {$x + 0.1}] 30.60
+        stack 1 3 [expr {$x - 0.3}] 57.10 [expr {$x + 0.3}] 57.40
+        rect via3 [expr {$x - 0.1}] 57.15 [expr {$x + 0.1}] 57.35
     }
-    rect metal4 -20.10 30.35 20.10 30.65
-    rect via4 -1.75 30.40 1.75 30.60
-    rect metal5 -2.00 13.00 2.00 30.65
-    foreach {x1 y1 x2 y2} {
-        -60.80 23.00 -36.20 23.35   -60.80 23.00 -57.80 23.90   -38.20 23.00 -36.20 23.90
-         37.20 23.00  64.40 23.35    61.40 23.00  64.40 23.90    37.20 23.00  38.60 23.90
-        -60.80 29.80   0.80 30.10   -60.80 29.80 -57.80 30.65    -0.80 29.80   0.80 30.65
-    } { rect metal4 $x1 $y1 $x2 $y2 }
+    rect via4 -1.75 57.15 1.75 57.35
+    rect metal5 -2.00 29.00 2.00 57.40
+
+    # supply rails on Metal5, stacked down at the strips and gate straps
+    foreach {x1 x2} {-61.00 -57.60  -47.50 -42.50  42.50 47.50  61.20 64.60} {
+        rect metal5 $x1 0 $x2 121.25
+    }
+    foreach y {0.10 21.85 43.60 50.35 57.10 63.85 78.10 92.35 106.60 120.85} {
+        stack 1 5 -60.80 $y -57.80 [expr {$y + 0.3}]
+        stack 1 5  61.40 $y  64.40 [expr {$y + 0.3}]
+    }
+    foreach {x1 y x2} {
+        -47.30 43.60 -42.70   -47.30 50.35 -42.70   -45.50 57.10 -42.70   42.70 57.10 45.50
+         20.30 43.60  23.30    31.00 43.60  33.60    23.20 50.35  26.85   29.42 50.35 39.00
+    } { stack 1 5 $x1 $y $x2 [expr {$y + 0.3}] }
+    rect metal5 20.30 43.45 47.50 44.05
+    rect metal5 23.20 50.20 47.50 50.80
+    foreach y {77.34 91.59 105.84 120.09} {
+        foreach {x1 x2} {-47.30 -42.70  42.70 47.30} { stack 2 5 $x1 $y $x2 [expr {$y + 0.3}] }
+    }
 
     # VSS of the decoupling: its bands on Metal4 to the VSS rails
-    foreach y {38.15 46.65 49.90 58.40 61.65 70.15} {
+    foreach y {64.90 75.90 79.15 90.15 93.40 104.40 107.65 118.65} {
         rect metal4 -61.00 $y 64.60 [expr {$y + 1.1}]
-        foreach {x1 x2} {-59.40 -56.20  -54.80 -48.80  -47.40 -42.00  -39.90 47.40  48.80 59.40} {
+        foreach {x1 x2} {-57.00 -54.40  -53.60 -50.40  -49.60 -48.50  -47.70 47.70  48.50 57.00} {
             stack 2 4 $x1 $y $x2 [expr {$y + 1.1}]
         }
         foreach {x1 x2} {-61.00 -57.60  61.20 64.60} {
@@ -428,46 +385,38 @@ proc unit {} {
         }
     }
 
-    # VDD of the NOR pull-up on a wide Metal5 into the lowest bar
-    stack 2 5 -41.10 1.15 -23.80 5.95
-    rect metal5 -41.10 0 -23.80 32.00
-
-    # TopMetal1 bars on the rails, with via arrays to the TopMetal2 plates
-    rect metal6 -61.35 0.80 64.95 18.05
+    # VDD: TopMetal1 bars on the rails, with via arrays to the plates
     foreach {x1 y1 x2 y2} {
-        -61.50 24.50 66.00 31.80
-        -61.50 36.00 -22.60 47.00    22.60 36.00 66.00 47.00
-        -61.50 54.00 -22.60 70.00    22.60 54.00 66.00 70.00
+        -61.50 32.00  66.00  58.50
+        -61.50 69.50 -22.60  93.00    22.60 69.50 66.00  93.00
+        -61.50 98.50 -22.60 119.00    22.60 98.50 66.00 119.00
     } { rect metal6 $x1 $y1 $x2 $y2 }
-    foreach {x1 x2} {-61.00 -57.60  61.20 64.60} { rect via5 $x1 1.15 $x2 17.70 }
-    foreach {x1 x2} {-47.50 -42.50  -33.70 -30.30  42.50 47.50} {
-        foreach {y1 y2} {24.85 31.45  36.35 46.65  54.35 69.65} { rect via5 $x1 $y1 $x2 $y2 }
+    foreach {x1 x2} {-47.50 -42.50  42.50 47.50} {
+        foreach {y1 y2} {32.35 58.15  69.85 92.65  98.85 118.65} { rect via5 $x1 $y1 $x2 $y2 }
     }
-    rect via5 -41.10 24.85 -23.80 31.45
     foreach {x1 y1 x2 y2} {
-        -61.00 1.15 64.60 17.70
-        -61.15 26.00 65.65 31.20
-        -61.15 36.35 -22.95 46.65    22.95 36.35 65.65 46.65
-        -61.15 54.35 -22.95 69.65    22.95 54.35 65.65 69.65
+        -61.15 35.85  65.65  58.15
+        -61.15 69.85 -22.95  92.65    22.95 69.85 65.65  92.65
+        -61.15 98.85 -22.95 118.65    22.95 98.85 65.65 118.65
     } { stack 6 7 $x1 $y1 $x2 $y2 }
-    rect metal7 -88.50  0.50 68.50 21.00
-    rect metal7 -88.50 26.00 68.50 47.75
-    rect metal7 -88.50 53.25 68.50 70.75
+    foreach {y1 y2} {0.50 30.00  35.50 64.00  69.50 93.00  98.50 119.25} {
+        rect metal7 -88.50 $y1 68.50 $y2
+    }
 
-    # outputs from the pair's drain bands up to TopMetal1 risers
-    stack 2 6 -20.50 33.90 -1.50 36.00
-    stack 2 6   1.50 33.90 20.50 36.00
-    rect metal6 -20.85 33.55 -1.15 72.75
-    rect metal6   1.15 33.55 20.85 72.75
+    # outputs from the pair's drain straps up to TopMetal1 risers
+    stack 2 6 -20.50 60.65 -1.50 62.75
+    stack 2 6   1.50 60.65 20.50 62.75
+    rect metal6 -20.85 60.30 -1.15 121.25
+    rect metal6   1.15 60.30 20.85 121.25
 
     # pins at the top edge
-    foreach {name x} {VBN -75.60 G -55.50 P -48.10 E -40.65 N 48.10 VR 66.00} {
-        pin $name metal3 [expr {$x - 0.15}] 72.35 [expr {$x + 0.15}] 72.75
+    foreach {name x} {VBN -75.60 G -50.00 P -48.10 E -54.00 N 48.10 VR 66.00} {
+        pin $name metal3 [expr {$x - 0.15}] 120.85 [expr {$x + 0.15}] 121.25
     }
-    pin OUTP metal6 -20.85 71.75 -1.15 72.75
-    pin OUTN metal6   1.15 71.75 20.85 72.75
-    pin VDD  metal7 -88.50 66.00 -84.50 70.75
-    pin VSS  metal7 -88.50  0.50 -84.50  4.50
+    pin OUTP metal6 -20.85 120.25 -1.15 121.25
+    pin OUTN metal6   1.15 120.25 20.85 121.25
+    pin VDD  metal7 -88.50 114.00 -84.50 119.25
+    pin VSS  metal7 -88.50   0.50 -84.50   4.50
     save driver_unit
 }
 
@@ -477,17 +426,15 @@ proc unit {} {
 
 # A shorted device in every row of the unit, at the ends of the array rows
 proc dummy {} {
-    global size
     load driver_dummy
     cellname writeable driver_dummy true
-    set size(DUM5)  {10 0.13 2}
-    set size(DUM10) {20 0.13 2}
     # name  size  strip  top  next strip
     foreach {name kind tb top next} {
-        DA DUM10  0.00 10.95 11.75    DB DUM10 11.75 22.70 23.50
-        DC DUM5  23.50 29.45 30.25    DD DUM5  30.25 36.20 37.00
-        DE DUM10 37.00 47.95 48.75    DF DUM10 48.75 59.70 60.50
-        DG DUM10 60.50 71.45 72.25
+        DA  DUM20  0.00  20.95  21.75    DB  DUM20 21.75  42.70  43.50
+        DC1 DUM5  43.50  49.45  50.25    DC2 DUM5  50.25  56.20  57.00
+        DD  DUM5  57.00  62.95  63.75    DE  DUM12 63.75  77.20  78.00
+        DF  DUM12 78.00  91.45  92.25    DG  DUM12 92.25 105.70 106.50
+        DH  DUM12 106.50 119.95 120.75
     } {
         mos $name $kind nmos 1.14 $top
         wire $name 0 d $tb
@@ -495,9 +442,9 @@ proc dummy {} {
         rect metal1 1.16 [expr {$top + 0.14}] 2.44 [expr {$next + 0.4}]
         tap p 0 3.6 $tb
     }
-    tap p 0 3.6 72.25
-    rect metal1 0 0 0.4 72.75
-    rect metal1 3.2 0 3.6 72.75
+    tap p 0 3.6 120.75
+    rect metal1 0 0 0.4 121.25
+    rect metal1 3.2 0 3.6 121.25
     save driver_dummy
 }
 
@@ -507,7 +454,7 @@ proc dummy {} {
 
 # Two rows of four units, the top row mirrored so that both rows face the
 # channel between them, and a dummy column at each end of each row. Units
-# are placed by their origin; the top row's edge is at y = 125.75.
+# are placed by their origin; the top row's edge is at y = 174.25.
 #   column      0      1      2      3
 #   top row     G3     G0     G2     G3
 #   bottom row  G3     G2     G1     G3
@@ -520,26 +467,26 @@ proc driver {} {
     # units and dummy columns
     foreach x {0 631.6} {
         getcell driver_dummy child 0 0 parent ${x}um 0um
-        getcell driver_dummy v child 0 72.75um parent ${x}um 125.75um
+        getcell driver_dummy v child 0 121.25um parent ${x}um 174.25um
     }
     foreach x $xs {
         getcell driver_unit child 0 0 parent ${x}um 0um
-        getcell driver_unit v child 0 72.75um parent ${x}um 125.75um
+        getcell driver_unit v child 0 121.25um parent ${x}um 174.25um
     }
 
     # channel tracks on Metal4: net  y
     array set track {
-        ITAIL 73.75  VR 74.45
-        G1 75.15  E1 75.85  P1 76.55  N1 77.25
-        G2 77.95  E2 78.65  P2 79.35  N2 80.05
-        G0 119.55 E0 120.25 P0 120.95 N0 121.65
-        G3 122.35 E3 123.05 P3 123.75 N3 124.45
+        ITAIL 122.25  VR 122.95
+        G1 123.65  E1 124.35  P1 125.05  N1 125.75
+        G2 126.45  E2 127.15  P2 127.85  N2 128.55
+        G0 168.05  E0 168.75  P0 169.45  N0 170.15
+        G3 170.85  E3 171.55  P3 172.25  N3 172.95
     }
-    array set lane {VBN -75.60 G -55.50 P -48.10 E -40.65 N 48.10 VR 66.00}
+    array set lane {VBN -75.60 G -50.00 P -48.10 E -54.00 N 48.10 VR 66.00}
 
     # stubs from every unit's lanes to its group's tracks
     foreach x $xs k {0 1 2 3} {
-        foreach row {0 1} edge {125.75 72.75} {
+        foreach row {0 1} edge {174.25 121.25} {
             set g [lindex $plan $row $k]
             foreach name {VBN G P E N VR} {
                 set net [expr {$name eq "VBN" ? "ITAIL" : ($name eq "VR" ? "VR" : "$name$g")}]
@@ -564,35 +511,33 @@ proc driver {} {
 
     # VSS shields on both sides of the output band, and the VSS links at
     # the array's ends
-    foreach y {81.05 117.55} {
+    foreach y {129.55 166.05} {
         rect metal4 0 $y 635.2 [expr {$y + 1.0}]
         stack 1 4 0 $y 0.4 [expr {$y + 1.0}]
         stack 1 4 634.8 $y 635.2 [expr {$y + 1.0}]
     }
-    rect metal1 0 72.75 0.4 125.75
-    rect metal1 634.8 72.75 635.2 125.75
+    rect metal1 0 121.25 0.4 174.25
+    rect metal1 634.8 121.25 635.2 174.25
 
     # outputs: TopMetal1 risers across the channel, TopMetal2 buses
     foreach x $xs {
-        rect metal6 [expr {$x - 20.85}] 72.75 [expr {$x - 1.15}] 125.75
-        rect metal6 [expr {$x + 1.15}] 72.75 [expr {$x + 20.85}] 125.75
-        stack 6 7 [expr {$x - 20.50}] 83.05 [expr {$x - 1.50}] 97.05
-        stack 6 7 [expr {$x + 1.50}] 102.55 [expr {$x + 20.50}] 116.55
+        rect metal6 [expr {$x - 20.85}] 121.25 [expr {$x - 1.15}] 174.25
+        rect metal6 [expr {$x + 1.15}] 121.25 [expr {$x + 20.85}] 174.25
+        stack 6 7 [expr {$x - 20.50}] 131.55 [expr {$x - 1.50}] 145.55
+        stack 6 7 [expr {$x + 1.50}] 151.05 [expr {$x + 20.50}] 165.05
     }
-    rect metal7 71.25 83.05 561.95 97.05
-    rect metal7 93.25 102.55 583.95 116.55
-    pin OUTP metal7 325.6 83.05 329.6 97.05
-    pin OUTN metal7 325.6 102.55 329.6 116.55
+    rect metal7 71.25 131.55 561.95 145.55
+    rect metal7 93.25 151.05 583.95 165.05
+    pin OUTP metal7 325.6 131.55 329.6 145.55
+    pin OUTN metal7 325.6 151.05 329.6 165.05
 
     # supplies: TopMetal1 straps join the rows' TopMetal2 plates
     foreach x $xs {
-        rect metal6 [expr {$x - 87.0}] 0.5 [expr {$x - 63.5}] 198.0
-        stack 6 7 [expr {$x - 87.0}] 1.0 [expr {$x - 63.5}] 20.5
-        stack 6 7 [expr {$x - 87.0}] 178.0 [expr {$x - 63.5}] 197.5
-        rect metal6 [expr {$x + 22.6}] 26.5 [expr {$x + 40.0}] 172.0
+        rect metal6 [expr {$x - 87.0}] 0.5 [expr {$x - 63.5}] 295.0
+        stack 6 7 [expr {$x - 87.0}] 1.0 [expr {$x - 63.5}] 29.5
+        stack 6 7 [expr {$x - 87.0}] 266.0 [expr {$x - 63.5}] 294.5
+        rect metal6 [expr {$x + 22.6}] 35.5 [expr {$x + 40.0}] 260.0
     }
-    rect metal7 3.6 -8.5 631.6 21.0
-    rect metal7 3.6 177.5 631.6 207.0
     pin VDD metal7 325.6 40.0 329.6 44.0
     pin VSS metal7 325.6 5.0 329.6 9.0
 
@@ -633,10 +578,10 @@ proc driver {} {
         rect via2 [expr {$x - 0.1}] -1.86 [expr {$x + 0.1}] -1.66
         rect via3 [expr {$x - 0.1}] -5.95 [expr {$x + 0.1}] -5.75
     }
-    rect metal3 1.65 -6.0 1.95 74.05
+    rect metal3 1.65 -6.0 1.95 122.55
     rect via2 1.70 -1.86 1.90 -1.66
     rect via3 1.70 -5.95 1.90 -5.75
-    rect via3 1.70 73.80 1.90 74.00
+    rect via3 1.70 122.30 1.90 122.50
 
     # VR: Metal4 track from the follower and its decoupling to the riser
     # at the right end
@@ -647,13 +592,14 @@ proc driver {} {
     rect metal3 520.85 -9.0 521.15 -5.75
     rect via2 520.90 -6.75 521.10 -5.85
     rect via3 520.90 -8.95 521.10 -8.75
-    rect metal3 633.9 -9.0 634.2 74.75
+    rect metal3 633.9 -9.0 634.2 123.25
     rect via3 633.95 -8.95 634.15 -8.75
-    rect via3 633.95 74.50 634.15 74.70
+    rect via3 633.95 123.00 634.15 123.20
 
     # VDD of the replica gates and the follower, to a unit's VDD rail
     rect metal5 509.0 -1.91 532.8 -1.61
-    rect metal5 529.4 -3.35 532.8 0.5
+    rect metal5 529.4 -3.35 532.8 -1.61
+    rect metal5 516.0 -1.91 520.0 0.5
     stack 2 5 509.0 -1.91 511.0 -1.61
     stack 2 5 529.6 -1.91 532.6 -1.61
     stack 2 5 529.6 -3.35 532.6 -2.25
