@@ -15,7 +15,8 @@ The benches probe one unit of every group (xu0, xu1, xu2 and xu4). Extraction
 names the nets of the units of groups 0 and 1 only, because the units of a
 larger group are interchangeable. The first unit of each group is therefore
 traced from its group's P input (inverter, inverter, pair slice, tail node,
-switch, source), its nets are named as in the schematic,
+START switch, STOP switch if there is one, source), its nets are named as in
+the schematic,
 and its source and pair slices are named xuK_xmcs, xuK_xmpp and xuK_xmpn.
 """
 
@@ -199,12 +200,19 @@ def name_units(lines):
         mpp = single(nmos("OUTP", gate=pg), f"{unit} pair slice on OUTP")
         tail = other(mpp[1], "OUTP")
         mpn = single(nmos("OUTN", tail), f"{unit} pair slice on OUTN")
-        ms = single([(i, w) for i, w in nmos(tail) if other(w, tail) not in ("OUTP", "OUTN", "VR", "vr")],
-                    f"{unit} switch")
-        x = other(ms[1], tail)
-        mcs = single(nmos(x, "VSS", exclude=(ms[0],)), f"{unit} source")
-        for net, suffix in ((pb, "pb"), (pg, "pg"), (mpn[1][2], "ng"), (tail, "t"), (ms[1][2], "gs"), (x, "x"),
-                            (mcs[1][2], "vb")):
+        msa = single([(i, w) for i, w in nmos(tail) if other(w, tail) not in ("OUTP", "OUTN", "VR", "vr")],
+                     f"{unit} START switch")
+        y = other(msa[1], tail)
+        sources = nmos(y, "VSS", exclude=(msa[0],))
+        if sources:
+            # a unit with one switch: its source hangs on the switch
+            mcs, x, names = single(sources, f"{unit} source"), y, ((msa[1][2], "gs"),)
+        else:
+            msb = single(nmos(y, exclude=(msa[0],)), f"{unit} STOP switch")
+            x = other(msb[1], y)
+            mcs, names = single(nmos(x, "VSS", exclude=(msb[0],)), f"{unit} source"), ((y, "y"),)
+        for net, suffix in ((pb, "pb"), (pg, "pg"), (mpn[1][2], "ng"), (tail, "t"), (x, "x"), (mcs[1][2], "vb"),
+                            *names):
             renames[net] = f"{unit}_{suffix}"
         for (index, words), (suffix, drain) in ((mcs, ("xmcs", x)), (mpp, ("xmpp", "OUTP")),
                                                  (mpn, ("xmpn", "OUTN"))):

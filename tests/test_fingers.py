@@ -81,8 +81,9 @@ X2 n_pg n_pb VSS VSS sg13_lv_nmos w=1u l=0.13u
 X3 n_t n_pg OUTP VSS sg13_lv_nmos ad=1p as=2p pd=1u ps=2u w=1u l=0.13u
 X4 OUTN n_ng n_t VSS sg13_lv_nmos w=1u l=0.13u
 X5 VR n_kg n_t VSS sg13_lv_nmos w=1u l=0.13u
-X6 n_t n_gs n_x VSS sg13_lv_nmos w=1u l=0.13u
-X7 VSS n_vb n_x VSS sg13_lv_nmos w=1u l=0.5u
+X6 n_t n_gsa n_y VSS sg13_lv_nmos w=1u l=0.13u
+X7 n_x n_gsb n_y VSS sg13_lv_nmos w=1u l=0.13u
+X8 VSS n_vb n_x VSS sg13_lv_nmos w=1u l=1u
 R1 n_vb VBN 1k
 .ends
 """
@@ -97,8 +98,16 @@ def test_traced_unit_is_named_as_in_the_schematic():
     assert pair[1:4] == ["OUTP", "xu0_pg", "xu0_t"]
     assert params(found["Xxu0_xmpp"])["ad"] == "2e-12"
     assert found["Xxu0_xmpn"].split()[1:4] == ["OUTN", "xu0_ng", "xu0_t"]
-    assert found["X6"].split()[1:4] == ["xu0_t", "xu0_gs", "xu0_x"]
+    assert found["X7"].split()[1:4] == ["xu0_x", "n_gsb", "xu0_y"]
     assert "R1 xu0_vb VBN 1k" in merged
+
+
+def test_unit_with_one_switch_is_traced():
+    one = UNIT.replace("X6 n_t n_gsa n_y", "X6 n_t n_gs n_x").replace("X7 n_x n_gsb n_y", "X7 n_x n_gsb n_z")
+    merged, _, _ = fingers.merge(one)
+    found = devices(merged.replace("\nxu0", "\nXxu0"))
+    assert found["X6"].split()[1:4] == ["xu0_t", "xu0_gs", "xu0_x"]
+    assert found["Xxu0_xmcs"].split()[1:4] == ["xu0_x", "xu0_vb", "VSS"]
 
 
 def test_broken_unit_chain_fails():
