@@ -263,8 +263,8 @@ proc unit {} {
         MG1N 1 u "" -46.90   MG1P 1 u "" -43.47   MG2P 1 u "" -22.70   MG2N 1 u "" -16.20
         MSA  0 l "" ""       MSA  1 u "" 38.92    MK   1 u "" ""       MKB  1 u "" ""
         MK   0 l "" 23.00    MKB  0 l "" 66.20
-        MPP  0 l "" 0.50     MPP  1 {60.65 62.75} "" ""
-        MPN  0 l "" ""       MPN  1 {60.65 62.75} "" ""
+        MPP  0 l "" 0.50     MPP  1 {59.65 62.75} "" ""
+        MPN  0 l "" ""       MPN  1 {59.65 62.75} "" ""
     } { wire $name $parity $how $a $b }
     foreach {name tb} {MDD0 63.75 MDD1 78.00 MDD2 92.25 MDD3 106.50} {
         wire $name 0 d $tb
@@ -387,15 +387,15 @@ proc unit {} {
 
     # VDD: TopMetal1 bars on the rails, with via arrays to the plates
     foreach {x1 y1 x2 y2} {
-        -61.50 32.00  66.00  58.50
+        -61.50 32.00  66.00  57.60
         -61.50 69.50 -22.60  93.00    22.60 69.50 66.00  93.00
         -61.50 98.50 -22.60 119.00    22.60 98.50 66.00 119.00
     } { rect metal6 $x1 $y1 $x2 $y2 }
     foreach {x1 x2} {-47.50 -42.50  42.50 47.50} {
-        foreach {y1 y2} {32.35 58.15  69.85 92.65  98.85 118.65} { rect via5 $x1 $y1 $x2 $y2 }
+        foreach {y1 y2} {32.35 57.25  69.85 92.65  98.85 118.65} { rect via5 $x1 $y1 $x2 $y2 }
     }
     foreach {x1 y1 x2 y2} {
-        -61.15 35.85  65.65  58.15
+        -61.15 35.85  65.65  57.25
         -61.15 69.85 -22.95  92.65    22.95 69.85 65.65  92.65
         -61.15 98.85 -22.95 118.65    22.95 98.85 65.65 118.65
     } { stack 6 7 $x1 $y1 $x2 $y2 }
@@ -404,10 +404,10 @@ proc unit {} {
     }
 
     # outputs from the pair's drain straps up to TopMetal1 risers
-    stack 2 6 -20.50 60.65 -1.50 62.75
-    stack 2 6   1.50 60.65 20.50 62.75
-    rect metal6 -20.85 60.30 -1.15 121.25
-    rect metal6   1.15 60.30 20.85 121.25
+    stack 2 6 -20.50 59.65 -1.50 62.75
+    stack 2 6   1.50 59.65 20.50 62.75
+    rect metal6 -20.85 59.30 -1.15 121.25
+    rect metal6   1.15 59.30 20.85 121.25
 
     # pins at the top edge
     foreach {name x} {VBN -75.60 G -50.00 P -48.10 E -54.00 N 48.10 VR 66.00} {
