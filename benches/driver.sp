@@ -69,10 +69,10 @@ xdut  g3 g2 g1 g0 e3 e2 e1 e0 p3 p2 p1 p0 n3 n2 n1 n0 itail drv_outp drv_outn
 +     drv_vdd drv_vss  driver
 
 * drawn metal from each driver pin to its farthest unit, as at the top level
-rdrv_outp  outp  drv_outp  0.594
-rdrv_outn  outn  drv_outn  0.595
-rdrv_vdd   vdd   drv_vdd   0.055
-rdrv_vss   vss   drv_vss   0.066
+rdrv_outp  outp  drv_outp  0.513
+rdrv_outn  outn  drv_outn  0.515
+rdrv_vdd   vdd   drv_vdd   0.057
+rdrv_vss   vss   drv_vss   0.070
 
 * tail reference from the bench, as the bias block's copy of IBIAS
 itail vbench itail 20u

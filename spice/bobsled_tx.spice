@@ -25,10 +25,10 @@ xdriver  G3 G2 G1 G0 E3 E2 E1 E0 P3 P2 P1 P0 N3 N2 N1 N0 ITAIL DRV_OUTP DRV_OUTN
 * drawn metal from each driver pin to its farthest unit, computed from the
 * widths and via cuts of the layout; the supplies' values are the drop at
 * the farthest unit over the whole current, every unit drawing its share
-rdrv_outp  OUTP  DRV_OUTP  0.594
-rdrv_outn  OUTN  DRV_OUTN  0.595
-rdrv_vdd   VDD   DRV_VDD   0.055
-rdrv_vss   VSS   DRV_VSS   0.066
+rdrv_outp  OUTP  DRV_OUTP  0.513
+rdrv_outn  OUTN  DRV_OUTN  0.515
+rdrv_vdd   VDD   DRV_VDD   0.057
+rdrv_vss   VSS   DRV_VSS   0.070
 
 * ----------------------------------------------------------------------------
 * Test mode
