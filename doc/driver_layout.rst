@@ -1,150 +1,302 @@
 ..  --------------------------------------------------------------------------
-..  driver_layout.rst    Drawn driver: floor plan, checks and results
+..  driver_layout.rst    Drawn driver: floor plan, metals and checks
 ..  --------------------------------------------------------------------------
 
 Driver layout
 =============
 
-The driver is drawn by one Magic Tcl script, ``layout/driver.tcl``, which
-places the kit's own MOS generators (``magic::gencell``) and paints the
-wiring with plain box commands. ``make layout`` writes
-``build/layout/driver_unit.gds`` and ``build/layout/driver.gds``, and then
-``tools/gds_extblock.py`` adds the EXTBlock layer over the filter resistors,
-which Magic leaves out of an rppd (it also restores the resistor's pSD,
-which Magic drops from the driver's GDS). The device sizes stand in a
-table at the top of the script, so that a change of the schematic's sizes
-is one edit there.
+1. Drawing
+----------
+
+The driver is drawn by one Magic Tcl script, ``layout/driver.tcl``. It
+places the kit's MOS generators (``magic::gencell``) at written coordinates
+and paints the wiring as written rectangles. A handful of small helpers
+paint a rectangle, a pin, a device with its gate strap, the straps or drops
+of one parity of a device's columns, a tap strip, and a stack of metals
+joined by via arrays. Every device size stands in the size table at the top
+of the script, so a change of the schematic's sizes is one edit there (a
+change of finger width also moves the rows, whose tops are written).
+Devices that the schematic draws as one may be drawn as parallel parts,
+which LVS merges: the source MCS as two halves of 1,000 um, and the supply
+decoupling MDD as four rows of 600 um.
+
+``make layout`` writes ``build/layout/driver_unit.gds`` and
+``build/layout/driver.gds``, and ``tools/gds_extblock.py`` then adds the
+EXTBlock layer over the filter resistors, which Magic leaves out of an
+rppd. ``make layout-plot`` draws the plot below from the built GDS.
 
 .. image:: driver_layout.png
 
-The plot above shows the whole driver. It is made by
-``tools/layout_png.py`` from the built GDS (``make layout-plot``).
+2. Unit floor plan
+------------------
 
-Unit cell
----------
-
-Each unit is one cell, ``driver_unit``, 120.43 um wide and 69.43 um high.
-Its tail stack is drawn as rows of fingers on one axis. From the bottom,
-four rows hold the MOS capacitors MDL0 to MDL3 of the unit's VB filter,
-two rows hold the current source MCS, folded, and then come the STOP
-switch MSB, the START switch MSA, and the steering pair MPP and MPN side
-by side. Every device has its drains and sources strapped on Metal2 over
-its fingers, and the nodes X, Y and T pass from row to row on Metal3
-jumpers. The VSS fingers of the source and of the capacitors drop in
-Metal1 straight to the tap under their row.
-
-The inverter pairs of E, G and P sit on the left of the rows that they
-drive, with their PMOS in one well, and the pair of N sits on the right of
-MPN, so that the two pair gates are driven from mirrored paths. The filter
-resistor RB stands beside the VBN lane in the upper source row. VBN comes
-down its lane to the top of RB, and a VB lane beside it carries the
-bottom of RB to the gates of MCS and of the four capacitors.
-
-The tail keeper fills the right-hand side of the two switch rows. The NAND
-of the switch gates (MKP0, MKP1, MKN0 and MKN1) and its inverter (MKIP and
-MKIN) stand in the STOP row, where GSB reaches them along the gate level
-of MSB and GSA comes down on Metal3 from the end of MSA's gate. The pass
-gate MK and MKB stands in the START row beside MSA, with T on the same
-Metal2 band as the drain strap of MSA and VR on its lower band, which
-runs to the VR lane at the right edge. The keeper's taps split the switch
-rows' tap strips. The middle pieces reach VSS on a Metal1 strap beside
-MSA to the pair row's tap, the piece under MKN0 and MKIN crosses the
-inverter's well tap on Metal2 to the piece at the edge, and the well taps
-of the NAND and the inverter rise on Metal1 to the pass gate's.
-
-The inputs, VBN, VR and both outputs leave the cell at its top edge on
-Metal3. Every row has a substrate tap, VSS also runs down both edges in
-Metal1, and VDD comes in on Metal5 from a rail along the bottom edge.
-
-Array
------
-
-Eight units stand in two rows of four. The top row is mirrored so that
-the pins of both rows face a channel between them, and a dummy column of
-shorted devices ends each row. The groups are placed as in the table
-below, which puts the group of four on the corners and the centroid of
-every group at the centre of the array.
+Each unit is one cell, ``driver_unit``, 157.0 um wide (x from -88.5 to
+68.5) and 121.25 um high, 19,053 um² as reported by the sign-off run of
+section 9. Its devices stand in nine rows, each with its tap strip below
+it. The tail stack (source, STOP switch, START switch and pair) is centred
+on x = 0, one device above the other, so that X, Y and T pass between rows
+on Metal3 jumpers 1.6 um apart. The table below lists the rows from the
+bottom.
 
 .. table::
 
-   ========  ========  ========  ========  ========
-   Row       Column 0  Column 1  Column 2  Column 3
-   ========  ========  ========  ========  ========
-   top       G3        G0        G2        G3
-   bottom    G3        G2        G1        G3
-   ========  ========  ========  ========  ========
+   ===  ============  ==========================================================
+   Row  Strip y (um)  Devices, left to right
+   ===  ============  ==========================================================
+   A    0.00          MDL2, MCS (first half), MDL0
+   B    21.75         MDL3, MCS (second half), MDL1
+   C1   43.50         ME1N, ME1P, ME2P, ME2N, MSB, MKN1, MKP1, MKP0, MKN0,
+                      MKIN, MKIP
+   C2   50.25         MG1N, MG1P, MG2P, MG2N, MSA, MK, MKB
+   D    57.00         P pre-driver, MPP, MPN, N pre-driver (mirrored)
+   E    63.75         MDD (first row)
+   F    78.00         MDD (second row)
+   G    92.25         MDD (third row)
+   H    106.50        MDD (fourth row)
+   ===  ============  ==========================================================
 
-Each group's inputs G, E, P and N run on Metal4 tracks in the channel,
-each labelled at the left end of the array. The group of four has the top
-tracks and the groups of 0, 2 and 1 follow downwards, so that the stubs of
-the two units in one column never cross. ITAIL and VR have the two lowest
-tracks, which every column's VBN and VR stubs cross. OUTP and OUTN of
-every unit meet a tap on the centre line of the channel, midway between
-the rows. From there the taps of columns 0 and 1 and of columns 2 and 3
-join at the middle of each pair on Metal4, and the two pair midpoints
-join on Metal5 at the array's centre, where the ports are. Every unit
-therefore reaches OUTP and OUTN along paths of the same length.
+Each switch has its two inverters on its left in its own row, E's for the
+STOP switch MSB and G's for the START switch MSA, and the second inverter's
+drains meet the switch's gate strap at its left end. The keeper's NAND and
+inverter stand right of MSB, where GSB reaches them along the gate level
+and GSA comes down on Metal3 from the right end of MSA's gate strap. The
+pass gate MK and MKB stands right of MSA, with T on the same Metal2 strap
+as MSA's drains and VR on its lower strap, which runs to the VR lane at the
+right edge.
 
-The replica (MRP, MRA, MRB and MRC) sits above the centre of the array,
-with its gates tied to the VDD rail and its drain on ITAIL. The VR
-generator stands on its right: MRS, with its gate on ITAIL beside MRC,
-and MRF, with drain and gate on VDD. VR leaves the generator on Metal2
-and comes down on Metal3 past the right dummy column to its channel
-track. Below the array, the four MDR devices of VR decoupling take the
-first row, with their gates on that riser, and the seven MDC devices of
-VBN decoupling take the next two rows, with their gates on ITAIL, which
-runs in Metal3 past the left dummy column to the replica and the channel.
-The whole driver is 488.92 um by 186.64 um.
+The two pre-drivers of the pair are one cell, ``driver_predriver`` (two
+inverters, P to PB to PG), placed once as drawn on the left of MPP and once
+mirrored on the right of MPN, so that PG and NG are driven by equal paths.
+The VB filter resistor RB stands at the left of row E between the VBN lane
+and the VB lane, which carries VB down to the gate straps of rows A and B,
+joined from MDL2 to MDL0 and from MDL3 to MDL1.
 
-Sign-off
---------
+The local decoupling MDD fills rows E to H right above the pair row and its
+pre-drivers, 114.5 um by 57.5 um, 6,586 um² of each unit (35%). The inputs
+G, E, P, N, VBN and VR leave the unit at its top edge on Metal3 lanes, and
+OUTP and OUTN on TopMetal1 risers over the pair.
+
+3. Array and placement
+----------------------
+
+Eight units stand in two rows of four, their origins at x = 92.1, 249.1,
+406.1 and 563.1 um. The bottom row's origins are at y = 0, and the top row
+is mirrored about y = 147.75 um, so that both rows face the channel between
+them. The groups are placed as in the table below.
+
+.. table::
+
+   ==========  ========  ========  ========  ========
+   Row         Column 0  Column 1  Column 2  Column 3
+   ==========  ========  ========  ========  ========
+   top         G3        G0        G2        G3
+   bottom      G3        G2        G1        G3
+   ==========  ========  ========  ========  ========
+
+The centroids of the group of four (the corners) and of the group of two
+(top column 2 and bottom column 1) fall on the centre of the array at
+x = 327.6 um, y = 147.75 um. The single units cannot be centred. Unit 0
+(top, column 1) and unit 1 (bottom, column 2) stand 78.5 um on either side
+of the centre in x, and the middles of their tail stacks (unit y = 31.95 um)
+115.8 um above and below it in y, 140.0 um from the centre. The two are
+point-symmetric to each other about the centre.
+
+A dummy column, 3.6 um wide, ends each row at both sides. It holds one
+shorted device in every row of the unit, with its drains, sources and gate
+on VSS, and its tap strips continue the unit's. Inside the array every
+unit is the same cell, so every source, switch and pair has the same
+neighbours at the same distances, 1.5 um to the next device in its row.
+The dummies set the surroundings of the end units' outer devices only, 11
+to 41 um away from them depending on the row. They are not adjacent to the
+matched stack, which sits 34 to 54 um inside the unit's edges, and the
+layout has no dummy fingers at the ends of the source, the switches or the
+pair.
+
+Below the bottom row a band holds the seven MDC devices (ITAIL
+decoupling), the four MDR devices (VR decoupling), the replica MRP, MRA,
+MRB and MRC, and the VR follower MRF with MRS. ITAIL rises to its channel
+track on Metal3 at the left end of the array, VR at the right end.
+
+4. Channel tracks and shields
+-----------------------------
+
+The inputs of the groups run on Metal4 tracks in the channel, each 0.3 um
+wide and labelled at the left end of the array, with Metal3 stubs from the
+units' lanes. The track table below gives the lower edge of each track.
+The groups of the bottom row's inner columns take the low tracks and those
+of the top row's the high ones, so that the stubs of two units in one
+column never meet.
+
+.. table::
+
+   ========================  =====================  ===============
+   Tracks                    y (um)                 Metal
+   ========================  =====================  ===============
+   ITAIL, VR                 122.25, 122.95         Metal4
+   G1, E1, P1, N1            123.65 to 125.75       Metal4
+   G2, E2, P2, N2            126.45 to 128.55       Metal4
+   VSS shield                129.55 to 130.55       Metal4
+   OUTP bus                  131.55 to 145.55       TopMetal2
+   OUTN bus                  151.05 to 165.05       TopMetal2
+   VSS shield                166.05 to 167.05       Metal4
+   G0, E0, P0, N0            168.05 to 170.15       Metal4
+   G3, E3, P3, N3            170.85 to 172.95       Metal4
+   ========================  =====================  ===============
+
+No drive track runs under the output band. The shields are tied to VSS at
+both ends of the array. Every stub that reaches past the band crosses both
+buses, and every track crosses the OUTP and OUTN risers of the columns it
+passes in pairs. In Magic's extraction of the drawn layout (``make
+extracted``, capacitance only), the largest difference between a drive
+track's capacitance to OUTP and to OUTN is 0.13 fF, on N2 (1.22 fF to OUTP,
+1.09 fF to OUTN). The limit is 2 fF.
+
+5. Outputs and supplies
+-----------------------
+
+OUTP and OUTN leave each unit's pair on a 3.1 um drain strap of Metal2 and
+rise through via arrays of Via2, Via3, Via4 and TopVia1 to a TopMetal1
+riser 19.7 um wide, which crosses the channel. TopVia2 arrays join each
+column's risers to a TopMetal2 bus 14 um wide, and the pins sit at the
+middle of the buses.
+
+VSS comes from a TopMetal2 plate over rows A and B of each unit row, 29.5 um
+high, under the 30 um that the slit rule allows. Inside each unit a
+TopMetal1 plate over rows A and B is joined to it by a TopVia2 array, and
+the source's VSS straps (8.8 um and 6.75 um of Metal2 over its two halves)
+rise to that plate through full via arrays. VDD comes from three TopMetal2
+plates over rows C1 to H. Inside each unit, TopMetal1 bars join the plates
+to two VDD rails on Metal5, which are stacked down at every well tap strip
+and every decoupling gate strap. TopMetal1 straps in every column join the
+two rows' plates, 23.5 um wide for VSS and 17.4 um wide for VDD. The pins
+sit at x = 327.6 um on the bottom row's plates.
+
+6. Path resistances
+-------------------
+
+Each path below is computed from the drawn widths and the cut counts of
+its via arrays. The cuts were counted with ``tools/via_count.py`` in the
+GDS that ``make layout`` writes from the committed script, and the sheet
+and via values are the kit's extraction table (typical, and worst in
+brackets, where the table gives one). Extraction is capacitance only, so
+no simulation sees these resistances unless they are placed by hand.
+
+The farthest unit from the OUTP pin is the top unit of column 0. Its path
+is given in the table below.
+
+.. table::
+
+   ====================================  ==========================  =================
+   Part                                  Drawn                       Resistance (ohm)
+   ====================================  ==========================  =================
+   TopMetal2 bus, pin to column 0        246.5 um by 14 um, 17.6 sq  0.194 (0.264)
+   TopVia2 array at the column           54 cuts                     0.020
+   TopMetal1 riser to the unit's pair    95.8 um by 19.7 um, 4.9 sq  0.087 (0.102)
+   TopVia1 array on the drain strap      66 cuts                     0.033
+   Via4, Via3 and Via2 arrays            234 cuts each               0.115 (0.256)
+   Via1 on the 20 drain columns          140 cuts                    0.064 (0.143)
+   Total                                                             0.513 (0.818)
+   ====================================  ==========================  =================
+
+OUTN's farthest unit is the bottom unit of column 3, whose riser is 96.9 um
+long, and its path comes to 0.515 ohm (0.819). Both are within the 1 ohm
+limit.
+
+For the supplies, the figure is the drop from the pin to the farthest unit
+over the driver's whole current, with all eight units drawing equal shares
+(the 0 dB code). Each segment's resistance is weighted by the share of the
+current that crosses it. For VSS, the farthest unit is the top unit of
+column 0. Its path runs along the bottom plate (0.373 mohm for each um,
+weighted length 778.5 um), up the column's TopMetal1 strap (11.3 sq) with a
+TopVia2 array of 143 cuts at each end, along 75 um of the top plate, and
+down the unit's own stack (819 TopVia2, 1,458 TopVia1, 4,544 Via4, 3,228
+Via3, 3,228 Via2 and 962 Via1 cuts). For VDD it runs along the lowest plate
+(0.386 mohm for each um, weighted length 534 um), up the column's strap
+(11.3 sq) with 90 TopVia2 cuts at each end, and along 31 um of the top
+plate to the unit's bars. The sums are given in the table below.
+
+.. table::
+
+   ======  ==================  ============================  ==================
+   Supply  Farthest unit       Drop over unit current (ohm)  Equivalent (ohm)
+   ======  ==================  ============================  ==================
+   VSS     top row, column 0   0.556 (0.726)                 0.070 (0.091)
+   VDD     top row, column 0   0.453 (0.566)                 0.057 (0.071)
+   ======  ==================  ============================  ==================
+
+Both are within the 0.1 ohm limit. The VDD figure ends at the unit's
+TopMetal1 bars. Below them, the paths to the devices are the unit's local
+supply, which its decoupling serves. The tap strips are 0.3 um of Metal1,
+and the rails reach them through stacks of 6 to 23 cuts a level. The strips
+that wells cut off reach VSS on Metal4 (the switch rows' middle strips,
+through 29 and 15 cuts a level) or through stacks between the T jumpers and
+a Metal5 spine (the pair row's, 25 cuts a level), each about 1 to 3 ohm.
+
+The computed values stand as lumped resistors between the top level's
+nets and the driver's pins in ``spice/bobsled_tx.spice`` (0.513 ohm on
+OUTP, 0.515 on OUTN, 0.057 on VDD, 0.070 on VSS), and in the same way in
+the driver bench, ``benches/driver.sp``.
+
+7. Local decoupling
+-------------------
+
+The decoupling is counted from the charge that the unit's gate edges draw
+from VDD before the current peak. With the bench's timing, PG rises 80 ps
+ahead of START, GSA rises at START, and NG rises at the middle of the
+pulse, at the peak; GSB is already high and falls only at STOP. The count
+uses 2.0 fF of gate for each um of width at 0.13 um (12.6 fF/um² of thin
+oxide, as in the top level's decoupling, plus overlap) and 0.6 fF for each
+um of drain junction, with the wiring taken from Magic's extraction of the
+drawn layout. The count is given in the table below.
+
+.. table::
+
+   ====  ================================================  ===========  ===========
+   Node  Load                                              C (pF)       Q at 1.2 V
+   ====  ================================================  ===========  ===========
+   GSA   MSA 300 um, MKP0 and MKN0 20 um of gate;          0.85         1.02 pC
+         MG2P and MG2N 230 um of drain; 73 fF of wiring
+   PG    MPP 200 um of gate; MP2P and MP2N 168 um of       0.55         0.66 pC
+         drain; 48 fF of wiring
+   NG    as PG                                             0.55         0.66 pC
+   ====  ================================================  ===========  ===========
+
+The three edges draw 2.3 pC. Held to 80 mV of local droop, they need
+2.3 pC / 0.08 V = 29 pF. The schematic's MDD, 2,400 um by 2 um, gives
+4,800 um² of gate, 60.5 pF at 12.6 fF/um², and holds the count to 39 mV.
+The count leaves out the first inverters and crowbar current, and was not
+checked against a simulation of the unit's supply.
+
+8. Area
+-------
+
+The whole driver is 635.2 um by 308.5 um, 196,020 um² as reported by the
+sign-off run of section 9, including the units' decoupling (8 x 6,586 um²
+= 52,690 um², 27%) and the band of ITAIL and VR decoupling below the
+array.
+
+9. Checks
+---------
 
 ``signoff/driver.toml`` is of kind analog, includes the locked
 ``signoff/driver.limits.toml``, and lists the driver and its unit, each
-with its layout. Its bench, ``benches/driver.sp``, drives the extracted
-driver alone into the tank and the 100 ohm antenna. G, E, P and N come
-from bench sources through 50 ohm with 30 ps edges, in the timing of the
-repaired chain: START rises at the clock edge and STOP falls 85 ps later,
-P opens 80 ps ahead of START and crosses N high in the middle of the
-pulse, and N closes 70 ps after STOP, three gates after the end tap as in
-the edge combiner. ITAIL is 20 uA from the bench, and VDD and VSS
-come through 0.5 nH and 0.2 ohm each, with the top level's decoupling and
-damping branch. Every group is on (the 0 dB code).
-
-The runs below were made on the layout as committed, with the device sizes
-of the repaired unit. CPU times are user and system seconds of the whole
-command.
+with its layout. The runs below were made on the layout as committed, with
+the restacked schematic. CPU times are user and system seconds of the
+whole command.
 
 .. table::
 
-   ==============================================================================  ====================================  ==============
-   Command                                                                         Result                                CPU
-   ==============================================================================  ====================================  ==============
-   ``signoff run signoff/driver.toml --only drc,lvs,pex,faults``                   drc 2 of 2, lvs 2 of 2, pex 2 of 2    113 s
-                                                                                   passed, faults 1 of 1 caught,
-                                                                                   driver.area_um2 = 91278,
-                                                                                   driver_unit.area_um2 = 8372.9
-   ``signoff sim signoff/driver.toml driver --corner tt``                          driver.vpp_mv = 425.4, extracted      319 s
-   ``signoff sim signoff/driver.toml driver --corner tt --schematic``              driver.vpp_mv = 537.2, schematic      19 s
-   ==============================================================================  ====================================  ==============
-
-The swing of 425.4 mV in the table was made with N closing 12 ps after
-STOP. With N closing 70 ps after STOP, as in the chain, the CI run
-recorded in the README gave 620.8, 655.2 and 756.2 mV pp at ss_cold, tt
-and ff_hot on the extracted driver.
-
-The extracted netlist holds every finger as its own device (about 5,700
-device lines against about 300 devices in the schematic), which is why
-the extracted run costs about 17 times the schematic's. The extracted
-driver swings 21% less than its schematic. The pex run gives 466 fF of
-wiring on OUTP and 481 fF on OUTN, of which 31.4 fF per unit lie between
-the output and the unit's T, in the side-by-side Metal1 columns of the
-pair's 40 fingers of 5 um, and 44 fF between the two outputs. Inside a
-unit, T carries 167 fF and the switch gates GSA and GSB 72 and 76 fF. The
-bench was not run at ss_cold and ff_hot while drawing, and signoff's
-KLayout deck runs neither density nor antenna rules on this cell.
+   =========================================================  ========================================  =========
+   Command                                                    Result                                    CPU
+   =========================================================  ========================================  =========
+   ``signoff run signoff/driver.toml --only drc,lvs``         drc 2 of 2, lvs 2 of 2 passed,            204 s
+                                                              driver.area_um2 = 196020,
+                                                              driver_unit.area_um2 = 19053
+   ``signoff run signoff/driver.toml --only faults``          crossed_steering caught by lvs:driver     126 s
+   ``make extracted``                                         6,467 fingers merged into 250 devices     38 s
+   =========================================================  ========================================  =========
 
 The planted layout fault, ``tests/faults/crossed_steering.patch``, lands
-the P and N stubs of the bottom-row unit in column 2 on each other's
-tracks, so that unit steers its tail the wrong way. LVS of the driver
-fails on it.
+the P and N stubs of the bottom-row unit in column 2 (group 1) on each
+other's tracks, so that unit steers its tail the wrong way. LVS of the
+driver fails on it.
