@@ -65,7 +65,14 @@ xdd32  vss damp vss vss  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
 * Driver, tank and antenna
 * ----------------------------------------------------------------------------
 
-xdut  g3 g2 g1 g0 e3 e2 e1 e0 p3 p2 p1 p0 n3 n2 n1 n0 itail outp outn vdd vss  driver
+xdut  g3 g2 g1 g0 e3 e2 e1 e0 p3 p2 p1 p0 n3 n2 n1 n0 itail drv_outp drv_outn
++     drv_vdd drv_vss  driver
+
+* drawn metal from each driver pin to its farthest unit, as at the top level
+rdrv_outp  outp  drv_outp  0.513
+rdrv_outn  outn  drv_outn  0.515
+rdrv_vdd   vdd   drv_vdd   0.057
+rdrv_vss   vss   drv_vss   0.070
 
 * tail reference from the bench, as the bias block's copy of IBIAS
 itail vbench itail 20u
@@ -115,6 +122,11 @@ rn3 n_src n3 50
 rn2 n_src n2 50
 rn1 n_src n1 50
 rn0 n_src n0 50
+
+* The per-finger extraction stalls in a timestep collapse at vdd_pkg while
+* the tank rings, where the merged netlist runs through. A 1 Gohm shunt on
+* every node (about 1 nA a node) carries it through.
+.option rshunt=1e9
 
 .tran 1p 3.2n
 
