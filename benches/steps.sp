@@ -19,25 +19,27 @@ xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
 * ----------------------------------------------------------------------------
 
 * codes 1111, 0111, 0011 and 0001 in turn; each code sends one pulse 2 us after
-* the last one and a second 20 ns later
+* the last one and a second 20 ns later. The first code's first pulse comes
+* 200 ns after the operating point, which holds the state of a long idle.
 vclk    clk_src   0  pwl(0 0
-+   2.00u 0  2.00005u {vdd}  2.005u {vdd}  2.00505u 0  2.02u 0  2.02005u {vdd}  2.025u {vdd}  2.02505u 0
-+   4.04u 0  4.04005u {vdd}  4.045u {vdd}  4.04505u 0  4.06u 0  4.06005u {vdd}  4.065u {vdd}  4.06505u 0
-+   6.08u 0  6.08005u {vdd}  6.085u {vdd}  6.08505u 0  6.10u 0  6.10005u {vdd}  6.105u {vdd}  6.10505u 0
-+   8.12u 0  8.12005u {vdd}  8.125u {vdd}  8.12505u 0  8.14u 0  8.14005u {vdd}  8.145u {vdd}  8.14505u 0)
++   0.20u 0  0.20005u {vdd}  0.205u {vdd}  0.20505u 0  0.22u 0  0.22005u {vdd}  0.225u {vdd}  0.22505u 0
++   2.24u 0  2.24005u {vdd}  2.245u {vdd}  2.24505u 0  2.26u 0  2.26005u {vdd}  2.265u {vdd}  2.26505u 0
++   4.28u 0  4.28005u {vdd}  4.285u {vdd}  4.28505u 0  4.30u 0  4.30005u {vdd}  4.305u {vdd}  4.30505u 0
++   6.32u 0  6.32005u {vdd}  6.325u {vdd}  6.32505u 0  6.34u 0  6.34005u {vdd}  6.345u {vdd}  6.34505u 0)
 vdata   data_src  0  {vdd}
-vamp3   amp3_src  0  pwl(0 {vdd}  2.5u {vdd}  2.50005u 0)
-vamp2   amp2_src  0  pwl(0 {vdd}  4.5u {vdd}  4.50005u 0)
-vamp1   amp1_src  0  pwl(0 {vdd}  6.5u {vdd}  6.50005u 0)
+vamp3   amp3_src  0  pwl(0 {vdd}  0.70u {vdd}  0.70005u 0)
+vamp2   amp2_src  0  pwl(0 {vdd}  2.74u {vdd}  2.74005u 0)
+vamp1   amp1_src  0  pwl(0 {vdd}  4.78u {vdd}  4.78005u 0)
 vamp0   amp0_src  0  {vdd}
 vten    ten_src   0  0
 vvth    vth_src   0  0
 vcmpclk cmpclk_src 0 0
 
-* 10 ns steps at most through the idle stretches; every edge is a breakpoint
-.tran 1n 8.15u 0 10n
+* 50 ns steps at most through the idle stretches; every edge is a breakpoint
+.tran 1n 6.35u 0 50n
 
 .control
+save v(xb.outp) v(xb.outn) v(xb.clk)
 run
 write steps.raw v(xb.outp) v(xb.outn) v(xb.clk)
 .endc
