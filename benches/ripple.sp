@@ -10,16 +10,16 @@ bobsled-pulse ripple bench, 50 mVpp 20 MHz square ripple on VDD, 0 dB
 * Supply with ripple, and board
 * ----------------------------------------------------------------------------
 
-* One transient: three reference pulses on a quiet supply at 100, 150 and
-* 200 ns, then the ripple from 225 ns and one pulse in each ripple period at
-* its own phase. The square has 0.5 ns edges; falling edges start at
-* 250 ns + k 50 ns and rising edges at 275 ns + k 50 ns, so a pulse at
-* 275 ns + k 50 ns + phase sits at that phase after a rising edge. It starts
-* at zero, so the operating point and VBN begin at the supply's mean.
+* One transient: two reference pulses on a quiet supply at 150 and 200 ns,
+* then the ripple from 224.25 ns and one pulse in a ripple period at each
+* phase. The square has 0.5 ns edges; falling edges start at 249.25 ns +
+* k 50 ns and rising edges at 274.25 ns + k 50 ns, so a pulse at 274.25 ns +
+* k 50 ns + phase sits at that phase after a rising edge. It starts at zero,
+* so the operating point and VBN begin at the supply's mean.
 .param ripple=0.05
 vbench  vbench_dc 0  {vdd}
 vripple vbench vbench_dc pwl(0 0  0.25n {ripple/2}  0.5n {ripple/2}  25n {ripple/2}  25.5n {-ripple/2}
-+                            50n {-ripple/2}  50.5n {ripple/2}) r=0.5n td=225n
++                            50n {-ripple/2}  50.5n {ripple/2}) r=0.5n td=224.25n
 xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
 +  cmpclk_src cmp_out  board
 
@@ -27,24 +27,22 @@ xb vbench clk_src data_src amp3_src amp2_src amp1_src amp0_src ten_src vth_src
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* Phases rise through the run, so each pulse comes 50 to 56.25 ns after the
-* one before, and the reference pulse at 200 ns 50 ns after its own; the
-* first phase runs once more at the end, two periods after the last.
+* The package loop rings with the decoupling, and each edge's overshoot peaks
+* about 1.5 ns after it, so the phases cover 1 to 2 ns after a falling edge and
+* 1.25 to 1.75 ns after a rising edge. A pulse 50 ns after another comes out
+* 1.25 dB above one after a long idle, so each measured pulse comes 50.25 ns
+* after the one before, as the reference pulse at 200 ns comes 50 ns after its
+* own. The pulse at 475.25 ns is not measured; it leads the rising phases.
+* The first falling edge comes half a ripple period after the start, and the
+* phase at 26 ns reads about 0.1 dB further from the reference there than a
+* full run of ripple periods gives.
 vclk    clk_src   0  pwl(
-+   0 0  100n 0 100.05n {vdd} 110.05n {vdd} 110.1n 0  150n 0 150.05n {vdd} 160.05n {vdd} 160.1n 0
-+   200n 0 200.05n {vdd} 210.05n {vdd} 210.1n 0  275n 0 275.05n {vdd} 285.05n {vdd} 285.1n 0
-+   325.5n 0 325.55n {vdd} 335.55n {vdd} 335.6n 0  375.75n 0 375.8n {vdd} 385.8n {vdd} 385.85n 0
-+   426n 0 426.05n {vdd} 436.05n {vdd} 436.1n 0  476.25n 0 476.3n {vdd} 486.3n {vdd} 486.35n 0
-+   526.5n 0 526.55n {vdd} 536.55n {vdd} 536.6n 0  576.75n 0 576.8n {vdd} 586.8n {vdd} 586.85n 0
-+   627n 0 627.05n {vdd} 637.05n {vdd} 637.1n 0  677.25n 0 677.3n {vdd} 687.3n {vdd} 687.35n 0
-+   731.25n 0 731.3n {vdd} 741.3n {vdd} 741.35n 0  787.5n 0 787.55n {vdd} 797.55n {vdd} 797.6n 0
-+   843.75n 0 843.8n {vdd} 853.8n {vdd} 853.85n 0  900n 0 900.05n {vdd} 910.05n {vdd} 910.1n 0
-+   950.5n 0 950.55n {vdd} 960.55n {vdd} 960.6n 0  1000.75n 0 1000.8n {vdd} 1010.8n {vdd} 1010.85n 0
-+   1051n 0 1051.05n {vdd} 1061.05n {vdd} 1061.1n 0  1101.25n 0 1101.3n {vdd} 1111.3n {vdd} 1111.35n 0
-+   1151.5n 0 1151.55n {vdd} 1161.55n {vdd} 1161.6n 0  1201.75n 0 1201.8n {vdd} 1211.8n {vdd} 1211.85n 0
-+   1252n 0 1252.05n {vdd} 1262.05n {vdd} 1262.1n 0  1302.25n 0 1302.3n {vdd} 1312.3n {vdd} 1312.35n 0
-+   1356.25n 0 1356.3n {vdd} 1366.3n {vdd} 1366.35n 0  1412.5n 0 1412.55n {vdd} 1422.55n {vdd} 1422.6n 0
-+   1468.75n 0 1468.8n {vdd} 1478.8n {vdd} 1478.85n 0  1525n 0 1525.05n {vdd} 1535.05n {vdd} 1535.1n 0)
++   0 0  150n 0 150.05n {vdd} 160.05n {vdd} 160.1n 0  200n 0 200.05n {vdd} 210.05n {vdd} 210.1n 0
++   250.25n 0 250.3n {vdd} 260.3n {vdd} 260.35n 0  300.5n 0 300.55n {vdd} 310.55n {vdd} 310.6n 0
++   350.75n 0 350.8n {vdd} 360.8n {vdd} 360.85n 0  401n 0 401.05n {vdd} 411.05n {vdd} 411.1n 0
++   451.25n 0 451.3n {vdd} 461.3n {vdd} 461.35n 0  475.25n 0 475.3n {vdd} 485.3n {vdd} 485.35n 0
++   525.5n 0 525.55n {vdd} 535.55n {vdd} 535.6n 0  575.75n 0 575.8n {vdd} 585.8n {vdd} 585.85n 0
++   626n 0 626.05n {vdd} 636.05n {vdd} 636.1n 0)
 vdata   data_src  0  {vdd}
 vamp3   amp3_src  0  {vdd}
 vamp2   amp2_src  0  {vdd}
@@ -58,7 +56,7 @@ vcmpclk cmpclk_src 0 0
 set noaskquit
 save v(xb.outp) v(xb.outn)
 * 2 ns steps at most between pulses; every clock and ripple edge is a breakpoint
-tran 1n 1528.5n 0 2n
+tran 1n 629.5n 0 2n
 let vdiff = v(xb.outp) - v(xb.outn)
 
 * ----------------------------------------------------------------------------
@@ -81,14 +79,11 @@ let memory = 20*log10(reference/early)
 echo "reference at 200 ns over the one at 150 ns: $&memory dB"
 
 * ----------------------------------------------------------------------------
-* Phases: eight over the period, then 0.25 ns steps after each edge
+* Phases: five after the falling edge, three after the rising edge
 * ----------------------------------------------------------------------------
 
-compose starts values 275e-9 325.5e-9 375.75e-9 426e-9 476.25e-9 526.5e-9 576.75e-9 627e-9
-+ 677.25e-9 731.25e-9 787.5e-9 843.75e-9 900e-9 950.5e-9 1000.75e-9 1051e-9 1101.25e-9
-+ 1151.5e-9 1201.75e-9 1252e-9 1302.25e-9 1356.25e-9 1412.5e-9 1468.75e-9 1525e-9
-compose phases values 0 0.5 0.75 1 1.25 1.5 1.75 2 2.25 6.25 12.5 18.75 25 25.5 25.75 26
-+ 26.25 26.5 26.75 27 27.25 31.25 37.5 43.75 0
+compose starts values 250.25e-9 300.5e-9 350.75e-9 401e-9 451.25e-9 525.5e-9 575.75e-9 626e-9
+compose phases values 26 26.25 26.5 26.75 27 1.25 1.5 1.75
 let worst = 0
 let index = 0
 while index < length(starts)
