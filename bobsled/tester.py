@@ -32,6 +32,9 @@ M6_SEARCH     = (-3.2e-3, 10)   # lowest threshold below the pulses-off trip, an
 SERVO_C       = 1e-12
 VTH_TOLERANCE = 20e-6
 CLAMP         = 1.0         # weak OUTN case: OUTN pin to the bench supply
+GUARD         = (11.5e-9, 15.5e-9)  # latch regeneration after a strobe period's CLK edge, every corner
+GUARD_STEP    = 100e-12     # breakpoint spacing through GUARD
+XTRTOL        = 7
 
 # code: (sequencer hold step, OUTN clamped). A die whose group of four never
 # switches shows the -6 dB code at the 0 dB step, so that pass holds the
@@ -52,10 +55,6 @@ VALID  = "v(seq_valid)"
 
 class ProcedureError(RuntimeError):
     pass
-
-
-class TimeStepError(ProcedureError):
-    """ngspice stopped with a time step too small."""
 
 
 # ----------------------------------------------------------------------------
@@ -198,6 +197,24 @@ def servo_sources(moves, start):
     return " ".join(current), " ".join(base)
 
 
+def guard_points(strobes):
+    """PWL text of the step guard: a breakpoint every GUARD_STEP through the
+    latch's regeneration in each strobe period.
+
+    Entering the regeneration with the step of the common-mode rise before it
+    stopped the run with a time step too small; a breakpoint cuts the step
+    that follows it to a tenth of the spacing.
+    """
+    points, level = ["0 0"], 0
+    for period in sorted({strobe[0] for strobe in strobes}):
+        begin, end = edge_time(period) + GUARD[0], edge_time(period) + GUARD[1]
+        count = int(round((end - begin) / GUARD_STEP))
+        for index in range(count + 1):
+            level = 1 - level
+            points.append(f"{begin + index * GUARD_STEP:.9g} {level * 1e-3:g}")
+    return " ".join(points)
+
+
 def board_with_nets(root, name, nets):
     """The bench board as subcircuit `name`, with the IP's `nets` brought out as ports."""
     path = os.path.join(root, "benches", "board.spice")
@@ -239,27 +256,18 @@ def controls(codes):
     return hold, steps, clamp
 
 
-SHUNT = 1e-17   # F from every node to ground in the second run, far below any node's own
-
-
-def deck(name, vdd, header, netlist, root, shunt=False):
+def deck(name, vdd, header, netlist, root):
     """Whole chain entering test mode after one CLK period, the test sequencer
-    running in Icarus through d_cosim, and the tester's servo on VTH; shunt
-    adds SHUNT from every node to ground."""
+    running in Icarus through d_cosim, and the tester's servo on VTH."""
     codes, strobes, moves = plan()
     hold, steps, clamp = controls(codes)
     current, base = servo_sources(moves, OFF_SEARCH[0] + 2 ** (OFF_SEARCH[1] - 1) * RESOLUTION)
     stop = edge_time(strobes[-1][0] + 1) + PASS_READ + 1e-9
-    shunt_text = (f"\n* second run: {SHUNT:g} F from every node to ground, because the first\n"
-                  f"* stopped with a time step too small\n.options cshunt={SHUNT:g}\n") if shunt else ""
     return f"""bobsled-pulse test mode, {name}
 .include {header}
 
-* the default sparse solver: with KLU the run stopped with a time step too
-* small as the comparator's latch began to regenerate (at ff_hot 2.2 ns
-* after the strobe at 190 ns, and at ss_cold after other strobes at other
-* trtol values)
-{shunt_text}
+* KLU, which the step guard below lets through the comparator's regeneration
+.options klu
 .include {netlist}
 .include {root}/spice/bobsled_tx.spice
 {board_with_outn(root)}
@@ -309,12 +317,15 @@ cservo  servo  0   {SERVO_C:.3g}
 rservo  servo  0   1e12
 bvth    vth_src 0  v = v(base) + v(servo)
 
+* step guard: breakpoints through the comparator's regeneration at each strobe
+vguard  guard      0  pwl({guard_points(strobes)})
+
 .control
 set num_threads=1
 * ngspice cuts trtol to 1 when XSPICE devices are present, which doubled
 * the CPU; trtol 7 (the analog default) moved VDET by 0.02 mV at most over
 * the first nine periods at tt
-set xtrtol=7
+set xtrtol={XTRTOL}
 save {OUT} {VDET} {VTH} {STROBE} {PASS} {VALID}
 tran 100p {stop:.6g} 0 1n
 rusage totaltime tranpoints traniter trantime
@@ -344,7 +355,6 @@ def compile_sequencer(root, folder):
 
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
                    r"|no such vector|unknown (model|subckt)", re.I | re.M)
-STOPPED = re.compile(r"timestep too small", re.I)
 
 
 def simulate(name, text, folder):
@@ -358,8 +368,7 @@ def simulate(name, text, folder):
     found = FATAL.search(log)
     if result.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit {result.returncode}"
-        failure = TimeStepError if STOPPED.search(log) else ProcedureError
-        raise failure(f"{name}: ngspice failed ({reason}), see {name}.log")
+        raise ProcedureError(f"{name}: ngspice failed ({reason}), see {name}.log")
     try:
         return read_raw(os.path.join(folder, f"{name}.raw"))
     except RawFileError as error:
@@ -445,18 +454,8 @@ def procedure(folder, vdd, header, netlist, root):
         if not os.path.isfile(path):
             raise ProcedureError(f"{path} is missing")
     compile_sequencer(root, folder)
-    # A run that stops with a time step too small is run once more with a
-    # small capacitance on every node, which moves the stop elsewhere; a
-    # change of solver or tolerance also moved it (doc/failures.rst 1.35
-    # and 1.36).
     text, strobes, stop = deck("testmode", vdd, header, netlist, root)
-    try:
-        vectors = simulate("testmode", text, folder)
-    except TimeStepError:
-        print(f"testmode stopped with a time step too small; run again with {SHUNT:g} F "
-              f"from every node to ground (testmode_shunt.sp)")
-        text, strobes, stop = deck("testmode_shunt", vdd, header, netlist, root, shunt=True)
-        vectors = simulate("testmode_shunt", text, folder)
+    vectors = simulate("testmode", text, folder)
     if vectors["time"][-1] < stop - EDGE:
         raise ProcedureError(f"the run ends at {vectors['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     trips, bits, levels = analyse(vectors, strobes, vdd)

@@ -286,20 +286,12 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
     return calls, str(raised.value)
 
 
-def test_time_step_too_small_runs_once_more_with_the_shunt(monkeypatch, tmp_path):
-    stop = tester.TimeStepError("testmode: ngspice failed (Timestep too small), see testmode.log")
-    calls, message = fake_runs(monkeypatch, tmp_path, [stop, None])
-    assert [name for name, _ in calls] == ["testmode", "testmode_shunt"]
-    assert ".options cshunt" not in calls[0][1]
-    assert f".options cshunt={tester.SHUNT:g}" in calls[1][1]
-    assert message == "stand-in run ends here"
-
-
-def test_second_stop_fails(monkeypatch, tmp_path):
-    stop = tester.TimeStepError("testmode: ngspice failed (Timestep too small), see testmode.log")
-    again = tester.TimeStepError("testmode_shunt: ngspice failed (Timestep too small), see testmode_shunt.log")
-    calls, message = fake_runs(monkeypatch, tmp_path, [stop, again])
-    assert len(calls) == 2 and "testmode_shunt" in message
+def test_time_step_stop_fails_without_a_second_run(monkeypatch, tmp_path):
+    stop = ProcedureError("testmode: ngspice failed (timestep too small), see testmode.log")
+    calls, message = fake_runs(monkeypatch, tmp_path, [stop])
+    assert [name for name, _ in calls] == ["testmode"]
+    assert "timestep too small" in message
+    assert "cshunt" not in calls[0][1]
 
 
 def test_other_failure_is_not_run_again(monkeypatch, tmp_path):
@@ -308,14 +300,55 @@ def test_other_failure_is_not_run_again(monkeypatch, tmp_path):
     assert len(calls) == 1 and "exit 1" in message
 
 
-@pytest.mark.parametrize("case, stop", [
-    ("ngspice_timestep.txt", True),
-    ("ngspice_unknown_subckt.txt", False),
+@pytest.mark.parametrize("case, reason", [
+    ("ngspice_timestep.txt", "timestep too small"),
+    ("ngspice_unknown_subckt.txt", "error"),
 ])
-def test_simulate_tells_a_time_step_stop_from_other_failures(monkeypatch, tmp_path, case, stop):
+def test_simulate_fails_on_a_stopped_run(monkeypatch, tmp_path, case, reason):
     cases = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
     monkeypatch.setenv("PATH", os.path.join(cases, "fake_ngspice") + os.pathsep + os.environ["PATH"])
     monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", os.path.join(cases, case))
-    with pytest.raises(ProcedureError) as raised:
+    with pytest.raises(ProcedureError, match=f"(?i){reason}"):
         tester.simulate("testmode", "* deck\n", str(tmp_path))
-    assert isinstance(raised.value, tester.TimeStepError) == stop
+
+
+# ----------------------------------------------------------------------------
+# Step guard
+# ----------------------------------------------------------------------------
+
+def guard_times(text):
+    values = [float(word) for word in text.split()]
+    return values[0::2], values[1::2]
+
+
+def test_guard_covers_each_strobe_period_and_no_other():
+    _, strobes, _ = tester.plan()
+    times, _ = guard_times(tester.guard_points(strobes))
+    periods = {int(time // tester.PERIOD) - 1 for time in times[1:]}
+    assert periods == {period for period, _, _ in strobes}
+    for period in periods:
+        inside = [time - tester.edge_time(period) for time in times[1:]
+                  if int(time // tester.PERIOD) - 1 == period]
+        assert inside[0] == pytest.approx(tester.GUARD[0])
+        assert inside[-1] == pytest.approx(tester.GUARD[1])
+
+
+def test_guard_breakpoints_are_evenly_spaced_and_alternate():
+    times, levels = guard_times(tester.guard_points([(7, "trip_off", "off")]))
+    gaps = np.diff(times[1:])
+    assert gaps == pytest.approx(np.full(len(gaps), tester.GUARD_STEP))
+    assert all(a != b for a, b in zip(levels, levels[1:]))
+
+
+def test_guard_window_holds_the_latch_after_the_strobe():
+    assert tester.GUARD[0] > tester.STROBE_DELAY
+    assert tester.GUARD[1] < tester.READ_DELAY
+
+
+def test_deck_has_the_guard_and_no_shunt():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    text, strobes, _ = tester.deck("t", 1.2, "h.spice", "n.spice", root)
+    line = next(line for line in text.splitlines() if line.startswith("vguard"))
+    assert tester.guard_points(strobes) in line
+    assert "cshunt" not in text
+    assert f"set xtrtol={tester.XTRTOL}" in text
