@@ -1482,3 +1482,67 @@ while the switch gates ramp, which less current cannot mend. The next
 levers are one switch with its pulse formed at its gate, and local
 decoupling beside the gate drivers (rail loss 70 to 97 mV at the peak).
 Both change the driver unit, so they come with the redraw.
+
+1.43 Time step too small as the comparator's latch starts to regenerate
+------------------------------------------------------------------------
+
+Runs: plain ngspice runs, one thread each, of the testmode deck of tt
+sample 2 as the tester wrote it at commit deba1f4, cut at 330 ns, once
+with the comparator's nodes saved, once cut at 313.1 ns, once with
+``.options itl4=100`` and once with a breakpoint every 50 ps from 312.2
+to 315 ns; then the deck of this fix at tt and tt sample 2, whole.
+
+The cut deck stopped at 313.035 ns with a time step of 1.25e-21 s and no
+cause recorded, as the whole run of 1.36 had. The saved nodes show the
+latch at the start of its regeneration. XP and XN had risen together from
+0.04 to 0.82 V since the evaluation began near 311.9 ns, OP and ON stood
+at 0.337 and 0.344 V, and the steps had grown from 21 ps to 182 ps over
+that smooth common-mode rise. The step after the last accepted one, which
+enters the regeneration, was refused, and no retry was accepted down to
+the minimum step. The stopped run took 67,048 Newton iterations, against
+32,302 for the run cut at 313.1 ns, which followed the same 6,943
+accepted points and ran through, so about 35,000 iterations went into
+the retries at that one point. With ``itl4`` at 100 the run stopped at
+the same time after the same 67,048 iterations, so the retries did not
+fail on the iteration limit. The stops of 1.35 and 1.36 came at the same
+place in other strobes: 2.0 ns after the rise of CMP_CLK at tt, 1.2 ns
+at ff_hot and 3.1 to 3.6 ns at ss_cold. A shunt, a tolerance or another
+solver moved the stop, because each changes how long the step has grown
+when the latch starts.
+
+Fix: the tester's deck puts a breakpoint every 100 ps from 11.5 to
+15.5 ns after the CLK edge of each strobe period, which holds the start
+of the regeneration at the three corners. A breakpoint cuts the step
+after it to a tenth of the spacing, so the latch never starts on a long
+step. With the breakpoints every 50 ps the cut deck ran through 313 ns,
+and so did the cut deck with breakpoints every 100 ps in every strobe
+period and KLU. The deck now uses KLU. The second deck with 10 aF on
+every node is gone, and a stop fails the run.
+
+The table below compares the whole runs at tt before and after the fix
+(``signoff sim signoff/tx.toml testmode --corner tt --samples 0``, extracted
+driver), and gives the run of sample 2 on the deck of the fix.
+
+=================== ============ ============ ==============
+Figure              tt, before   tt, after    sample 2, after
+=================== ============ ============ ==============
+trip_off_mv         204.4        204.7        194.4
+trip_m6_mv          217.8        217.7        206.8
+vdet_off_mv         204.538      204.50       192.648
+rise_m6_mv          9.467        9.509        9.135
+rise_0_mv           14.018       13.997       14.372
+decision errors     0            0            0
+dead group errors   0            0            0
+weak OUTN errors    1            1            1
+ngspice CPU, s      1021.6       1048.4       1054.6
+time points         72,858       75,744       76,114
+=================== ============ ============ ==============
+
+VDET with pulses off moved by 0.04 mV while the pulses-off trip moved by
+0.3 mV, so what moved is the comparator's own decision near its trip,
+which the breakpoints now resolve in steps below 100 ps. The breakpoints
+cost 4 % more time points. The OUTN case still reads 1 (pending). On
+the same deck, ff_hot and ss_cold ran through in 936.5 and 936.1 s of CPU
+with no decision error and the dead group caught, with trips of 225.4 and
+239.6 mV at ff_hot and 173.6 and 187.9 mV at ss_cold. Samples 1 and 3 to
+8 were not run on this deck.
