@@ -1490,7 +1490,8 @@ Runs: plain ngspice runs, one thread each, of the testmode deck of tt
 sample 2 as the tester wrote it at commit deba1f4, cut at 330 ns, once
 with the comparator's nodes saved, once cut at 313.1 ns, once with
 ``.options itl4=100`` and once with a breakpoint every 50 ps from 312.2
-to 315 ns; then the deck of this fix at tt and tt sample 2, whole.
+to 315 ns; then the deck of this fix, whole, at the three corners and at
+tt sample 2.
 
 The cut deck stopped at 313.035 ns with a time step of 1.25e-21 s and no
 cause recorded, as the whole run of 1.36 had. The saved nodes show the
@@ -1504,9 +1505,9 @@ the minimum step. The stopped run took 67,048 Newton iterations, against
 accepted points and ran through, so about 35,000 iterations went into
 the retries at that one point. With ``itl4`` at 100 the run stopped at
 the same time after the same 67,048 iterations, so the retries did not
-fail on the iteration limit. The stops of 1.35 and 1.36 came at the same
-place in other strobes: 2.0 ns after the rise of CMP_CLK at tt, 1.2 ns
-at ff_hot and 3.1 to 3.6 ns at ss_cold. A shunt, a tolerance or another
+fail on the iteration limit. By the stop times that 1.35 and 1.36 give,
+their stops came at the same place in other strobes, 2.0 ns after the
+rise of CMP_CLK at tt, 1.2 ns at ff_hot and 3.1 to 3.6 ns at ss_cold. A shunt, a tolerance or another
 solver moved the stop, because each changes how long the step has grown
 when the latch starts.
 
