@@ -53,8 +53,9 @@ vcmpclk cmpclk_src 0 0
 * Device currents of the source MCS and the pair slices MPP and MPN of units
 * xu0, xu1, xu2 and xu4 (groups 0 to 3), in the merged extracted driver, whose
 * traced units carry these names (bobsled/fingers.py). The extraction has no
-* rail resistance, so every unit's rails are the IP's VDD and VSS pins.
-save v(xb.outp) v(xb.outn) v(xb.clk) v(xb.vdd) v(xb.vss)
+* rail resistance, so every unit's rails are the driver's own VDD and VSS,
+* behind the drawn metal's lumped resistance in the top level.
+save v(xb.outp) v(xb.outn) v(xb.clk) v(xb.vdd) v(xb.xip.drv_vdd) v(xb.xip.drv_vss)
 + v(xb.xip.xdriver.xu0_x) v(xb.xip.xdriver.xu1_x) v(xb.xip.xdriver.xu2_x) v(xb.xip.xdriver.xu4_x)
 + @n.xb.xip.xdriver.xu0_xmcs.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu0_xmcs.nsg13_lv_nmos[vdss]
 + @n.xb.xip.xdriver.xu0_xmpp.nsg13_lv_nmos[ids] @n.xb.xip.xdriver.xu0_xmpn.nsg13_lv_nmos[ids]
@@ -77,29 +78,29 @@ let pp_u0    = @n.xb.xip.xdriver.xu0_xmpp.nsg13_lv_nmos[ids]
 let pn_u0    = @n.xb.xip.xdriver.xu0_xmpn.nsg13_lv_nmos[ids]
 let vds_u0   = v(xb.xip.xdriver.xu0_x)
 let vdsat_u0 = @n.xb.xip.xdriver.xu0_xmcs.nsg13_lv_nmos[vdss]
-let vdd_u0   = v(xb.vdd)
-let vss_u0   = v(xb.vss)
+let vdd_u0   = v(xb.xip.drv_vdd)
+let vss_u0   = v(xb.xip.drv_vss)
 let cs_u1    = @n.xb.xip.xdriver.xu1_xmcs.nsg13_lv_nmos[ids]
 let pp_u1    = @n.xb.xip.xdriver.xu1_xmpp.nsg13_lv_nmos[ids]
 let pn_u1    = @n.xb.xip.xdriver.xu1_xmpn.nsg13_lv_nmos[ids]
 let vds_u1   = v(xb.xip.xdriver.xu1_x)
 let vdsat_u1 = @n.xb.xip.xdriver.xu1_xmcs.nsg13_lv_nmos[vdss]
-let vdd_u1   = v(xb.vdd)
-let vss_u1   = v(xb.vss)
+let vdd_u1   = v(xb.xip.drv_vdd)
+let vss_u1   = v(xb.xip.drv_vss)
 let cs_u2    = @n.xb.xip.xdriver.xu2_xmcs.nsg13_lv_nmos[ids]
 let pp_u2    = @n.xb.xip.xdriver.xu2_xmpp.nsg13_lv_nmos[ids]
 let pn_u2    = @n.xb.xip.xdriver.xu2_xmpn.nsg13_lv_nmos[ids]
 let vds_u2   = v(xb.xip.xdriver.xu2_x)
 let vdsat_u2 = @n.xb.xip.xdriver.xu2_xmcs.nsg13_lv_nmos[vdss]
-let vdd_u2   = v(xb.vdd)
-let vss_u2   = v(xb.vss)
+let vdd_u2   = v(xb.xip.drv_vdd)
+let vss_u2   = v(xb.xip.drv_vss)
 let cs_u4    = @n.xb.xip.xdriver.xu4_xmcs.nsg13_lv_nmos[ids]
 let pp_u4    = @n.xb.xip.xdriver.xu4_xmpp.nsg13_lv_nmos[ids]
 let pn_u4    = @n.xb.xip.xdriver.xu4_xmpn.nsg13_lv_nmos[ids]
 let vds_u4   = v(xb.xip.xdriver.xu4_x)
 let vdsat_u4 = @n.xb.xip.xdriver.xu4_xmcs.nsg13_lv_nmos[vdss]
-let vdd_u4   = v(xb.vdd)
-let vss_u4   = v(xb.vss)
+let vdd_u4   = v(xb.xip.drv_vdd)
+let vss_u4   = v(xb.xip.drv_vss)
 write pulse.raw v(xb.outp) v(xb.outn) v(xb.clk)
 + cs_u0 pp_u0 pn_u0 vds_u0 vdsat_u0 vdd_u0 vss_u0 cs_u1 pp_u1 pn_u1 vds_u1 vdsat_u1 vdd_u1 vss_u1
 + cs_u2 pp_u2 pn_u2 vds_u2 vdsat_u2 vdd_u2 vss_u2 cs_u4 pp_u4 pn_u4 vds_u4 vdsat_u4 vdd_u4 vss_u4

@@ -23,15 +23,15 @@ N -200 40 -120 40 {lab=OUTN}
 N 120 0 240 0 {lab=VDD}
 T {centre tap} 140 -30 0 0 0.2 0.2 {}
 T {Capacitors} 180 -300 0 0 0.3 0.3 {}
-T {8.1 pF a side less drain load, split to cut ESR} 180 -260 0 0 0.2 0.2 {}
+T {tuned for 6.5 GHz at tt with the drawn driver, split to cut ESR} 180 -260 0 0 0.2 0.2 {}
 N -200 -160 200 -160 {lab=OUTP}
 N 200 -160 360 -160 {lab=OUTP}
 N 360 -160 520 -160 {lab=OUTP}
 N 520 -160 680 -160 {lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 200 -130 0 0 {name=CMP0 model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 360 -130 0 0 {name=CMP1 model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 520 -130 0 0 {name=CMP2 model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 680 -130 0 0 {name=CMP3 model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -130 0 0 {name=CMP0 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 -130 0 0 {name=CMP1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -130 0 0 {name=CMP2 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 -130 0 0 {name=CMP3 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -100 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 360 -100 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 520 -100 0 0 {name=l3 lab=VSS}
@@ -40,10 +40,10 @@ N -200 160 200 160 {lab=OUTN}
 N 200 160 360 160 {lab=OUTN}
 N 360 160 520 160 {lab=OUTN}
 N 520 160 680 160 {lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 200 190 0 0 {name=CMN0 model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 360 190 0 0 {name=CMN1 model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 520 190 0 0 {name=CMN2 model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 680 190 0 0 {name=CMN3 model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 190 0 0 {name=CMN0 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 190 0 0 {name=CMN1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 190 0 0 {name=CMN2 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 190 0 0 {name=CMN3 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 220 0 0 {name=l5 lab=VSS}
 C {lab_pin.sym} 360 220 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 520 220 0 0 {name=l7 lab=VSS}
