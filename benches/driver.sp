@@ -123,11 +123,6 @@ rn2 n_src n2 50
 rn1 n_src n1 50
 rn0 n_src n0 50
 
-* The per-finger extraction stalls in a timestep collapse at vdd_pkg while
-* the tank rings, where the merged netlist runs through. A 1 Gohm shunt on
-* every node (about 1 nA a node) carries it through.
-.option rshunt=1e9
-
 .tran 1p 3.2n
 
 .control

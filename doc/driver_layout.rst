@@ -292,9 +292,28 @@ whole command.
    ``signoff run signoff/driver.toml --only drc,lvs``         drc 2 of 2, lvs 2 of 2 passed,            204 s
                                                               driver.area_um2 = 196020,
                                                               driver_unit.area_um2 = 19053
-   ``signoff run signoff/driver.toml --only faults``          crossed_steering caught by lvs:driver     126 s
+   ``signoff run signoff/driver.toml -j 2``                   SIGNOFF FAIL: lock, drc, lvs, pex and     971 s
+                                                              faults passed; spec gave no value at
+                                                              tt, ss_cold and ff_hot (ngspice: time
+                                                              step too small at vdd_pkg)
    ``make extracted``                                         6,467 fingers merged into 250 devices     38 s
+   ngspice on the bench with the merged extraction, tt        vpp_mv = 825.0, extracted (fingers        16 s
+                                                              merged), pins' resistors of 0.594,
+                                                              0.595, 0.055 and 0.066 ohm, no shunt
    =========================================================  ========================================  =========
+
+The driver row is not signed off. On the netlist that signoff simulates
+(Magic's extraction, one device a finger), ngspice stops in a timestep
+collapse at the package node vdd_pkg, at 14 fs at tt in the sign-off run
+above and at 1.07 ns in an earlier run of the bench at tt. The sign-off run
+was made with a 1 Gohm shunt on every node (``.option rshunt=1e9``) in the
+bench, which carried a hand run of that netlist to 3.04 ns of 3.2 ns before
+it stopped the same way, and which was then taken out of the bench again.
+Hand runs with ``itl4=200`` and with trapezoidal integration stopped at
+once as well. The same bench on the merged extraction runs through in
+16 s. The cause was not found. One finger of the decoupling carries all of VSS's diffusion in the
+extraction (14,678 um² and 103 mm of perimeter), and zeroing it in an
+earlier layout only moved the stop.
 
 The planted layout fault, ``tests/faults/crossed_steering.patch``, lands
 the P and N stubs of the bottom-row unit in column 2 (group 1) on each
