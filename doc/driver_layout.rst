@@ -18,7 +18,8 @@ of the script, so a change of the schematic's sizes is one edit there (a
 change of finger width also moves the rows, whose tops are written).
 Devices that the schematic draws as one may be drawn as parallel parts,
 which LVS merges: the source MCS as two halves of 1,000 um, and the supply
-decoupling MDD as four rows of 600 um.
+decoupling MDD as two devices of 1,200 um side by side, each 24 fingers of
+50 um.
 
 ``make layout`` writes ``build/layout/driver_unit.gds`` and
 ``build/layout/driver.gds``, and ``tools/gds_extblock.py`` then adds the
@@ -32,7 +33,7 @@ rppd. ``make layout-plot`` draws the plot below from the built GDS.
 
 Each unit is one cell, ``driver_unit``, 157.0 um wide (x from -88.5 to
 68.5) and 121.25 um high, 19,053 um² as reported by the sign-off run of
-section 9. Its devices stand in nine rows, each with its tap strip below
+section 9. Its devices stand in six rows, each with its tap strip below
 it. The tail stack (source, STOP switch, START switch and pair) is centred
 on x = 0, one device above the other, so that X, Y and T pass between rows
 on Metal3 jumpers 1.6 um apart. The table below lists the rows from the
@@ -49,10 +50,7 @@ bottom.
                       MKIN, MKIP
    C2   50.25         MG1N, MG1P, MG2P, MG2N, MSA, MK, MKB
    D    57.00         P pre-driver, MPP, MPN, N pre-driver (mirrored)
-   E    63.75         MDD (first row)
-   F    78.00         MDD (second row)
-   G    92.25         MDD (third row)
-   H    106.50        MDD (fourth row)
+   E    63.75         MDD (first half), MDD (second half)
    ===  ============  ==========================================================
 
 Each switch has its two inverters on its left in its own row, E's for the
@@ -71,8 +69,9 @@ The VB filter resistor RB stands at the left of row E between the VBN lane
 and the VB lane, which carries VB down to the gate straps of rows A and B,
 joined from MDL2 to MDL0 and from MDL3 to MDL1.
 
-The local decoupling MDD fills rows E to H right above the pair row and its
-pre-drivers, 114.5 um by 57.5 um, 6,586 um² of each unit (35%). The inputs
+The local decoupling MDD fills row E right above the pair row and its
+pre-drivers, 116.3 um by 57.5 um up to the unit's top strip, 6,690 um² of
+each unit (35%). The inputs
 G, E, P, N, VBN and VR leave the unit at its top edge on Metal3 lanes, and
 OUTP and OUTN on TopMetal1 risers over the pair.
 
@@ -165,7 +164,7 @@ high, under the 30 um that the slit rule allows. Inside each unit a
 TopMetal1 plate over rows A and B is joined to it by a TopVia2 array, and
 the source's VSS straps (8.8 um and 6.75 um of Metal2 over its two halves)
 rise to that plate through full via arrays. VDD comes from three TopMetal2
-plates over rows C1 to H. Inside each unit, TopMetal1 bars join the plates
+plates over rows C1 to E. Inside each unit, TopMetal1 bars join the plates
 to two VDD rails on Metal5, which are stacked down at every well tap strip
 and every decoupling gate strap. TopMetal1 straps in every column join the
 two rows' plates, 23.5 um wide for VSS and 17.4 um wide for VDD. The pins
@@ -271,8 +270,8 @@ checked against a simulation of the unit's supply.
 -------
 
 The whole driver is 635.2 um by 308.5 um, 196,020 um² as reported by the
-sign-off run of section 9, including the units' decoupling (8 x 6,586 um²
-= 52,690 um², 27%) and the band of ITAIL and VR decoupling below the
+sign-off run of section 9, including the units' decoupling (8 x 6,690 um²
+= 53,520 um², 27%) and the band of ITAIL and VR decoupling below the
 array.
 
 9. Checks
@@ -289,31 +288,35 @@ whole command.
    =========================================================  ========================================  =========
    Command                                                    Result                                    CPU
    =========================================================  ========================================  =========
-   ``signoff run signoff/driver.toml --only drc,lvs``         drc 2 of 2, lvs 2 of 2 passed,            204 s
+   ``signoff run signoff/driver.toml --only drc,lvs``         drc 2 of 2, lvs 2 of 2 passed,            177 s
                                                               driver.area_um2 = 196020,
                                                               driver_unit.area_um2 = 19053
-   ``signoff run signoff/driver.toml -j 2``                   SIGNOFF FAIL: lock, drc, lvs, pex and     971 s
+   ``signoff run signoff/driver.toml -j 2``                   SIGNOFF FAIL: lock, drc, lvs, pex and     637 s
                                                               faults passed; spec gave no value at
                                                               tt, ss_cold and ff_hot (ngspice: time
                                                               step too small at vdd_pkg)
-   ``make extracted``                                         6,467 fingers merged into 250 devices     38 s
-   ngspice on the bench with the merged extraction, tt        vpp_mv = 825.0, extracted (fingers        16 s
-                                                              merged), pins' resistors of 0.594,
-                                                              0.595, 0.055 and 0.066 ohm, no shunt
+   ``make extracted``                                         5,291 fingers merged into 250 devices     38 s
    =========================================================  ========================================  =========
 
 The driver row is not signed off. On the netlist that signoff simulates
 (Magic's extraction, one device a finger), ngspice stops in a timestep
-collapse at the package node vdd_pkg, at 14 fs at tt in the sign-off run
-above and at 1.07 ns in an earlier run of the bench at tt. The sign-off run
-was made with a 1 Gohm shunt on every node (``.option rshunt=1e9``) in the
-bench, which carried a hand run of that netlist to 3.04 ns of 3.2 ns before
-it stopped the same way, and which was then taken out of the bench again.
-Hand runs with ``itl4=200`` and with trapezoidal integration stopped at
-once as well. The same bench on the merged extraction runs through in
-16 s. The cause was not found. One finger of the decoupling carries all of VSS's diffusion in the
-extraction (14,678 um² and 103 mm of perimeter), and zeroing it in an
-earlier layout only moved the stop.
+collapse at the package node vdd_pkg within the first 7 ps at all three
+corners. The merged extraction (``make extracted``) runs through.
+
+Hand runs of the bench at tt narrowed the cause to the decoupling fingers.
+With the decoupling drawn as 1,536 fingers of 12.5 um (four rows a unit),
+the per-finger netlist stopped at 1.07 ns, and a 1 Gohm shunt on every
+node carried it only to 3.04 ns. Trapezoidal integration and ``itl4=200``
+stopped at once. The same netlist with its 1,536 decoupling fingers
+replaced by one device of the same total size ran through, and gave
+vpp_mv = 916.7 (extracted, per finger apart from the decoupling, pins'
+resistors of 0.513, 0.515, 0.057 and 0.070 ohm, 336 s). Redrawing the
+decoupling as 384 fingers of 50 um did not help. In every extraction one
+decoupling finger carries all of VSS's diffusion (13,512 um² and 95 mm of
+perimeter in the committed layout). Whether that finger or the number of
+fingers stops ngspice was not settled. The bench on the merged extraction
+of the four-row decoupling gave vpp_mv = 825.0 at tt (pins' resistors of
+0.594, 0.595, 0.055 and 0.066 ohm, 16 s).
 
 The planted layout fault, ``tests/faults/crossed_steering.patch``, lands
 the P and N stubs of the bottom-row unit in column 2 (group 1) on each
