@@ -313,8 +313,9 @@ vpp_mv = 916.7 (extracted, per finger apart from the decoupling, pins'
 resistors of 0.513, 0.515, 0.057 and 0.070 ohm, 336 s). Redrawing the
 decoupling as 384 fingers of 50 um did not help. In every extraction one
 decoupling finger carries all of VSS's diffusion (13,512 um² and 95 mm of
-perimeter in the committed layout). Whether that finger or the number of
-fingers stops ngspice was not settled. The bench on the merged extraction
+perimeter in the committed layout), but the committed layout's netlist with
+that finger's area and perimeter set to zero stopped as well, at 23 fs
+(87 s). What in the many decoupling fingers stops ngspice was not found. The bench on the merged extraction
 of the four-row decoupling gave vpp_mv = 825.0 at tt (pins' resistors of
 0.594, 0.595, 0.055 and 0.066 ohm, 16 s).
 
