@@ -13,6 +13,12 @@ rvdd    vdd_pkg  vdd      0.2
 lvss    0        vss_pkg  0.5n
 rvss    vss_pkg  vss      0.2
 
+* 1 pF of pad at each package node; without it the extraction of one device
+* a finger stops the transient within 40 ps with a time step too small at
+* vdd_pkg, a node that held only an inductor and a resistor
+cpad_vdd  vdd_pkg  0  1p
+cpad_vss  vss_pkg  0  1p
+
 * the IP's own decoupling, as at the top level: 151 pF of MOS and the
 * 2.6 ohm, 453 pF damping branch
 xdc0   vss vdd vss vss  sg13_lv_nmos  w=545u  l=2u  ng=50  m=1
@@ -82,14 +88,14 @@ cw_outp outp vss 40f
 cw_outn outn vss 40f
 
 xl    outp  outn  vdd  tank_inductor
-xcp0  outp  vss   cap_cmim  w=35u  l=35u  m=1
-xcp1  outp  vss   cap_cmim  w=35u  l=35u  m=1
-xcp2  outp  vss   cap_cmim  w=35u  l=35u  m=1
-xcp3  outp  vss   cap_cmim  w=35u  l=35u  m=1
-xcn0  outn  vss   cap_cmim  w=35u  l=35u  m=1
-xcn1  outn  vss   cap_cmim  w=35u  l=35u  m=1
-xcn2  outn  vss   cap_cmim  w=35u  l=35u  m=1
-xcn3  outn  vss   cap_cmim  w=35u  l=35u  m=1
+xcp0  outp  vss   cap_cmim  w=32u  l=32u  m=1
+xcp1  outp  vss   cap_cmim  w=32u  l=32u  m=1
+xcp2  outp  vss   cap_cmim  w=32u  l=32u  m=1
+xcp3  outp  vss   cap_cmim  w=32u  l=32u  m=1
+xcn0  outn  vss   cap_cmim  w=32u  l=32u  m=1
+xcn1  outn  vss   cap_cmim  w=32u  l=32u  m=1
+xcn2  outn  vss   cap_cmim  w=32u  l=32u  m=1
+xcn3  outn  vss   cap_cmim  w=32u  l=32u  m=1
 rant  outp  outn  100
 
 * ----------------------------------------------------------------------------
@@ -123,7 +129,11 @@ rn2 n_src n2 50
 rn1 n_src n1 50
 rn0 n_src n0 50
 
-.tran 1p 3.2n
+* With the pad capacitance above, the 1 Gohm shunt on every node carried the
+* extraction of one device a finger through at tt; without the shunt it
+* stopped at once. It draws 1 nA, and the ring has decayed by 2.5 ns.
+.options rshunt=1e9
+.tran 1p 2.5n
 
 .control
 save v(outp) v(outn)
@@ -133,8 +143,8 @@ run
 let vmax = -1e9
 let vmin = 1e9
 let vdiff = v(outp) - v(outn)
-meas tran vmax max vdiff from=0.2n to=3.2n
-meas tran vmin min vdiff from=0.2n to=3.2n
+meas tran vmax max vdiff from=0.2n to=2.5n
+meas tran vmin min vdiff from=0.2n to=2.5n
 if vmax > vmin
   let vpp_mv = (vmax - vmin) * 1e3
   echo "vpp_mv = $&vpp_mv"
