@@ -275,7 +275,10 @@ test path and stay open in this release.
        switch, a wider pair and local decoupling.
      - ``pulse.drain_margin_mv`` (row drain_margin) at every corner,
        ``ripple`` bench
-     - Open: the unit is not restacked yet. The drain margin row and the
+     - Open: the restacked unit (2000 um source, local decoupling) still
+       has -104 to -127 mV of margin at the corners (pulse bench, extracted driver, ``signoff sim`` on the circuits of commit ae9358b).
+       One switch, a tank tap and the other levers are recorded in
+       ``doc/failures.rst`` 1.42 to 1.44. The drain margin row and the
        ripple row stand in ``signoff/pending`` with their figures.
    * - 26
      - At ss, 1.08 V and 85 C the swing is 212 mV pp, inside the range
@@ -284,8 +287,8 @@ test path and stay open in this release.
      - Locked rows output_swing_low_hot and gps_rejection_low_hot at
        1.08 V and 85 C for each corner's process.
      - ``pulse`` bench at 1.08 V and 85 C
-     - Open: both rows run in sign-off; the swing row stands in
-       ``signoff/pending`` with its figure.
+     - Gone: 449.8, 369.4 and 413.7 mV pp at 1.08 V and 85 C for the tt,
+       ss and ff processes, rejection 30.4 to 32.0 dB (pulse bench, extracted driver, ``signoff sim`` on the circuits of commit ae9358b).
    * - 27
      - The units' own gate drivers collapse the local rails (53 mV of
        droop and 39 mV of VSS bounce at ss_cold).
@@ -293,8 +296,10 @@ test path and stay open in this release.
      - Local decoupling sized from a charge count of each gate edge, rail
        loss at the peak at most 40 mV.
      - ``pulse.rail_loss_mv`` (row rail_loss)
-     - Open: no local decoupling is drawn yet; the row stands in
-       ``signoff/pending``.
+     - Open at ff_hot only: 2,400 um by 2 um of MOS decoupling in each
+       unit holds the rail loss to 26.9 to 39.4 mV at tt and ss_cold and
+       41.9 mV at worst at ff_hot (pulse bench, extracted driver, ``signoff sim`` on the circuits of commit ae9358b); the row
+       stands in ``signoff/pending``.
    * - 28
      - At ss_cold both steering windows are open for most of the pulse, so
        the OUTP share is 0.37.
@@ -302,8 +307,9 @@ test path and stay open in this release.
      - P fall and N rise from one edge of the mid tap through matched
        gates, crossing at the middle of the current within 8 ps.
      - ``pulse.crossing_ps``, ``pulse.p_share``
-     - Open: the crossing offset is printed by the pulse bench; the tail
-       drive is unchanged.
+     - Open: the crossing lies within 8 ps at ss_cold (-6.4 to 7.2 ps) but
+       13 and 18 ps early at tt and ff_hot, and unit u1 has a share of
+       0.24 at ss_cold (pulse bench, extracted driver, ``signoff sim`` on the circuits of commit ae9358b). The tail drive is unchanged.
    * - 29
      - 150 fF on one START gate takes 32 % of that unit's 6.5 GHz drive,
        and 12 ps of timing mismatch gives the 3.69 dB step of sample 20.
@@ -311,7 +317,9 @@ test path and stay open in this release.
      - The source sets the current, so the swing follows the doublet's own
        1.6 % a picosecond.
      - ``steps`` bench, 20 samples
-     - Open with row 25.
+     - Open with row 25: the two switches' gate ramps still set the
+       current. The step rows met in all 20 samples in ``signoff sim``
+       of the steps bench at commit ae9358b (4.61 dB at worst).
    * - 30
      - About 77 mA peak on output trees of about 11 ohm a side, VSS on
        Metal1 only, single-cut stacks to the unit drivers, and no
@@ -321,14 +329,18 @@ test path and stay open in this release.
        farthest unit and 0.1 ohm on each supply, lumped at the driver's
        pins in the top level.
      - layout document, ``pulse`` bench with the resistors
-     - Open: the driver is not redrawn yet.
+     - Gone: at most 0.515 ohm to the farthest unit and 0.070 ohm on a
+       supply, computed in ``doc/driver_layout.rst`` and placed at the
+       driver's pins in the top level and the driver bench.
    * - 31
      - A drive track couples 29.3 fF to OUTN and 5.9 fF to OUTP.
      - medium
      - Shield tracks on both sides of the output band, imbalance at most
        2 fF.
      - extracted netlist
-     - Open with row 30.
+     - Gone: VSS shields on both sides of the output band, largest
+       imbalance 0.13 fF (N2), from the extraction in
+       ``doc/driver_layout.rst``.
    * - 32
      - Each single unit sits 75 um off the array centre, the end dummies
        are 25 um from the matched devices, and the layout script carries
@@ -337,7 +349,10 @@ test path and stay open in this release.
      - Split single units or a document that gives the distances, dummies
        beside the matched devices, a literal script.
      - layout document, GDS
-     - Open with row 30.
+     - Partly gone: the script is literal, and the document gives the
+       single units' distance (140 um from the centre, point-symmetric).
+       Open: the dummies stand 11 to 41 um from the end units' outer
+       devices and none are beside the matched stack.
    * - 33
      - The extracted driver swings -4.5 to +13.6 % against its schematic
        with no recorded cause, and the tank is not retuned for it.
@@ -345,7 +360,9 @@ test path and stay open in this release.
      - Trace the difference and retune the tank to within 2 % of 6.5 GHz
        at tt.
      - ``driver`` bench, ``pulse`` bench
-     - Open.
+     - Gone: the kit's estimate of junction areas in the schematic slows
+       the pre-drivers (``doc/failures.rst`` 1.46), and the tank with
+       32 um MIM capacitors peaks at 6.51 GHz at tt (pulse bench, extracted driver, ``signoff sim`` on the circuits of commit ae9358b).
    * - 34
      - The follower pair sums the ring power of both halves, so a die with
        OUTN held at the supply reads twice a good die's rise and passes.
@@ -390,8 +407,9 @@ test path and stay open in this release.
      - That stack is ruled out. Peaks after 20 ns and 2 us of idle, and at
        50 MHz and 500 kHz, must agree within 0.3 dB.
      - ``pulse`` bench memory figures
-     - Open: the stack is not used; the memory figures are not printed
-       yet.
+     - Open: that stack is not used, and the pulse bench prints the
+       memory figures, which miss at 1.04 to 1.91 dB through the keeper
+       level VR (pulse bench, extracted driver, ``signoff sim`` on the circuits of commit ae9358b; ``doc/failures.rst`` 1.45).
    * - 40
      - In the same stack STOP no longer ends the current, and about 28 %
        of a half's charge reaches OUTN during the lag.
@@ -406,13 +424,16 @@ test path and stay open in this release.
      - Close the stack sum at both temperatures first, with less current
        for the same antenna swing as the first lever.
      - ``pulse`` bench at 1.08 V and 85 C
-     - Open with row 25.
+     - Open with row 25: a 400 um pair gave 356.7 mV against 324.6 mV at
+       ss_cold on the schematic and lowered the OUTP share
+       (``doc/failures.rst`` 1.44), so it was not kept.
    * - 42
      - A 0.5 ohm supply limit alone drops 38.5 mV at 77 mA.
      - high
      - Supplies at most 0.1 ohm, local decoupling from a charge count.
      - layout document, row rail_loss
-     - Open with row 30.
+     - Partly gone: the supplies have 0.057 and 0.070 ohm and each unit
+       has its decoupling; the rail loss misses at ff_hot (row 27).
    * - 43
      - A half select that turns one follower off lowers the pulses-off
        level by 20 to 28 mV, so each half would need its own trip search.

@@ -295,15 +295,23 @@ whole command.
                                                               faults passed; spec gave no value at
                                                               tt, ss_cold and ff_hot (ngspice: time
                                                               step too small at vdd_pkg)
+   ``.ci/run``, driver configuration, commit 4ffbd2e          SIGNOFF PASS: lock, pex, lvs, drc, spec   see README
+                                                              and faults passed; driver.vpp_mv at
+                                                              worst 954.68 mV over the three corners
    ``make extracted``                                         5,291 fingers merged into 250 devices     38 s
    =========================================================  ========================================  =========
 
-The driver row is not signed off. On the netlist that signoff simulates
-(Magic's extraction, one device a finger), ngspice stops in a timestep
-collapse at the package node vdd_pkg within the first 7 ps at all three
-corners. The merged extraction (``make extracted``) runs through.
+On the netlist that signoff simulates (Magic's extraction, one device a
+finger), ngspice first stopped in a timestep collapse at the package node
+vdd_pkg within the first 7 ps at all three corners, while the merged
+extraction (``make extracted``) ran through. The driver bench now gives
+each package node 1 pF of pad capacitance and every node a 1 Gohm shunt.
+With both, a plain ngspice run of the bench at tt ran through and gave
+vpp_mv = 1077.43, and without the shunt it stopped at once. The CI run of
+commit 4ffbd2e signed the driver off on that bench (table above).
 
-Hand runs of the bench at tt narrowed the cause to the decoupling fingers.
+Hand runs of the bench at tt before that narrowed the cause to the
+decoupling fingers.
 With the decoupling drawn as 1,536 fingers of 12.5 um (four rows a unit),
 the per-finger netlist stopped at 1.07 ns, and a 1 Gohm shunt on every
 node carried it only to 3.04 ns. Trapezoidal integration and ``itl4=200``

@@ -1686,3 +1686,37 @@ the same deck, ff_hot and ss_cold ran through in 936.5 and 936.1 s of CPU
 with no decision error and the dead group caught, with trips of 225.4 and
 239.6 mV at ff_hot and 173.6 and 187.9 mV at ss_cold. Samples 1 and 3 to
 8 were not run on this deck.
+
+1.48 Pulse width of the restacked unit on the drawn driver
+------------------------------------------------------------
+
+Runs: ``signoff sim`` of the pulse bench at the three corners on the
+circuits of commit ae9358b (extracted driver), then of a one-edge copy of
+it at ss_cold and ff_hot with scratch netlists outside the project.
+
+The current pulse of the restacked unit is 95.9 to 100.8 ps wide at
+ff_hot, 88.4 to 95.8 ps at tt and 70.9 to 86.6 ps at ss_cold, against
+91 to 93, 88 to 91 and 84 to 91 ps on the driver before it. Unit u4 at
+ff_hot passes the 100 ps of pulse_width by 0.8 ps, and unit u1 is the
+narrowest at ss_cold. The drawn drive nets of u1 (G1, E1, P1 and N1)
+carry 103 to 115 fF of wiring against 53 to 83 fF for u0, the other
+single unit, and u1 also has the lowest OUTP share (0.24 at ss_cold). The
+table below gives two attempts on the one-edge bench.
+
+============================================ ===================== =====================
+Attempt                                      ss_cold, u0 to u4, ps ff_hot, u0 to u4, ps
+============================================ ===================== =====================
+as committed                                 70.9 to 85.6          95.9 to 100.8
+group 1 output inverters twice as wide       no crossing in u1     98.7 to 100.8
+delay-line starving devices 4 % wider        64.5 to 78.3          89.7 to 95.2
+============================================ ===================== =====================
+
+Doubling the group-1 output inverters alone left their first stages too
+weak, and u1's N window no longer opened inside the pulse. Widening the
+starving devices moves the STOP edge earlier at every corner and narrows
+every unit by 5 to 7 ps, which takes u1 below 70 ps at ss_cold. The width
+moves about 1.7 ps for each picosecond of START to STOP spacing, because
+it is the overlap of two gate ramps. A fix needs u1's drive brought to
+u0's, by shorter drive tracks or by first and output stages scaled
+together for its load, before the delay line is trimmed. pulse_width and
+pulse_width_design stay pending.

@@ -130,7 +130,7 @@ The supply bench of that run sends all ones at 500 kHz with the 0 dB code, and a
 | tt, bcs passives | 631.0 | 88.4 to 88.6 | 0.38 to 0.39 | 34.2 | 2020 | -116 to -108 |
 | tt, wcs passives | 617.2 | 96.0 to 96.4 | 0.45 to 0.45 | 32.3 | 1998 | -110 to -105 |
 
-At 1.08 V and 85 C the swing falls below the 300 mV of the output swing row in both processes, and the OUTP share falls to 0.17 to 0.25, because the current source and the switches have even less headroom hot than cold. This case is not mended and stands in `signoff/pending` (crossing_low_supply_hot). No pulse error was seen at any crossing.
+At 1.08 V and 85 C the swing of those circuits fell below the 300 mV of the output swing row in both processes, and the OUTP share fell to 0.17 to 0.25, because the current source and the switches have even less headroom hot than cold. No pulse error was seen at any crossing. The crossings were not run again on the restacked driver. Its swing at 1.08 V and 85 C is now judged in sign-off by the locked row output_swing_low_hot (section 2), while its OUTP share there, 0.02 to 0.32, stands in `signoff/pending` (share_low_hot).
 
 ### 2.3 CPU time and CI wall time
 
@@ -155,11 +155,11 @@ Every bench took about twice as long as in the CI run recorded before it (commit
 
 ## 3 Drawn driver
 
-The driver is drawn by one Magic Tcl script, `layout/driver.tcl`, as a 2 x 4 array of unit cells in common centroid: the group of four on the corners, the group of two on the centre diagonal and the groups of one at the centre, a dummy column at each end, the replica and the VR follower above the centre, and the VBN and VR decoupling below. OUTP and OUTN reach every unit along paths of equal length. The driver is 488.92 um by 186.64 um (91,278 um²). `doc/driver_layout.rst` describes the floor plan and its runs, and the plot below is made from the built GDS by `tools/layout_png.py` (`make layout-plot`, generated file).
+The driver is drawn by one literal Magic Tcl script, `layout/driver.tcl`: the kit's MOS generators at written coordinates, a size table, a written placement table for the 2 x 4 array of unit cells and a written track table. The groups of four and of two are centred on the array. The two single units cannot be centred and stand 140 um from the centre, point-symmetric to each other. OUTP and OUTN run on TopMetal1 risers into 14 um TopMetal2 buses with VSS shields on both sides, and the supplies on TopMetal2 plates, TopMetal1 bars and Metal5 rails. Their resistance, computed from the drawn widths and via cuts, is at most 0.515 ohm from an output pin to its farthest unit and 0.070 ohm on a supply, and stands as lumped resistors at the driver's pins in `spice/bobsled_tx.spice` and in the driver bench. Each unit carries MOS decoupling of 2,400 um by 2 um, about 60 pF by the kit's gate capacitance, in 6,690 um² of its 19,053 um². The driver is 635.2 um by 308.5 um (196,020 um²), which includes that decoupling but not the 151 pF and the damping branch of the top level. `doc/driver_layout.rst` describes the floor plan, the resistances and the checks, and the plot below is made from the built GDS by `tools/layout_png.py` (`make layout-plot`, generated file).
 
 ![Drawn driver](doc/driver_layout.png)
 
-`signoff/driver.toml` checks the drawn driver alone: DRC with the kit's KLayout deck, LVS with Magic and netgen, and its bench on Magic's extraction, which drives the driver's gate inputs from bench sources and prints the 0 dB swing. The chain's configuration takes the same extraction with the fingers of each device merged into one device (`make extracted`, `bobsled/fingers.py`), because Magic writes one device a finger and the chain would run about 20 times slower. On the first drawn driver the merged netlist swung 2.2 % less than the unmerged one at tt (`doc/failures.rst` 1.19).
+`signoff/driver.toml` checks the drawn driver alone: DRC with the kit's KLayout deck, LVS with Magic and netgen, and its bench on Magic's extraction, which drives the driver's gate inputs from bench sources and prints the 0 dB swing. The chain's configuration takes the same extraction with the fingers of each device merged into one device (`make extracted`, `bobsled/fingers.py`), because Magic writes one device a finger and the chain would run about 20 times slower. On the first drawn driver the merged netlist swung 2.2 % less than the unmerged one at tt (`doc/failures.rst` 1.19). The drawn driver swings about 40 % more than its schematic at ss_cold, because the kit's estimate of junction areas, which the schematic's netlist takes, is larger than the drawn pre-drivers' diffusion (`doc/failures.rst` 1.46).
 
 ## 4 Model, test sequencer and datasheet
 
