@@ -40,6 +40,22 @@ ROWS = {
                                 "driver bench, extracted driver alone", "driver"),
     "pulse_width":             ("tail pulse width (FWHM), ps", "3 corners, 4 groups",
                                 f"pulse bench, {CHAIN}"),
+    "pulse_width_design":      ("tail pulse width, design window, ps", "3 corners, 4 groups",
+                                f"pulse bench, {CHAIN}"),
+    "output_swing_low_hot":    ("output swing, mV pp", "1.08 V, 85 C, 3 processes",
+                                f"pulse bench, {CHAIN}"),
+    "gps_rejection_low_hot":   ("rejection 960 to 1610 MHz, dB", "1.08 V, 85 C, 3 processes",
+                                f"pulse bench, {CHAIN}"),
+    "drain_margin":            ("source drain margin over Vdsat, mV", "3 corners, 4 groups",
+                                f"pulse bench, {CHAIN}"),
+    "rail_loss":               ("driver rail loss at the current peak, mV", "3 corners, 4 groups",
+                                f"pulse bench, {CHAIN}"),
+    "crossing_offset":         ("P to N crossing from the pulse middle, ps", "3 corners, 4 groups",
+                                f"pulse bench, {CHAIN}"),
+    "pulse_memory_idle":       ("swing 20 ns after a pulse over 2 us, dB", "3 corners",
+                                f"pulse bench, {CHAIN}"),
+    "pulse_memory_rate":       ("swing at 50 MHz over 500 kHz, dB", "3 corners",
+                                f"pulse bench, {CHAIN}"),
     "chain_corners":           ("pulse errors, chain", "3 corners", f"pulse bench, {CHAIN}"),
     "frame_typical":           ("pulse errors, 10-bit frame", "tt", f"frame bench, {CHAIN}"),
     "step_0_6":                ("0 dB to -6 dB step, dB", "tt, 20 samples", f"steps bench, {CHAIN}",
@@ -152,7 +168,7 @@ def table(runs, entries=ROWS):
         if name not in runs.get(configuration, {}):
             raise SheetError(f"row {name} is not in the {configuration} run")
         values, limit, text = runs[configuration][name]
-        typical = [value for where, value in runs[configuration][typical_row][0] if where == "tt"]
+        typical = [value for where, value in runs[configuration][typical_row][0] if where.split()[0] == "tt"]
         if not typical:
             raise SheetError(f"row {typical_row} has no value at tt")
         numbers = [value for _, value in values]

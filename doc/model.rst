@@ -135,37 +135,36 @@ The model bench (``python3 -m bobsled.model``, bench ``model`` of
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the driver from its merged
 extraction and every other block on its schematic, and writes
 ``model.params`` in $SIGNOFF_DIR. The following table gives each parameter,
-the run that gives it, and its value in the run of
-``signoff sim signoff/tx.toml model --corner tt`` (unit_current_half in the
-run that brought it in, ``doc/failures.rst`` 1.37).
+the run that gives it, and its value at tt in the model bench of the CI
+run of commit 22ede68.
 
 ================= =========================================== ==============
 Parameter         Block run                                   tt
 ================= =========================================== ==============
-unit_current      one edge: peak of the eight sources / 8     9.583 mA
-unit_current_half one edge: from the -6 dB ring (section 2.1) 13.41 mA
-pair_share        one edge: pair charge over source charge    0.777
-pulse_delay       one edge: CLK pin at VDD/2 to half maximum  556.1 ps
-pulse_width       one edge: full width at half maximum        91.72 ps
-pulse_rise        one edge: 20-80 % rise                      21.95 ps
-pulse_fall        one edge: 20-80 % fall                      71.90 ps
-p_share           one edge: OUTP share of the pair charge     0.482
-split_edge        one edge: OUTP fraction from 0.8 to 0.2     26.57 ps
-tank_f0           tank AC, IP idle, antenna taken out         6.315 GHz
-tank_rp           tank AC, parallel loss at f0                126.9 ohm
-tank_qu           tank AC, Q without the antenna              21.52
-held_f0           tank AC, OUTN held through 1 ohm            6.688 GHz
-held_rp           tank AC, OUTN held                          96.88 ohm
-held_qu           tank AC, OUTN held                          17.34
+unit_current      one edge: peak of the eight sources / 8     11.91 mA
+unit_current_half one edge: from the -6 dB ring (section 2.1) 15.44 mA
+pair_share        one edge: pair charge over source charge    0.8547
+pulse_delay       one edge: CLK pin at VDD/2 to half maximum  556.2 ps
+pulse_width       one edge: full width at half maximum        97.08 ps
+pulse_rise        one edge: 20-80 % rise                      24.32 ps
+pulse_fall        one edge: 20-80 % fall                      84.99 ps
+p_share           one edge: OUTP share of the pair charge     0.5144
+split_edge        one edge: OUTP fraction from 0.8 to 0.2     25.97 ps
+tank_f0           tank AC, IP idle, antenna taken out         6.621 GHz
+tank_rp           tank AC, parallel loss at f0                121.6 ohm
+tank_qu           tank AC, Q without the antenna              19.67
+held_f0           tank AC, OUTN held through 1 ohm            7.003 GHz
+held_rp           tank AC, OUTN held                          92.91 ohm
+held_qu           tank AC, OUTN held                          15.85
 load_ohm          board setting                               100 ohm
 outn_held         board setting                               0
-det_vdet0         test path: held level, pulses off           176.5 mV
-det_nut           test path: fit constant                     127.3 mV
-det_duty          test path: fit constant                     0.386
-det_settle        test path: step of the first window         0.369
-det_window        test path: WIN at VDD/2                     1.683 ns
-cmp_offset        test path: VDET - VTH at the trip           0.101 mV
-cmp_noise         comparator .noise, estimate                 233.7 uV rms
+det_vdet0         test path: held level, pulses off           205.6 mV
+det_nut           test path: fit constant                     125.7 mV
+det_duty          test path: fit constant                     0.3161
+det_settle        test path: step of the first window         0.6066
+det_window        test path: WIN at VDD/2                     1.545 ns
+cmp_offset        test path: VDET - VTH at the trip           -0.1062 mV
+cmp_noise         comparator .noise, estimate                 228.2 uV rms
 ================= =========================================== ==============
 
 The one-edge run is the whole chain on the bench board with one CLK edge
@@ -189,9 +188,8 @@ bench prints ``model.peak_err_db``, the magnitude of 20·log10(model peak / chai
 OUTP - OUTN over 5.5 ns from the edge, and ``model.vpp_mv``, the model's
 0 dB swing. A second edge at the -6 dB code follows 20 ns later, as in the
 one-edge run, and the bench prints both -6 dB peaks. The figures below come
-from ``signoff sim signoff/tx.toml model --corner tt,ss_cold,ff_hot``, the
-run that brought in the four-unit current (``doc/failures.rst`` 1.37), with
-the chain on the extracted driver (signoff marks the rows "on the
+from the model bench of the CI run of commit 22ede68, with the chain on
+the extracted driver (signoff marks the rows "on the
 schematic"). The CPU time is that of the bench's ngspice and Icarus runs,
 the tester procedure on the model included, as it prints it.
 
@@ -199,16 +197,17 @@ the tester procedure on the model included, as it prints it.
 Corner    Chain    Model    Error    Chain    Model    Chain    Model    CPU
           peak     peak              swing    swing    -6 dB    -6 dB
 ========= ======== ======== ======== ======== ======== ======== ======== =======
-tt        306.3 mV 287.6 mV 0.545 dB 570.2 mV 567.5 mV 214.3 mV 201.2 mV 388.9 s
-ss_cold   236.3 mV 241.6 mV 0.192 dB 456.0 mV 481.3 mV 156.5 mV 160.0 mV 409.6 s
-ff_hot    318.4 mV 305.4 mV 0.364 dB 602.7 mV 594.7 mV 211.4 mV 202.7 mV 376.8 s
+tt        464.9 mV 447.9 mV 0.323 dB 855.0 mV 872.2 mV 301.3 mV 290.3 mV 269.5 s
+ss_cold   330.1 mV 325.7 mV 0.115 dB 639.0 mV 649.1 mV 209.0 mV 206.2 mV 306.7 s
+ff_hot    534.3 mV 497.8 mV 0.616 dB 1019 mV  956.8 mV 320.9 mV 298.9 mV 283.7 s
 ========= ======== ======== ======== ======== ======== ======== ======== =======
 
 The rows model_agreement (at most 1 dB) and model_swing (at least 300 mV)
 were met at all three corners. The model leaves out the ring that the
 chain shows before its pulse (about ±49 mV differential at tt from 0.40 to
-0.56 ns after the CLK edge, in the one-edge run), which adds to or takes
-from the chain's peak depending on its phase. The first cut of the model
+0.56 ns after the CLK edge, in the one-edge run of the driver before the
+restack), which adds to or takes from the chain's peak depending on its
+phase. The first cut of the model
 drove the tank with the whole source current and read 1.67 dB high at tt
 (``doc/failures.rst`` 1.23).
 

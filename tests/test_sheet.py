@@ -115,3 +115,10 @@ def test_sheet_without_markers_fails(tmp_path):
     page = tmp_path / "sheet.rst"
     page.write_text("no markers here\n")
     assert sheet.main([str(tmp_path), "--run", "a run", "--sheet", str(page)]) == 1
+
+
+def test_row_at_a_point_of_the_range_takes_its_typical_from_the_tt_process(tmp_path):
+    order = (("tt temp=85 vdd=1.08", 450.0), ("ss_cold temp=85 vdd=1.08", 366.0),
+             ("ff_hot temp=85 vdd=1.08", 418.0))
+    text = sheet.table(make_build(tmp_path, order), ENTRIES)
+    assert cells(text, "output swing, mV pp")[2:5] == ["366", "450", "450"]

@@ -100,9 +100,9 @@ Verdict: `SIGNOFF PASS driver: 6 passed; not applicable: lef, rebuilt, goals`
 
 <!-- results end -->
 
-The tables above come from the CI run of commit a441970 and do not yet hold the rows added since. The configuration now also runs the pulse bench at 1.08 V and 85 C for each corner's process (locked rows output_swing_low_hot and gps_rejection_low_hot), and holds the tail stack in four project rows: drain_margin (at least 50 mV), rail_loss (at most 40 mV), crossing_offset (within 8 ps) and pulse_width_design (80 to 90 ps). On the circuits of that run, `signoff sim signoff/tx.toml pulse` at the three corners and at 1.08 V and 85 C gave a swing of 298.7, 228.1 and 268.7 mV pp at 1.08 V and 85 C (tt, ss and ff process), a rejection of 29.1 to 32.1 dB there, a drain margin of -104 to -167 mV and a rail loss of 67 to 109 mV over all six points, and a crossing offset of up to 22.6 ps at ss_cold (`doc/failures.rst` 1.41, extracted driver). Every one of those rows but gps_rejection_low_hot is missed and stands in `signoff/pending`, with the restack of the driver unit, the redraw of the driver and the tank's retune that would mend them.
+The driver unit of this run has a 2000 um current source and about 60 pF of MOS supply decoupling of its own, with its two series switches kept, and the tank is retuned to 32 um MIM capacitors. The pulse peaks at 6.54 GHz at tt, within 2 % of 6.5 GHz. The locked rows output_swing_low_hot and gps_rejection_low_hot, which run the pulse bench at 1.08 V and 85 C for each corner's process, are met (366.5 to 451.6 mV pp, 30.8 to 32.2 dB). The project rows on the tail stack, drain_margin, rail_loss, crossing_offset and pulse_width_design, and the memory rows pulse_memory_idle and pulse_memory_rate, are printed for a unit of every group. The drain margin misses at every corner (-101 to -125 mV), because the two switches' gate ramps still set the current. The rail loss misses only at ff_hot (41.9 mV at worst), the crossing misses at tt and ff_hot, and a pulse 20 ns after another, or at the 50 MHz test rate, swings 0.9 to 1.5 dB more than one after 2 us, through the keeper level VR (`doc/failures.rst` 1.43 to 1.46). The current pulse is wider than before at ff_hot, and unit u4 passes the 100 ps of pulse_width by 0.7 ps there, so that locked row and the planted starving-resistor fault, which that row catches, stand in `signoff/pending`; the -12 to -18 dB step misses in mismatch sample 20 (4.215 dB), and the detector's rise from pulses off to -6 dB fell to 2.4 mV at ss_cold (`doc/failures.rst` 1.48).
 
-The chain's run ended in SIGNOFF OPEN: every row that it missed stands in `signoff/pending` with its figure. model_procedure has left that list: the model takes a unit's current at four units from the chain's -6 dB ring, and the model bench met the row at the three corners (`doc/failures.rst` 1.37). Three testmode mismatch samples (2, 7 and 8) stopped with a time step too small, as in the runs before, and ran through on the second deck with 10 aF on every node (`doc/failures.rst` 1.36). A wider comparator pair that met comparator_noise, and a window that brought comparator_kickback_vdet to 307.8 uV at ff_hot, each made the testmode bench fail on a late decision near a trip and were not kept (`doc/failures.rst` 1.38 and 1.39).
+The chain's run ended in SIGNOFF OPEN: every row that it missed stands in `signoff/pending` with its figure. The testmode deck now puts breakpoints through the comparator's regeneration at every strobe and runs no second deck; every testmode run went through on its one deck (`doc/failures.rst` 1.47). The ripple bench runs eight measured phases near the ripple's edges, and the steps bench starts 200 ns after the operating point.
 
 The plot below shows the frame at tt from the frame bench of that run: the output for the whole frame, the first pulse, and the energy spectrum of the first pulse with the UWB band (green) and the 960 to 1610 MHz band (red). It was made by `python3 -m bobsled.plot` (generated file) from the chain with the extracted driver.
 
@@ -114,9 +114,11 @@ The supply bench of that run sends all ones at 500 kHz with the 0 dB code, and a
 
 | Quantity | Value |
 |---|---|
-| mean VDD current, 500 kHz, 0 dB | 126.2 uA |
-| static part, clock stopped | 102.4 uA |
-| energy per pulse, (mean - static) x VDD / 500 kHz | 57.2 pJ |
+| mean VDD current, 500 kHz, 0 dB | 145.4 uA |
+| static part, clock stopped | 119.4 uA |
+| energy per pulse, (mean - static) x VDD / 500 kHz | 62.4 pJ |
+
+Both parts rose against the driver before the restack (126.2 uA in all, 102.4 uA static and 57.2 pJ a pulse in the CI run of commit a441970). The energy per pulse stays about twice the aim of 30 pJ, and stands in `signoff/pending` (pulse_energy). The supply_current row (at most 200 uA) is met.
 
 ### 2.2 Crossings of the ranges
 
