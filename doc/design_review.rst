@@ -398,7 +398,10 @@ test path and stay open in this release.
      - medium
      - CI at 45 minutes, no run above 15 CPU minutes, no retry deck.
      - CPU table in the README
-     - Open: the testmode, steps and ripple benches are not cut yet.
+     - Partly gone: no retry deck, and no testmode run above 15 CPU
+       minutes (791 to 850 s); open: CI took 60.0 minutes, and the pulse,
+       steps and ripple benches are over their budgets (CI run of commit
+       22ede68, README section 2.3).
    * - 39
      - With the switches below the source, the source's own source node
        floats between pulses and kicks VB at each pulse, so a test-rate
