@@ -6,10 +6,16 @@
 
 Magic writes every finger of a multi-finger MOS as its own device, so the
 drawn driver holds about 20 times the devices of its schematic and simulates
-about 20 times slower. Fingers that share gate, bulk, length and the pair of
-diffusion nets are one transistor: they become one device with the summed
-width, diffusion areas and perimeters, and ng set to their count. Capacitors
-between the same two nets are summed. Every other line is kept as it is.
+about 20 times slower. Fingers that share gate, bulk, width, length and the
+pair of diffusion nets are one transistor: they become one device at the
+finger's width with m set to their count, and each finger's diffusion areas
+and perimeters the mean of theirs. Writing them as one wide device with ng
+set to the count would be wrong, because the kit's MOS parameters divide the
+outer fringe capacitance per width by ng, and the switches would lose about
+a third of their gate capacitance. A finger whose source area is zero gets
+its areas from the kit's own estimate, so such fingers merge only with each
+other and keep zero areas. Capacitors between the same two nets are summed.
+Every other line is kept as it is.
 
 The benches probe one unit of every group (xu0, xu1, xu2 and xu4). Extraction
 names the nets of the units of groups 0 and 1 only, because the units of a
@@ -25,7 +31,7 @@ import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+SUMMED = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
@@ -90,14 +96,15 @@ def merge(text):
         if mos:
             before += 1
             name, drain, gate, source, bulk, model, params = mos
-            key = (model, gate, bulk, params["l"], params.get("pre_layout", ""), *sorted((drain, source)))
+            estimated = value(params.get("as", "0")) <= 1e-50
+            key = (model, gate, bulk, params["w"], params["l"], params.get("ng", "1"),
+                   params.get("pre_layout", ""), estimated, *sorted((drain, source)))
             drain_first = drain <= source
             if key not in transistors:
-                transistors[key] = {"name": name, "ng": 0, **{field: 0.0 for field in SUMMED}}
+                transistors[key] = {"name": name, "m": 0, **{field: 0.0 for field in SUMMED}}
                 order.append(("mos", key))
             device = transistors[key]
-            device["ng"] += int(value(params.get("ng", "1")))
-            device["w"] += value(params["w"])
+            device["m"] += int(value(params.get("m", "1")))
             # areas follow the net, whichever end the finger calls its drain
             low, high = ("ad", "pd"), ("as", "ps")
             if not drain_first:
@@ -135,12 +142,15 @@ def emit(order, transistors, capacitors):
     lines = []
     for kind, key in order:
         if kind == "mos":
-            model, gate, bulk, length, pre_layout, drain, source = key
+            model, gate, bulk, width, length, ng, pre_layout, estimated, drain, source = key
             device = transistors[key]
-            sizes = " ".join(f"{field}={device[field]:.6g}" for field in ("ad", "pd", "as", "ps"))
+            count = device["m"]
+            sizes = " ".join(f"{field}={0.0 if estimated else device[field] / count:.6g}"
+                             for field in ("ad", "pd", "as", "ps"))
+            fingers = f" ng={ng}" if ng != "1" else ""
             tail = f" pre_layout={pre_layout}" if pre_layout else ""
             lines.append(f"{device['name']} {drain} {gate} {source} {bulk} {model} {sizes} "
-                         f"w={device['w']:.6g} l={length} ng={device['ng']}{tail}")
+                         f"w={width} l={length}{fingers} m={count}{tail}")
         else:
             name, farads = capacitors[key]
             lines.append(f"{name} {key[0]} {key[1]} {farads:.6g}")

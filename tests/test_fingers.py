@@ -35,21 +35,38 @@ def test_opposite_fingers_merge_with_areas_on_their_nets():
     line = devices(merged)["X0"]
     assert line.split()[1:6] == ["A", "G", "B", "VSS", "sg13_lv_nmos"]
     values = params(line)
-    assert fingers.value(values["w"]) == pytest.approx(4e-6)
-    assert values["ng"] == "2"
-    # net A carries X0's drain (1p) and X1's source (7p)
-    assert fingers.value(values["ad"]) == pytest.approx(8e-12)
-    assert fingers.value(values["as"]) == pytest.approx(8e-12)
-    assert fingers.value(values["pd"]) == pytest.approx(36e-6)
-    assert fingers.value(values["ps"]) == pytest.approx(24e-6)
+    assert fingers.value(values["w"]) == pytest.approx(2e-6)
+    assert values["m"] == "2"
+    assert "ng" not in values
+    # net A carries X0's drain (1p) and X1's source (7p), a mean of 4p a finger
+    assert fingers.value(values["ad"]) == pytest.approx(4e-12)
+    assert fingers.value(values["as"]) == pytest.approx(4e-12)
+    assert fingers.value(values["pd"]) == pytest.approx(18e-6)
+    assert fingers.value(values["ps"]) == pytest.approx(12e-6)
     assert "X1" not in devices(merged)
+
+
+def test_other_width_and_estimated_areas_stay_apart():
+    extra = ("X4 A G B VSS sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=3u l=0.13u pre_layout=0\n"
+             "X5 A G B VSS sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=2u l=0.13u pre_layout=0\n"
+             "X6 B G A VSS sg13_lv_nmos ad=2p pd=6u as=0 ps=0 w=2u l=0.13u pre_layout=0\n")
+    merged, before, after = fingers.merge(NETLIST.replace("C0 A VSS", extra + "C0 A VSS"))
+    assert (before, after) == (7, 5)
+    found = devices(merged)
+    assert params(found["X4"])["w"] == "3u"
+    assert params(found["X4"])["m"] == "1"
+    # a zero source area leaves both areas to the kit's estimate
+    estimated = params(found["X5"])
+    assert estimated["m"] == "2"
+    assert all(fingers.value(estimated[key]) == 0 for key in ("ad", "as", "pd", "ps"))
+    assert "X6" not in found
 
 
 def test_other_length_and_continued_line_stay_apart():
     merged, _, _ = fingers.merge(NETLIST)
     found = devices(merged)
     assert params(found["X2"])["l"] == "0.5u"
-    assert params(found["X3"])["ng"] == "1"
+    assert params(found["X3"])["m"] == "1"
     assert found["X3"].split()[1:5] == ["A", "B", "VSS", "VSS"]
 
 
