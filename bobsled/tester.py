@@ -199,14 +199,18 @@ def servo_sources(moves, start):
 
 def guard_points(strobes):
     """PWL text of the step guard: a breakpoint every GUARD_STEP through the
-    latch's regeneration in each strobe period.
+    latch's regeneration in every period from the first strobe to the last.
 
     Entering the regeneration with the step of the common-mode rise before it
     stopped the run with a time step too small; a breakpoint cuts the step
-    that follows it to a tenth of the spacing.
+    that follows it to a tenth of the spacing. The sequencer strobes in
+    periods that the procedure does not read (it strobes every period while
+    its hold step stays, as from the weak OUTN pass to the 0 dB pass), so
+    the guard spans them too.
     """
+    periods = [strobe[0] for strobe in strobes]
     points, level = ["0 0"], 0
-    for period in sorted({strobe[0] for strobe in strobes}):
+    for period in range(min(periods), max(periods) + 1):
         begin, end = edge_time(period) + GUARD[0], edge_time(period) + GUARD[1]
         count = int(round((end - begin) / GUARD_STEP))
         for index in range(count + 1):

@@ -321,11 +321,15 @@ def guard_times(text):
     return values[0::2], values[1::2]
 
 
-def test_guard_covers_each_strobe_period_and_no_other():
+def test_guard_covers_every_period_from_the_first_strobe_to_the_last():
     _, strobes, _ = tester.plan()
     times, _ = guard_times(tester.guard_points(strobes))
     periods = {int(time // tester.PERIOD) - 1 for time in times[1:]}
-    assert periods == {period for period, _, _ in strobes}
+    read = [period for period, _, _ in strobes]
+    assert periods == set(range(min(read), max(read) + 1))
+    # the periods between the weak OUTN pass and the 0 dB pass, where the
+    # sequencer strobes but the procedure reads nothing
+    assert periods > set(read)
     for period in periods:
         inside = [time - tester.edge_time(period) for time in times[1:]
                   if int(time // tester.PERIOD) - 1 == period]
