@@ -187,9 +187,11 @@ T {half-size dummy takes} 1760 120 0 0 0.2 0.2 {}
 T {the injected charge} 1760 140 0 0 0.2 0.2 {}
 N 1880 0 1960 0 {lab=VDET}
 C {sg13g2_pr/cap_cmim.sym} 1960 30 0 0 {name=CHOLD model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1960 60 0 0 {name=l44 lab=VSS}
-T {0.5 pF hold, the least} 1900 180 0 0 0.2 0.2 {}
-T {for fast settling} 1900 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1960 60 0 0 {name=l44 lab=VDD}
+T {0.5 pF hold, the least for fast settling,} 1900 180 0 0 0.2 0.2 {}
+T {on VDD, the rail about which OUTP and} 1900 200 0 0 0.2 0.2 {}
+T {OUTN ring, so the supply's droop after} 1900 220 0 0 0.2 0.2 {}
+T {a pulse does not lower the held level} 1900 240 0 0 0.2 0.2 {}
 N 1960 0 2080 0 {lab=VDET}
 N 2080 0 2080 30 {lab=VDET}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 60 0 0 {name=MNHR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

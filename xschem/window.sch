@@ -16,8 +16,8 @@ C {iopin.sym} -120 -480 0 1 {name=p6 lab=VSS}
 T {Enable inverter} -60 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MNEN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 20 -400 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDL}
+C {lab_pin.sym} 20 -400 0 1 {name=l2 lab=VDDL}
 C {lab_pin.sym} 20 -250 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -280 0 1 {name=l4 lab=VSS}
 N -120 -340 -60 -340 {lab=TEST_EN}
@@ -36,13 +36,13 @@ N 240 0 240 60 {lab=CLK}
 N 240 60 240 120 {lab=CLK}
 N 240 120 280 120 {lab=CLK}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPCA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 320 0 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=VDDL}
+C {lab_pin.sym} 320 0 0 1 {name=l7 lab=VDDL}
 T {CLK input under 10 fF with the xnor} 160 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 0 0 {name=MPCB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=TEST_EN}
-C {lab_pin.sym} 480 -30 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 480 0 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 480 -30 0 1 {name=l9 lab=VDDL}
+C {lab_pin.sym} 480 0 0 1 {name=l10 lab=VDDL}
 N 320 30 320 60 {lab=CLKB}
 N 480 30 480 60 {lab=CLKB}
 N 320 60 480 60 {lab=CLKB}
@@ -64,8 +64,8 @@ N 600 0 600 60 {lab=CLKB}
 N 600 60 600 120 {lab=CLKB}
 N 600 120 620 120 {lab=CLKB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MPCI l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l16 lab=VDD}
-C {lab_pin.sym} 660 0 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 660 -30 0 1 {name=l16 lab=VDDL}
+C {lab_pin.sym} 660 0 0 1 {name=l17 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 120 0 0 {name=MNCI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 150 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 660 120 0 1 {name=l19 lab=VSS}
@@ -93,8 +93,8 @@ T {mirror off in mission mode} 720 420 0 0 0.2 0.2 {}
 T {Starved stage} 840 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MPPE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -120 0 0 {name=l25 lab=ENB}
-C {lab_pin.sym} 920 -150 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 920 -120 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 920 -150 0 1 {name=l26 lab=VDDL}
+C {lab_pin.sym} 920 -120 0 1 {name=l27 lab=VDDL}
 N 920 -90 920 -60 {lab=PREN}
 N 920 -60 920 -30 {lab=PREN}
 C {lab_wire.sym} 920 -60 0 0 {name=p9 sig_type=std_logic lab=PREN}
@@ -104,7 +104,7 @@ N 840 0 840 60 {lab=CLKI}
 N 840 60 840 120 {lab=CLKI}
 N 840 120 880 120 {lab=CLKI}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPPR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 0 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 920 0 0 1 {name=l28 lab=VDDL}
 T {fast precharge} 940 -20 0 0 0.2 0.2 {}
 N 920 30 920 60 {lab=RAMP}
 N 920 60 920 90 {lab=RAMP}
@@ -137,8 +137,8 @@ N 1320 0 1320 60 {lab=RAMP}
 N 1320 60 1320 120 {lab=RAMP}
 N 1320 120 1340 120 {lab=RAMP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MPD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 -30 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1380 0 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 1380 -30 0 1 {name=l37 lab=VDDL}
+C {lab_pin.sym} 1380 0 0 1 {name=l38 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 120 0 0 {name=MND1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {trip near VTN, so the ramp swing} 1300 200 0 0 0.2 0.2 {}
 T {grows with VDD and falls with VTN} 1300 220 0 0 0.2 0.2 {}
@@ -153,8 +153,8 @@ N 1520 0 1520 60 {lab=DLY1}
 N 1520 60 1520 120 {lab=DLY1}
 N 1520 120 1540 120 {lab=DLY1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPD2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 1580 0 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 1580 -30 0 1 {name=l41 lab=VDDL}
+C {lab_pin.sym} 1580 0 0 1 {name=l42 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=MND2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 150 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1580 120 0 1 {name=l44 lab=VSS}
@@ -168,8 +168,8 @@ N 1720 0 1720 60 {lab=DLY2}
 N 1720 60 1720 120 {lab=DLY2}
 N 1720 120 1740 120 {lab=DLY2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=MPD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 -30 0 1 {name=l46 lab=VDD}
-C {lab_pin.sym} 1780 0 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 1780 -30 0 1 {name=l46 lab=VDDL}
+C {lab_pin.sym} 1780 0 0 1 {name=l47 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 120 0 0 {name=MND3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 150 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 1780 120 0 1 {name=l49 lab=VSS}
@@ -180,25 +180,25 @@ C {lab_pin.sym} 1860 60 0 1 {name=l50 lab=CLKD}
 T {Xnor of clock and delayed clock} 1300 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 400 0 0 {name=MPXA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 400 0 0 {name=l51 lab=CLKB}
-C {lab_pin.sym} 1380 370 0 1 {name=l52 lab=VDD}
-C {lab_pin.sym} 1380 400 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1380 370 0 1 {name=l52 lab=VDDL}
+C {lab_pin.sym} 1380 400 0 1 {name=l53 lab=VDDL}
 N 1380 430 1380 460 {lab=XORPA}
 N 1380 460 1380 490 {lab=XORPA}
 C {lab_wire.sym} 1380 460 0 0 {name=p13 sig_type=std_logic lab=XORPA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 520 0 0 {name=MPXB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 520 0 0 {name=l54 lab=DLY2}
-C {lab_pin.sym} 1380 520 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1380 520 0 1 {name=l55 lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=MPXC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 400 0 0 {name=l56 lab=CLK}
-C {lab_pin.sym} 1580 370 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 1580 400 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 1580 370 0 1 {name=l57 lab=VDDL}
+C {lab_pin.sym} 1580 400 0 1 {name=l58 lab=VDDL}
 T {raw CLK falls the xnor at once} 1600 340 0 0 0.2 0.2 {}
 N 1580 430 1580 460 {lab=XORPB}
 N 1580 460 1580 490 {lab=XORPB}
 C {lab_wire.sym} 1580 460 0 0 {name=p14 sig_type=std_logic lab=XORPB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 520 0 0 {name=MPXD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 520 0 0 {name=l59 lab=CLKD}
-C {lab_pin.sym} 1580 520 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 1580 520 0 1 {name=l60 lab=VDDL}
 N 1380 550 1380 600 {lab=XNOR}
 N 1580 550 1580 600 {lab=XNOR}
 N 1380 600 1580 600 {lab=XNOR}
@@ -235,14 +235,14 @@ N 1960 760 1960 680 {lab=XNOR}
 N 1960 680 1980 680 {lab=XNOR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPWA l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 400 0 0 {name=l71 lab=CLKB}
-C {lab_pin.sym} 1820 370 0 1 {name=l72 lab=VDD}
-C {lab_pin.sym} 1820 400 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 1820 370 0 1 {name=l72 lab=VDDL}
+C {lab_pin.sym} 1820 400 0 1 {name=l73 lab=VDDL}
 T {CLKB leads the xnor at the falling edge} 1840 340 0 0 0.2 0.2 {}
 N 1820 430 1820 460 {lab=WINP}
 N 1820 460 1820 490 {lab=WINP}
 C {lab_wire.sym} 1820 460 0 0 {name=p18 sig_type=std_logic lab=WINP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=MPWB l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 520 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 1820 520 0 1 {name=l74 lab=VDDL}
 N 1820 550 1820 600 {lab=WIN}
 N 1820 600 1820 650 {lab=WIN}
 N 1820 600 2020 600 {lab=WIN}
@@ -259,3 +259,21 @@ N 2120 600 2200 600 {lab=WIN}
 C {capa.sym} 2120 630 0 0 {name=CWIRE m=1 value=5f}
 C {lab_pin.sym} 2120 660 0 0 {name=l80 lab=VSS}
 T {wire estimate} 2140 680 0 0 0.2 0.2 {}
+T {Supply filter} 700 -600 0 0 0.3 0.3 {}
+C {lab_pin.sym} 760 -560 0 0 {name=l81 lab=VDD}
+N 760 -560 800 -560 {lab=VDD}
+N 800 -560 800 -530 {lab=VDD}
+C {sg13g2_pr/rppd.sym} 800 -500 0 0 {name=RFLT w=2u l=2.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 800 -470 800 -440 {lab=VDDL}
+N 800 -440 960 -440 {lab=VDDL}
+C {lab_wire.sym} 880 -440 0 0 {name=p19 sig_type=std_logic lab=VDDL}
+N 960 -440 960 -380 {lab=VDDL}
+N 960 -380 980 -380 {lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -380 0 0 {name=MCFLT l=2u w=545u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -410 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 1020 -380 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 1020 -350 0 1 {name=l84 lab=VSS}
+T {358 ohm and 13.7 pF, 4.9 ns: the CLK edges} 1060 -540 0 0 0.2 0.2 {}
+T {draw their charge from here, so they do not} 1060 -520 0 0 0.2 0.2 {}
+T {bounce the chip's VDD, to which the hold} 1060 -500 0 0 0.2 0.2 {}
+T {capacitor of the detector refers} 1060 -480 0 0 0.2 0.2 {}
