@@ -243,6 +243,12 @@ vground  vss_src  0        0
 lvss     vss_src  vss_pkg  0.5n
 rvss     vss_pkg  vss      0.2
 
+* 1 pF of pad at each package node: since the window and the comparator
+* have their own filter capacitors, the run stopped with a time step too
+* small at vdd_pkg without it, at every corner
+cpadd    vdd_pkg  0  1p
+cpads    vss_pkg  0  1p
+
 * tester clocks and test enable, 50 ohm and 50 ps edges
 vclk     clk_src  0  pulse(0 {vdd} {PERIOD:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
 rclk     clk_src  clk  50

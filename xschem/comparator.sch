@@ -17,8 +17,8 @@ C {iopin.sym} -120 -480 0 1 {name=p7 lab=VSS}
 T {Enable inverter} -60 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MNEN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDL}
-C {lab_pin.sym} 20 -400 0 1 {name=l2 lab=VDDL}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 -400 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -250 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -280 0 1 {name=l4 lab=VSS}
 N -120 -340 -60 -340 {lab=TEST_EN}
@@ -38,12 +38,12 @@ N 240 0 240 60 {lab=CLK}
 N 240 60 240 120 {lab=CLK}
 N 240 120 280 120 {lab=CLK}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPCA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=VDDL}
-C {lab_pin.sym} 320 0 0 1 {name=l7 lab=VDDL}
+C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 320 0 0 1 {name=l7 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 0 0 {name=MPCB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=TEST_EN}
-C {lab_pin.sym} 480 -30 0 1 {name=l9 lab=VDDL}
-C {lab_pin.sym} 480 0 0 1 {name=l10 lab=VDDL}
+C {lab_pin.sym} 480 -30 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 480 0 0 1 {name=l10 lab=VDD}
 N 320 30 320 60 {lab=CLKA}
 N 480 30 480 60 {lab=CLKA}
 N 320 60 480 60 {lab=CLKA}
@@ -64,8 +64,8 @@ N 600 0 600 60 {lab=CLKA}
 N 600 60 600 120 {lab=CLKA}
 N 600 120 620 120 {lab=CLKA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MPCI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l15 lab=VDDL}
-C {lab_pin.sym} 660 0 0 1 {name=l16 lab=VDDL}
+C {lab_pin.sym} 660 -30 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 660 0 0 1 {name=l16 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 120 0 0 {name=MNCI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 150 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 660 120 0 1 {name=l18 lab=VSS}
@@ -79,8 +79,8 @@ N 860 0 860 60 {lab=CLKI}
 N 860 60 860 120 {lab=CLKI}
 N 860 120 880 120 {lab=CLKI}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPL1 l=0.4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l20 lab=VDDL}
-C {lab_pin.sym} 920 0 0 1 {name=l21 lab=VDDL}
+C {lab_pin.sym} 920 -30 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 920 0 0 1 {name=l21 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MNL1 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 150 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 920 120 0 1 {name=l23 lab=VSS}
@@ -93,8 +93,8 @@ N 1060 0 1060 60 {lab=LAG1}
 N 1060 60 1060 120 {lab=LAG1}
 N 1060 120 1080 120 {lab=LAG1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MPL2 l=0.4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 1 {name=l24 lab=VDDL}
-C {lab_pin.sym} 1120 0 0 1 {name=l25 lab=VDDL}
+C {lab_pin.sym} 1120 -30 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} 1120 0 0 1 {name=l25 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=MNL2 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 150 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 1120 120 0 1 {name=l27 lab=VSS}
@@ -107,8 +107,8 @@ N 1260 0 1260 60 {lab=LAG2}
 N 1260 60 1260 120 {lab=LAG2}
 N 1260 120 1280 120 {lab=LAG2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPL3 l=0.4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l28 lab=VDDL}
-C {lab_pin.sym} 1320 0 0 1 {name=l29 lab=VDDL}
+C {lab_pin.sym} 1320 -30 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 1320 0 0 1 {name=l29 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MNL3 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 150 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1320 120 0 1 {name=l31 lab=VSS}
@@ -121,8 +121,8 @@ N 1460 0 1460 60 {lab=LAG3}
 N 1460 60 1460 120 {lab=LAG3}
 N 1460 120 1480 120 {lab=LAG3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPL4 l=0.4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l32 lab=VDDL}
-C {lab_pin.sym} 1520 0 0 1 {name=l33 lab=VDDL}
+C {lab_pin.sym} 1520 -30 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 1520 0 0 1 {name=l33 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=MNL4 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 150 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1520 120 0 1 {name=l35 lab=VSS}
@@ -133,13 +133,13 @@ C {lab_pin.sym} 1600 60 0 1 {name=l36 lab=LAG4}
 T {Evaluate and track phases} 200 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MPEA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l37 lab=CLKI}
-C {lab_pin.sym} 320 370 0 1 {name=l38 lab=VDDL}
-C {lab_pin.sym} 320 400 0 1 {name=l39 lab=VDDL}
+C {lab_pin.sym} 320 370 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 320 400 0 1 {name=l39 lab=VDD}
 T {evaluate after the inputs are isolated} 160 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 400 0 0 {name=MPEB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 400 0 0 {name=l40 lab=LAG4}
-C {lab_pin.sym} 480 370 0 1 {name=l41 lab=VDDL}
-C {lab_pin.sym} 480 400 0 1 {name=l42 lab=VDDL}
+C {lab_pin.sym} 480 370 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 480 400 0 1 {name=l42 lab=VDD}
 N 320 430 320 460 {lab=EVB}
 N 480 430 480 460 {lab=EVB}
 N 320 460 480 460 {lab=EVB}
@@ -158,8 +158,8 @@ C {lab_pin.sym} 320 670 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 320 640 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPTA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 400 0 0 {name=l49 lab=CLKI}
-C {lab_pin.sym} 820 370 0 1 {name=l50 lab=VDDL}
-C {lab_pin.sym} 820 400 0 1 {name=l51 lab=VDDL}
+C {lab_pin.sym} 820 370 0 1 {name=l50 lab=VDD}
+C {lab_pin.sym} 820 400 0 1 {name=l51 lab=VDD}
 T {track only after the reset} 760 340 0 0 0.2 0.2 {}
 T {MNTA 2u: TRK falls fast, in step with DUMG} 560 740 0 0 0.2 0.2 {}
 N 820 430 820 460 {lab=TRKP}
@@ -167,7 +167,7 @@ N 820 460 820 490 {lab=TRKP}
 C {lab_wire.sym} 820 460 0 0 {name=p14 sig_type=std_logic lab=TRKP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=MPTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 520 0 0 {name=l52 lab=LAG4}
-C {lab_pin.sym} 820 520 0 1 {name=l53 lab=VDDL}
+C {lab_pin.sym} 820 520 0 1 {name=l53 lab=VDD}
 N 820 550 820 600 {lab=TRK}
 N 820 600 820 650 {lab=TRK}
 N 820 600 980 600 {lab=TRK}
@@ -191,8 +191,8 @@ N 1200 480 1200 540 {lab=CLKA}
 N 1200 540 1200 600 {lab=CLKA}
 N 1200 600 1220 600 {lab=CLKA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 480 0 0 {name=MPDG l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 450 0 1 {name=l168 lab=VDDL}
-C {lab_pin.sym} 1260 480 0 1 {name=l169 lab=VDDL}
+C {lab_pin.sym} 1260 450 0 1 {name=l168 lab=VDD}
+C {lab_pin.sym} 1260 480 0 1 {name=l169 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 600 0 0 {name=MNDG l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 630 0 1 {name=l170 lab=VSS}
 C {lab_pin.sym} 1260 600 0 1 {name=l171 lab=VSS}
@@ -244,7 +244,7 @@ T {StrongARM core} 1340 780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MPTL l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l69 lab=EVB}
 C {lab_pin.sym} 1620 870 0 1 {name=l70 lab=VDDL}
-C {lab_pin.sym} 1620 900 0 1 {name=l71 lab=VDDL}
+C {lab_pin.sym} 1620 900 0 1 {name=l71 lab=VDD}
 N 1620 930 1620 960 {lab=TAIL}
 N 1460 960 1620 960 {lab=TAIL}
 N 1620 960 1820 960 {lab=TAIL}
@@ -258,10 +258,10 @@ N 1460 960 1460 990 {lab=TAIL}
 N 1820 960 1820 990 {lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1020 0 0 {name=MPIP l=0.4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1020 0 0 {name=l75 lab=GP}
-C {lab_pin.sym} 1460 1020 0 1 {name=l76 lab=VDDL}
+C {lab_pin.sym} 1460 1020 0 1 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1020 0 0 {name=MPIN l=0.4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1020 0 0 {name=l77 lab=GN}
-C {lab_pin.sym} 1820 1020 0 1 {name=l78 lab=VDDL}
+C {lab_pin.sym} 1820 1020 0 1 {name=l78 lab=VDD}
 T {PMOS pair, VDET near VSS, 8u x 0.4u for low flicker noise} 1860 990 0 0 0.2 0.2 {}
 N 1460 1050 1460 1100 {lab=XP}
 N 1820 1050 1820 1100 {lab=XN}
@@ -285,9 +285,9 @@ C {lab_pin.sym} 2020 1130 0 0 {name=l84 lab=EVB}
 C {lab_pin.sym} 2060 1160 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 2060 1130 0 1 {name=l86 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1130 0 0 {name=MPLP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 1130 0 1 {name=l87 lab=VDDL}
+C {lab_pin.sym} 1460 1130 0 1 {name=l87 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1130 0 0 {name=MPLN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1130 0 1 {name=l88 lab=VDDL}
+C {lab_pin.sym} 1820 1130 0 1 {name=l88 lab=VDD}
 N 1460 1160 1460 1190 {lab=OP}
 N 1460 1190 1460 1220 {lab=OP}
 N 1460 1190 1600 1190 {lab=OP}
@@ -326,20 +326,20 @@ T {reset of every internal node} 1500 1320 0 0 0.2 0.2 {}
 T {Set-reset latch} 200 1400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MPQA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1500 0 0 {name=l103 lab=OPD}
-C {lab_pin.sym} 320 1470 0 1 {name=l104 lab=VDDL}
-C {lab_pin.sym} 320 1500 0 1 {name=l105 lab=VDDL}
+C {lab_pin.sym} 320 1470 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 320 1500 0 1 {name=l105 lab=VDD}
 N 320 1530 320 1560 {lab=QPA}
 N 320 1560 320 1590 {lab=QPA}
 C {lab_wire.sym} 320 1560 0 0 {name=p18 sig_type=std_logic lab=QPA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1620 0 0 {name=MPQB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1620 0 0 {name=l106 lab=QB}
-C {lab_pin.sym} 320 1620 0 1 {name=l107 lab=VDDL}
+C {lab_pin.sym} 320 1620 0 1 {name=l107 lab=VDD}
 N 320 1650 320 1680 {lab=QPB}
 N 320 1680 320 1710 {lab=QPB}
 C {lab_wire.sym} 320 1680 0 0 {name=p19 sig_type=std_logic lab=QPB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1740 0 0 {name=MPQC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1740 0 0 {name=l108 lab=ENB}
-C {lab_pin.sym} 320 1740 0 1 {name=l109 lab=VDDL}
+C {lab_pin.sym} 320 1740 0 1 {name=l109 lab=VDD}
 T {cleared in mission mode} 160 1780 0 0 0.2 0.2 {}
 N 320 1770 320 1820 {lab=Q}
 N 320 1820 320 1850 {lab=Q}
@@ -363,21 +363,21 @@ C {lab_pin.sym} 640 1910 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 640 1880 0 1 {name=l119 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=MPBA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1500 0 0 {name=l120 lab=OND}
-C {lab_pin.sym} 1020 1470 0 1 {name=l121 lab=VDDL}
-C {lab_pin.sym} 1020 1500 0 1 {name=l122 lab=VDDL}
+C {lab_pin.sym} 1020 1470 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 1020 1500 0 1 {name=l122 lab=VDD}
 T {same load as the set side} 860 1440 0 0 0.2 0.2 {}
 N 1020 1530 1020 1560 {lab=QBPA}
 N 1020 1560 1020 1590 {lab=QBPA}
 C {lab_wire.sym} 1020 1560 0 0 {name=p20 sig_type=std_logic lab=QBPA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1620 0 0 {name=MPBB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1620 0 0 {name=l123 lab=Q}
-C {lab_pin.sym} 1020 1620 0 1 {name=l124 lab=VDDL}
+C {lab_pin.sym} 1020 1620 0 1 {name=l124 lab=VDD}
 N 1020 1650 1020 1680 {lab=QBPB}
 N 1020 1680 1020 1710 {lab=QBPB}
 C {lab_wire.sym} 1020 1680 0 0 {name=p21 sig_type=std_logic lab=QBPB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1740 0 0 {name=MPBC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1740 0 0 {name=l125 lab=VSS}
-C {lab_pin.sym} 1020 1740 0 1 {name=l126 lab=VDDL}
+C {lab_pin.sym} 1020 1740 0 1 {name=l126 lab=VDD}
 N 1020 1770 1020 1820 {lab=QB}
 N 1020 1820 1020 1850 {lab=QB}
 N 1020 1820 1180 1820 {lab=QB}
@@ -400,8 +400,8 @@ N 1460 1560 1460 1620 {lab=Q}
 N 1460 1620 1460 1680 {lab=Q}
 N 1460 1680 1480 1680 {lab=Q}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1560 0 0 {name=MPO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1530 0 1 {name=l135 lab=VDDL}
-C {lab_pin.sym} 1520 1560 0 1 {name=l136 lab=VDDL}
+C {lab_pin.sym} 1520 1530 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 1520 1560 0 1 {name=l136 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1680 0 0 {name=MNO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1710 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 1520 1680 0 1 {name=l138 lab=VSS}
@@ -414,8 +414,8 @@ N 1660 1560 1660 1620 {lab=QN}
 N 1660 1620 1660 1680 {lab=QN}
 N 1660 1680 1680 1680 {lab=QN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1560 0 0 {name=MPO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1530 0 1 {name=l139 lab=VDDL}
-C {lab_pin.sym} 1720 1560 0 1 {name=l140 lab=VDDL}
+C {lab_pin.sym} 1720 1530 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} 1720 1560 0 1 {name=l140 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1680 0 0 {name=MNO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1710 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 1720 1680 0 1 {name=l142 lab=VSS}
@@ -431,8 +431,8 @@ N 2160 1560 2160 1620 {lab=OP}
 N 2160 1620 2160 1680 {lab=OP}
 N 2160 1680 2180 1680 {lab=OP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1560 0 0 {name=MPSB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1530 0 1 {name=l144 lab=VDDL}
-C {lab_pin.sym} 2220 1560 0 1 {name=l145 lab=VDDL}
+C {lab_pin.sym} 2220 1530 0 1 {name=l144 lab=VDD}
+C {lab_pin.sym} 2220 1560 0 1 {name=l145 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1680 0 0 {name=MNSB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1710 0 1 {name=l146 lab=VSS}
 C {lab_pin.sym} 2220 1680 0 1 {name=l147 lab=VSS}
@@ -445,8 +445,8 @@ N 2360 1560 2360 1620 {lab=OPI}
 N 2360 1620 2360 1680 {lab=OPI}
 N 2360 1680 2380 1680 {lab=OPI}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=MPSB2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1530 0 1 {name=l148 lab=VDDL}
-C {lab_pin.sym} 2420 1560 0 1 {name=l149 lab=VDDL}
+C {lab_pin.sym} 2420 1530 0 1 {name=l148 lab=VDD}
+C {lab_pin.sym} 2420 1560 0 1 {name=l149 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1680 0 0 {name=MNSB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1710 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} 2420 1680 0 1 {name=l151 lab=VSS}
@@ -461,8 +461,8 @@ N 2160 1860 2160 1920 {lab=ON}
 N 2160 1920 2160 1980 {lab=ON}
 N 2160 1980 2180 1980 {lab=ON}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1860 0 0 {name=MPRB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1830 0 1 {name=l154 lab=VDDL}
-C {lab_pin.sym} 2220 1860 0 1 {name=l155 lab=VDDL}
+C {lab_pin.sym} 2220 1830 0 1 {name=l154 lab=VDD}
+C {lab_pin.sym} 2220 1860 0 1 {name=l155 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1980 0 0 {name=MNRB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 2010 0 1 {name=l156 lab=VSS}
 C {lab_pin.sym} 2220 1980 0 1 {name=l157 lab=VSS}
@@ -475,8 +475,8 @@ N 2360 1860 2360 1920 {lab=ONI}
 N 2360 1920 2360 1980 {lab=ONI}
 N 2360 1980 2380 1980 {lab=ONI}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1860 0 0 {name=MPRB2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1830 0 1 {name=l158 lab=VDDL}
-C {lab_pin.sym} 2420 1860 0 1 {name=l159 lab=VDDL}
+C {lab_pin.sym} 2420 1830 0 1 {name=l158 lab=VDD}
+C {lab_pin.sym} 2420 1860 0 1 {name=l159 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1980 0 0 {name=MNRB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2010 0 1 {name=l160 lab=VSS}
 C {lab_pin.sym} 2420 1980 0 1 {name=l161 lab=VSS}
@@ -498,7 +498,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -380 0 0 {name=MCFLT l=2u w=1090u ng=100 m=1
 C {lab_pin.sym} 1020 -410 0 1 {name=l174 lab=VSS}
 C {lab_pin.sym} 1020 -380 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 1020 -350 0 1 {name=l176 lab=VSS}
-T {118 ohm and 27 pF, 3.2 ns: each decision draws} 1060 -540 0 0 0.2 0.2 {}
-T {its charge from here, so the strobe does not} 1060 -520 0 0 0.2 0.2 {}
-T {bounce the chip's VDD, to which the hold} 1060 -500 0 0 0.2 0.2 {}
-T {capacitor of the detector refers} 1060 -480 0 0 0.2 0.2 {}
+T {118 ohm and 27 pF, 3.2 ns: the tail of the} 1060 -540 0 0 0.2 0.2 {}
+T {StrongARM core draws each evaluation from} 1060 -520 0 0 0.2 0.2 {}
+T {here, so the strobe does not bounce the chip's} 1060 -500 0 0 0.2 0.2 {}
+T {VDD, to which the detector holds its level} 1060 -480 0 0 0.2 0.2 {}
