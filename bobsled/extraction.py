@@ -14,13 +14,11 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
-from bobsled.model import ModelError, chain_head
-from bobsled.rawfile import RawFileError, read_raw
+from bobsled.model import ModelError, chain_head, simulate
 
 EDGE       = 50e-12
 CLOCK_RISE = 1e-9
@@ -29,8 +27,6 @@ AFTER      = 2.5e-9     # to after it, past the ring's largest swing
 MAX_STEP   = 3e-12      # gear damps a 6.5 GHz ring at coarser steps
 
 SUBCKT = re.compile(r"^\.subckt\s+driver\s.*?^\.ends\b[^\n]*\n?", re.I | re.M | re.S)
-FATAL  = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
-                    r"|no such vector|unknown (model|subckt)", re.I | re.M)
 
 
 class ExtractionError(RuntimeError):
@@ -50,11 +46,7 @@ def with_driver(netlist_text, driver_text):
 
 def pulse_deck(name, vdd, header, netlist, root):
     stop = CLOCK_RISE + AFTER
-    try:
-        head = chain_head(name, vdd, header, netlist, root)
-    except ModelError as error:
-        raise ExtractionError(str(error)) from error
-    return head + f"""
+    return chain_head(name, vdd, header, netlist, root) + f"""
 * one rising CLK edge with DATA high at the 0 dB code
 vclk    clk_src    0  pwl(0 0 {CLOCK_RISE:.6g} 0 {CLOCK_RISE + EDGE:.6g} {vdd})
 vdata   data_src   0  {vdd}
@@ -74,24 +66,6 @@ write {name}.raw v(outp) v(outn)
 .endc
 .end
 """
-
-
-def simulate(name, text, folder):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    found = FATAL.search(log)
-    if result.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit {result.returncode}"
-        raise ExtractionError(f"{name}: ngspice failed ({reason}), see {name}.log")
-    try:
-        return read_raw(os.path.join(folder, f"{name}.raw"))
-    except RawFileError as error:
-        raise ExtractionError(str(error)) from error
 
 
 def swing(vectors):
@@ -134,7 +108,7 @@ def main(argv=None):
 
         merged = swing(simulate("merged", pulse_deck("merged", vdd, header, netlist, root), folder))
         fingers = swing(simulate("fingers", pulse_deck("fingers", vdd, header, fingers_netlist, root), folder))
-    except ExtractionError as error:
+    except (ExtractionError, ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
