@@ -83,6 +83,8 @@ ROWS = {
                                 f"pulse bench, {CHAIN}"),
     "pulse_outside":           ("pair charge outside pulse", "3 corners", f"pulse bench, {CHAIN}"),
     "supply_current":          ("mean VDD current, uA", "500 kHz, tt", f"supply bench, {CHAIN}"),
+    "merge_swing":             ("one-pulse swing, merged against finger extraction, %", "tt",
+                                "extraction bench, both extractions"),
     "model_agreement":         ("pulse peak, model against transistors, dB", "3 corners",
                                 f"model bench, {MODEL}"),
     "model_swing":             ("swing of the model, mV pp", "3 corners", "model bench, model"),
