@@ -445,3 +445,10 @@ test path and stay open in this release.
        so one pulses-off trip serves both halves.
      - ``testmode`` bench CPU time
      - Open (test path).
+   * - 44
+     - Fingers merged with ng lose the kit's fringe capacitance, which hid
+       a detector that the supply's droop pulled below its pulses-off level.
+     - high
+     - m = N; hold capacitor on VDD; filtered test supplies.
+     - merge_swing, ``testmode`` bench
+     - Gone (``doc/failures.rst`` 1.49 to 1.51).

@@ -298,7 +298,7 @@ whole command.
    ``.ci/run``, driver configuration, commit 4ffbd2e          SIGNOFF PASS: lock, pex, lvs, drc, spec   see README
                                                               and faults passed; driver.vpp_mv at
                                                               worst 954.68 mV over the three corners
-   ``make extracted``                                         5,291 fingers merged into 250 devices     38 s
+   ``make extracted``                                         5,291 fingers merged into 253 devices     43 s
    =========================================================  ========================================  =========
 
 On the netlist that signoff simulates (Magic's extraction, one device a

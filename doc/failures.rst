@@ -1720,3 +1720,147 @@ it is the overlap of two gate ramps. A fix needs u1's drive brought to
 u0's, by shorter drive tracks or by first and output stages scaled
 together for its load, before the delay line is trimmed. pulse_width and
 pulse_width_design stay pending.
+
+1.49 Merged driver netlist lighter than the drawn fingers
+----------------------------------------------------------
+
+Runs: ``signoff sim signoff/tx.toml extraction --corner tt`` on the merge
+before and after the fix, and a plain ngspice AC run at tt of one switch
+of 60 fingers of 5 um by 0.13 um, gate at 0.8 V, drain and source at 0 V.
+
+Every chain bench took the driver from ``bobsled/fingers.py``, which wrote
+the fingers of each device as one device of the summed width with ng set
+to the finger count. The kit's sg13_lv MOS parameters divide the outer
+fringe capacitance per width (cfrw) by ng, so the merged switch carried
+310 fF of gate capacitance against 428 fF for the same 60 fingers apart or
+written with m = 60 at 5 um. The lighter pre-driver loads made the pulse
+faster and larger. On the extraction bench the one-pulse 0 dB swing at tt
+was 866.9 mV on that merge against 675.6 mV on Magic's extraction of one
+device a finger, +28.3 %, where the row merge_swing allows 1 %.
+
+Fix: each group of fingers is written as one device at the drawn finger
+width with m set to the count, and each finger takes the mean of the
+diffusion areas and perimeters. A finger with no source area gets the
+kit's estimate, so such fingers merge only with each other. The row then
+read 678.46 against 675.62 mV, +0.421 %. The comparison of 1.19 (2.2 %),
+and the swings of 1.46 and of every CI run before this one, were made on
+the merge with ng.
+
+1.50 Detector rise lost to the supply's droop
+---------------------------------------------
+
+Runs: plain ngspice runs, outside the project and one thread each, of the
+whole chain in test mode with the codes held by sources instead of the
+sequencer (TEST_EN up after 1.5 periods, pulses off to period 12, -6 dB
+from period 13, 0 dB from period 21, CMP_CLK low, KLU), on the corrected
+merge of 1.49 and the circuits of commit 9570609, with VDET read 0.5 ns
+before the CLK fall; then ``signoff sim`` of the comparator and detect
+benches at the three corners with the detector edited, and plain runs of
+the comparator bench's deck at tt with scratch edits.
+
+On the corrected netlist the -6 dB code lowered VDET (first two rows of
+the table below), and at ss_cold the 0 dB code lifted it by 0.7 mV. The
+follower gates take OUTP and OUTN through the coupling capacitors, and
+both outputs sit on VDD through the tank's centre tap, so the gates carry
+the supply's droop after each pulse. The chip's VDD - VSS fell by a mean
+of 13.5 mV over the window at -6 dB and 25.7 mV at 0 dB at tt, while the
+hold capacitor held VDET against VSS. Measured against VDD, the outputs'
+mean over the window moved by 0.9 and 1.7 mV only. The droop grew with the
+gate capacitance that 1.49 restored, and the -6 dB ring shrank to
+442 mV pp at tt.
+
+The table gives VDET with pulses off and its rises 5 pulses after each
+code change (mV), and the move between 5 and 7 pulses after the change
+to 0 dB.
+
+=============================================== ======= ====== ====== =======
+Hold capacitor, corner                          off     -6 dB  0 dB   0 dB
+                                                        rise   rise   settle
+=============================================== ======= ====== ====== =======
+0.5 pF on VSS, tt                               205.82  -1.93  8.91   0.07
+0.5 pF on VSS, ss_cold                          174.37  -2.06  0.72   -0.05
+0.5 pF on VSS, ff_hot                           227.45  -0.02  20.70  0.14
+0.5 pF on VSS, tt, merge with ng                205.79  3.18   17.82  0.09
+0.5 pF on VDD, tt                               205.95  9.24   23.37  0.13
+0.5 pF on VDD, ss_cold                          174.43  5.50   8.82   -0.02
+0.5 pF on VDD, ff_hot                           227.63  12.07  39.48  0.22
+1 pF on VDD, ss_cold                            175.91  7.23   10.51  0.07
+1 pF on VDD, ff_hot                             230.64  14.86  42.81  0.84
+1.5 pF on VDD, ss_cold                          176.21  8.07   10.90  0.20
+0.5 pF on VDD, sink halved, ss_cold             202.69  8.01   12.61  0.29
+0.5 pF on VDD, followers twice as wide, ss_cold 207.19  6.07   9.89   0.00
+0.67 pF on VDD and 0.33 pF on VSS, ss_cold      175.86  4.02   6.84   0.14
+0.5 pF on VDD and 0.5 pF on VSS, ss_cold        175.85  2.49   5.30   -0.02
+=============================================== ======= ====== ====== =======
+
+The rise follows the share of the hold capacitance on VDD. A larger hold
+capacitor or a smaller sink lifts the rise, but it slows the return to
+pulses off: with 1 pF on VDD the detect bench missed detector_settle at
+every corner (1609 uV at tt), and the sink halved lifts VDET with pulses
+off out of its range at ff_hot. Twice as wide followers gave 0.6 mV. The
+hold capacitor therefore stays at 0.5 pF and moves to VDD.
+
+With the hold on VDD, VDET follows the chip's supply bounce at the CLK
+fall and the strobe, and comparator_kickback_vdet read 327.1 uV at tt in
+the comparator bench (at most 300, 218 uV with the hold on VSS). The
+bounce came from the window's logic at the CLK fall (82.5 fC) and the
+comparator's evaluation at the strobe (470 fC), measured by a 0 V source
+in each block's VDD. The top level's decoupling 1.3 and 1.6 times larger
+lowered the kickback only to 285.2 and 281.9 uV. An RC filter in the
+supply of the window alone (200 ohm, 20 pF) removed the bounce at the CLK
+fall but raised the kickback at the strobe to 376.8 uV, and one in the
+comparator's supply alone (100 ohm, 30 pF) gave 243.0 uV. Both together
+gave 201.5 uV.
+
+Fix: the hold capacitor is 0.5 pF on VDD. The window runs from a local
+supply behind 358 ohm of rppd and 13.7 pF of MOS capacitance, and the tail
+of the comparator's StrongARM core, which carries each evaluation, from one
+behind 118 ohm and 27.4 pF. A first cut put the whole comparator on its
+filtered supply; the model bench's test-path deck then stopped with a time
+step too small as the comparator's set-reset latch flipped, 2.8 ns after
+the first strobe at tt (1.52), so the latch, the clock chain and the
+output stay on VDD. In the comparator bench the kickback onto VDET is then
+216.6 uV at tt, 191.6 uV at ss_cold and 387 uV at ff_hot (pending), and
+the decision takes 5.21 ns at ss_cold (plain runs of the bench's deck).
+With the first cut, the detect bench met its four rows (settling 73.4 to
+229.7 uV), and the testmode bench gave rises of 10.24 and 23.18 mV at tt,
+6.25 and 9.39 mV at ss_cold and 13.81 and 38.02 mV at ff_hot with no
+decision error, and none in tt samples 1 to 3 and 5 to 8 (rises of 9.47
+to 10.98 mV at -6 dB) (``signoff sim signoff/tx.toml testmode``, extracted
+driver). Sample 4 stopped, 1.51.
+
+1.51 Time step too small at a strobe outside the step guard
+-----------------------------------------------------------
+
+Run: the testmode bench of 1.50, tt sample 4.
+
+The run stopped at 913.05 ns with a time step of 1.25e-21 s, 2 ns after
+a rise of CMP_CLK, as in 1.47. The step guard of 1.47 put its breakpoints
+only in the periods that the procedure reads, but the sequencer strobes
+every period while its hold step stays, and from the weak OUTN pass to the
+0 dB pass its step stays at 2 with only the OUTN clamp changing. Periods
+42 to 46 were therefore strobed without the guard. The runs before had
+passed those regenerations by chance.
+
+Fix: the guard spans every period from the first strobe to the last.
+
+1.52 Model bench's test path stopped at the package node
+--------------------------------------------------------
+
+Runs: ``signoff sim signoff/tx.toml model --corner tt,ss_cold,ff_hot``
+with the filtered supplies of 1.50, and plain runs of the test-path deck
+that it wrote, cut at 33 ns or whole.
+
+With the whole comparator on its filtered supply, the test-path deck
+stopped at 32.8 ns at every corner, with a time step of 2.5e-23 s and
+"trouble with node vdd_pkg", as the second comparator's set-reset latch
+flipped. The top level's decoupling lumped on the deck's VDD did not move
+the stop. With only the StrongARM tail on the filtered supply the cut deck
+ran through, but the whole deck stopped at 270.05 ns at tt, 635.05 ns at
+ss_cold and 0.4 ps at ff_hot, again at vdd_pkg, which has no capacitance
+between the package inductor and its resistor.
+
+Fix: 1 pF of pad capacitance at each package node of the deck, as the
+driver bench has. The whole deck then ran through at the three corners,
+and the model bench gave procedure_errors = 0 at each.
+

@@ -31,7 +31,7 @@ The amplitude codes add tail groups of 1, 1, 2 and 4 unit cells.
 | 0011 | 2 | -12 dB |
 | 0001 | 1 | -18 dB |
 
-The production test of the output amplitude runs at 50 MHz with TEST_EN high, entered from mission mode one clock period into the run, and the tester waits 6 pulses before the first strobe. With pulses off the tester finds the comparator's trip on VTH to 0.1 mV by successive approximation, which also cancels the detector's and the comparator's offsets. It then finds the trip with the -6 dB code on. VTH is constant during each pass of codes, each code settles for 5 pulses before its strobe, and each pass keeps only the bit of its matching code: pulses-off must read 0 and -6 dB must read 1 at the pulses-off trip plus 2.5 mV, and 0 dB must read 1 at the -6 dB trip plus 2.5 mV. A die whose group of four never switches shows the code 0111 at the 0 dB step and must read 0 there, and so must a die whose OUTN half is held at the supply (the bench holds the OUTN pin at its supply through 1 ohm). The detector's follower pair takes OUTP and OUTN through matched capacitors, so both outputs carry the same load. The procedure is `bobsled/tester.py`; in the testmode bench it runs as one transient of 49 clock periods, in which a servo on VTH steps up after a 1 and down after a 0, and every threshold is checked afterwards against a replay of the search from the recorded decisions. A testmode run that stops with a time step too small is run once more with 10 aF from every node to ground, and a second stop fails (`doc/failures.rst` 1.35 and 1.36).
+The production test of the output amplitude runs at 50 MHz with TEST_EN high, entered from mission mode one clock period into the run, and the tester waits 6 pulses before the first strobe. With pulses off the tester finds the comparator's trip on VTH to 0.1 mV by successive approximation, which also cancels the detector's and the comparator's offsets. It then finds the trip with the -6 dB code on. VTH is constant during each pass of codes, each code settles for 5 pulses before its strobe, and each pass keeps only the bit of its matching code: pulses-off must read 0 and -6 dB must read 1 at the pulses-off trip plus 2.5 mV, and 0 dB must read 1 at the -6 dB trip plus 2.5 mV. A die whose group of four never switches shows the code 0111 at the 0 dB step and must read 0 there, and so must a die whose OUTN half is held at the supply (the bench holds the OUTN pin at its supply through 1 ohm). The detector's follower pair takes OUTP and OUTN through matched capacitors, so both outputs carry the same load. Its 0.5 pF hold capacitor sits on VDD, the rail about which OUTP and OUTN ring through the tank's centre tap, so the supply's droop after each pulse does not lower the held level, and the window and the tail of the comparator's StrongARM core run from RC-filtered local supplies, so that their edges do not bounce VDD under the held level at the strobe (`doc/failures.rst` 1.50). The procedure is `bobsled/tester.py`; in the testmode bench it runs as one transient of 49 clock periods, in which a servo on VTH steps up after a 1 and down after a 0, and every threshold is checked afterwards against a replay of the search from the recorded decisions. The deck puts breakpoints through the comparator's regeneration in every period from the first strobe to the last, and a run that stops with a time step too small fails (`doc/failures.rst` 1.47 and 1.51).
 
 ## 2 Results
 
@@ -169,7 +169,7 @@ The driver is drawn by one literal Magic Tcl script, `layout/driver.tcl`: the ki
 
 ![Drawn driver](doc/driver_layout.png)
 
-`signoff/driver.toml` checks the drawn driver alone: DRC with the kit's KLayout deck, LVS with Magic and netgen, and its bench on Magic's extraction, which drives the driver's gate inputs from bench sources and prints the 0 dB swing. The chain's configuration takes the same extraction with the fingers of each device merged into one device (`make extracted`, `bobsled/fingers.py`), because Magic writes one device a finger and the chain would run about 20 times slower. On the first drawn driver the merged netlist swung 2.2 % less than the unmerged one at tt (`doc/failures.rst` 1.19). The drawn driver swings about 40 % more than its schematic at ss_cold, because the kit's estimate of junction areas, which the schematic's netlist takes, is larger than the drawn pre-drivers' diffusion (`doc/failures.rst` 1.46).
+`signoff/driver.toml` checks the drawn driver alone: DRC with the kit's KLayout deck, LVS with Magic and netgen, and its bench on Magic's extraction, which drives the driver's gate inputs from bench sources and prints the 0 dB swing. The chain's configuration takes the same extraction with the fingers of each device merged (`make extracted`, `bobsled/fingers.py`), because Magic writes one device a finger and the chain would run about 20 times slower. Each merged device keeps the drawn finger width and takes m = N, since the kit's MOS parameters divide the outer fringe capacitance by ng, and a switch of 60 fingers written with ng = 60 would carry 28 % less gate capacitance than its fingers (`doc/failures.rst` 1.49). The extraction bench holds the merge to Magic's extraction of one device a finger with one 0 dB pulse of the chain at tt (row merge_swing, within 1 %). On one pulse of the chain from the operating point (plain ngspice runs of that bench's deck), the drawn driver swings about 20 % less than its schematic: 678.0 against 843.8 mV pp at tt and 413.1 against 505.5 mV pp at ss_cold. The schematic's devices, written with ng, carry less fringe capacitance than the drawn fingers, and the rest of the difference was not traced.
 
 ## 4 Model, test sequencer and datasheet
 
