@@ -232,8 +232,9 @@ def test_path_deck(vdd, header, netlist, f0, q, delay):
 .include {header}
 .include {netlist}
 
-* KLU instead of the default sparse solver, same tolerances
-.options klu
+* The default sparse solver: with KLU the operating point failed at ss_cold
+* under a weak tail bias (singular matrix at an inner node of the
+* comparator's filter resistor), where this solver finds it.
 
 * supply through the package
 vsupply  vdd_src  0        {vdd}

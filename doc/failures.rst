@@ -1864,3 +1864,22 @@ Fix: 1 pF of pad capacitance at each package node of the deck, as the
 driver bench has. The whole deck then ran through at the three corners,
 and the model bench gave procedure_errors = 0 at each.
 
+
+1.53 Planted bias fault not judged at ss_cold
+---------------------------------------------
+
+Runs: the whole CI on a fresh clone of commit 88d4367, and plain runs of
+the test-path deck that the fault's model bench wrote at ss_cold, cut at
+2 ns or whole.
+
+The planted fault that draws the bias block's tail mirror at a quarter of
+its width must fail model_swing. Its model bench gave 257.14 mV at tt,
+but at ss_cold the test-path deck found no operating point: KLU reported
+a singular matrix at an inner node of the comparator's filter resistor,
+gmin and source stepping failed, and the run stopped, so the row gave no
+value there and signoff could not judge the fault. The same deck ran
+through with ngspice's default sparse solver, and so did the three
+corners' decks without the fault (190 to 210 s each).
+
+Fix: the test-path deck uses the default solver. The model bench then
+gave the same figures as with KLU at the three corners (signoff sim).
