@@ -1746,6 +1746,20 @@ read 678.46 against 675.62 mV, +0.421 %. The comparison of 1.19 (2.2 %),
 and the swings of 1.46 and of every CI run before this one, were made on
 the merge with ng.
 
+In the CI run of commit bf591ff, on the corrected merge, the 0 dB swing
+was 21.9 % lower at tt (667.9 against 855.4 mV pp), 35.9 % lower at
+ss_cold (409.1 against 637.9 mV) and 16.0 % lower at ff_hot (855.5
+against 1018.8 mV) than in the CI run of commit 22ede68, the energy per
+pulse rose from 62.4 to 74.4 pJ, and rows that the old merge met now
+miss: steps_corners_0_6 at ss_cold (3.809 dB, eight units swing 409.2 mV
+against 263.9 mV for four), step_6_12 in mismatch sample 11 (9.037 dB),
+model_agreement at every corner (1.109 to 2.084 dB) and the stretch
+rejection at ss_cold (27.58 dB). One pulse of the chain from the operating
+point swings 678.0 mV pp at tt and 413.1 mV at ss_cold with the drawn
+driver, against 843.8 and 505.5 mV with its schematic (plain ngspice runs
+of the extraction bench's deck). These rows stand in the pending list and
+were not mended in this change.
+
 1.50 Detector rise lost to the supply's droop
 ---------------------------------------------
 

@@ -136,34 +136,34 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the driver from its merged
 extraction and every other block on its schematic, and writes
 ``model.params`` in $SIGNOFF_DIR. The following table gives each parameter,
 the run that gives it, and its value at tt in the model bench of the CI
-run of commit 22ede68.
+run of commit bf591ff.
 
 ================= =========================================== ==============
 Parameter         Block run                                   tt
 ================= =========================================== ==============
-unit_current      one edge: peak of the eight sources / 8     11.91 mA
-unit_current_half one edge: from the -6 dB ring (section 2.1) 15.44 mA
-pair_share        one edge: pair charge over source charge    0.8547
-pulse_delay       one edge: CLK pin at VDD/2 to half maximum  556.2 ps
-pulse_width       one edge: full width at half maximum        97.08 ps
-pulse_rise        one edge: 20-80 % rise                      24.32 ps
-pulse_fall        one edge: 20-80 % fall                      84.99 ps
-p_share           one edge: OUTP share of the pair charge     0.5144
-split_edge        one edge: OUTP fraction from 0.8 to 0.2     25.97 ps
-tank_f0           tank AC, IP idle, antenna taken out         6.621 GHz
-tank_rp           tank AC, parallel loss at f0                121.6 ohm
-tank_qu           tank AC, Q without the antenna              19.67
-held_f0           tank AC, OUTN held through 1 ohm            7.003 GHz
-held_rp           tank AC, OUTN held                          92.91 ohm
-held_qu           tank AC, OUTN held                          15.85
+unit_current      one edge: peak of the eight sources / 8     11.42 mA
+unit_current_half one edge: from the -6 dB ring (section 2.1) 15.89 mA
+pair_share        one edge: pair charge over source charge    0.7765
+pulse_delay       one edge: CLK pin at VDD/2 to half maximum  576.6 ps
+pulse_width       one edge: full width at half maximum        91.53 ps
+pulse_rise        one edge: 20-80 % rise                      26.45 ps
+pulse_fall        one edge: 20-80 % fall                      84.06 ps
+p_share           one edge: OUTP share of the pair charge     0.2673
+split_edge        one edge: OUTP fraction from 0.8 to 0.2     16.59 ps
+tank_f0           tank AC, IP idle, antenna taken out         6.495 GHz
+tank_rp           tank AC, parallel loss at f0                107.1 ohm
+tank_qu           tank AC, Q without the antenna              17.65
+held_f0           tank AC, OUTN held through 1 ohm            6.875 GHz
+held_rp           tank AC, OUTN held                          83.71 ohm
+held_qu           tank AC, OUTN held                          14.49
 load_ohm          board setting                               100 ohm
 outn_held         board setting                               0
-det_vdet0         test path: held level, pulses off           205.6 mV
-det_nut           test path: fit constant                     125.7 mV
-det_duty          test path: fit constant                     0.3161
-det_settle        test path: step of the first window         0.6066
-det_window        test path: WIN at VDD/2                     1.545 ns
-cmp_offset        test path: VDET - VTH at the trip           -0.1062 mV
+det_vdet0         test path: held level, pulses off           206.0 mV
+det_nut           test path: fit constant                     127.3 mV
+det_duty          test path: fit constant                     0.3141
+det_settle        test path: step of the first window         0.6054
+det_window        test path: WIN at VDD/2                     1.554 ns
+cmp_offset        test path: VDET - VTH at the trip           -0.1063 mV
 cmp_noise         comparator .noise, estimate                 228.2 uV rms
 ================= =========================================== ==============
 
@@ -188,7 +188,7 @@ bench prints ``model.peak_err_db``, the magnitude of 20·log10(model peak / chai
 OUTP - OUTN over 5.5 ns from the edge, and ``model.vpp_mv``, the model's
 0 dB swing. A second edge at the -6 dB code follows 20 ns later, as in the
 one-edge run, and the bench prints both -6 dB peaks. The figures below come
-from the model bench of the CI run of commit 22ede68, with the chain on
+from the model bench of the CI run of commit bf591ff, with the chain on
 the extracted driver (signoff marks the rows "on the
 schematic"). The CPU time is that of the bench's ngspice and Icarus runs,
 the tester procedure on the model included, as it prints it.
@@ -197,19 +197,20 @@ the tester procedure on the model included, as it prints it.
 Corner    Chain    Model    Error    Chain    Model    Chain    Model    CPU
           peak     peak              swing    swing    -6 dB    -6 dB
 ========= ======== ======== ======== ======== ======== ======== ======== =======
-tt        464.9 mV 447.9 mV 0.323 dB 855.0 mV 872.2 mV 301.3 mV 290.3 mV 269.5 s
-ss_cold   330.1 mV 325.7 mV 0.115 dB 639.0 mV 649.1 mV 209.0 mV 206.2 mV 306.7 s
-ff_hot    534.3 mV 497.8 mV 0.616 dB 1019 mV  956.8 mV 320.9 mV 298.9 mV 283.7 s
+tt        349.4 mV 307.5 mV 1.109 dB 667.3 mV 605.8 mV 243.0 mV 213.9 mV 272.6 s
+ss_cold   207.8 mV 264.1 mV 2.084 dB 410.8 mV 476.3 mV 160.2 mV 203.6 mV 288.7 s
+ff_hot    434.6 mV 372.1 mV 1.350 dB 855.6 mV 725.0 mV 269.2 mV 230.4 mV 262.5 s
 ========= ======== ======== ======== ======== ======== ======== ======== =======
 
-The rows model_agreement (at most 1 dB) and model_swing (at least 300 mV)
-were met at all three corners. The model leaves out the ring that the
-chain shows before its pulse (about ±49 mV differential at tt from 0.40 to
-0.56 ns after the CLK edge, in the one-edge run of the driver before the
-restack), which adds to or takes from the chain's peak depending on its
-phase. The first cut of the model
-drove the tank with the whole source current and read 1.67 dB high at tt
-(``doc/failures.rst`` 1.23).
+The row model_swing (at least 300 mV) is met at all three corners, and
+model_agreement (at most 1 dB) misses at every corner, 2.084 dB at worst
+at ss_cold, where the model's peak is high, while it is low at tt and
+ff_hot (``doc/failures.rst`` 1.49). The chain's OUTP share is 0.13 to 0.37
+at tt and ff_hot and down to 0.002 at ss_cold, and the model's split and
+pulse shape were not traced against it further. The model leaves out the ring that the chain shows before its
+pulse, which adds to or takes from the chain's peak depending on its
+phase. The first cut of the model drove the tank with the whole source
+current and read 1.67 dB high at tt (``doc/failures.rst`` 1.23).
 
 5 Planted circuit fault
 -----------------------
@@ -245,7 +246,8 @@ through a rectangular 50 MHz filter centred on 3 to 10.6 GHz in steps of
 
 The run is ``python3 -m bobsled.longframe``, the command of ``make
 longframe``, on commit a441970. Its parameters came from the model bench's
-run at tt in the CI run of the README (chain on the extracted driver). The frame held 2059 pulses, 270 of them in
+run at tt in the CI run of commit a441970 (chain on the extracted driver,
+merged with ng), and it was not run again on the corrected merge. The frame held 2059 pulses, 270 of them in
 its busiest 1 ms. The following table gives the result, and every limit was
 met.
 
