@@ -11,8 +11,8 @@ pair of diffusion nets are one transistor: they become one device at the
 finger's width with m set to their count, and each finger's diffusion areas
 and perimeters the mean of theirs. Writing them as one wide device with ng
 set to the count would be wrong, because the kit's MOS parameters divide the
-outer fringe capacitance per width by ng, and the switches would lose about
-a third of their gate capacitance. A finger whose source area is zero gets
+outer fringe capacitance per width by ng, and a switch of 60 fingers would
+lose 28 % of its gate capacitance. A finger whose source area is zero gets
 its areas from the kit's own estimate, so such fingers merge only with each
 other and keep zero areas. Capacitors between the same two nets are summed.
 Every other line is kept as it is.
