@@ -104,15 +104,16 @@ def merge(text):
                 transistors[key] = {"name": name, "m": 0, **{field: 0.0 for field in SUMMED}}
                 order.append(("mos", key))
             device = transistors[key]
-            device["m"] += int(value(params.get("m", "1")))
+            copies = int(value(params.get("m", "1")))
+            device["m"] += copies
             # areas follow the net, whichever end the finger calls its drain
             low, high = ("ad", "pd"), ("as", "ps")
             if not drain_first:
                 low, high = high, low
-            device["ad"] += value(params.get(low[0], "0"))
-            device["pd"] += value(params.get(low[1], "0"))
-            device["as"] += value(params.get(high[0], "0"))
-            device["ps"] += value(params.get(high[1], "0"))
+            device["ad"] += copies * value(params.get(low[0], "0"))
+            device["pd"] += copies * value(params.get(low[1], "0"))
+            device["as"] += copies * value(params.get(high[0], "0"))
+            device["ps"] += copies * value(params.get(high[1], "0"))
             continue
         capacitor = parse_capacitor(line) if line[:1] in "cC" else None
         if capacitor:

@@ -130,3 +130,19 @@ def test_unit_with_one_switch_is_traced():
 def test_broken_unit_chain_fails():
     with pytest.raises(fingers.NetlistError):
         fingers.merge(UNIT.replace("X4 OUTN n_ng n_t", "X4 OUTN n_ng n_other"))
+
+
+def test_finger_given_with_m_counts_as_that_many_fingers():
+    # two fingers of 2p, one of them written as m = 3: four fingers of 2p
+    text = """.subckt cell A G VSS
+X0 A G VSS VSS sg13_lv_nmos ad=2p pd=4u as=2p ps=4u w=1u l=0.13u
+X1 A G VSS VSS sg13_lv_nmos ad=2p pd=4u as=2p ps=4u w=1u l=0.13u m=3
+.ends
+"""
+    merged, _, after = fingers.merge(text)
+    assert after == 1
+    values = params(devices(merged)["X0"])
+    assert values["m"] == "4"
+    assert fingers.value(values["ad"]) == pytest.approx(2e-12)
+    assert fingers.value(values["ps"]) == pytest.approx(4e-6)
+
