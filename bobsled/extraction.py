@@ -18,9 +18,8 @@ import sys
 
 import numpy as np
 
-from bobsled.model import ModelError, chain_head, simulate
+from bobsled.model import EDGE, ModelError, chain_head, simulate
 
-EDGE       = 50e-12
 CLOCK_RISE = 1e-9
 BEFORE     = 0.5e-9     # swing window from before the CLK edge
 AFTER      = 2.5e-9     # to after it, past the ring's largest swing
