@@ -452,3 +452,10 @@ test path and stay open in this release.
      - m = N; hold capacitor on VDD; filtered test supplies.
      - merge_swing, ``testmode`` bench
      - Gone (``doc/failures.rst`` 1.49 to 1.51).
+   * - 45
+     - Group 1's drawn tracks carry twice u0's wiring, so u1 fired 28 ps
+       late and the 0 dB code lost coherence at ss_cold.
+     - high
+     - Group 1's gating scaled for its tracks.
+     - rows steps_corners_0_6, crossing_offset
+     - Gone (``doc/failures.rst`` 1.54).

@@ -1897,3 +1897,78 @@ corners' decks without the fault (190 to 210 s each).
 
 Fix: the test-path deck uses the default solver. The model bench then
 gave the same figures as with KLU at the three corners (signoff sim).
+
+
+1.54 0 dB to -6 dB step compressed at ss_cold
+---------------------------------------------
+
+Runs: plain ngspice runs, outside the project and one thread each, of a
+one-pulse copy of the steps bench's chain (DATA high, one CLK edge, each
+code held from the operating point, 2 ps steps, the swing read from
+0.5 ns before the edge to 7 ns after it) at the three corners on the
+circuits of commit 69752e8 (extracted driver), with the model bench's
+current probes on units u0, u1, u2 and u4; a copy of the steps bench's
+deck of tt mismatch sample 11 with more probes; then ``signoff sim`` of
+the steps bench (tt with 20 mismatch samples, and ss_cold) and of the
+pulse bench at each corner for the first and third attempts.
+
+At ss_cold eight units swung 409.2 mV pp and four 259.5 mV, a step of
+3.95 dB. The current does not compress: each unit's source charge moved
+by less than 5 % between the two codes (1.28 against 1.34 pC in u0), and
+a package without inductance or resistance raised the step only to
+4.33 dB. The units do not fire together. At the 0 dB code the START
+switch gate of u1 rose 28 ps after u0's and its pair's N gate 34 ps after
+it, and group 3's N gates 31 ps before u0's, so that at 6.5 GHz the eight
+contributions spread over 120 degrees, against 40 degrees for the four
+of -6 dB, and u1's share at 6.5 GHz was a fifth smaller at 0 dB than at
+-6 dB. The cause is the
+drawn tracks of the group nets, which the tail drive did not size for:
+G1, E1, P1 and N1 carry 100 to 113 fF each, against 50 to 81 fF for u0
+and 38 to 60 fF a unit for groups 2 and 3 (Magic's extraction), while a
+unit's first inverter on G or E takes 93 fF (charge drawn by a 0 to
+1.2 V step at tt) and one on P or N about 70 fF at the same capacitance
+per um. Part of that wiring is coupling: N1 has 44 fF to G2 and N0 37 fF to
+G3, whose rising edges lead them by about 30 ps and help them rise;
+moved to ground, these two capacitances took the 0 dB swing at ss_cold to
+336.2 mV.
+
+The table gives the swing at ss_cold (mV pp, one-pulse runs), the
+crossing of the pair currents at ss_cold over u0, u1, u2 and u4 (pulse
+bench) and step_0_6 over the 20 tt mismatch samples (steps bench). The
+first row is the circuit as it was; its crossing and mismatch figures
+are from the CI run of commit bf591ff.
+
+============================================ ======= ======= ====== ============ ==============
+Tail drive                                   0 dB    -6 dB   Step   Crossing     step_0_6, tt
+                                                             dB     ss_cold, ps  samples, dB
+============================================ ======= ======= ====== ============ ==============
+gating of each group sized by its units      409.2   259.5   3.95   -6.1 to -1.6 4.68 to 6.82
+1: every group's gating (both stages)        504.5   283.5   5.01   -8.0 to 8.1  5.28 to 7.73
+scaled to its load a unit against group 3's
+2: group 1 alone, scaled as in 1             470.0   262.8   5.05   -15.2 (u1)   not run
+(G x1.43, E x1.41, P x1.50, N x1.69)
+3: group 1 alone, N x1.45                    465.7   265.7   4.87   -5.3 to 1.7  4.72 to 7.37
+============================================ ======= ======= ====== ============ ==============
+
+The first attempt made the eight units coherent and gave steps of 5.01,
+6.28 and 5.99 dB at ss_cold, but its u1 crossed at -8.0 ps and its u2 at
+8.1 ps at ss_cold, where crossing_offset had held, and sample 11 gave a
+0 dB to -6 dB step of 7.73 dB, where step_0_6 had held. In that sample
+the delay line's pulse is short and at -6 dB the N gates rise only 10 to
+28 ps after START, so the -6 dB code swings 222 mV against 355 mV
+nominal, while at 0 dB they rise 28 to 39 ps after START (the cause of
+that lag was not traced). It was not kept. The second attempt, group 1
+alone, put u1's crossing at -15.2 ps at ss_cold (one-pulse run). The third
+scales group 1's N path by 1.45 only, which puts u1's crossing within
+the others', and is kept: group 1's gating, both stages, is 1.43 (G),
+1.41 (E), 1.50 (P) and 1.45 (N) times u0's.
+
+Fix: group 1's gating as in the third attempt. On the runs above it meets
+the three nominal steps at every corner (4.87, 5.84 and 5.37 dB at
+ss_cold; 5.70, 5.68 and 5.21 dB at tt; 6.19, 6.03 and 5.65 dB at ff_hot,
+one-pulse runs), u1's current pulse is 72.3 ps wide at ss_cold against
+64.3 ps, and rail_loss is met at tt (39.3 mV). Over the tt samples
+step_12_18 is 4.86 to 7.05 dB and step_6_12 5.04 to 8.39 dB (sample 11
+misses). Groups 0, 2 and 3 keep their gating, so u0 and u1 still fire
+about 12 ps after group 3 at tt and 23 ps after it at ss_cold, and the
+eight contributions at 6.5 GHz spread over 59 degrees at ss_cold.

@@ -338,24 +338,24 @@ C {lab_wire.sym} -280 1070 0 0 {name=p42 sig_type=std_logic lab=MN2_0}
 N 120 930 120 960 {lab=N2}
 N 120 960 120 990 {lab=N2}
 N 120 960 200 960 {lab=N2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MG1P0 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MG1P0 l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 420 -600 0 1 {name=l114 lab=VDD}
-T {1 unit, sizes scale with the units} 440 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 -600 0 0 {name=MG1P1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 unit (u1); x1.4 to x1.5 for its 100 to 113 fF of drawn track, N set by the crossing at ss_cold} 440 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -600 0 0 {name=MG1P1 l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 530 -600 0 0 {name=l115 lab=AMP1}
 C {lab_pin.sym} 570 -630 0 1 {name=l116 lab=VDD}
 C {lab_pin.sym} 570 -600 0 1 {name=l117 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -480 0 0 {name=MG1N0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -480 0 0 {name=MG1N0 l=0.13u w=8.6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=MG1N1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=MG1N1 l=0.13u w=8.6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -380 0 0 {name=l119 lab=AMP1}
 C {lab_pin.sym} 420 -350 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 420 -380 0 1 {name=l121 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MG1OP l=0.13u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MG1OP l=0.13u w=34.3u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} 820 -600 0 1 {name=l123 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -480 0 0 {name=MG1ON l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -480 0 0 {name=MG1ON l=0.13u w=14.3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -450 0 1 {name=l124 lab=VSS}
 C {lab_pin.sym} 820 -480 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 340 -540 0 0 {name=l126 lab=START}
@@ -377,23 +377,23 @@ C {lab_wire.sym} 420 -430 0 0 {name=p44 sig_type=std_logic lab=MG1_0}
 N 820 -570 820 -540 {lab=G1}
 N 820 -540 820 -510 {lab=G1}
 N 820 -540 900 -540 {lab=G1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=ME1P0 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=ME1P0 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 420 -100 0 1 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 -100 0 0 {name=ME1P1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -100 0 0 {name=ME1P1 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 530 -100 0 0 {name=l129 lab=AMP1}
 C {lab_pin.sym} 570 -130 0 1 {name=l130 lab=VDD}
 C {lab_pin.sym} 570 -100 0 1 {name=l131 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 20 0 0 {name=ME1N0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 20 0 0 {name=ME1N0 l=0.13u w=8.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 20 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=ME1N1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=ME1N1 l=0.13u w=8.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 120 0 0 {name=l133 lab=AMP1}
 C {lab_pin.sym} 420 150 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 420 120 0 1 {name=l135 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=ME1OP l=0.13u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=ME1OP l=0.13u w=33.8u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l136 lab=VDD}
 C {lab_pin.sym} 820 -100 0 1 {name=l137 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 20 0 0 {name=ME1ON l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 20 0 0 {name=ME1ON l=0.13u w=14.1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 50 0 1 {name=l138 lab=VSS}
 C {lab_pin.sym} 820 20 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 340 -40 0 0 {name=l140 lab=STOP}
@@ -415,23 +415,23 @@ C {lab_wire.sym} 420 70 0 0 {name=p46 sig_type=std_logic lab=ME1_0}
 N 820 -70 820 -40 {lab=E1}
 N 820 -40 820 -10 {lab=E1}
 N 820 -40 900 -40 {lab=E1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MP1P0 l=0.13u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MP1P0 l=0.13u w=13.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l141 lab=VDD}
 C {lab_pin.sym} 420 400 0 1 {name=l142 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 400 0 0 {name=MP1P1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 400 0 0 {name=MP1P1 l=0.13u w=6.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 530 400 0 0 {name=l143 lab=AMP1}
 C {lab_pin.sym} 570 370 0 1 {name=l144 lab=VDD}
 C {lab_pin.sym} 570 400 0 1 {name=l145 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=MP1N0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=MP1N0 l=0.13u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 520 0 1 {name=l146 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=MP1N1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=MP1N1 l=0.13u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 620 0 0 {name=l147 lab=AMP1}
 C {lab_pin.sym} 420 650 0 1 {name=l148 lab=VSS}
 C {lab_pin.sym} 420 620 0 1 {name=l149 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP1OP l=0.13u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP1OP l=0.13u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l150 lab=VDD}
 C {lab_pin.sym} 820 400 0 1 {name=l151 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MP1ON l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MP1ON l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 550 0 1 {name=l152 lab=VSS}
 C {lab_pin.sym} 820 520 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 340 460 0 0 {name=l154 lab=PSTEER}
@@ -453,23 +453,23 @@ C {lab_wire.sym} 420 570 0 0 {name=p48 sig_type=std_logic lab=MP1_0}
 N 820 430 820 460 {lab=P1}
 N 820 460 820 490 {lab=P1}
 N 820 460 900 460 {lab=P1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MN1P0 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MN1P0 l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 420 900 0 1 {name=l156 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 900 0 0 {name=MN1P1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 900 0 0 {name=MN1P1 l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 530 900 0 0 {name=l157 lab=AMP1}
 C {lab_pin.sym} 570 870 0 1 {name=l158 lab=VDD}
 C {lab_pin.sym} 570 900 0 1 {name=l159 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1020 0 0 {name=MN1N0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1020 0 0 {name=MN1N0 l=0.13u w=8.7u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1020 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1120 0 0 {name=MN1N1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1120 0 0 {name=MN1N1 l=0.13u w=8.7u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1120 0 0 {name=l161 lab=AMP1}
 C {lab_pin.sym} 420 1150 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 420 1120 0 1 {name=l163 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MN1OP l=0.13u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MN1OP l=0.13u w=34.8u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l164 lab=VDD}
 C {lab_pin.sym} 820 900 0 1 {name=l165 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1020 0 0 {name=MN1ON l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1020 0 0 {name=MN1ON l=0.13u w=14.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1050 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 820 1020 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 340 960 0 0 {name=l168 lab=NSTEER}
