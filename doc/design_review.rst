@@ -276,7 +276,7 @@ test path and stay open in this release.
      - ``pulse.drain_margin_mv`` (row drain_margin) at every corner,
        ``ripple`` bench
      - Open: the restacked unit (2000 um source, local decoupling) still
-       has -101 to -125 mV of margin at the corners (pulse bench, extracted driver, CI run of commit 22ede68).
+       has -106 to -128 mV of margin at the corners (pulse bench, extracted driver, CI run of commit ea799de).
        One switch, a tank tap and the other levers are recorded in
        ``doc/failures.rst`` 1.42 to 1.44. The drain margin row and the
        ripple row stand in ``signoff/pending`` with their figures.
@@ -287,8 +287,8 @@ test path and stay open in this release.
      - Locked rows output_swing_low_hot and gps_rejection_low_hot at
        1.08 V and 85 C for each corner's process.
      - ``pulse`` bench at 1.08 V and 85 C
-     - Gone: 451.6, 366.5 and 418.3 mV pp at 1.08 V and 85 C for the tt,
-       ss and ff processes, rejection 30.8 to 32.2 dB (pulse bench, extracted driver, CI run of commit 22ede68).
+     - Gone: 414.3, 366.6 and 320.5 mV pp at 1.08 V and 85 C for the tt,
+       ss and ff processes, rejection 29.3 to 30.5 dB (pulse bench, extracted driver, CI run of commit ea799de).
    * - 27
      - The units' own gate drivers collapse the local rails (53 mV of
        droop and 39 mV of VSS bounce at ss_cold).
@@ -297,8 +297,8 @@ test path and stay open in this release.
        loss at the peak at most 40 mV.
      - ``pulse.rail_loss_mv`` (row rail_loss)
      - Open at ff_hot only: 2,400 um by 2 um of MOS decoupling in each
-       unit holds the rail loss to 27.1 to 39.4 mV at tt and ss_cold and
-       41.9 mV at worst at ff_hot (pulse bench, extracted driver, CI run of commit 22ede68); the row
+       unit holds the rail loss to 30.2 to 39.3 mV at tt and ss_cold and
+       44.1 mV at worst at ff_hot (pulse bench, extracted driver, CI run of commit ea799de); the row
        stands in ``signoff/pending``.
    * - 28
      - At ss_cold both steering windows are open for most of the pulse, so
@@ -307,9 +307,10 @@ test path and stay open in this release.
      - P fall and N rise from one edge of the mid tap through matched
        gates, crossing at the middle of the current within 8 ps.
      - ``pulse.crossing_ps``, ``pulse.p_share``
-     - Open: the crossing lies within 8 ps at ss_cold (-6.3 to 7.9 ps) but
-       up to 12.8 and 17.7 ps early at tt and ff_hot, and unit u1 has a
-       share of 0.241 at ss_cold (pulse bench, extracted driver, CI run of commit 22ede68). The tail drive is unchanged.
+     - Open: the crossing lies within 8 ps at ss_cold (-5.3 to 1.7 ps) but
+       up to 14.0 and 18.1 ps early at tt and ff_hot, and unit u1 has a
+       share of 0.045 at ss_cold (pulse bench, extracted driver, CI run of commit ea799de). Only
+       group 1's gating was resized (row 45).
    * - 29
      - 150 fF on one START gate takes 32 % of that unit's 6.5 GHz drive,
        and 12 ps of timing mismatch gives the 3.69 dB step of sample 20.
@@ -318,8 +319,8 @@ test path and stay open in this release.
        1.6 % a picosecond.
      - ``steps`` bench, 20 samples
      - Open with row 25: the two switches' gate ramps still set the
-       current. step_12_18 misses in sample 20 (4.215 dB, steps bench,
-       CI run of commit 22ede68).
+       current. step_6_12 misses in sample 11 (8.394 dB, steps bench,
+       CI run of commit ea799de); step_12_18 is met over the 20 samples (4.857 to 7.050 dB).
    * - 30
      - About 77 mA peak on output trees of about 11 ohm a side, VSS on
        Metal1 only, single-cut stacks to the unit drivers, and no
@@ -362,7 +363,7 @@ test path and stay open in this release.
      - ``driver`` bench, ``pulse`` bench
      - Gone: the kit's estimate of junction areas in the schematic slows
        the pre-drivers (``doc/failures.rst`` 1.46), and the tank with
-       32 um MIM capacitors peaks at 6.54 GHz at tt (pulse bench, extracted driver, CI run of commit 22ede68).
+       32 um MIM capacitors gives a pulse peak at 6.44 GHz at tt (pulse bench, extracted driver, CI run of commit ea799de).
    * - 34
      - The follower pair sums the ring power of both halves, so a die with
        OUTN held at the supply reads twice a good die's rise and passes.
@@ -399,9 +400,9 @@ test path and stay open in this release.
      - CI at 45 minutes, no run above 15 CPU minutes, no retry deck.
      - CPU table in the README
      - Partly gone: no retry deck, and no testmode run above 15 CPU
-       minutes (791 to 850 s); open: CI took 60.0 minutes, and the pulse,
+       minutes (660 to 736 s); open: CI took 53.3 minutes, and the pulse,
        steps and ripple benches are over their budgets (CI run of commit
-       22ede68, README section 2.3).
+       ea799de, README section 2.3).
    * - 39
      - With the switches below the source, the source's own source node
        floats between pulses and kicks VB at each pulse, so a test-rate
@@ -411,8 +412,8 @@ test path and stay open in this release.
        50 MHz and 500 kHz, must agree within 0.3 dB.
      - ``pulse`` bench memory figures
      - Open: that stack is not used, and the pulse bench prints the
-       memory figures, which miss at 0.94 to 1.51 dB through the keeper
-       level VR (pulse bench, extracted driver, CI run of commit 22ede68; ``doc/failures.rst`` 1.45).
+       memory figures, which miss at 1.37 to 1.91 dB through the keeper
+       level VR (pulse bench, extracted driver, CI run of commit ea799de; ``doc/failures.rst`` 1.45).
    * - 40
      - In the same stack STOP no longer ends the current, and about 28 %
        of a half's charge reaches OUTN during the lag.

@@ -1972,3 +1972,21 @@ step_12_18 is 4.86 to 7.05 dB and step_6_12 5.04 to 8.39 dB (sample 11
 misses). Groups 0, 2 and 3 keep their gating, so u0 and u1 still fire
 about 12 ps after group 3 at tt and 23 ps after it at ss_cold, and the
 eight contributions at 6.5 GHz spread over 59 degrees at ss_cold.
+
+In the CI run of commit ea799de the steps bench gave 4.804, 5.881 and
+5.374 dB at ss_cold (steps_corners rows), and over the 20 tt samples
+step_0_6 4.718 to 7.368 dB, step_12_18 4.857 to 7.050 dB and step_6_12
+5.042 to 8.394 dB; the pulse bench gave pulse_width 72.3 to 98.5 ps and
+crossing_offset -5.3 to 1.7 ps at ss_cold. Against the CI run of commit
+bf591ff, five listed misses moved the wrong way at one corner or more,
+each by less than a tenth: the ripple shift at ss_cold from 3.987 to
+4.233 dB (6 %), model_agreement at tt from 1.109 to 1.215 dB (9.6 %,
+while its worst corner fell from 2.084 to 1.332 dB), pulse_memory_idle
+and pulse_memory_rate by at most 2 % (1.340 to 1.366 dB at ff_hot) and
+the drain margin at ff_hot from -126.5 to -127.8 mV. The other listed
+misses improved. With pulse_width met, the
+planted fault of the delay line's starving resistor is now run against a
+passing row, but under it the pulse bench's post stops (the pair
+currents never cross inside the shortened pulse), so pulse_width gives
+no value and signoff does not count the fault as caught; it stays in
+``signoff/pending``.

@@ -136,32 +136,32 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the driver from its merged
 extraction and every other block on its schematic, and writes
 ``model.params`` in $SIGNOFF_DIR. The following table gives each parameter,
 the run that gives it, and its value at tt in the model bench of the CI
-run of commit bf591ff.
+run of commit ea799de.
 
 ================= =========================================== ==============
 Parameter         Block run                                   tt
 ================= =========================================== ==============
-unit_current      one edge: peak of the eight sources / 8     11.42 mA
-unit_current_half one edge: from the -6 dB ring (section 2.1) 15.89 mA
-pair_share        one edge: pair charge over source charge    0.7765
-pulse_delay       one edge: CLK pin at VDD/2 to half maximum  576.6 ps
-pulse_width       one edge: full width at half maximum        91.53 ps
-pulse_rise        one edge: 20-80 % rise                      26.45 ps
-pulse_fall        one edge: 20-80 % fall                      84.06 ps
-p_share           one edge: OUTP share of the pair charge     0.2673
-split_edge        one edge: OUTP fraction from 0.8 to 0.2     16.59 ps
+unit_current      one edge: peak of the eight sources / 8     11.66 mA
+unit_current_half one edge: from the -6 dB ring (section 2.1) 16.16 mA
+pair_share        one edge: pair charge over source charge    0.7730
+pulse_delay       one edge: CLK pin at VDD/2 to half maximum  577.4 ps
+pulse_width       one edge: full width at half maximum        89.26 ps
+pulse_rise        one edge: 20-80 % rise                      24.72 ps
+pulse_fall        one edge: 20-80 % fall                      83.80 ps
+p_share           one edge: OUTP share of the pair charge     0.2744
+split_edge        one edge: OUTP fraction from 0.8 to 0.2     14.28 ps
 tank_f0           tank AC, IP idle, antenna taken out         6.495 GHz
 tank_rp           tank AC, parallel loss at f0                107.1 ohm
 tank_qu           tank AC, Q without the antenna              17.65
-held_f0           tank AC, OUTN held through 1 ohm            6.875 GHz
-held_rp           tank AC, OUTN held                          83.71 ohm
-held_qu           tank AC, OUTN held                          14.49
+held_f0           tank AC, OUTN held through 1 ohm            6.870 GHz
+held_rp           tank AC, OUTN held                          83.35 ohm
+held_qu           tank AC, OUTN held                          14.44
 load_ohm          board setting                               100 ohm
 outn_held         board setting                               0
 det_vdet0         test path: held level, pulses off           206.0 mV
 det_nut           test path: fit constant                     127.3 mV
 det_duty          test path: fit constant                     0.3141
-det_settle        test path: step of the first window         0.6054
+det_settle        test path: step of the first window         0.6130
 det_window        test path: WIN at VDD/2                     1.554 ns
 cmp_offset        test path: VDET - VTH at the trip           -0.1063 mV
 cmp_noise         comparator .noise, estimate                 228.2 uV rms
@@ -188,7 +188,7 @@ bench prints ``model.peak_err_db``, the magnitude of 20·log10(model peak / chai
 OUTP - OUTN over 5.5 ns from the edge, and ``model.vpp_mv``, the model's
 0 dB swing. A second edge at the -6 dB code follows 20 ns later, as in the
 one-edge run, and the bench prints both -6 dB peaks. The figures below come
-from the model bench of the CI run of commit bf591ff, with the chain on
+from the model bench of the CI run of commit ea799de, with the chain on
 the extracted driver (signoff marks the rows "on the
 schematic"). The CPU time is that of the bench's ngspice and Icarus runs,
 the tester procedure on the model included, as it prints it.
@@ -197,16 +197,16 @@ the tester procedure on the model included, as it prints it.
 Corner    Chain    Model    Error    Chain    Model    Chain    Model    CPU
           peak     peak              swing    swing    -6 dB    -6 dB
 ========= ======== ======== ======== ======== ======== ======== ======== =======
-tt        349.4 mV 307.5 mV 1.109 dB 667.3 mV 605.8 mV 243.0 mV 213.9 mV 272.6 s
-ss_cold   207.8 mV 264.1 mV 2.084 dB 410.8 mV 476.3 mV 160.2 mV 203.6 mV 288.7 s
-ff_hot    434.6 mV 372.1 mV 1.350 dB 855.6 mV 725.0 mV 269.2 mV 230.4 mV 262.5 s
+tt        357.5 mV 310.8 mV 1.215 dB 678.3 mV 614.6 mV 247.7 mV 215.4 mV 257.3 s
+ss_cold   239.4 mV 272.4 mV 1.120 dB 466.2 mV 493.4 mV 158.8 mV 180.7 mV 278.4 s
+ff_hot    441.2 mV 378.5 mV 1.332 dB 868.4 mV 736.3 mV 274.6 mV 235.5 mV 286.2 s
 ========= ======== ======== ======== ======== ======== ======== ======== =======
 
 The row model_swing (at least 300 mV) is met at all three corners, and
-model_agreement (at most 1 dB) misses at every corner, 2.084 dB at worst
-at ss_cold, where the model's peak is high, while it is low at tt and
-ff_hot (``doc/failures.rst`` 1.49). The chain's OUTP share is 0.13 to 0.37
-at tt and ff_hot and down to 0.002 at ss_cold, and the model's split and
+model_agreement (at most 1 dB) misses at every corner, 1.332 dB at worst
+at ff_hot; the model's peak is high at ss_cold and low at tt and ff_hot
+(``doc/failures.rst`` 1.49). The chain's OUTP share is 0.19 to 0.37 at tt
+and ff_hot and down to 0.045 at ss_cold, and the model's split and
 pulse shape were not traced against it further. The model leaves out the ring that the chain shows before its
 pulse, which adds to or takes from the chain's peak depending on its
 phase. The first cut of the model drove the tank with the whole source
