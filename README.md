@@ -217,6 +217,8 @@ make frame
 make test
 ```
 
+On a fresh clone of commit f287a98 with an empty HOME, `make frame` ran in 5.1 minutes and printed 678.18 mV pp with 0 pulse errors at tt, and `make test` passed 158 tests with 1 expected failure.
+
 `make all` writes the netlists, the driver's GDS and its merged extraction. `make logic` and `make flow` run the sequencer's benches and flow, and `make longframe` the long frame through the model (section 4). `make signoff` runs the whole sign-off, as CI does in `.ci/run`. `make crossings` runs the pulse bench and the detector block bench at the crossings of the ranges, outside CI (section 2.2). `python3 -m bobsled.results BUILD` copies the row tables of a whole sign-off run into section 2.
 
 ## 6 Files
