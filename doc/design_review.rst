@@ -459,4 +459,4 @@ test path and stay open in this release.
      - high
      - Group 1's gating scaled for its tracks.
      - rows steps_corners_0_6, crossing_offset
-     - Gone (``doc/failures.rst`` 1.54).
+     - Gone for the step (``doc/failures.rst`` 1.54).

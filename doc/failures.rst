@@ -1909,8 +1909,12 @@ code held from the operating point, 2 ps steps, the swing read from
 circuits of commit 69752e8 (extracted driver), with the model bench's
 current probes on units u0, u1, u2 and u4; a copy of the steps bench's
 deck of tt mismatch sample 11 with more probes; then ``signoff sim`` of
-the steps bench (tt with 20 mismatch samples, and ss_cold) and of the
-pulse bench at each corner for the first and third attempts.
+the steps bench at tt with 20 mismatch samples and of the pulse and
+ripple benches at ss_cold for the first and third attempts, and for the
+third of the pulse bench at tt and ff_hot and the model bench at
+ss_cold. A ``signoff sim`` of the steps bench at ss_cold, which ran the
+mismatch samples there too, was stopped before it ended and gave no
+figure.
 
 At ss_cold eight units swung 409.2 mV pp and four 259.5 mV, a step of
 3.95 dB. The current does not compress: each unit's source charge moved
@@ -1920,17 +1924,17 @@ a package without inductance or resistance raised the step only to
 switch gate of u1 rose 28 ps after u0's and its pair's N gate 34 ps after
 it, and group 3's N gates 31 ps before u0's, so that at 6.5 GHz the eight
 contributions spread over 120 degrees, against 40 degrees for the four
-of -6 dB, and u1's share at 6.5 GHz was a fifth smaller at 0 dB than at
--6 dB. The cause is the
-drawn tracks of the group nets, which the tail drive did not size for:
+of -6 dB, and u1's component at 6.5 GHz was a fifth smaller at 0 dB
+than at -6 dB. The cause is the drawn tracks of the group nets, which
+the tail drive did not size for:
 G1, E1, P1 and N1 carry 100 to 113 fF each, against 50 to 81 fF for u0
 and 38 to 60 fF a unit for groups 2 and 3 (Magic's extraction), while a
 unit's first inverter on G or E takes 93 fF (charge drawn by a 0 to
 1.2 V step at tt) and one on P or N about 70 fF at the same capacitance
-per um. Part of that wiring is coupling: N1 has 44 fF to G2 and N0 37 fF to
-G3, whose rising edges lead them by about 30 ps and help them rise;
-moved to ground, these two capacitances took the 0 dB swing at ss_cold to
-336.2 mV.
+per um. Part of that wiring is coupling: N1 has 44 fF to G2 and N0
+37 fF to G3, whose rising edges lead them by about 30 ps and help them
+rise; moved to ground, these two capacitances took the 0 dB swing at
+ss_cold to 336.2 mV.
 
 The table gives the swing at ss_cold (mV pp, one-pulse runs), the
 crossing of the pair currents at ss_cold over u0, u1, u2 and u4 (pulse
@@ -1984,9 +1988,8 @@ each by less than a tenth: the ripple shift at ss_cold from 3.987 to
 while its worst corner fell from 2.084 to 1.332 dB), pulse_memory_idle
 and pulse_memory_rate by at most 2 % (1.340 to 1.366 dB at ff_hot) and
 the drain margin at ff_hot from -126.5 to -127.8 mV. The other listed
-misses improved. With pulse_width met, the
-planted fault of the delay line's starving resistor is now run against a
-passing row, but under it the pulse bench's post stops (the pair
-currents never cross inside the shortened pulse), so pulse_width gives
-no value and signoff does not count the fault as caught; it stays in
-``signoff/pending``.
+misses improved. With pulse_width met, the planted fault of the delay
+line's starving resistor is now run against a passing row, but under it
+the pulse bench's post stops (the pair currents never cross inside the
+shortened pulse), so pulse_width gives no value and signoff does not
+count the fault as caught; it stays in ``signoff/pending``.

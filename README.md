@@ -22,7 +22,7 @@ Each unit cell holds its current source (2000 um by 1 um, its gate on VBN throug
 
 The chain departs from the first plan in one place, for a reason recorded in `doc/failures.rst` (1.1 and 1.2). The plan formed PULSE = XOR(CLK, CLKD)·CLK·DATA in the edge combiner and buffered it to the units. In this technology a gate with a fanout of four takes about 45 ps at tt, so an 85 ps pulse did not survive the eight gates to the switch. The same AND is now formed by the two series switches of each unit, and the edge combiner and the tail drive carry edges and windows only.
 
-The amplitude codes add tail groups of 1, 1, 2 and 4 unit cells. The tail drive gates each group's four edge signals with its AMP bit, in two stages sized by the group's units, except group 1's: the drawn tracks of G1, E1, P1 and N1 carry 100 to 113 fF against 50 to 81 fF for u0's, so group 1's stages are 1.41 to 1.50 times u0's and its unit fires with the others (`doc/failures.rst` 1.54).
+The amplitude codes add tail groups of 1, 1, 2 and 4 unit cells. The tail drive gates each group's four edge signals with its AMP bit, in two stages sized by the group's units, except group 1's: the drawn tracks of G1, E1, P1 and N1 carry 100 to 113 fF against 50 to 81 fF for u0's, so group 1's stages are 1.41 to 1.50 times u0's and its unit fires with u0's, about 12 ps after group 3's at tt (`doc/failures.rst` 1.54).
 
 | AMP[3:0] | Units on | Step |
 |---|---|---|
