@@ -44,7 +44,7 @@ OFFSET_SPAN   = (-3e-3, 38)                # lowest VTH below INP, and steps
 UNITS = {"u0": 1, "u1": 1, "u2": 2, "u4": 4}
 
 PARAMETERS = ("unit_current", "unit_current_half", "pulse_delay", "pulse_width", "pulse_rise", "pulse_fall",
-              "pair_share", "p_share", "split_edge",
+              "p_share", "split_edge",
               "tank_f0", "tank_rp", "tank_qu", "held_f0", "held_rp", "held_qu",
               "load_ohm", "outn_held",
               "det_vdet0", "det_nut", "det_duty", "det_settle", "det_window",
@@ -388,28 +388,29 @@ def edge_figures(vectors, vdd):
     source = sum(weight * np.real(vector(vectors, f"cs_{unit}")) for unit, weight in UNITS.items())
     outp = sum(weight * np.real(vector(vectors, f"pp_{unit}")) for unit, weight in UNITS.items())
     outn = sum(weight * np.real(vector(vectors, f"pn_{unit}")) for unit, weight in UNITS.items())
+
+    # The pulse is measured on the pair's current, the current that the tank
+    # sees. The source's current is longer and lower: after STOP opens it
+    # goes on discharging its own drain node, a charge that never reaches
+    # the pair.
+    pair = outp + outn
     try:
-        peak, width = full_width(time, source, start, stop)
+        peak, width = full_width(time, pair, start, stop)
         share, _ = steering(time, source, outp, outn, start, stop)
     except TailError as error:
         raise ModelError(f"one-edge run: {error}") from error
 
-    # the tail node keeps part of the source charge from the pair
-    inside = (time >= start) & (time <= stop)
-    pair_share = np.trapezoid((outp + outn)[inside], time[inside]) / np.trapezoid(source[inside], time[inside])
-
     grid = np.arange(start, stop, 0.1e-12)
-    current = np.interp(grid, time, source) / peak
+    current = np.interp(grid, time, pair) / peak
     top = int(np.argmax(current))
     rise = [crossing(grid[:top + 1], current[:top + 1], level, start) for level in (0.2, 0.5, 0.8)]
     fall = [crossing(grid[top:], current[top:], level, grid[top], rising=False)
             for level in (0.8, 0.2)]
 
-    # OUTP fraction of the pair current while the source carries over a fifth of its peak
+    # OUTP fraction of the pair current while the pair carries over a fifth of its peak
     pair_p = np.interp(grid, time, outp)
-    pair = pair_p + np.interp(grid, time, outn)
     inside = current > 0.2
-    fraction = np.where(inside, pair_p / np.where(inside, pair, 1.0), np.nan)
+    fraction = np.where(inside, pair_p / np.where(inside, current * peak, 1.0), np.nan)
     first = int(np.argmax(inside))
     try:
         split_80 = crossing(grid[first:], np.nan_to_num(fraction[first:], nan=1.0), 0.8, grid[first], False)
@@ -442,7 +443,6 @@ def edge_figures(vectors, vdd):
         "pulse_width": width,
         "pulse_rise": rise[2] - rise[0],
         "pulse_fall": fall[1] - fall[0],
-        "pair_share": float(pair_share),
         "p_share": share,
         "split_edge": split_20 - split_80,
     }, peak_0, float(np.max(swing) - np.min(swing)), peak_m6

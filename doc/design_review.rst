@@ -460,3 +460,11 @@ test path and stay open in this release.
      - Group 1's gating scaled for its tracks.
      - rows steps_corners_0_6, crossing_offset
      - Gone for the step (``doc/failures.rst`` 1.54).
+   * - 46
+     - The model scaled the source current by the pair's share, but the
+       pair current peaks higher and ends sooner: the peak lay 1.1 to
+       1.3 dB off.
+     - medium
+     - Pulse taken from the pair current.
+     - row model_agreement
+     - Gone (``doc/failures.rst`` 1.55).

@@ -1993,3 +1993,37 @@ line's starving resistor is now run against a passing row, but under it
 the pulse bench's post stops (the pair currents never cross inside the
 shortened pulse), so pulse_width gives no value and signoff does not
 count the fault as caught; it stays in ``signoff/pending``.
+
+1.55 Model pulse peak 1.1 to 1.3 dB off the chain on the corrected merge
+--------------------------------------------------------------------------
+
+Runs: ``signoff sim signoff/tx.toml model`` at tt, ss_cold and ff_hot on
+the circuits of commit 6eab98b, before and after the fix, and the pair
+currents of its one-edge run at tt fed offline through the model's tank
+recursion (Python, the model's bilinear band-pass at 1 ps).
+
+With the driver merged as m = N, the model's peak lay 1.215 dB (tt),
+1.120 dB (ss_cold) and 1.332 dB (ff_hot) from the chain's (CI run of
+commit ea799de), where the row allows 1 dB. At tt the chain's pair
+currents through the model's tank gave 372.5 mV against the chain's
+357.5 mV, so the tank was not the cause; the model's own pulse gave
+310.8 mV. The model took its pulse from the source current and scaled it
+by pair_share, the pair charge over the source charge (0.773 at tt, 1.23).
+On the corrected merge the two currents no longer have one shape: at tt the
+pair current peaks at 102.2 mA for the eight units against 93.0 mA in the
+source, rises in 14.3 ps (20-80 %) against 24.7 ps, and is cut when STOP
+opens, while the source goes on discharging its own drain node for about
+100 ps more. Scaled from the source, the model's pulse was 70 % as high
+and 89.3 against 69.3 ps wide, and its differential current held 17 %
+less at 6.5 GHz (1.58 against 1.90 pC).
+
+Fix: the model bench takes the peak, delay, width, edges and split of the
+pulse from the pair current, the sum of the OUTP and OUTN sides of the
+four probed units, and pair_share is gone from the parameters. The
+parameter files that the tests and the logic benches read
+(``tb/model_tt.params``, ``tests/cases/procedure_offset_*.params``) keep
+the same model output: their pair share is folded into their two unit
+currents. On the runs above the error is now 0.017 dB at tt (358.1
+against 357.5 mV), 0.093 dB at ss_cold (236.9 against 239.4 mV) and
+0.577 dB at ff_hot (471.6 against 441.3 mV), and the model procedure
+made no decision error at any of the three corners.

@@ -40,11 +40,14 @@ v_out_uv out   integer       OUTP - OUTN at the antenna in microvolts
 2.1 Tail current
 ~~~~~~~~~~~~~~~~
 
-The tail current is the unit current times the units on,
+The pair current is the unit current times the units on,
 I(t) = n · I_unit(n) · s(t), with n = AMP0 + AMP1 + 2·AMP2 + 4·AMP3 sampled
-at the CLK edge. Only the share k_pair of the source's charge leaves through
-the pair, and the rest charges the unit's tail node and keeper, so the pair
-carries k_pair · I(t).
+at the CLK edge. I_unit and s(t) are taken from the chain's pair current,
+the sum of the OUTP and OUTN sides, which is the current that reaches the
+tank. The source's current is lower and longer: at tt it peaks at 0.91 of
+the pair's peak, and after STOP opens it goes on discharging its own
+drain node, a charge that never reaches the pair (one-edge run of the model
+bench at tt on commit 6eab98b).
 
 The chain's ring does not follow the code alone. In the one-edge run
 (section 3) the -6 dB edge, 20 ns after the 0 dB edge, rings only 3.10 dB
@@ -67,11 +70,11 @@ the chain's 0 dB ring in test mode (456 against 534 mV at ss_cold).
 
 The shape s(t) is counted from the half-maximum point of the rising edge,
 which lies t_d after the CLK edge. The rise is a raised cosine whose full
-span is the 20-80 % rise time over 0.4097. The fall is the exponential
-discharge of the tail node, exp(-(t - t_f)/tau) with tau equal to the
-20-80 % fall time over ln 4, and t_f = W - tau·ln 2 puts the half maximum
-of the fall at the width W. The source current of the chain shows this
-exponential tail from its peak down to 7 % (tau about 50 ps at tt).
+span is the 20-80 % rise time over 0.4097. The fall is
+exp(-(t - t_f)/tau) with tau equal to the 20-80 % fall time over ln 4, and
+t_f = W - tau·ln 2 puts the half maximum of the fall at the width W. The
+chain's pair current falls from its peak and is cut when STOP opens; the
+exponential follows its 20-80 % fall, not the cut.
 
 2.3 Split
 ~~~~~~~~~
@@ -141,9 +144,8 @@ run of commit ea799de.
 ================= =========================================== ==============
 Parameter         Block run                                   tt
 ================= =========================================== ==============
-unit_current      one edge: peak of the eight sources / 8     11.66 mA
+unit_current      one edge: peak of the pair current / 8      11.66 mA
 unit_current_half one edge: from the -6 dB ring (section 2.1) 16.16 mA
-pair_share        one edge: pair charge over source charge    0.7730
 pulse_delay       one edge: CLK pin at VDD/2 to half maximum  577.4 ps
 pulse_width       one edge: full width at half maximum        89.26 ps
 pulse_rise        one edge: 20-80 % rise                      24.72 ps
@@ -171,7 +173,8 @@ The one-edge run is the whole chain on the bench board with one CLK edge
 at 0.5 us, DATA high and the 0 dB code, and a second edge 20 ns later at
 the -6 dB code (AMP3 low), with the source and pair currents
 of one unit of every group saved (units u0, u1, u2 and u4, weighted 1, 1,
-2 and 4). The tank AC run drives a test current into the antenna
+2 and 4). The unit current and the pulse rows come from the pair current,
+the sum of the OUTP and OUTN sides of these units. The tank AC run drives a test current into the antenna
 terminals of the idle chain, and the antenna's admittance is taken out of
 the result, so the tank carries the driver's and the detector's loading.
 The test-path run holds the bias block, the window, the detector and a

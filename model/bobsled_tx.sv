@@ -19,11 +19,11 @@ module bobsled_tx_model (
   // Parameters, read from +params=FILE at time 0
   // --------------------------------------------------------------------------
 
-  localparam int COUNT = 24;
+  localparam int COUNT = 23;
 
   string names [COUNT] = '{
     "unit_current", "unit_current_half", "pulse_delay", "pulse_width", "pulse_rise", "pulse_fall",
-    "pair_share", "p_share", "split_edge",
+    "p_share", "split_edge",
     "tank_f0", "tank_rp", "tank_qu", "held_f0", "held_rp", "held_qu",
     "load_ohm", "outn_held",
     "det_vdet0", "det_nut", "det_duty", "det_settle", "det_window",
@@ -85,7 +85,7 @@ module bobsled_tx_model (
   localparam real STEP = 1e-12;            // fixed step of the tank, 1 ps
   localparam real EDGE_SPAN = 0.4097;      // 20-80 % of a raised-cosine edge over its full span
 
-  real i_unit, i_half, pair_share, delay, width, rise_span, fall_tau, fall_start, split_span, split_at;
+  real i_unit, i_half, delay, width, rise_span, fall_tau, fall_start, split_span, split_at;
   real ring_span, window;
   real b0, a1, a2;                         // differential tank
   real held_b0, held_a1, held_a2;          // OUTP half with OUTN held
@@ -97,9 +97,9 @@ module bobsled_tx_model (
     return 0.5 - 0.5 * $cos(PI * (t + span / 2) / span);
   endfunction
 
-  // Source current of one unit over its peak, t from the half-maximum rise.
-  // The fall is the tail node's exponential discharge, timed so that the
-  // half maximum lands at the pulse width.
+  // Pair current of one unit over its peak, t from the half-maximum rise.
+  // The fall is an exponential of the measured 20-80 % fall time, timed so
+  // that the half maximum lands at the pulse width.
   function real shape(real t);
     if (t < fall_start) return ramp(t, rise_span);
     return $exp(-(t - fall_start) / fall_tau);
@@ -173,7 +173,6 @@ module bobsled_tx_model (
 
     i_unit     = param("unit_current");
     i_half     = param("unit_current_half");
-    pair_share = param("pair_share");
     delay      = param("pulse_delay");
     width      = param("pulse_width");
     rise_span  = param("pulse_rise") / EDGE_SPAN;
@@ -238,7 +237,7 @@ module bobsled_tx_model (
     table_start  = now;
     table_length = $rtoi((delay + width + 10.0 * fall_tau) / STEP) + 2;
     if (table_length > SPAN) fail("pulse longer than its table");
-    pair_peak = units * unit_current(units) * pair_share;
+    pair_peak = units * unit_current(units);
     for (int k = 0; k < table_length; k++) begin
       t = now + (k + 1) * STEP - origin;
       i = pair_peak * shape(t);

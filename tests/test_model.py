@@ -19,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ----------------------------------------------------------------------------
 
 GOOD = {
-    "unit_current": 6e-3, "unit_current_half": 7e-3, "pair_share": 0.8, "pulse_delay": 0.5e-9, "pulse_width": 90e-12,
+    "unit_current": 4.8e-3, "unit_current_half": 5.6e-3, "pulse_delay": 0.5e-9, "pulse_width": 90e-12,
     "pulse_rise": 22e-12, "pulse_fall": 70e-12, "p_share": 0.5, "split_edge": 25e-12,
     "tank_f0": 6.5e9, "tank_rp": 150.0, "tank_qu": 25.0,
     "held_f0": 6.7e9, "held_rp": 100.0, "held_qu": 17.0,

@@ -177,7 +177,7 @@ The driver is drawn by one literal Magic Tcl script, `layout/driver.tcl`: the ki
 
 ## 4 Model, test sequencer and datasheet
 
-`model/bobsled_tx.sv` is a real-number SystemVerilog model of the transmitter for Icarus. It carries the tail current of each group, the pulse shape, the split of the doublet, the tank as a fixed-step second-order band-pass and the test path, and takes every parameter from block runs of the chain at the same corner. The model bench (`bobsled/model.py`) makes those runs, runs the model, and compares its pulse peak with its own one-edge run of the chain on transistors (row model_agreement). `doc/model.rst` gives its equations and parameters.
+`model/bobsled_tx.sv` is a real-number SystemVerilog model of the transmitter for Icarus. It carries the pair current of each group, the pulse shape, the split of the doublet, the tank as a fixed-step second-order band-pass and the test path, and takes every parameter from block runs of the chain at the same corner. The model bench (`bobsled/model.py`) makes those runs, runs the model, and compares its pulse peak with its own one-edge run of the chain on transistors (row model_agreement). `doc/model.rst` gives its equations and parameters.
 
 `make longframe` sends a random frame of 2059 pulses at 500 kHz through the model with the parameters of the model bench at tt, and compares the antenna's average power spectral density with the FCC indoor UWB mask, with the antenna's gain taken as 0 dBi. It is outside CI. Its run on commit a441970 (`python3 -m bobsled.longframe`, the command of `make longframe`, on the parameters that the model bench wrote at tt in the CI run of that commit, chain with the extracted driver merged with ng) gave the figures below, and all met. It was not run again on the corrected merge. The run before it, on a state of this tree before commit a028efa, gave the same figures.
 
