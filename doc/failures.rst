@@ -2027,3 +2027,121 @@ currents. On the runs above the error is now 0.017 dB at tt (358.1
 against 357.5 mV), 0.093 dB at ss_cold (236.9 against 239.4 mV) and
 0.577 dB at ff_hot (471.6 against 441.3 mV), and the model procedure
 made no decision error at any of the three corners.
+
+1.56 -6 dB to -12 dB step in mismatch sample 11
+-----------------------------------------------
+
+Runs: plain ngspice runs, outside the project and one thread each, of
+the steps bench's deck of tt mismatch sample 11 as ``signoff sim
+signoff/tx.toml steps --corner tt`` wrote it on commit 6eab98b, with more
+vectors saved (unit currents, switch gates, group nets) and cut after the
+-12 dB code; the same deck with the nominal tt models; the nominal deck
+with the delay line's starving resistor at 250 um instead of 350 um; the
+model bench's one-edge decks at ss_cold and ff_hot and that of ff_hot at
+1.08 V (the output_swing_low_hot point of the ff process); and the steps
+bench's decks of all 20 tt mismatch samples. The attempts were edits of
+the tail drive in copies of these decks; an attempt that adds or removes
+devices draws other random values for the devices after it, so its
+samples are new draws of the same spread.
+
+In sample 11 the -6 dB code swings 215.9 mV pp and the -12 dB code
+82.1 mV, a step of 8.39 dB against 4.5 to 7.5 dB (5.77 dB on the nominal
+models). The delay line's pulse is short in that sample: STOP falls
+15.0 ps after START rises against 29.5 ps nominal, and the window between
+a unit's START switch gate rising and its STOP switch gate falling is
+48.6 to 61.8 ps against 66.5 to 71.2 ps. A unit's source charge then moves
+by 2.5 to 2.7 % a picosecond of window, and the windows differ from unit
+to unit: at the -6 dB code u0's is 51.6 ps, u1's 48.6 ps and u2's
+61.8 ps, so u2 carries 1.12 pC against 0.84 and 0.83 pC for u0 and u1,
+and the differential current of group 2's two units holds more at
+6.5 GHz than that of u0 and u1 together (0.45 against 0.35 pC). The
+spread is not systematic: with the nominal models and a short pulse
+(STOP 17.3 ps after START) the three windows lie within 5.6 ps (54.3 to
+59.9 ps) and the charges within 14 %. Against the nominal run the windows
+move, beyond the 14.5 ps that the delay line takes off every unit,
+by -3.6 ps (u0), -3.4 ps (u1) and +5.1 ps (u2). The tail drive's gating
+moves the group nets' windows by -1.0 ps (group 0), +1.2 ps (group 1)
+and +4.0 ps (group 2), and the units' own inverters the rest. The kit
+draws each device's threshold with a deviation that falls with its area,
+but its length with 2 nm whatever its width (1.5 % of 0.13 um), so
+widening the gating lowers only the first part; which part dominates
+here was not separated.
+
+The first table gives the swings of sample 11 (mV pp, each code after
+2 us of idle) and the source current's width per unit at ff_hot
+(one-edge run) for the attempts that resized every group's gating.
+
+========================================== ======= ======= ======= ====== ====== ==============
+Tail drive                                 0 dB    -6 dB   -12 dB  0_6    6_12   width ff_hot
+                                                                   dB     dB     ps
+========================================== ======= ======= ======= ====== ====== ==============
+as it is                                   504.3   215.9   82.1    7.37   8.39   93.4 to 98.5
+1: output stage at L = 0.2 um, W x1.54     150.3   75.5    37.2    5.98   6.14   not run
+2: input stage at L = 0.2 um, W x1.54      464.5   278.1   141.8   4.46   5.85   106.8 to 112.7
+2b: input stage at L = 0.16 um, W x1.23    501.7   362.6   160.4   2.82   7.08   109.0 to 113.0
+3: every stage at L = 0.2 um, W x1.54      238.4   153.8   80.1    3.81   5.66   not run
+4: every width x2 at L = 0.13 um           245.0   156.1   77.5    3.91   6.08   90.5 to 94.5
+========================================== ======= ======= ======= ====== ====== ==============
+
+A slower output stage or a heavier load on START and STOP (attempts 1,
+3 and 4) slows the edges that shape every unit's pulse, and the sample's
+0 dB swing fell to 150 to 245 mV against 504 mV. A longer input stage
+(attempts 2 and 2b) lengthens the window by about 25 ps, which meets the
+-6 dB to -12 dB step in sample 11 but puts the pulse at ff_hot at 107 to
+113 ps, over the 100 ps of pulse_width, and the sample's 0 dB to -6 dB
+step at 4.46 dB or less.
+
+The next attempts took the STOP edge out of the gating, so that one
+ungated path drives the E nets of several groups and its own mismatch is
+common to their units. The second table gives the three steps over the
+20 tt samples (dB; samples outside 4.5 to 7.5 dB in brackets).
+
+========================================== ================ ================ ================
+Tail drive                                 0_6              6_12             12_18
+========================================== ================ ================ ================
+as it is                                   4.72 to 7.37     5.04 to 8.39     4.86 to 7.05
+                                                            (11)
+5: one STOP path for every group           4.83 to 8.53     5.03 to 7.42     3.08 to 6.85
+                                           (11)                              (3, 12, 16)
+6: as 5, START, P and N paths of groups    4.31 to 5.66     4.72 to 5.72     4.74 to 6.67
+2 and 3 at x0.85 and x0.7                  (4, 8, 10, 17,
+                                           18)
+7: as 6, group 3 keeps its own STOP path   4.47 to 6.81     4.46 to 5.69     4.76 to 6.76
+(16 samples run)                           (10)             (10)
+8: every path an ungated inverter and a    4.78 to 7.90     4.90 to 7.59     4.70 to 7.47
+NOR with the inverted AMP bit, one STOP    (19)             (7)
+path
+========================================== ================ ================ ================
+
+With one STOP path the STOP switch gates of all units fell within 0.7 ps
+of each other at tt on the nominal models, but the groups' START paths,
+which the gated STOP paths had followed, differ by up to 14 ps, so the
+windows spread from 54.9 ps (u0) to 68.1 ps (u4) (attempt 5). Attempt 6
+brought the START switch gates within 2.1 ps and held step_6_12 in every
+sample, but compressed the 0 dB to -6 dB step: START's load changes with
+AMP3 through the Miller charge of group 3's gate (its 20-80 % edge takes
+37.1 ps at 0 dB and 33.7 ps at -6 dB, nominal tt), and the ungated STOP
+path no longer moves with it, so a -6 dB pulse's window is 2 ps longer
+than a 0 dB one where it was 3 ps shorter (0_6 of 4.71 dB on the nominal
+models against 5.65 dB). Its crossing at tt also moved to -19.0 ps from
+-14.0 ps (one-pulse runs). Attempt 7 left the compression to the -6 dB to
+-12 dB step (4.98 dB nominal). Attempt 8 makes the loads of START, PSTEER
+and NSTEER independent of the code: at tt it brought the START switch
+gates within 0.8 ps, swung 717 mV against 679 mV with widths of 83.8 to
+85.7 ps and crossings of -13.0 to -7.0 ps, and at ff_hot and at 1.08 V
+with the ff process it held the widths (94.3 to 95.6 ps) and the swing
+(905.2 and 324.7 mV). At ss_cold, though, the NOR's two series PMOS slow
+the START path against the STOP path: the widths fell to 64.7 to 68.1 ps,
+below the 70 ps of pulse_width, the pair currents of u0, u1 and u2 never
+crossed, and the swing fell to 167.1 mV. Over the 20 samples it missed 0_6
+in sample 19 and 6_12 in sample 7.
+
+None was kept. The row stays in ``signoff/pending`` with its best figure,
+8.394 dB in sample 11 (the circuit as it is). Holding the step under this
+mismatch needs a smaller spread of the units' windows or a longer pulse;
+the units' inverters and the delay line, which set part of the spread
+and the pulse's length, are kept, and the pulse at ff_hot lies within
+1.5 ps of the 100 ps of pulse_width. Sharing the STOP path removes the
+gating's share of the spread only if every other edge path's timing
+stops moving with the code, and a gate that does so at ss_cold without
+slowing the START path was not found.
