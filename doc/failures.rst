@@ -2028,6 +2028,22 @@ against 357.5 mV), 0.093 dB at ss_cold (236.9 against 239.4 mV) and
 0.577 dB at ff_hot (471.6 against 441.3 mV), and the model procedure
 made no decision error at any of the three corners.
 
+In the CI run of commit 2c4e0be the planted fault of the bias block's
+tail mirror (a quarter of its width), which model_swing is to catch, was
+not caught. Under it the model bench stopped at ss_cold: the pair current
+rose in 38.0 ps (20-80 %) and began to fall before its rise ended, which
+the model's pulse refused. The model now takes the product of its rise
+and its fall for such a pulse, which leaves every pulse whose rise ends
+before its fall unchanged (the model gives the same peaks on the three
+corners' parameters of that run). On the parameters that the bench wrote
+under the fault the model swings 480.2 mV (tt), 304.3 mV (ss_cold) and
+710.2 mV (ff_hot), and the chain's own one-edge run 315.2 mV at ss_cold:
+the fault cuts the source current, but the pair current, which the model
+now follows, falls only by about a third. The fault was caught before
+because the model then took the starved source current as its pulse
+(99.0 mV, 7.5 dB from the chain). It stays in ``signoff/pending`` as not
+caught; no row of the chain's benches was run under it.
+
 1.56 -6 dB to -12 dB step in mismatch sample 11
 -----------------------------------------------
 

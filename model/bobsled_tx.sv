@@ -99,10 +99,11 @@ module bobsled_tx_model (
 
   // Pair current of one unit over its peak, t from the half-maximum rise.
   // The fall is an exponential of the measured 20-80 % fall time, timed so
-  // that the half maximum lands at the pulse width.
+  // that the half maximum lands at the pulse width. A pulse whose fall
+  // starts before its rise ends takes the product of the two.
   function real shape(real t);
     if (t < fall_start) return ramp(t, rise_span);
-    return $exp(-(t - fall_start) / fall_tau);
+    return ramp(t, rise_span) * $exp(-(t - fall_start) / fall_tau);
   endfunction
 
   // share of the current steered into OUTP
@@ -184,8 +185,6 @@ module bobsled_tx_model (
     if (width <= 0 || rise_span <= 0 || fall_tau <= 0 || split_span <= 0)
       fail("pulse width, edges and split edge must be positive");
     fall_start = width - fall_tau * $ln(2.0);
-    if (fall_start < rise_span / 2.0)
-      fail("pulse width too short for its edges");
     if (param("p_share") <= 0 || param("p_share") >= 1) fail("p_share must lie between 0 and 1");
     split_points = $rtoi((width + 10.0 * fall_tau + rise_span) / GRID_STEP) + 1;
     if (split_points > GRID) fail("pulse too long for the split search");
