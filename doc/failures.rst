@@ -2039,7 +2039,7 @@ corners' parameters of that run). On the parameters that the bench wrote
 under the fault the model swings 480.2 mV (tt), 304.3 mV (ss_cold) and
 710.2 mV (ff_hot), and the chain's own one-edge run 315.2 mV at ss_cold:
 the fault cuts the source current, but the pair current, which the model
-now follows, falls only by about a third. The fault was caught before
+now follows, falls by a third to a half. The fault was caught before
 because the model then took the starved source current as its pulse
 (99.0 mV, 7.5 dB from the chain). It stays in ``signoff/pending`` as not
 caught; no row of the chain's benches was run under it.
