@@ -113,7 +113,7 @@ The chain's benches of this run take the driver netlist with the fingers of each
 
 The detector holds its level on VDD (section 1). VDET rises 6.5 to 14.3 mV from pulses off to -6 dB and 12.0 to 39.7 mV from -6 dB to 0 dB over the corners, and 9.8 to 14.7 mV from pulses off to -6 dB in the 8 samples, and the tester's procedure decides every pass correctly at the three corners and in the 8 samples (`doc/failures.rst` 1.50).
 
-The chain's run ended in SIGNOFF FAIL on its faults check alone: with the model following the chain's pair current, the planted fault of the bias block's tail mirror no longer fails model_swing, and under it the model stopped at ss_cold. The next commit lets the model's pulse fall before its rise ends and lists the fault in `signoff/pending` as not caught (`doc/failures.rst` 1.55); `signoff run signoff/tx.toml --only faults` on a fresh clone of that commit is reported in section 2.3. Every row that the run missed stands in `signoff/pending` with its figure. The testmode deck puts breakpoints through the comparator's regeneration in every period from the first strobe to the last and runs no second deck; every testmode run went through on its one deck (`doc/failures.rst` 1.47 and 1.51). The ripple bench runs eight measured phases near the ripple's edges, and the steps bench starts 200 ns after the operating point.
+The chain's run ended in SIGNOFF FAIL on its faults check alone: with the model following the chain's pair current, the planted fault of the bias block's tail mirror no longer fails model_swing, and under it the model stopped at ss_cold. The next commit lets the model's pulse fall before its rise ends and lists the fault in `signoff/pending` as not caught (`doc/failures.rst` 1.55). Its model, run by hand (Icarus, `model/edge_bench.sv`) on the parameter files that the bench wrote in this run, gives the same peaks at the three corners and 480.2, 304.3 and 710.2 mV under the fault. The whole CI was not run again on that commit: on this machine it takes about 108 minutes. `signoff run signoff/tx.toml --only faults` was started on a fresh clone of it, reruns the chain's benches as its baseline, and had not ended when this was written, so it gives no figure here. Every row that the run missed stands in `signoff/pending` with its figure. The testmode deck puts breakpoints through the comparator's regeneration in every period from the first strobe to the last and runs no second deck; every testmode run went through on its one deck (`doc/failures.rst` 1.47 and 1.51). The ripple bench runs eight measured phases near the ripple's edges, and the steps bench starts 200 ns after the operating point.
 
 The plot below shows the frame at tt from the frame bench of the CI run of commit ea799de, whose frame figures the run above repeats: the output for the whole frame, the first pulse, and the energy spectrum of the first pulse with the UWB band (green) and the 960 to 1610 MHz band (red). It was made by `python3 -m bobsled.plot` (generated file) from the chain with the extracted driver.
 
@@ -217,7 +217,7 @@ make frame
 make test
 ```
 
-On a fresh clone of commit f287a98 with an empty HOME, `make frame` ran in 5.1 minutes and printed 678.18 mV pp with 0 pulse errors at tt, and `make test` passed 158 tests with 1 expected failure.
+On a fresh clone of commit c3634c7 with an empty HOME, `make frame` ran in 11.8 minutes (on the slower machine of section 2.3) and printed 678.18 mV pp with 0 pulse errors at tt, and `make test` passed 158 tests with 1 expected failure.
 
 `make all` writes the netlists, the driver's GDS and its merged extraction. `make logic` and `make flow` run the sequencer's benches and flow, and `make longframe` the long frame through the model (section 4). `make signoff` runs the whole sign-off, as CI does in `.ci/run`. `make crossings` runs the pulse bench and the detector block bench at the crossings of the ranges, outside CI (section 2.2). `python3 -m bobsled.results BUILD` copies the row tables of a whole sign-off run into section 2.
 
