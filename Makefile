@@ -64,7 +64,7 @@ layout-plot: build/layout/driver.gds
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-test: deps
+test: deps build/layout/driver.gds
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------

@@ -18,8 +18,8 @@ of the script, so a change of the schematic's sizes is one edit there (a
 change of finger width also moves the rows, whose tops are written).
 Devices that the schematic draws as one may be drawn as parallel parts,
 which LVS merges: the source MCS as two halves of 1,000 um, and the supply
-decoupling MDD as two devices of 1,200 um side by side, each 24 fingers of
-50 um.
+decoupling MDD as four devices of 600 um, two side by side in each of rows
+E1 and E2, each 24 fingers of 25 um.
 
 ``make layout`` writes ``build/layout/driver_unit.gds`` and
 ``build/layout/driver.gds``, and ``tools/gds_extblock.py`` then adds the
@@ -33,7 +33,7 @@ rppd. ``make layout-plot`` draws the plot below from the built GDS.
 
 Each unit is one cell, ``driver_unit``, 157.0 um wide (x from -88.5 to
 68.5) and 121.25 um high, 19,053 um² as reported by the sign-off run of
-section 9. Its devices stand in six rows, each with its tap strip below
+section 9. Its devices stand in seven rows, each with its tap strip below
 it. The tail stack (source, STOP switch, START switch and pair) is centred
 on x = 0, one device above the other, so that X, Y and T pass between rows
 on Metal3 jumpers 1.6 um apart. The table below lists the rows from the
@@ -50,7 +50,8 @@ bottom.
                       MKIN, MKIP
    C2   50.25         MG1N, MG1P, MG2P, MG2N, MSA, MK, MKB
    D    57.00         P pre-driver, MPP, MPN, N pre-driver (mirrored)
-   E    63.75         MDD (first half), MDD (second half)
+   E1   63.75         MDD (first and second quarter)
+   E2   90.50         MDD (third and fourth quarter)
    ===  ============  ==========================================================
 
 Each switch has its two inverters on its left in its own row, E's for the
@@ -65,13 +66,15 @@ right edge.
 The two pre-drivers of the pair are one cell, ``driver_predriver`` (two
 inverters, P to PB to PG), placed once as drawn on the left of MPP and once
 mirrored on the right of MPN, so that PG and NG are driven by equal paths.
-The VB filter resistor RB stands at the left of row E between the VBN lane
+The VB filter resistor RB stands at the left of row E1 between the VBN lane
 and the VB lane, which carries VB down to the gate straps of rows A and B,
 joined from MDL2 to MDL0 and from MDL3 to MDL1.
 
-The local decoupling MDD fills row E right above the pair row and its
-pre-drivers, 116.3 um by 57.5 um up to the unit's top strip, 6,690 um² of
-each unit (35%). The inputs
+The local decoupling MDD fills rows E1 and E2 right above the pair row and
+its pre-drivers, 116.3 um by 57.5 um up to the unit's top strip, 6,690 um²
+of each unit (35%). Its fingers are 25 um long, and the tap strip between
+E1 and E2 brings every part of its diffusion within 20 um of a substrate
+tie, as the kit's rule LU.b asks (section 9). The inputs
 G, E, P, N, VBN and VR leave the unit at its top edge on Metal3 lanes, and
 OUTP and OUTN on TopMetal1 risers over the pair.
 
@@ -279,18 +282,23 @@ array.
 
 ``signoff/driver.toml`` is of kind analog, includes the locked
 ``signoff/driver.limits.toml``, and lists the driver and its unit, each
-with its layout. The runs below were made on the layout as committed, with
-the restacked schematic. CPU times are user and system seconds of the
-whole command.
+with its layout. CPU times are user and system seconds of the whole
+command. The first two runs and ``make extracted`` were made on the layout
+as committed (decoupling fingers of 25 um); the run with ``-j 2`` was made
+on an earlier layout with 384 decoupling fingers of 50 um and a bench with
+no pad capacitance, and the CI run names its commit.
 
 .. table::
 
    =========================================================  ========================================  =========
    Command                                                    Result                                    CPU
    =========================================================  ========================================  =========
-   ``signoff run signoff/driver.toml --only drc,lvs``         drc 2 of 2, lvs 2 of 2 passed,            177 s
-                                                              driver.area_um2 = 196020,
+   ``signoff run signoff/driver.toml --only drc,lvs``         drc 2 of 2, lvs 2 of 2 passed,            150 s
+                                                              driver.area_um2 = 1.9602e+05,
                                                               driver_unit.area_um2 = 19053
+   ``signoff run signoff/driver.toml``                        SIGNOFF PASS: lock, pex, lvs, drc, spec   1,036 s
+                                                              and faults passed; driver.vpp_mv at
+                                                              worst 953.0 mV over the three corners
    ``signoff run signoff/driver.toml -j 2``                   SIGNOFF FAIL: lock, drc, lvs, pex and     637 s
                                                               faults passed; spec gave no value at
                                                               tt, ss_cold and ff_hot (ngspice: time
@@ -298,8 +306,14 @@ whole command.
    ``.ci/run``, driver configuration, commit 4ffbd2e          SIGNOFF PASS: lock, pex, lvs, drc, spec   see README
                                                               and faults passed; driver.vpp_mv at
                                                               worst 954.68 mV over the three corners
-   ``make extracted``                                         5,291 fingers merged into 253 devices     43 s
+   ``make extracted``                                         5,683 fingers merged into 253 devices     45 s
    =========================================================  ========================================  =========
+
+The kit's KLayout deck, which drc runs, flags an N+Activ shape under LU.b
+(at most 20 um from a pSD-PWell tie) only when no part of the shape comes
+within 20 um of a tie. ``tests/test_layout.py`` (``make test``) measures
+each part of N+Activ in PWell in the GDS of both cells against a 64-gon
+inside the 20 um circle around every tie, and finds no part farther.
 
 On the netlist that signoff simulates (Magic's extraction, one device a
 finger), ngspice first stopped in a timestep collapse at the package node
@@ -321,9 +335,9 @@ vpp_mv = 916.7 (extracted, per finger apart from the decoupling, pins'
 resistors of 0.513, 0.515, 0.057 and 0.070 ohm, 336 s). Redrawing the
 decoupling as 384 fingers of 50 um did not help. In every extraction one
 decoupling finger carries all of VSS's diffusion (13,512 um² and 95 mm of
-perimeter in the committed layout), but the committed layout's netlist with
-that finger's area and perimeter set to zero stopped as well, at 23 fs
-(87 s). What in the many decoupling fingers stops ngspice was not found. The bench on the merged extraction
+perimeter in the layout with 384 fingers of 50 um), but that layout's
+netlist with that finger's area and perimeter set to zero stopped as well,
+at 23 fs (87 s). What in the many decoupling fingers stops ngspice was not found. The bench on the merged extraction
 of the four-row decoupling gave vpp_mv = 825.0 at tt (pins' resistors of
 0.594, 0.595, 0.055 and 0.066 ohm, 16 s).
 

@@ -2161,3 +2161,25 @@ and the pulse's length, are kept, and the pulse at ff_hot lies within
 gating's share of the spread only if every other edge path's timing
 stops moving with the code, and a gate that does so at ss_cold without
 slowing the START path was not found.
+
+1.57 Decoupling diffusion more than 20 um from a substrate tie
+--------------------------------------------------------------
+
+Run: ``tests/test_layout.py`` on the GDS of ``make layout``, which
+measures each part of N+Activ in PWell against the kit's rule LU.b (at
+most 20 um from a pSD-PWell tie). With the supply decoupling MDD drawn as
+one row of fingers 50 um long between its own tap strip and the unit's
+top strip, the middle 16.5 um of every finger lay more than 20 um from
+both strips: two parts in the unit, and twenty in the driver with the
+dummy columns' 50 um devices. The kit's KLayout deck, which the sign-off
+runs, passed that layout, because it flags an N+Activ shape only when no
+part of it comes within 20 um of a tie.
+
+Cause: the decoupling's fingers were drawn 50 um long, and no check that
+ran measured the distance of each part of a finger to the ties.
+
+Fix: MDD is drawn as four devices of 24 fingers of 25 um in two rows, E1
+and E2, with a tap strip between them, and the dummy column's device of
+that row as two devices of 25 um fingers on the same strips; the
+schematic's MDD keeps its 2,400 um by 2 um, now as 96 fingers. The unit's
+height is unchanged.

@@ -38,7 +38,7 @@ array set size {
     MKN1 {12   0.13 3}
     MKIP {24   0.13 5}
     MKIN {12   0.13 3}
-    MDD  {1200 2    24}
+    MDD  {600  2    24}
     MRP  {0.67 0.13 1}
     MRA  {1    0.13 1}
     MRB  {1    0.13 1}
@@ -49,7 +49,7 @@ array set size {
     MDR  {100  4    10}
     DUM5  {10  0.13 2}
     DUM20 {40  0.13 2}
-    DUM50 {100 0.13 2}
+    DUM25 {50  0.13 2}
 }
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -196,8 +196,11 @@ proc predriver {} {
 #   C1 43.50  49.45   E path, STOP switch, keeper's NAND and inverter
 #   C2 50.25  56.20   G path, START switch, keeper's pass gate
 #   D  57.00  62.95   pre-drivers and the pair
-#   E  63.75 114.70   supply decoupling
-# The top tap strip is at 120.75 and the unit ends at 121.25.
+#   E1 63.75  89.70   supply decoupling (first half)
+#   E2 90.50 116.45   supply decoupling (second half)
+# The decoupling's fingers are 25 um, so that no part of its diffusion
+# lies more than 20 um from a substrate tie (LU.b) with the strip between
+# E1 and E2. The top tap strip is at 120.75 and the unit ends at 121.25.
 proc unit {} {
     load driver_unit
     cellname writeable driver_unit true
@@ -214,7 +217,8 @@ proc unit {} {
         MG2N MG2N nmos -23.37 56.20    MSA  MSA  nmos -15.45 56.20    MK   MK   nmos  16.95 56.20
         MKB  MKB  pmos  22.83 56.20
         MPP  MPP  nmos -21.10 62.95    MPN  MPN  nmos   0.40 62.95
-        MDD0 MDD  nmos -58.17 114.70   MDD1 MDD  nmos   0.75 114.70
+        MDD0 MDD  nmos -58.17  89.70   MDD1 MDD  nmos   0.75  89.70
+        MDD2 MDD  nmos -58.17 116.45   MDD3 MDD  nmos   0.75 116.45
     } { mos $name $kind $type $x $top }
     getcell driver_predriver child 0 0 parent -21.1um 57.0um
     getcell driver_predriver h child 0 0 parent 21.1um 57.0um
@@ -232,7 +236,7 @@ proc unit {} {
         p -88.50 -48.59 50.25    n -47.59 -24.57 50.25    p -23.57  21.53 50.25
         n  22.83  39.45 50.25    p  40.45  68.50 50.25
         p -88.50 -49.13 57.00    p -21.90  21.90 57.00    p  49.13  68.50 57.00
-        p -88.50  68.50 63.75    p -88.50  68.50 120.75
+        p -88.50  68.50 63.75    p -88.50  68.50 90.50    p -88.50  68.50 120.75
     } { tap $kind $x1 $x2 $y }
     foreach {x1 y1 x2 y2} {
         -52.08 43.09 -30.28 49.86    19.57 43.09 24.03 49.86    30.47 43.09 34.14 49.86
@@ -264,9 +268,9 @@ proc unit {} {
         MPP  0 l "" 0.50     MPP  1 {59.65 62.75} "" ""
         MPN  0 l "" ""       MPN  1 {59.65 62.75} "" ""
     } { wire $name $parity $how $a $b }
-    foreach name {MDD0 MDD1} {
-        wire $name 0 d 63.75
-        wire $name 1 d 63.75
+    foreach {name strip} {MDD0 63.75  MDD1 63.75  MDD2 90.50  MDD3 90.50} {
+        wire $name 0 d $strip
+        wire $name 1 d $strip
         wire $name 0 l
         wire $name 1 u
     }
@@ -358,7 +362,7 @@ proc unit {} {
     foreach {x1 x2} {-61.00 -57.60  -47.50 -42.50  42.50 47.50  61.20 64.60} {
         rect metal5 $x1 0 $x2 121.25
     }
-    foreach y {0.10 21.85 43.60 50.35 57.10 63.85 120.85} {
+    foreach y {0.10 21.85 43.60 50.35 57.10 63.85 90.60 120.85} {
         stack 1 5 -60.80 $y -57.80 [expr {$y + 0.3}]
         stack 1 5  61.40 $y  64.40 [expr {$y + 0.3}]
     }
@@ -368,12 +372,12 @@ proc unit {} {
     } { stack 1 5 $x1 $y $x2 [expr {$y + 0.3}] }
     rect metal5 20.30 43.45 47.50 44.05
     rect metal5 23.20 50.20 47.50 50.80
-    foreach y {114.84} {
+    foreach y {89.84 116.59} {
         foreach {x1 x2} {-47.30 -42.70  42.70 47.30} { stack 2 5 $x1 $y $x2 [expr {$y + 0.3}] }
     }
 
     # VSS of the decoupling: its bands on Metal4 to the VSS rails
-    foreach y {64.90 113.40} {
+    foreach y {64.90 88.40 91.65 115.15} {
         rect metal4 -61.00 $y 64.60 [expr {$y + 1.1}]
         foreach {x1 x2} {-57.00 -54.40  -53.60 -50.40  -49.60 -48.50  -47.70 47.70  48.50 57.00} {
             stack 2 4 $x1 $y $x2 [expr {$y + 1.1}]
@@ -430,7 +434,8 @@ proc dummy {} {
     foreach {name kind tb top next} {
         DA  DUM20  0.00  20.95  21.75    DB  DUM20 21.75  42.70  43.50
         DC1 DUM5  43.50  49.45  50.25    DC2 DUM5  50.25  56.20  57.00
-        DD  DUM5  57.00  62.95  63.75    DE  DUM50 63.75 114.70 120.75
+        DD  DUM5  57.00  62.95  63.75    DE1 DUM25 63.75  89.70  90.50
+        DE2 DUM25 90.50 116.45 120.75
     } {
         mos $name $kind nmos 1.14 $top
         wire $name 0 d $tb

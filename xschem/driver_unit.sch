@@ -239,8 +239,9 @@ C {lab_pin.sym} 20 -520 0 1 {name=l94 lab=X}
 C {lab_pin.sym} -200 -400 0 0 {name=l95 lab=VB}
 C {lab_pin.sym} 920 -750 0 1 {name=l96 lab=KS}
 T {Local supply decoupling} -1040 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 560 0 0 {name=MDD l=2u w=2400u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 560 0 0 {name=MDD l=2u w=2400u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {about 50 pF for the pulse and gate charge drawn before the current peak} -760 500 0 0 0.2 0.2 {}
+T {fingers of 25 um: no part more than 20 um from a substrate tie} -760 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} -820 560 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} -780 530 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} -780 560 0 1 {name=l99 lab=VSS}

@@ -208,7 +208,7 @@ The project needs the tools below on the machine. `signoff` is the project's sig
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, models, xschem symbols and Magic technology |
 | Icarus Verilog 13, built with libvvp | the model, the sequencer's benches, and the sequencer inside ngspice (d_cosim, `ivlng`) |
 | Yosys (with read_slang) and OpenROAD with the flow scripts under `$FLOW_HOME` | the sequencer's flow |
-| Python 3 with numpy, scipy, matplotlib and pytest | spectrum code, tester procedure, model bench, netlist merge, plots, tests |
+| Python 3 with numpy, scipy, matplotlib, pytest and the klayout module | spectrum code, tester procedure, model bench, netlist merge, plots, tests, the layout's tie distances |
 
 Two commands do all the set-up themselves. The first runs the main job, the 10-bit frame at typical, prints its figures and writes `build/frame_tt.png` with the output and the spectrum of its first pulse. The second runs the tests.
 
