@@ -400,9 +400,9 @@ test path and stay open in this release.
      - CI at 45 minutes, no run above 15 CPU minutes, no retry deck.
      - CPU table in the README
      - Partly gone: no retry deck, and no testmode run above 15 CPU
-       minutes (660 to 736 s); open: CI took 53.3 minutes, and the pulse,
+       minutes (740 to 829 s); open: CI took 59.8 minutes, and the pulse,
        steps and ripple benches are over their budgets (CI run of commit
-       ea799de, README section 2.3).
+       08fa695, README section 2.3).
    * - 39
      - With the switches below the source, the source's own source node
        floats between pulses and kicks VB at each pulse, so a test-rate

@@ -303,9 +303,9 @@ no pad capacitance, and the CI run names its commit.
                                                               faults passed; spec gave no value at
                                                               tt, ss_cold and ff_hot (ngspice: time
                                                               step too small at vdd_pkg)
-   ``.ci/run``, driver configuration, commit 4ffbd2e          SIGNOFF PASS: lock, pex, lvs, drc, spec   see README
-                                                              and faults passed; driver.vpp_mv at
-                                                              worst 954.68 mV over the three corners
+   ``.ci/run``, driver configuration, commit 08fa695          SIGNOFF PASS: pex, lvs, drc, spec and     see README
+                                                              faults passed; driver.vpp_mv at worst
+                                                              953.0 mV over the three corners
    ``make extracted``                                         5,683 fingers merged into 253 devices     45 s
    =========================================================  ========================================  =========
 
@@ -322,7 +322,9 @@ extraction (``make extracted``) ran through. The driver bench now gives
 each package node 1 pF of pad capacitance and every node a 1 Gohm shunt.
 With both, a plain ngspice run of the bench at tt ran through and gave
 vpp_mv = 1077.43, and without the shunt it stopped at once. The CI run of
-commit 4ffbd2e signed the driver off on that bench (table above).
+commit 4ffbd2e signed the driver off on that bench (driver.vpp_mv at
+worst 954.68 mV), and so does the CI run of commit 08fa695 on the layout
+with fingers of 25 um (table above).
 
 Hand runs of the bench at tt before that narrowed the cause to the
 decoupling fingers.

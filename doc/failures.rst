@@ -2165,9 +2165,10 @@ slowing the START path was not found.
 1.57 Decoupling diffusion more than 20 um from a substrate tie
 --------------------------------------------------------------
 
-Run: ``tests/test_layout.py`` on the GDS of ``make layout``, which
-measures each part of N+Activ in PWell against the kit's rule LU.b (at
-most 20 um from a pSD-PWell tie). With the supply decoupling MDD drawn as
+Run: the measurement of ``tests/test_layout.py`` (``far_from_ties``),
+run by hand on the GDS that Magic wrote from the earlier script, which
+takes each part of N+Activ in PWell against the kit's rule LU.b (at most
+20 um from a pSD-PWell tie). With the supply decoupling MDD drawn as
 one row of fingers 50 um long between its own tap strip and the unit's
 top strip, the middle 16.5 um of every finger lay more than 20 um from
 both strips: two parts in the unit, and twenty in the driver with the
@@ -2183,3 +2184,10 @@ and E2, with a tap strip between them, and the dummy column's device of
 that row as two devices of 25 um fingers on the same strips; the
 schematic's MDD keeps its 2,400 um by 2 um, now as 96 fingers. The unit's
 height is unchanged.
+
+In the CI run of commit 08fa695, the first on this layout, the driver
+signed off (driver.vpp_mv 953.0 mV at worst, extraction of one device a
+finger), and every row of the chain kept its status, its figures moving
+by little (0 dB swing 675.5 mV against 678.2 mV at tt in the CI run of
+commit 2c4e0be, 465.6 against 465.5 mV at ss_cold and 863.9 against
+867.5 mV at ff_hot).

@@ -47,12 +47,12 @@ the sum of the OUTP and OUTN sides, which is the current that reaches the
 tank. The source's current is lower and longer: at tt it peaks at 0.91 of
 the pair's peak, and after STOP opens it goes on discharging its own
 drain node, a charge that never reaches the pair (one-edge run of the model
-bench at tt in the CI run of commit 2c4e0be).
+bench at tt in the CI run of commit 08fa695).
 
 The chain's ring does not follow the code alone. In the one-edge run
-(section 3) the -6 dB edge, 20 ns after the 0 dB edge, rings only 3.19 dB
-(tt), 3.57 dB (ss_cold) and 4.12 dB (ff_hot) below it (CI run of commit
-2c4e0be), where the steps bench gives 4.7 dB or more between codes that each had 2 us or 20 ns of
+(section 3) the -6 dB edge, 20 ns after the 0 dB edge, rings only 3.20 dB
+(tt), 3.57 dB (ss_cold) and 4.13 dB (ff_hot) below it (CI run of commit
+08fa695), where the steps bench gives 4.7 dB or more between codes that each had 2 us or 20 ns of
 the same code before them. A pulse that closely follows another rings
 larger than one after a long idle. The test mode sends a pulse every 20 ns,
 and at ss_cold a test-mode chain run (``doc/failures.rst`` 1.37) gave the
@@ -139,31 +139,31 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the driver from its merged
 extraction and every other block on its schematic, and writes
 ``model.params`` in $SIGNOFF_DIR. The following table gives each parameter,
 the run that gives it, and its value at tt in the model bench of the CI
-run of commit 2c4e0be.
+run of commit 08fa695.
 
 ================= =========================================== ==============
 Parameter         Block run                                   tt
 ================= =========================================== ==============
-unit_current      one edge: peak of the pair current / 8      12.78 mA
-unit_current_half one edge: from the -6 dB ring (section 2.1) 17.71 mA
-pulse_delay       one edge: CLK pin at VDD/2 to half maximum  588.7 ps
-pulse_width       one edge: full width at half maximum        69.30 ps
-pulse_rise        one edge: 20-80 % rise                      14.31 ps
-pulse_fall        one edge: 20-80 % fall                      61.67 ps
-p_share           one edge: OUTP share of the pair charge     0.2744
-split_edge        one edge: OUTP fraction from 0.8 to 0.2     14.28 ps
-tank_f0           tank AC, IP idle, antenna taken out         6.495 GHz
-tank_rp           tank AC, parallel loss at f0                107.1 ohm
-tank_qu           tank AC, Q without the antenna              17.65
-held_f0           tank AC, OUTN held through 1 ohm            6.870 GHz
-held_rp           tank AC, OUTN held                          83.35 ohm
-held_qu           tank AC, OUTN held                          14.44
+unit_current      one edge: peak of the pair current / 8      12.80 mA
+unit_current_half one edge: from the -6 dB ring (section 2.1) 17.72 mA
+pulse_delay       one edge: CLK pin at VDD/2 to half maximum  588.9 ps
+pulse_width       one edge: full width at half maximum        69.24 ps
+pulse_rise        one edge: 20-80 % rise                      14.34 ps
+pulse_fall        one edge: 20-80 % fall                      61.56 ps
+p_share           one edge: OUTP share of the pair charge     0.2730
+split_edge        one edge: OUTP fraction from 0.8 to 0.2     14.20 ps
+tank_f0           tank AC, IP idle, antenna taken out         6.486 GHz
+tank_rp           tank AC, parallel loss at f0                106.5 ohm
+tank_qu           tank AC, Q without the antenna              17.58
+held_f0           tank AC, OUTN held through 1 ohm            6.861 GHz
+held_rp           tank AC, OUTN held                          82.99 ohm
+held_qu           tank AC, OUTN held                          14.40
 load_ohm          board setting                               100 ohm
 outn_held         board setting                               0
 det_vdet0         test path: held level, pulses off           206.0 mV
 det_nut           test path: fit constant                     127.3 mV
 det_duty          test path: fit constant                     0.3156
-det_settle        test path: step of the first window         0.6109
+det_settle        test path: step of the first window         0.6130
 det_window        test path: WIN at VDD/2                     1.554 ns
 cmp_offset        test path: VDET - VTH at the trip           -0.1063 mV
 cmp_noise         comparator .noise, estimate                 228.2 uV rms
@@ -192,7 +192,7 @@ bench prints ``model.peak_err_db``, the magnitude of 20·log10(model peak / chai
 OUTP - OUTN over 5.5 ns from the edge, and ``model.vpp_mv``, the model's
 0 dB swing. A second edge at the -6 dB code follows 20 ns later, as in the
 one-edge run, and the bench prints both -6 dB peaks. The figures below come
-from the model bench of the CI run of commit 2c4e0be, with the chain on
+from the model bench of the CI run of commit 08fa695, with the chain on
 the extracted driver (signoff marks the rows "on the
 schematic"). The CPU time is that of the bench's ngspice and Icarus runs,
 the tester procedure on the model included, as it prints it.
@@ -201,13 +201,13 @@ the tester procedure on the model included, as it prints it.
 Corner    Chain    Model    Error    Chain    Model    Chain    Model    CPU
           peak     peak              swing    swing    -6 dB    -6 dB
 ========= ======== ======== ======== ======== ======== ======== ======== =======
-tt        357.5 mV 358.1 mV 0.017 dB 678.3 mV 695.9 mV 247.7 mV 248.2 mV 622.3 s
-ss_cold   239.4 mV 236.9 mV 0.093 dB 466.2 mV 446.0 mV 158.8 mV 157.2 mV 664.4 s
-ff_hot    441.2 mV 471.6 mV 0.577 dB 868.4 mV 938.5 mV 274.6 mV 293.4 mV 606.8 s
+tt        355.7 mV 357.6 mV 0.047 dB 675.3 mV 694.5 mV 246.1 mV 247.4 mV 258.1 s
+ss_cold   239.3 mV 235.9 mV 0.124 dB 465.5 mV 444.2 mV 158.7 mV 156.4 mV 285.6 s
+ff_hot    440.9 mV 471.1 mV 0.575 dB 868.1 mV 937.5 mV 274.0 mV 292.7 mV 278.2 s
 ========= ======== ======== ======== ======== ======== ======== ======== =======
 
 The row model_swing (at least 300 mV) is met at all three corners, and
-model_agreement (at most 1 dB) is met at every corner, 0.577 dB at worst at
+model_agreement (at most 1 dB) is met at every corner, 0.575 dB at worst at
 ff_hot, where the model's peak is high. The model takes its pulse from the
 pair current (section 2.1). Taken from the source current and scaled by
 the pair's charge share, it lay 1.1 to 1.3 dB off on the driver merged as
@@ -223,17 +223,15 @@ phase.
 ``tests/faults/narrow_tail_mirror.patch`` draws the bias block's tail
 mirror MPT 1 um wide in one finger instead of 4 um in two. signoff runs the
 model bench under it at the three corners and expects model_swing to
-fail. In the CI run of commit 2c4e0be it did not: under the fault the
-model swung 480.2 mV at tt and 710.2 mV at ff_hot, and at ss_cold it
-stopped on a pulse whose fall starts before its rise ends; the model of
-the next commit, which takes the product of rise and fall for such a
-pulse, swings 304.3 mV on the parameters that the bench wrote there, and
-the chain's own one-edge run 315.2 mV. The fault cuts the source current,
-but the pair current, which the model follows, falls by a third to a
-half (unit current 7.18 against 12.78 mA at tt). When the model took its
-pulse from the source current, it gave 99.0 mV under the fault, 7.5 dB
-from the chain, and that is how the fault was caught before. It stands in
-``signoff/pending`` as not caught.
+fail. In the CI run of commit 08fa695 it does not: under the fault the
+model swings 479.3 mV (tt), 303.4 mV (ss_cold) and 707.9 mV (ff_hot), and
+the chain's own one-edge run 460.3, 315.0 and 642.7 mV. The fault cuts
+the source current, but the pair current, which the model follows, falls
+by a third to a half (unit current 7.20 against 12.80 mA at tt). When the
+model took its pulse from the source current, it gave 99.0 mV under the
+fault, 7.5 dB from the chain (``doc/failures.rst`` 1.55), and that is how
+the fault was caught before. It stands in ``signoff/pending`` as not
+caught; no row of the chain's benches was run under it.
 
 6 Long random frame
 -------------------
